@@ -1,0 +1,1 @@
+"""Measurements on ngspice wrdata waveforms for the sardriverbuffer benches."""
