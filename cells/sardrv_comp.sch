@@ -19,7 +19,7 @@ N 260 120 260 100 {lab=VZ}
 C {devices/lab_pin.sym} 260 100 0 1 {name=l1 sig_type=std_logic lab=VZ}
 N 260 180 260 200 {lab=OUT}
 C {devices/lab_pin.sym} 260 200 0 1 {name=l2 sig_type=std_logic lab=OUT}
-T {Cc ~2.7 pF: GBW = gm1/(2 pi Cc) ~ 33 MHz at tt; top plate VZ, bottom (substrate side) OUT} 510 142 0 0 0.25 0.25 {}
+T {Cc 2.6 pF: GBW = gm1/(2 pi Cc), 31 MHz at tt; top plate VZ, bottom (substrate side) OUT} 510 142 0 0 0.25 0.25 {}
 T {nulling resistor} 200 260 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 400 0 0 {name=MZ
 W=240
@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} 1410 310 0 0 {name=l19 sig_type=std_logic lab=GZ}
 N 1470 310 1570 310 {lab=V1R}
 C {devices/lab_pin.sym} 1570 310 0 1 {name=l20 sig_type=std_logic lab=V1R}
 T {5 uA} 1462 252 0 1 0.25 0.25 {layer=5}
-T {Mz's diode copy (same L), Ir = 5 uA; weak inversion keeps GZ below VDD at ff_hot (R2); body V1R, own p-well} 1640 302 0 0 0.25 0.25 {}
+T {Mz's diode copy (same L), Ir = 5 uA; weak inversion for GZ headroom at the hot corners (R2); body V1R, own p-well} 1640 302 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1450 470 0 0 {name=M6R
 W=48
 L=0.18
@@ -116,8 +116,8 @@ N 1430 470 1410 470 {lab=V1R}
 C {devices/lab_pin.sym} 1410 470 0 0 {name=l23 sig_type=std_logic lab=V1R}
 N 1470 470 1570 470 {lab=VDD}
 C {devices/lab_pin.sym} 1570 470 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {15 uA} 1462 412 0 1 0.25 0.25 {layer=5}
-T {replica of M6: 8 of its 64 fingers (k = 8), about 15 uA; V1R = VDD - Vsg6} 1640 462 0 0 0.25 0.25 {}
+T {18 uA (tt)} 1462 412 0 1 0.25 0.25 {layer=5}
+T {replica of M6: 8 of its 64 fingers; the servo sets its current so that V1R = VDD - Vsg6 = V1} 1640 462 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1450 630 0 0 {name=M7R
 W=32
 L=1
@@ -140,8 +140,8 @@ N 1430 630 1410 630 {lab=H}
 C {devices/lab_pin.sym} 1410 630 0 0 {name=l27 sig_type=std_logic lab=H}
 N 1470 630 1570 630 {lab=VSS}
 C {devices/lab_pin.sym} 1570 630 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {~20 uA} 1462 572 0 1 0.25 0.25 {layer=5}
-T {replica sink, 4 units wide; the servo sets its current (about 15 uA for M6R + 5 uA of Ir)} 1640 622 0 0 0.25 0.25 {}
+T {23 uA (tt)} 1462 572 0 1 0.25 0.25 {layer=5}
+T {replica sink, 4 units wide; its gate comes from the servo (15 to 31 uA over the corners, M6R's current + Ir)} 1640 622 0 0 0.25 0.25 {}
 T {power-down switches} 1390 740 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1450 880 0 0 {name=MS6
 W=1

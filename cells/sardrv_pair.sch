@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} 220 150 0 0 {name=l3 sig_type=std_logic lab=N1}
 N 280 150 380 150 {lab=VDD}
 C {devices/lab_pin.sym} 380 150 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {40 uA} 272 92 0 1 0.25 0.25 {layer=5}
-T {lvt mirror (R1), W/L ~ 11: Vsg3 ~ Vsg6 at every corner, so N1 ~ V1 and M1, M2 see equal Vds (PSRR, offset)} 450 142 0 0 0.25 0.25 {}
+T {lvt mirror (R1), W/L ~ 11: Vsg3 ~ Vsg6 at ss_cold, so N1 ~ V1 and M1, M2 see equal Vds where the window is tightest (PSRR)} 450 142 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 310 0 0 {name=M4
 W=16
 L=1.5
@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 220 720 0 0 {name=l15 sig_type=std_logic lab=INP}
 N 280 720 380 720 {lab=VSS}
 C {devices/lab_pin.sym} 380 720 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {40 uA} 272 662 0 1 0.25 0.25 {layer=5}
-T {same as M1; Vgs ~0.83 V at ss_cold keeps T low enough for M2 at IN = 1.3 V (R1)} 450 712 0 0 0.25 0.25 {}
+T {same as M1; Vgs 0.85 V at ss_cold keeps T low enough for M2 at IN = 1.3 V (R1)} 450 712 0 0 0.25 0.25 {}
 T {tail} 200 830 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 970 0 0 {name=M5
 W=128

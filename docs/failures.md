@@ -1,7 +1,8 @@
 # Design failures
 
 Each entry is a failure met while designing the first cut, with its cause and the fix. Figures are from
-schematic simulations (kit models, tt unless a corner is named).
+the exploratory schematic simulations made while designing each fix (kit models, tt unless a corner is
+named), which were not kept; the current figures are in the README, from signoff run.
 
 ## M6 at 0.15 um made Rz leave its range by a factor of 15
 
