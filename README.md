@@ -80,8 +80,9 @@ signoff/pending. Only SIGNOFF PASS is signed off.
 | PD | 0 or VDD | high = power down | |
 | IBIAS | 10 uA in | reference current from the MCU | no path to VSS: the pin rises to its source's compliance |
 
-OUT swings during the first 100 ns after PD falls (to near VSS and back, and up to about 1.6 V at
-ss_cold), so the SAR's gate must stay open for the wake-up time. The acquire bench keeps it so.
+OUT swings during the first 100 ns after PD falls (to near VSS and back, and up to 1.58 V at ss_cold,
+in the acquire bench's waveform from `signoff sim` at ss_cold on commit 1ef04ef), so the SAR's gate must
+stay open for the wake-up time. The acquire bench keeps it so.
 
 ## Power-down
 
@@ -120,7 +121,7 @@ Weak inversion makes Rz exponential in any error between V1R and V1. M6 is short
 window, and its drain sits at OUT while M6R's drain sits at its own gate, so the two differ by up to
 30 mV across corners and input levels, which moved Rz gm6 over a factor of 3 to 4. The servo (a 5 uA
 low-threshold PMOS pair comparing V1 and V1R, driving M7R's gate) removes that: V1R now follows V1 to
-within 2 mV, and Rz gm6 stays between 1.22 and 2.40 over every corner and crossing. Where Mz's gate
+within 2 mV (the comp bench's v1_minus_v1r_v at ss_cold and ff_hot, `signoff sim` on commit 1ef04ef), and Rz gm6 stays between 1.22 and 2.40 over every corner and crossing. Where Mz's gate
 runs out of headroom (MPR leaves saturation at ff_hot and fs_hot), GZ rises towards VDD and Rz moves to
 the larger, safe side, as the plan intended.
 
