@@ -23,8 +23,11 @@ rin insrc in 1k
 rpd pdsrc pd 100
 
 * SAR sampling gate: low-threshold transmission gate (R12), clocks through 100 ohm, 2 pF MIM
+.subckt sar_gate a b phi phib vdd vss
+xn a phi b vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+xp a phib b vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+.ends
 rphi phisrc phi 100
 rphib phibsrc phib 100
-xgaten out phi cs vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
-xgatep out phib cs vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+xgate out cs phi phib vdd vss sar_gate
 xcs cs vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1

@@ -13,8 +13,7 @@ xdut vdd vss in out pd ibias sardriverbuffer
 
 * gate resistance check (R12): a copy of the fixture's gate, 10 uA through it at each input level
 vcheck checka 0 1.15
-xchecknn checka phi checkb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
-xcheckp checka phib checkb vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+xcheckgate checka checkb phi phib vdd vss sar_gate
 icheck checkb 0 10u
 
 .control

@@ -3,7 +3,9 @@ Design review
 
 The plan's first review is answered line by line in docs/review.md. This page keeps the cases of the
 second review of the plan that held, and the cases worked through for the one change to the
-architecture made since: the servo on the replica. Figures are from schematic simulations.
+architecture made since: the servo on the replica. Every figure is from a schematic simulation: those
+that name a row or bench are from signoff run on commit 1ef04ef, the others from one-off runs made
+while designing, which were not kept.
 
 Second review of the plan
 -------------------------
@@ -27,7 +29,7 @@ Second review of the plan
      - None yet (pending: layout)
    * - Entering power-down, the V1 and VZ pull-ups kick OUT through Cc while the sampled value sits on
        Cs behind the open gate. With the plan's switches at 1/0.15, OUT rose by 0.21 V to 1.51 V at
-       ss_cold, IN = 1.3 V; it stayed 0.11 V below VDD, so the gate did not conduct (Cs moved by
+       ss_cold, IN = 1.3 V (one-off run); it stayed 0.11 V below VDD, so the gate did not conduct (Cs moved by
        about 1 uV). The case held in part: the kick is real, but not above VDD here.
      - Low
      - V1, VZ and the tail node are pulled up by 0.42/4 devices over about 1 us: OUT rises by 0.07 V.
@@ -35,7 +37,7 @@ Second review of the plan
        error.
      - acquire (err_pd_mv, at most a few uV at every corner); the one-off PD-entry run above
    * - Mz loses overdrive at slow NMOS with fast PMOS, hot (the kit's fs corner), and the locked corners
-       move both devices together. In the plan's circuit Rz gm6 reached 3.01 at fs, 85 C, 1.98 V,
+       move both devices together. In the plan's circuit (one-off runs) Rz gm6 reached 3.01 at fs, 85 C, 1.98 V,
        IN = 1.0 V, and fell to 0.97 at the opposite crossing (sf, -40 C, 1.62 V, IN = 1.3 V), because
        the replica's gate node V1R sat up to 35 mV from V1.
      - High
@@ -70,7 +72,8 @@ worked through in simulation.
      - One-off run only (pending: servo_stability)
    * - The pair's inputs must stay in range: V1 runs from 0.6 V (ss_cold) to 1.4 V (ff_hot).
      - Medium
-     - Low-threshold PMOS inputs: the tail source keeps 0.20 V or more at ff_hot.
+     - Low-threshold PMOS inputs: the tail source keeps 0.20 V or more at ff_hot (one-off
+       operating-point run).
      - comp at every corner (rz_gm6 in range)
    * - In power-down the pair's tail, mirror and output nodes float, and the lvt pair leaks.
      - Medium
@@ -78,5 +81,5 @@ worked through in simulation.
      - pdfloat (0 nodes floating), supply (ipd 10.5 nA at ff_hot)
    * - An offset in the servo moves V1R from V1, and Rz with it.
      - Low
-     - V1 - V1R is 1 to 2 mV at every corner; 8 um^2 input devices.
+     - V1 - V1R is 1 to 2 mV at ss_cold and ff_hot (comp bench); 8 um^2 input devices.
      - comp (v1_minus_v1r_v); no mismatch run of the comp bench yet

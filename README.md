@@ -73,7 +73,7 @@ signoff/pending. Only SIGNOFF PASS is signed off.
 
 | pin | range | function | with PD high |
 |---|---|---|---|
-| VDD | 1.62 to 1.98 V | supply | no branch conducts; 10.5 nA at ff_hot |
+| VDD | 1.62 to 1.98 V | supply | no branch conducts; 10.5 nA at ff_hot (results above) |
 | VSS | 0 V | ground and substrate | |
 | IN | 1.0 to 1.3 V | non-inverting input, a MOS gate | tied to OUT by the clamp gate |
 | OUT | follows IN | drives the SAR's gate and Cs | held at IN |
@@ -107,7 +107,7 @@ and at VDD, no node ends more than 10 mV apart after 2 us.
 
 The V1, VZ and tail pull-ups are weak (0.42/4) on purpose: V1 rises over about a microsecond, so Cc
 does not kick OUT on PD entry. With switches of 1/0.15 OUT rose to 1.51 V at ss_cold against 1.37 V
-with the weak ones (a one-off run of the PD entry, IN = 1.3 V).
+with the weak ones (a one-off schematic run of the PD entry, IN = 1.3 V, not kept).
 
 ## The nulling resistor
 
@@ -119,7 +119,8 @@ ratio of two currents from one mirror and of two widths.
 
 Weak inversion makes Rz exponential in any error between V1R and V1. M6 is short (0.18 um) for the V1
 window, and its drain sits at OUT while M6R's drain sits at its own gate, so the two differ by up to
-30 mV across corners and input levels, which moved Rz gm6 over a factor of 3 to 4. The servo (a 5 uA
+30 mV across corners and input levels, which moved Rz gm6 over a factor of 3 to 4 (exploratory schematic
+runs before the servo, not kept). The servo (a 5 uA
 low-threshold PMOS pair comparing V1 and V1R, driving M7R's gate) removes that: V1R now follows V1 to
 within 2 mV (the comp bench's v1_minus_v1r_v at ss_cold and ff_hot, `signoff sim` on commit 1ef04ef), and Rz gm6 stays between 1.22 and 2.40 over every corner and crossing. Where Mz's gate
 runs out of headroom (MPR leaves saturation at ff_hot and fs_hot), GZ rises towards VDD and Rz moves to
@@ -131,6 +132,10 @@ diode model, at these areas, gives ngspice a false DC current of tens of microam
 
 ## Differences from the plan
 
+The "before" figures in this table come from exploratory schematic runs made while designing, which
+were not kept; the "after" figures are from the signoff run above (48 dB is psrr at ss_cold in its
+values).
+
 | plan | here | why |
 |---|---|---|
 | sardrv_comp ports VDD VSS V1 OUT NB PB PDX PDXB | VZ added as the ninth port | sardrv_clamp pulls VZ up in PD, and VZ is inside sardrv_comp |
@@ -139,6 +144,12 @@ diode model, at these areas, gives ngspice a false DC current of tens of microam
 | tail 60 uA, pair W L 30 um^2 | tail 80 uA, pair 20/0.5 in 0.5 um fingers | a lower tail node at IN = 1.3 V, ss_cold (PSRR there was 27 dB) |
 | mirror W L 20 um^2 at Vov 0.2 V | 16/1.5 at Vov 0.29 to 0.43 V | Vsg3 close to Vsg6, so M1 and M2 see equal Vds: PSRR 48 dB at ss_cold |
 | PD switches at minimum size | V1, VZ, tail pull-ups weak; PD buffer at L = 0.5 | no kick on PD entry; the 0.15 um inverter leaked 97 nA at ff_hot |
+
+## What the macro does not have
+
+The macro has no clock pin and no logic: PD acts through inverters and switches, so the sign-off's logic,
+Liberty and timing items have nothing to act on. No block is self-biased: every current comes from
+IBIAS, so there is no start-up circuit, and power-up is shown by the acquire bench's 1 us VDD ramp.
 
 ## Running it
 

@@ -2,7 +2,8 @@
 
 Each entry is a failure met while designing the first cut, with its cause and the fix. Figures are from
 the exploratory schematic simulations made while designing each fix (kit models, tt unless a corner is
-named), which were not kept; the current figures are in the README, from signoff run.
+named), which were not kept. The figures after each fix (48 dB and 40 dB of PSRR, Rz gm6 1.22 to 2.40,
+10.5 nA) are from signoff run on commit 1ef04ef, as in the README.
 
 ## M6 at 0.15 um made Rz leave its range by a factor of 15
 
@@ -75,3 +76,18 @@ the ports in the core's order.
 
 MS1 (2/0.15, gate at VDD) carried the 10 uA reference at Vgs = 0.93 V, right at its threshold at
 ss_cold, with 0.38 V across it. Fix: 8/0.15, 13 mV across it.
+
+## The planted fault stopped failing once the servo was in
+
+The first planted fault drew M6R with one finger instead of four, so that the replica ran at four times
+M6's current density and Rz gm6 went to 9 to 19. With the servo, M7R's current follows whatever M6R needs
+to sit at V1, so that slip no longer moves Rz. Fix: the fault now leaves Mzr's body on VSS, the default
+for an nfet, which the servo cannot correct (Rz gm6 0.15 at tt, 0.46 at ff_hot).
+
+## Bench decks that read nothing
+
+Four first decks printed empty figures: `gt` is a comparison keyword in ngspice's control language and
+cannot name a vector; `$level.txt` reads a variable named level.txt; `alterparam` takes a number, not an
+expression in braces; and a netlist `.meas` result is not a vector in the control block. Fix: other
+names, file names without the variable, a 0/1 parameter multiplied by vdd, and the measures in the
+control block. signoff reported each as a run with no value, so none passed silently.
