@@ -11,7 +11,7 @@ CELLS    := sardrv_bias sardrv_pair sardrv_stage2 sardrv_comp sardrv_clamp
 NETDIR   := build/netlist
 NETLISTS := $(CELLS:%=$(NETDIR)/%.spice)
 
-.PHONY: all netlist clean setup test acquire
+.PHONY: all netlist clean setup test acquire layout layout-png
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -45,6 +45,20 @@ test: netlist setup
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || exit 1; \
 	done
+
+# the drawn core: Magic writes build/layout/sardrv_core.mag, its device cells and the GDS
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+PYTHON_EXE ?= python3
+
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sardrv_core.tcl > build/layout/magic.log 2>&1 || \
+	  { tail -20 build/layout/magic.log >&2; exit 1; }
+	@grep -q '^sardrv_core: ' build/layout/magic.log || { tail -20 build/layout/magic.log >&2; exit 1; }
+	@test -s build/layout/sardrv_core.gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py build/layout/sardrv_core.gds doc/layout.png
 
 clean:
 	rm -rf build

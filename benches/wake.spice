@@ -9,14 +9,15 @@ vinsrc insrc 0 pwl(0 1.0 6u 1.0 6.001u 1.3)
 vpdsrc pdsrc 0 pwl(0 0 0.5u 0 0.501u {vdd} 3u {vdd} 3.001u 0 5u 0 5.001u {vdd} 8u {vdd} 8.001u 0)
 vphisrc phisrc 0 0
 vphibsrc phibsrc 0 {vdd}
-xdut vdd vss in out pd ibias sardriverbuffer
+* The core stands in the deck itself (INN tied to OUT), so that its inner nets keep their names once drawn.
+xdut vdd vss in out out pd ibias sardrv_core
 
 .control
 set noaskquit
 set wr_singlescale
 set wr_vecnames
-save pdsrc pd out in
+save pdsrc pd out in vdd xdut.v1 xdut.vz xdut.xcomp.v1r xdut.xcomp.st xdut.xcomp.h
 tran 0.1n 9.5u
-wrdata wake.txt v(pd) v(out)
+wrdata wake.txt v(pd) v(out) v(vdd) v(xdut.xcomp.v1r) v(xdut.xcomp.st) v(xdut.xcomp.h) v(xdut.v1) v(xdut.vz)
 .endc
 .end

@@ -122,14 +122,14 @@ spiceprefix=X
 }
 N 967 120 967 100 {lab=VDD}
 C {devices/lab_pin.sym} 967 100 0 1 {name=l17 sig_type=std_logic lab=VDD}
-N 967 180 967 200 {lab=PB}
-C {devices/lab_pin.sym} 967 200 0 1 {name=l18 sig_type=std_logic lab=PB}
+N 967 180 967 200 {lab=PBD}
+C {devices/lab_pin.sym} 967 200 0 1 {name=l18 sig_type=std_logic lab=PBD}
 N 927 150 907 150 {lab=PB}
 C {devices/lab_pin.sym} 907 150 0 0 {name=l19 sig_type=std_logic lab=PB}
 N 967 150 1067 150 {lab=VDD}
 C {devices/lab_pin.sym} 1067 150 0 1 {name=l20 sig_type=std_logic lab=VDD}
 T {5 uA} 959 92 0 1 0.25 0.25 {layer=5}
-T {PB diode, 4/1 fingers: low Vdsat for the replica's Ir source (MPR copies it)} 1137 142 0 0 0.25 0.25 {}
+T {PB diode, 4/1 fingers: low Vdsat for the replica's Ir source (MPR copies it); its drain reaches PB through MSP} 1137 142 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 947 310 0 0 {name=MBN
 W=8
 L=1
@@ -225,7 +225,7 @@ C {devices/lab_pin.sym} 907 880 0 0 {name=l35 sig_type=std_logic lab=PDX}
 N 967 880 1067 880 {lab=VSS}
 C {devices/lab_pin.sym} 1067 880 0 1 {name=l36 sig_type=std_logic lab=VSS}
 T {NB to VSS in PD: every NB mirror off} 1137 872 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 947 1040 0 0 {name=MS3
+C {sky130_fd_pr/nfet_01v8.sym} 947 1040 0 0 {name=MS3
 W=1
 L=0.15
 nf=1
@@ -236,15 +236,38 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-N 967 1010 967 990 {lab=VDD}
-C {devices/lab_pin.sym} 967 990 0 1 {name=l37 sig_type=std_logic lab=VDD}
-N 967 1070 967 1090 {lab=PB}
-C {devices/lab_pin.sym} 967 1090 0 1 {name=l38 sig_type=std_logic lab=PB}
-N 927 1040 907 1040 {lab=PDXB}
-C {devices/lab_pin.sym} 907 1040 0 0 {name=l39 sig_type=std_logic lab=PDXB}
-N 967 1040 1067 1040 {lab=VDD}
-C {devices/lab_pin.sym} 1067 1040 0 1 {name=l40 sig_type=std_logic lab=VDD}
-T {PB to VDD in PD} 1137 1032 0 0 0.25 0.25 {}
+N 967 1010 967 990 {lab=PB}
+C {devices/lab_pin.sym} 967 990 0 1 {name=l37 sig_type=std_logic lab=PB}
+N 967 1070 967 1090 {lab=VSS}
+C {devices/lab_pin.sym} 967 1090 0 1 {name=l38 sig_type=std_logic lab=VSS}
+N 927 1040 907 1040 {lab=PDX}
+C {devices/lab_pin.sym} 907 1040 0 0 {name=l39 sig_type=std_logic lab=PDX}
+N 967 1040 1067 1040 {lab=VSS}
+C {devices/lab_pin.sym} 1067 1040 0 1 {name=l40 sig_type=std_logic lab=VSS}
+T {PB to VSS in PD: the PB pfets (MBP, MPR, MST) sit fully on with no Vds, so at wake PB rises to its level in a few ns instead of being pulled down by 5 uA over 150 ns} 1137 1032 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 947 1200 0 0 {name=MSP
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 967 1170 967 1150 {lab=PBD}
+C {devices/lab_pin.sym} 967 1150 0 1 {name=l41 sig_type=std_logic lab=PBD}
+N 967 1230 967 1250 {lab=PB}
+C {devices/lab_pin.sym} 967 1250 0 1 {name=l42 sig_type=std_logic lab=PB}
+N 927 1200 907 1200 {lab=PDXB}
+C {devices/lab_pin.sym} 907 1200 0 0 {name=l43 sig_type=std_logic lab=PDXB}
+N 967 1200 1067 1200 {lab=VSS}
+C {devices/lab_pin.sym} 1067 1200 0 1 {name=l44 sig_type=std_logic lab=VSS}
+T {opens the PB diode in PD (MBP then holds PBD at VDD); in its drain, so its drop does not move the mirror; nfet so it conducts at PB = 0.7 V on 1.62 V (ss_cold)} 1137 1192 0 0 0.25 0.25 {}

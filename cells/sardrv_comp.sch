@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 260 200 0 1 {name=l2 sig_type=std_logic lab=OUT}
 T {Cc 2.6 pF: GBW = gm1/(2 pi Cc), 31 MHz at tt; top plate VZ, bottom (substrate side) OUT} 510 142 0 0 0.25 0.25 {}
 T {nulling resistor} 200 260 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 400 0 0 {name=MZ
-W=240
+W=216
 L=0.5
 nf=48
 mult=1
@@ -43,7 +43,7 @@ N 240 400 220 400 {lab=GZ}
 C {devices/lab_pin.sym} 220 400 0 0 {name=l5 sig_type=std_logic lab=GZ}
 N 280 400 380 400 {lab=V1}
 C {devices/lab_pin.sym} 380 400 0 1 {name=l6 sig_type=std_logic lab=V1}
-T {Rz: triode at Vds = 0, gate from the replica; Rz gm6 1.2-2.4 over corners; body V1, own p-well (R3)} 510 392 0 0 0.25 0.25 {}
+T {Rz: triode at Vds = 0, gate from the replica; 216 um against Mzr's 20 sets Rz gm6 near 1.35 at tt, so the sf_hot crossing keeps 1.05 under mismatch; body V1, own p-well (R3)} 510 392 0 0 0.25 0.25 {}
 T {Mz's p-well junction (about 130 fF to the deep n-well at VDD) is an estimated load on V1 in sardrv_core} 200 510 0 0 0.25 0.25 {}
 T {replica} 1390 10 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1450 150 0 0 {name=MPR
@@ -118,8 +118,8 @@ N 1470 470 1570 470 {lab=VDD}
 C {devices/lab_pin.sym} 1570 470 0 1 {name=l24 sig_type=std_logic lab=VDD}
 T {18 uA (tt)} 1462 412 0 1 0.25 0.25 {layer=5}
 T {replica of M6: 8 of its 64 fingers; the servo sets its current so that V1R = VDD - Vsg6 = V1} 1640 462 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1450 630 0 0 {name=M7R
-W=32
+C {sky130_fd_pr/nfet_01v8.sym} 1450 630 0 0 {name=M7RA
+W=20
 L=1
 nf=4
 mult=1
@@ -136,12 +136,12 @@ N 1470 600 1470 580 {lab=V1R}
 C {devices/lab_pin.sym} 1470 580 0 1 {name=l25 sig_type=std_logic lab=V1R}
 N 1470 660 1470 680 {lab=VSS}
 C {devices/lab_pin.sym} 1470 680 0 1 {name=l26 sig_type=std_logic lab=VSS}
-N 1430 630 1410 630 {lab=H}
-C {devices/lab_pin.sym} 1410 630 0 0 {name=l27 sig_type=std_logic lab=H}
+N 1430 630 1410 630 {lab=NB}
+C {devices/lab_pin.sym} 1410 630 0 0 {name=l27 sig_type=std_logic lab=NB}
 N 1470 630 1570 630 {lab=VSS}
 C {devices/lab_pin.sym} 1570 630 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {23 uA (tt)} 1462 572 0 1 0.25 0.25 {layer=5}
-T {replica sink, 4 units wide; its gate comes from the servo (15 to 31 uA over the corners, M6R's current + Ir)} 1640 622 0 0 0.25 0.25 {}
+T {12.5 uA} 1462 572 0 1 0.25 0.25 {layer=5}
+T {replica sink, fixed part on NB: 2.5 units, below the 15 uA that M6R + Ir need at the lightest corner, so V1R starts near V1 at wake with NB and the servo only trims} 1640 622 0 0 0.25 0.25 {}
 T {power-down switches} 1390 740 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1450 880 0 0 {name=MS6
 W=1
@@ -215,9 +215,9 @@ C {devices/lab_pin.sym} 2630 150 0 1 {name=l103 sig_type=std_logic lab=VDD}
 T {5 uA} 2522 92 0 1 0.25 0.25 {layer=5}
 T {servo tail: 5 uA, copy of the PB diode} 2700 142 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2510 310 0 0 {name=MSA
-W=8
-L=1
-nf=1
+W=32
+L=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -237,11 +237,11 @@ C {devices/lab_pin.sym} 2470 310 0 0 {name=l106 sig_type=std_logic lab=V1}
 N 2530 310 2630 310 {lab=ST}
 C {devices/lab_pin.sym} 2630 310 0 1 {name=l107 sig_type=std_logic lab=ST}
 T {2.5 uA} 2522 252 0 1 0.25 0.25 {layer=5}
-T {senses V1; lvt keeps the pair on with V1 up to VDD - 0.5 V (ff_hot)} 2700 302 0 0 0.25 0.25 {}
+T {senses V1; lvt keeps the pair on with V1 up to VDD - 0.5 V (ff_hot); 64 um^2 a device for matching (S1): offset sigma 1.8 mV, 5.1 mV at 8 um^2} 2700 302 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2510 470 0 0 {name=MSB
-W=8
-L=1
-nf=1
+W=32
+L=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -261,11 +261,11 @@ C {devices/lab_pin.sym} 2470 470 0 0 {name=l110 sig_type=std_logic lab=V1R}
 N 2530 470 2630 470 {lab=ST}
 C {devices/lab_pin.sym} 2630 470 0 1 {name=l111 sig_type=std_logic lab=ST}
 T {2.5 uA} 2522 412 0 1 0.25 0.25 {layer=5}
-T {senses V1R; 8 um^2 a device keeps the servo's offset to a few mV} 2700 462 0 0 0.25 0.25 {}
+T {senses V1R; the same 32/2 as MSA, a separate instance so each draws its own mismatch} 2700 462 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2510 630 0 0 {name=MLA
-W=2
-L=2
-nf=1
+W=8
+L=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -284,11 +284,11 @@ N 2490 630 2470 630 {lab=HD}
 C {devices/lab_pin.sym} 2470 630 0 0 {name=l114 sig_type=std_logic lab=HD}
 N 2530 630 2630 630 {lab=VSS}
 C {devices/lab_pin.sym} 2630 630 0 1 {name=l115 sig_type=std_logic lab=VSS}
-T {mirror diode on the V1R side: V1R above V1 raises H} 2700 622 0 0 0.25 0.25 {}
+T {mirror diode on the V1R side: V1R above V1 raises H; 32 um^2 at W/L = 2 keeps the mirror's share of the offset small at a mirror pole above 10 MHz} 2700 622 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2510 790 0 0 {name=MLB
-W=2
-L=2
-nf=1
+W=8
+L=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -307,7 +307,7 @@ N 2490 790 2470 790 {lab=HD}
 C {devices/lab_pin.sym} 2470 790 0 0 {name=l118 sig_type=std_logic lab=HD}
 N 2530 790 2630 790 {lab=VSS}
 C {devices/lab_pin.sym} 2630 790 0 1 {name=l119 sig_type=std_logic lab=VSS}
-T {mirror output; H drives M7R, whose gate is the servo's dominant pole} 2700 782 0 0 0.25 0.25 {}
+T {mirror output, the same 8/4 as MLA; H drives M7RB} 2700 782 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1450 1200 0 0 {name=MS10
 W=1
 L=0.15
@@ -330,7 +330,7 @@ N 1430 1200 1410 1200 {lab=PDX}
 C {devices/lab_pin.sym} 1410 1200 0 0 {name=l122 sig_type=std_logic lab=PDX}
 N 1470 1200 1570 1200 {lab=VSS}
 C {devices/lab_pin.sym} 1570 1200 0 1 {name=l123 sig_type=std_logic lab=VSS}
-T {H to VSS in PD: M7R off} 1640 1192 0 0 0.25 0.25 {}
+T {H to VSS in PD: M7RB off} 1640 1192 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1450 1360 0 0 {name=MS11
 W=1
 L=0.15
@@ -354,7 +354,7 @@ C {devices/lab_pin.sym} 1410 1360 0 0 {name=l126 sig_type=std_logic lab=PDX}
 N 1470 1360 1570 1360 {lab=VSS}
 C {devices/lab_pin.sym} 1570 1360 0 1 {name=l127 sig_type=std_logic lab=VSS}
 T {servo mirror node to VSS in PD (R9)} 1640 1352 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1450 1520 0 0 {name=MS12
+C {sky130_fd_pr/pfet_01v8.sym} 1450 1520 0 0 {name=MS12
 W=1
 L=0.15
 nf=1
@@ -365,15 +365,45 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1470 1490 1470 1470 {lab=VDD}
+C {devices/lab_pin.sym} 1470 1470 0 1 {name=l200 sig_type=std_logic lab=VDD}
+N 1470 1550 1470 1570 {lab=ST}
+C {devices/lab_pin.sym} 1470 1570 0 1 {name=l201 sig_type=std_logic lab=ST}
+N 1430 1520 1410 1520 {lab=PDXB}
+C {devices/lab_pin.sym} 1410 1520 0 0 {name=l202 sig_type=std_logic lab=PDXB}
+N 1470 1520 1570 1520 {lab=VDD}
+C {devices/lab_pin.sym} 1570 1520 0 1 {name=l203 sig_type=std_logic lab=VDD}
+T {servo tail node to VDD in PD: at wake ST only falls, following V1 down, so it can neither leave the rails nor kick V1R above VDD (S2)} 1640 1512 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2510 950 0 0 {name=M7RB
+W=16
+L=1
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 1470 1490 1470 1470 {lab=ST}
-C {devices/lab_pin.sym} 1470 1470 0 1 {name=l100 sig_type=std_logic lab=ST}
-N 1470 1550 1470 1570 {lab=VSS}
-C {devices/lab_pin.sym} 1470 1570 0 1 {name=l101 sig_type=std_logic lab=VSS}
-N 1430 1520 1410 1520 {lab=PDX}
-C {devices/lab_pin.sym} 1410 1520 0 0 {name=l102 sig_type=std_logic lab=PDX}
-N 1470 1520 1570 1520 {lab=VSS}
-C {devices/lab_pin.sym} 1570 1520 0 1 {name=l103 sig_type=std_logic lab=VSS}
-T {servo tail node to VSS in PD: with H and HD also low, MSA and MSB see no Vds (leakage)} 1640 1512 0 0 0.25 0.25 {}
+N 2530 920 2530 900 {lab=V1R}
+C {devices/lab_pin.sym} 2530 900 0 1 {name=l204 sig_type=std_logic lab=V1R}
+N 2530 980 2530 1000 {lab=VSS}
+C {devices/lab_pin.sym} 2530 1000 0 1 {name=l205 sig_type=std_logic lab=VSS}
+N 2490 950 2470 950 {lab=H}
+C {devices/lab_pin.sym} 2470 950 0 0 {name=l206 sig_type=std_logic lab=H}
+N 2530 950 2630 950 {lab=VSS}
+C {devices/lab_pin.sym} 2630 950 0 1 {name=l207 sig_type=std_logic lab=VSS}
+T {7.5 uA (tt)} 2522 892 0 1 0.25 0.25 {layer=5}
+T {replica sink, servo part: 2 units; trims M7RA's fixed 12.5 uA to what M6R + Ir need (15 to 31 uA over the corners)} 2700 942 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2530 1110 0 0 {name=CH model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+N 2530 1080 2530 1060 {lab=H}
+C {devices/lab_pin.sym} 2530 1060 0 1 {name=l208 sig_type=std_logic lab=H}
+N 2530 1140 2530 1160 {lab=VSS}
+C {devices/lab_pin.sym} 2530 1160 0 1 {name=l209 sig_type=std_logic lab=VSS}
+T {servo's dominant pole at H, about 0.37 pF: the 64 um^2 pair on V1R and the 8/4 mirror put two poles near 20 to 50 MHz, and without it V1R overshot 50 % (servo bench, tt)} 2700 1102 0 0 0.25 0.25 {}

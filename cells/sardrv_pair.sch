@@ -13,10 +13,10 @@ C {devices/ipin.sym} 0 200 0 0 {name=p6 lab=NB}
 C {devices/ipin.sym} 0 240 0 0 {name=p7 lab=PDX}
 C {devices/ipin.sym} 0 280 0 0 {name=p8 lab=PDXB}
 T {mirror load} 200 10 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 150 0 0 {name=M3
-W=16
-L=1.5
-nf=2
+C {sky130_fd_pr/pfet_01v8.sym} 260 150 0 0 {name=M3
+W=368
+L=0.22
+nf=46
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -24,7 +24,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 N 280 120 280 100 {lab=VDD}
@@ -35,12 +35,12 @@ N 240 150 220 150 {lab=N1}
 C {devices/lab_pin.sym} 220 150 0 0 {name=l3 sig_type=std_logic lab=N1}
 N 280 150 380 150 {lab=VDD}
 C {devices/lab_pin.sym} 380 150 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {40 uA} 272 92 0 1 0.25 0.25 {layer=5}
-T {lvt mirror (R1), W/L ~ 11: Vsg3 ~ Vsg6 at ss_cold, so N1 ~ V1 and M1, M2 see equal Vds where the window is tightest (PSRR)} 450 142 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 310 0 0 {name=M4
-W=16
-L=1.5
-nf=2
+T {65 uA} 272 92 0 1 0.25 0.25 {layer=5}
+T {standard pfet like M6, L and W set for Vsg3 = Vsg6: N1 tracks V1 over process and temperature, so M1 and M2 see equal Vds (window and PSRR at the sf crossings)} 450 142 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 310 0 0 {name=M4
+W=368
+L=0.22
+nf=46
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -48,7 +48,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 N 280 280 280 260 {lab=VDD}
@@ -59,13 +59,13 @@ N 240 310 220 310 {lab=N1}
 C {devices/lab_pin.sym} 220 310 0 0 {name=l7 sig_type=std_logic lab=N1}
 N 280 310 380 310 {lab=VDD}
 C {devices/lab_pin.sym} 380 310 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {40 uA} 272 252 0 1 0.25 0.25 {layer=5}
-T {mirror output, same as M3; W L = 24 um^2 for offset} 450 302 0 0 0.25 0.25 {}
+T {65 uA} 272 252 0 1 0.25 0.25 {layer=5}
+T {mirror output, same as M3; W L = 81 um^2 for offset} 450 302 0 0 0.25 0.25 {}
 T {input pair} 200 420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 560 0 0 {name=M1
-W=20
-L=0.5
-nf=40
+W=24
+L=1
+nf=48
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -84,12 +84,12 @@ N 240 560 220 560 {lab=INN}
 C {devices/lab_pin.sym} 220 560 0 0 {name=l11 sig_type=std_logic lab=INN}
 N 280 560 380 560 {lab=VSS}
 C {devices/lab_pin.sym} 380 560 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {40 uA} 272 502 0 1 0.25 0.25 {layer=5}
-T {diode side; W L = 10 um^2 (pair 1.4 mV sigma, 30 mismatch seeds); 0.5 um fingers raise Vt for the V1 window} 450 552 0 0 0.25 0.25 {}
+T {65 uA} 272 502 0 1 0.25 0.25 {layer=5}
+T {diode side; W/L 24 in 0.5 um fingers (narrow-width Vt): Vgs1 keeps the tail node 40 mV inside the window at the sf cold crossing, IN = 1.3 V} 450 552 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 720 0 0 {name=M2
-W=20
-L=0.5
-nf=40
+W=24
+L=1
+nf=48
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -108,13 +108,13 @@ N 240 720 220 720 {lab=INP}
 C {devices/lab_pin.sym} 220 720 0 0 {name=l15 sig_type=std_logic lab=INP}
 N 280 720 380 720 {lab=VSS}
 C {devices/lab_pin.sym} 380 720 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {40 uA} 272 662 0 1 0.25 0.25 {layer=5}
-T {same as M1; Vgs 0.85 V at ss_cold keeps T low enough for M2 at IN = 1.3 V (R1)} 450 712 0 0 0.25 0.25 {}
+T {65 uA} 272 662 0 1 0.25 0.25 {layer=5}
+T {same as M1; W L = 24 um^2 for offset} 450 712 0 0 0.25 0.25 {}
 T {tail} 200 830 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 970 0 0 {name=M5
-W=128
+W=208
 L=1
-nf=16
+nf=26
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -133,8 +133,8 @@ N 240 970 220 970 {lab=NB}
 C {devices/lab_pin.sym} 220 970 0 0 {name=l19 sig_type=std_logic lab=NB}
 N 280 970 380 970 {lab=VSS}
 C {devices/lab_pin.sym} 380 970 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {80 uA} 272 912 0 1 0.25 0.25 {layer=5}
-T {16 units = 80 uA: gm1 for GBW ~ 32 MHz; weak inversion, saturated at T = 0.2 V (IN = 1.0 V, ss_cold)} 450 962 0 0 0.25 0.25 {}
+T {130 uA} 272 912 0 1 0.25 0.25 {layer=5}
+T {26 units = 130 uA: lowers the tail node for the window at IN = 1.3 V and keeps the UGB at 28 MHz at ss_hot; saturated at T = 0.18 V (IN = 1.0 V, slow NMOS cold)} 450 962 0 0 0.25 0.25 {}
 T {power-down switches} 1141 10 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1201 150 0 0 {name=MS4
 W=1

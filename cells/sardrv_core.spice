@@ -1,0 +1,15 @@
+* sardrv_core: the amplifier core, five leaf cells as drawn in layout/sardrv_core.tcl (no wire loads)
+
+.include ../build/netlist/sardrv_bias.spice
+.include ../build/netlist/sardrv_pair.spice
+.include ../build/netlist/sardrv_stage2.spice
+.include ../build/netlist/sardrv_comp.spice
+.include ../build/netlist/sardrv_clamp.spice
+
+.subckt sardrv_core VDD VSS INP INN OUT PD IBIAS
+xbias VDD VSS IBIAS PD NB PB PDX PDXB sardrv_bias
+xpair VDD VSS INP INN V1 NB PDX PDXB sardrv_pair
+xstage2 VDD VSS V1 OUT NB sardrv_stage2
+xcomp VDD VSS V1 OUT NB PB PDX PDXB VZ sardrv_comp
+xclamp VDD VSS INP OUT V1 VZ PDX PDXB sardrv_clamp
+.ends

@@ -1,0 +1,190 @@
+# Design failures
+
+Each entry is a failure met while designing the first cut, with its cause and the fix. Figures are from
+the exploratory schematic simulations made while designing each fix (kit models, tt unless a corner is
+named), which were not kept. The figures after each fix (48 dB and 40 dB of PSRR, Rz gm6 1.22 to 2.40,
+10.5 nA) are from signoff run on commit 1ef04ef, as in the README.
+
+## M6 at 0.15 um made Rz leave its range by a factor of 15
+
+The first M6 followed the plan (72/0.15, Vov about 0.1 V). Rz gm6 came out between 1 and 15 over the
+corners and input levels, and the phase margin fell to 44 deg at ff_hot, IN = 1.0 V. At 0.15 um the
+pfet's intrinsic gain is about 5, so V1 (M6's gate, drain at OUT) sat up to 100 mV away from V1R (the
+diode-connected replica). Fix: L = 0.18 um, where the intrinsic gain is 15 to 20, and the servo below.
+
+## The V1 window closed at ss_cold, IN = 1.3 V
+
+With the pair at W/L = 400 and M6 at 180 uA, M2's Vds was 63 mV at ss_cold, IN = 1.3 V, VDD = 1.61 V:
+the tail node sat at 0.50 V and V1 at 0.565 V. Standard-threshold M6 needs Vsg6 below about 1.0 V there.
+Fix: M6 384/0.18 at 120 uA (Vsg6 0.97 V at ss_cold), tail 80 uA, and the pair at 20/0.5 in 0.5 um
+fingers, whose narrow-channel threshold lowers the tail node by about 30 mV.
+
+## PSRR at 100 kHz was 27 dB at ss_cold, IN = 1.3 V
+
+M2 at Vds = 0.12 V had gds2 = 33 uS against gm2 = 0.65 mS, and with a fixed tail node the supply moves
+M2's Vds: the input-referred supply error is about gds2/gm2. M1's Vds was 0.27 V, so the mirror did not
+cancel it. Fix: the window fix above, and the mirror resized (lvt 16/1.5) so that Vsg3 is close to Vsg6
+at every corner. N1 then sits at V1, M1 and M2 see the same Vds, and their gds changes cancel in the
+mirror: 48 dB at ss_cold, 40 dB at ss_hot.
+
+## Mz was six times too narrow
+
+The first Mz (20/0.5, against Mzr 10/0.5) gave Rz gm6 = 8.6. In weak inversion Mz's conductance at
+Vds = 0 is about (Wz/Wzr) Ir / (n UT), so the width ratio had to be about 12. Fix: Mz 240/0.5, Mzr
+20/0.5.
+
+## The replica sink was sized with the wrong ratio
+
+The first sizing script counted M6R's fingers twice, and M7R came out at 13 units instead of 4. V1R sat
+90 mV below V1 and Rz gm6 read 50 to 190. The first corner sweep showed it; the sink was recounted.
+
+## A stronger Mzr made the spread worse
+
+To make Rz less than exponential in the V1R error, Mzr was tried at 2/0.5 and 1/0.5 (moderate
+inversion). The spread of Rz gm6 grew from 4 to 6 to 10, because GZ then ran into VDD at every hot
+corner. Mzr went back to weak inversion.
+
+## The replica's drain voltage still moved Rz by a factor of 3 to 4
+
+With M6 at 0.18 um, V1 - V1R still ranged from -35 mV (sf cold, IN = 1.3 V) to +30 mV (ff hot,
+IN = 1.0 V), because M6's drain sits at OUT and M6R's at its own gate. With Mzr in weak inversion that is
+a factor of 3 to 4 in Rz, and Rz gm6 fell to 0.97 at the sf cold crossing. No sizing of Mz could fit
+both ends into 1.05 to 3. Fix: a servo (lvt PMOS pair, 5 uA, mirror load) that drives M7R's gate so
+that V1R equals V1. V1 - V1R is now 1 to 2 mV and Rz gm6 is 1.22 to 2.40 over every corner and
+crossing.
+
+## The kit's pw2dn diode puts a false current into V1
+
+Mz's isolated p-well junction was first drawn as the kit's sky130_fd_pr__model__parasitic__diode_pw2dn
+(area in um^2). Its series resistance divided by the area leaves about 2.5e-12 ohm, and ngspice then
+finds a false DC current of about 61 uA into V1: OUT sat at 1.33 V for IN = 1.15 V. Fix: the junction is
+an estimated 128 fF load on V1 in sardrv_core.
+
+## The PD buffer leaked 97 nA at ff_hot
+
+In PD the input inverter's pfet (2/0.15) sees Vgs = 0 and the whole supply, and leaked 97 nA at ff_hot;
+the servo's lvt pair, pulled to VDD at the tail and to VSS at the drains, leaked 19 nA more. Power-down
+current was 125 nA against the 100 nA stretch limit. Fix: the PD buffer at L = 0.5 um, and the servo's
+tail node pulled to VSS in PD so that its pair has no Vds: 10.5 nA at ff_hot.
+
+## The loop bench connected the core's ports in the wrong order
+
+The first loop deck passed OUT and INN swapped to sardrv_core, and read a flat loop gain of -6 dB. Fix:
+the ports in the core's order.
+
+## The IBIAS switch was not a switch at ss_cold
+
+MS1 (2/0.15, gate at VDD) carried the 10 uA reference at Vgs = 0.93 V, right at its threshold at
+ss_cold, with 0.38 V across it. Fix: 8/0.15, 13 mV across it.
+
+## The planted fault stopped failing once the servo was in
+
+The first planted fault drew M6R with one finger instead of four, so that the replica ran at four times
+M6's current density and Rz gm6 went to 9 to 19. With the servo, M7R's current follows whatever M6R needs
+to sit at V1, so that slip no longer moves Rz. Fix: the fault now leaves Mzr's body on VSS, the default
+for an nfet, which the servo cannot correct (Rz gm6 0.15 at tt, 0.46 at ff_hot).
+
+## Bench decks that read nothing
+
+Four first decks printed empty figures: `gt` is a comparison keyword in ngspice's control language and
+cannot name a vector; `$level.txt` reads a variable named level.txt; `alterparam` takes a number, not an
+expression in braces; and a netlist `.meas` result is not a vector in the control block. Fix: other
+names, file names without the variable, a 0/1 parameter multiplied by vdd, and the measures in the
+control block. signoff reported each as a run with no value, so none passed silently.
+
+## Neighbouring PMOS wells closer than the n-well spacing
+
+The first drawn core placed each PMOS with its own generated n-well, 0.6 um from the next one. KLayout
+and Magic both flagged nwell.2a (1.27 um) between every pair of neighbours, and Magic hvi.5 as well.
+Fix: where two neighbouring PMOS share a body net, layout/sardrv_core.tcl paints n-well across the gap,
+so that the row is one well; the servo pair, whose body is ST, keeps its own well 2.5 um away.
+
+## Two terminals of one net landing side by side in a channel
+
+Where the tail M5 (drains going up) sits under the input pair (sources going down), drains and sources
+of net T reached the same channel track 0.1 to 0.4 um apart, each with its own via2: three m2.2 and one
+via2.2 errors. Fix: a terminal closer than 0.7 um to a via of its own net shares that via through an m2
+jog on the track.
+
+## A metal4 drop counted as a metal2 terminal
+
+Cc's plates come down to channel 1 in metal4, but the first script listed OUT as arriving from above
+there, which put OUT's track above T's; the script's own check then stopped on an M7 drain running into
+a pair source at x = 79.4 um. Fix: the metal4 drops get their tracks after the metal2 terminals are
+sorted, since metal4 crosses metal2 freely.
+
+## The drawn servo fell behind the schematic
+
+LVS of the drawn core against the leaf netlists of the day failed on sizes alone: the servo pair had
+grown to 32/2 (four fingers) and its mirror to 8/4 (two fingers) while the layout still held 8/1 and 2/2.
+Fix: the size table at the top of layout/sardrv_core.tcl follows the netlists, and the pair and mirror
+are drawn as common-centroid units (A B B A) of two fingers and one finger.
+
+## The servo's own offset pushed Rz gm6 below 1.05
+
+Rz changes by a factor e for each 51 mV of V1 - V1R, so the servo's input offset reaches Rz directly.
+With a pair of 8/1 and a mirror of 2/2 the offset (V1 - V1R at IN = 1.15 V) had a sigma of 5.1 mV, and
+Rz gm6 fell to 1.02 at tt and 1.00 at the sf_hot crossing in 50 fixed-seed samples (comp bench,
+`signoff sim --samples 50`, schematic, with the pair and stage 2 of commit 7265cc5). Fix: the servo pair
+at 32/2 and the mirror at 8/4, each a separate instance: sigma 1.86 mV, and the lowest Rz gm6 over the
+samples is 1.24 at tt and 1.20 at sf_hot.
+
+## The larger servo pair made its loop ring
+
+The 64 um^2 pair puts about 0.5 pF of gate on V1R, and the 8/4 mirror's pole fell to about 15 MHz, both
+close to the servo's crossover. A 100 nA step into H then overshot by 47 to 54 % in V1R (servo bench,
+tt). Fix: a 13 x 13 um MIM (about 0.37 pF) from H to VSS as the servo's dominant pole: 2.5 to 3.1 % at
+tt and at most 2.9 % at the four corners. A MIM rather than a MOS capacitor, because H sits near an nfet
+threshold and a MOS capacitor there would be in depletion at some corners.
+
+## The servo started last and drove V1R above VDD at wake
+
+ST was held at VSS in power-down. When PD fell, V1 dropped by 0.75 V through MSA's gate capacitance
+while the pair was still off and dragged ST to -0.5 V (-0.59 V at ss_cold); when the servo's tail then
+charged ST, MSB's gate capacitance lifted V1R 0.43 V above VDD, forward-biasing the replica's drain
+junctions, and the late V1R swing kicked OUT through Mz's gate (wake bench, tt, ss_cold, ss_hot, ff_hot).
+Fix: ST is held at VDD in power-down, so at wake it only falls, following V1 down, and the replica's sink
+is split into a fixed part on NB (M7RA, 12.5 uA) and a servo part (M7RB), so that V1R comes down with V1
+as soon as NB rises and the servo only trims. V1R - VDD is now at most 0.043 V and ST at least 0.78 V
+after PD falls at every corner. The cost is leakage of the larger pair with its tail at VDD and its
+drains at VSS: power-down current at ff_hot went from 10.5 nA to 31 nA (supply bench), under the
+100 nA stretch limit.
+
+## PB came up last at wake
+
+PB was pulled to VDD in power-down and then discharged by the 5 uA of MBN into the gates of MBP, MPR
+and MST (about 0.8 pF): it reached its level only about 140 ns after PD fell, after V1 had already
+settled. Until then the replica had no Ir and the servo no tail current, GZ followed V1R down, Mz was off
+and VZ floated with OUT; when Ir arrived Mz turned on and VZ dumped Cc's charge into V1, which pulled OUT
+down a second time at about 170 ns (wake bench waveform, tt). Fix: PB is held at VSS in power-down with
+the PB diode's drain opened by a switch (MSP), so that MBP, MPR and MST sit fully on with no Vds, and at
+wake PB rises to its level within about 10 ns.
+
+## Removing the servo's systematic offset lowered Rz gm6
+
+The first servo left V1 about 1 to 2 mV above V1R, which raised Rz by 3 to 4 %. With the resized servo
+and the split sink the residual is below 0.2 mV at tt, so Rz gm6 at the sf_hot crossing fell to 1.20 and
+the mismatch samples there to 1.04. Fix: Mz at 216 um instead of 240 um, which raises Rz by 11 %: Rz gm6
+is 1.35 at sf_hot (1.20 in the worst mismatch sample) and at most 2.69 at fs_hot_high, against 3.
+
+## Cc's inner plate cannot be held near OUT in power-down
+
+OUT still falls by about 1 V when PD falls with the SAR's gate open (0.98 to 1.29 V of excursion over the
+corners, wake bench). In power-down V1 and VZ sit at VDD and Cc holds VDD - IN; at wake V1 and VZ fall to
+about 1.05 V, and OUT, with little capacitance besides Cc, follows VZ until M6 conducts. Holding VZ near
+OUT in power-down would leave little charge to move, but Mz's isolated p-well is tied to V1, which must
+be at VDD in power-down to keep M6 off, so VZ at IN would forward-bias that well's junction by VDD - IN
+(0.3 to 1 V). Moving Mz's gate to its own switched node held at VSS does not help either: by estimate, at wake that
+node must be charged from GZ by Ir (5 uA into about 1 pF of gate), which would leave Cc disconnected for
+about 300 ns. The excursion is not reduced. The wake-up time moved from 0.233 us to 0.232 us at tt and from 0.268 us to
+0.259 us at ss_cold (wake bench, schematic).
+
+## No room for the VSS spine
+
+The first drawn core kept its twenty spines (the metal4 verticals that join a net's tracks in several
+channels) in a 25 um field at the left edge. Moving each spine next to its own terminals took 17 um off
+the width, but the first try stopped with no room for VSS: it kept every extended track 1.8 um from both
+MIM boxes, and the only VSS track in the channel under CH is CH's own bottom-plate drop, under CH.
+Fix: only Cc, which stands beside two channels, limits how far a track may be extended (capm.11,
+1.34 um from unrelated metal3); a MIM that sits in a row is 1.25 um beyond the channel's top track by
+its box, and its capacitor edge lies further in.
