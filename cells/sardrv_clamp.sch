@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 380 150 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {V1 to VDD in PD (M6 off); weak: V1 rises over ~1 us so Cc cannot kick OUT above VDD} 450 142 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 310 0 0 {name=MS9
 W=0.42
-L=4
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -58,7 +58,7 @@ N 240 310 220 310 {lab=PDXB}
 C {devices/lab_pin.sym} 220 310 0 0 {name=l7 sig_type=std_logic lab=PDXB}
 N 280 310 380 310 {lab=VDD}
 C {devices/lab_pin.sym} 380 310 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {VZ to VDD in PD (R9); weak for the same reason} 450 302 0 0 0.25 0.25 {}
+T {VZ to VDD in PD (R9); weak for the same reason, L = 2 so that Cc (2.6 pF) still reaches VDD within 2 us at ss_cold} 450 302 0 0 0.25 0.25 {}
 T {output hold gate} 200 420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 560 0 0 {name=MT1
 W=2

@@ -14,11 +14,11 @@ set devices {
     MS2    n     1     0.15  1    "NB to VSS in PD"
     MS3    n     1     0.15  1    "PB to VSS in PD"
     MSP    n     4     0.15  1    "opens the PB diode in PD"
-    M1     n     0.5   0.5   32   "pair, 16/0.5 in 0.5 um fingers, weak inversion"
-    M2     n     0.5   0.5   32   "pair, 16/0.5 in 0.5 um fingers, weak inversion"
-    M3     p     8     0.2   26   "mirror diode, like M6 so that Vsg3 tracks Vsg6"
-    M4     p     8     0.2   26   "mirror output, same as M3"
-    M5     n     8     1     22   "tail, 110 uA from NB"
+    M1     n     0.5   1     48   "pair, 24/1 in 0.5 um fingers (narrow-width Vt keeps the tail node inside the window)"
+    M2     n     0.5   1     48   "pair, same as M1"
+    M3     p     8     0.22  46   "mirror diode, 368/0.22, standard like M6 so that Vsg3 tracks Vsg6"
+    M4     p     8     0.22  46   "mirror output, same as M3"
+    M5     n     8     1     26   "tail, 130 uA from NB"
     MS4    p     1     0.15  1    "mirror node to VDD in PD"
     MS5    p     0.42  4     1    "tail to VDD in PD, weak"
     M6     p     6     0.18  64   "second stage, 384/0.18 at 120 uA, low overdrive"
@@ -40,10 +40,10 @@ set devices {
     MS11   n     1     0.15  1    "HD to VSS in PD"
     MS12   p     1     0.15  1    "ST to VDD in PD"
     MS8    p     0.42  4     1    "V1 to VDD in PD, weak"
-    MS9    p     0.42  4     1    "VZ to VDD in PD, weak"
+    MS9    p     0.42  2     1    "VZ to VDD in PD, weak; L = 2 settles Cc within 2 us at ss_cold"
     MT1    nlvt  2     0.5   1    "OUT to INP in PD, low threshold"
     MT2    plvt  4     0.35  1    "OUT to INP in PD, low threshold"
-    DUM    n     0.5   0.5   2    "pair dummies, M1's fingers with every terminal on VSS"
+    DUM    n     0.5   1     2    "pair dummies, M1's fingers with every terminal on VSS"
 }
 # Cc: cap_mim_m3_1, 36 x 36 um, top plate VZ, bottom plate OUT
 set cc_size 36
@@ -79,11 +79,11 @@ set rows {
         {MT1 MT1 {OUT INP} PDX VSS}
     }
     {
-        {DUML DUM {VSS} VSS VSS}
-        {M1A M1 {N1 T} INN VSS nf 16 gap -0.53}
-        {M2A M2 {V1 T} INP VSS nf 16 gap -0.53}
-        {M2B M2 {V1 T} INP VSS nf 16 gap -0.53}
-        {M1B M1 {N1 T} INN VSS nf 16 gap -0.53}
+        {DUML DUM {VSS} VSS VSS gap 0.3}
+        {M1A M1 {N1 T} INN VSS nf 24 gap -0.53}
+        {M2A M2 {V1 T} INP VSS nf 24 gap -0.53}
+        {M2B M2 {V1 T} INP VSS nf 24 gap -0.53}
+        {M1B M1 {N1 T} INN VSS nf 24 gap -0.53}
         {DUMR DUM {VSS} VSS VSS gap -0.53}
         {MZR MZR {GZ V1R} GZ V1R iso 1 gap 3 dirs {GZ down V1R down}}
         {MZ MZ {V1 VZ} GZ V1 iso 1 gap 7 dirs {V1 down VZ down GZ down}}
@@ -98,7 +98,7 @@ set rows {
         {MS7 MS7 {V1R VDD} PDXB VDD}
         {MS12 MS12 {ST VDD} PDXB VDD}
         {MS4 MS4 {N1 VDD} PDXB VDD}
-        {M34 M3 {N1 VDD V1 VDD} N1 VDD nf 52}
+        {M34 M3 {N1 VDD V1 VDD} N1 VDD nf 92}
         {MS5 MS5 {T VDD} PDXB VDD}
     }
     {
