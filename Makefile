@@ -11,7 +11,7 @@ CELLS    := sardrv_bias sardrv_pair sardrv_stage2 sardrv_comp sardrv_clamp
 NETDIR   := build/netlist
 NETLISTS := $(CELLS:%=$(NETDIR)/%.spice)
 
-.PHONY: all netlist clean setup test acquire layout layout-png
+.PHONY: all netlist clean setup test acquire layout extract layout-png
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -39,8 +39,8 @@ setup: | $(HOME)/.xschem
 acquire: netlist setup
 	signoff sim signoff/sardriverbuffer.toml acquire --corner tt
 
-# measurement tests, then the whole sign-off of every configuration
-test: netlist setup
+# measurement tests, then the whole sign-off of every configuration (on the drawn and extracted core)
+test: netlist setup extract
 	python3 -m pytest -q tests
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || exit 1; \
@@ -56,6 +56,14 @@ layout:
 	  { tail -20 build/layout/magic.log >&2; exit 1; }
 	@grep -q '^sardrv_core: ' build/layout/magic.log || { tail -20 build/layout/magic.log >&2; exit 1; }
 	@test -s build/layout/sardrv_core.gds
+
+# the netlist that the benches simulate: Magic's flat extraction with each device's fingers merged
+extract: layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl > extract.log 2>&1 || \
+	  { tail -20 extract.log >&2; exit 1; }
+	@grep -q '^\.subckt sardrv_core_flat ' build/layout/sardrv_core_merged.spice || { tail -20 build/layout/extract.log >&2; exit 1; }
+	mkdir -p build/extracted
+	python3 layout/merge_fingers.py build/layout/sardrv_core_merged.spice build/extracted/sardrv_core.spice
 
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py build/layout/sardrv_core.gds doc/layout.png

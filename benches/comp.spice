@@ -1,6 +1,11 @@
 * sardriverbuffer compensation: Rz over 1/gm6 and the V1 window margins, IN at 1.0, 1.15, 1.3 V
 .include fixture.spice
 .include ../cells/sardriverbuffer.spice
+* the second stage's schematic as a subcircuit of its own, for the gm6 copy below (xschem writes the
+* leaf's devices with its .subckt line commented; the core itself may be the extracted one)
+.subckt stage2_copy VDD VSS V1 OUT NB
+.include ../build/netlist/sardrv_stage2.spice
+.ends
 
 * The operating point takes the ripple at its first (low) level: VDD is the corner's less half the ripple (R4).
 .param supply_start=1 supply_ramp=1n ripple_delay=1u
@@ -23,7 +28,7 @@ vdv1 v1step v1copy {dv1}
 enbcopy nbcopy 0 xdut.nb 0 1
 eoutcopy outcopy 0 out 0 1
 vioutcopy outcopy outcopyin 0
-xstage2copy vdd vss v1step outcopyin nbcopy sardrv_stage2
+xstage2copy vdd vss v1step outcopyin nbcopy stage2_copy
 
 .control
 set noaskquit

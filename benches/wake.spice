@@ -18,6 +18,12 @@ set wr_singlescale
 set wr_vecnames
 save pdsrc pd out in vdd xdut.v1 xdut.vz xdut.xcomp.v1r xdut.xcomp.st xdut.xcomp.h
 tran 0.1n 9.5u
-wrdata wake.txt v(pd) v(out) v(vdd) v(xdut.xcomp.v1r) v(xdut.xcomp.st) v(xdut.xcomp.h) v(xdut.v1) v(xdut.vz)
+* inner nets under short names, the same whether the core is the schematic or the extracted one
+let v1r = v(xdut.xcomp.v1r)
+let st = v(xdut.xcomp.st)
+let h = v(xdut.xcomp.h)
+let v1 = v(xdut.v1)
+let vz = v(xdut.vz)
+wrdata wake.txt v(pd) v(out) v(vdd) v1r st h v1 vz
 .endc
 .end
