@@ -188,3 +188,46 @@ MIM boxes, and the only VSS track in the channel under CH is CH's own bottom-pla
 Fix: only Cc, which stands beside two channels, limits how far a track may be extended (capm.11,
 1.34 um from unrelated metal3); a MIM that sits in a row is 1.25 um beyond the channel's top track by
 its box, and its capacitor edge lies further in.
+
+## The drawn pair fell behind the schematic
+
+The first signoff run of the drawn core failed LVS on five devices: M1 to M5 were drawn at an earlier
+pair (16/0.5, mirror 208/0.2, tail of 22 units) while the schematic had moved on to the window fix (pair
+24/1 in 0.5 um fingers, mirror 368/0.22, tail of 26 units). Fix: the device table of
+layout/sardrv_core.tcl follows the schematic, and the pair's row was shifted 0.3 um so that a V1R
+terminal of the row below no longer runs into a tail-node terminal in the channel between them. DRC
+and LVS pass (signoff run of signoff/sardrv_core.toml).
+
+## Cc did not reach VDD within 2 us of power-down at ss_cold
+
+After Mz was resized, pdfloat found VZ 12.9 mV apart between its two starts after 2 us of PD at
+ss_cold (schematic, signoff run), against 10 mV. VZ's pull-up MS9 was 0.42/4, weak so that Cc does not
+kick OUT on PD entry; with Cc at 2.6 pF its time constant at ss_cold was about 0.5 us. Fix: MS9 at
+0.42/2. pdfloat is 0 at every corner, and the acquire bench's PD-entry reading (err_pd_mv) stays
+below 1 uV at ff_hot, where the pull-up is strongest.
+
+## The per-finger extracted netlist was ten times slower
+
+Magic's extraction writes every finger as its own transistor: about 600 instances against 45 in the
+schematic. The whole spec of signoff/sardriverbuffer.toml took 624 s on 8 cores, with the wake and
+servo transients at 320 s and 271 s each. Fix: `make extract` runs Magic's own extraction of the same
+layout with ext2spice merging parallel fingers, and layout/merge_fingers.py writes each merged device as
+one multi-finger instance (total w and nf, as in the schematic, so that the kit's mismatch, which scales
+with the instance's w l, is right). The capacitances are the same as in the per-finger netlist; the loop
+bench at tt reads the same to 0.04 deg. The whole spec now takes about 55 s.
+
+## A leaf netlist included in a bench wired the gm6 copy to the bench's OUT
+
+The comp bench measures gm6 on a copy of stage 2. Once the core came from the extraction, the copy's
+subcircuit was no longer in the run, and the first fix included the leaf's xschem netlist directly.
+xschem writes a leaf's .subckt line as a comment, so its devices landed at the bench's top level, on
+the bench's own OUT and on a floating V1: the servo read 719 mV of offset and Rz gm6 went negative
+(comp bench at tt, schematic). Fix: the bench wraps the include in a subcircuit of its own
+(stage2_copy).
+
+## Probe names changed under extraction
+
+The extracted netlist is flat, so the wake bench's probe xdut.xcomp.v1r is renamed xdut.xcomp_v1r in the
+deck, and the column that the measurement script asked for by name was missing (the run stopped with an
+error, as it must). Fix: the deck writes the inner nets under short vector names (v1r, st, h, v1, vz),
+which are the same on the schematic and on the extracted core.
