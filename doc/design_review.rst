@@ -1,85 +1,201 @@
 Design review
 =============
 
-The plan's first review is answered line by line in docs/review.md. This page keeps the cases of the
-second review of the plan that held, and the cases worked through for the one change to the
-architecture made since: the servo on the replica. Every figure is from a schematic simulation: those
-that name a row or bench are from signoff run on commit 1ef04ef, the others from one-off runs made
-while designing, which were not kept.
+One table for every finding that the plan's reviews raised and for the cases worked through on the
+servo: R1 to R13 from the first review of the plan, P1 to P4 from its second review, V1 to V3 from the
+cases worked through on the servo when it was added, and S1 to S4 and W1 from the second review of the
+servo and the first circuit. The first review gave no severities; those of R1 to R13, P1 to P4 and V1 to
+V3 were assigned here. S1 to S4 and W1 carry the review's own.
 
-Second review of the plan
--------------------------
+The figures come from these runs:
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 10 35 25
+- [E] ``signoff run signoff/sardriverbuffer.toml`` on commit RUNCOMMIT, every bench on the extracted core
+  (Magic, capacitance only; ``make extract``).
+- [X] ``signoff run signoff/sardriverbuffer_crossings.toml`` on the same commit, extracted.
+- [S] ``signoff sim signoff/sardriverbuffer.toml`` with every bench and ``--schematic``, same commit.
+- doc/operating-points.md: ``make op-table`` (schematic), same commit.
 
-   * - Failing case
-     - Severity
-     - Fix, or reason for none
-     - Test or run
-   * - The plan draws the five leaves separately and never the assembled core, so rows that the
-       specification requires on an extracted layout (UGB, phase margin, settling, PSRR, wake-up) pass
-       on a hand-written assembly with estimated wire loads. Capacitance on V1 or OUT from the real
-       wiring lowers the output pole and the phase margin.
-     - High
-     - Not built yet. The layout item in signoff/pending now says what it must hold: the whole
-       sardrv_core drawn, DRC and LVS, and loop, step, psrr, wake and acquire on its extracted netlist
-       at every corner against the locked limits.
-     - None yet (pending: layout)
-   * - Entering power-down, the V1 and VZ pull-ups kick OUT through Cc while the sampled value sits on
-       Cs behind the open gate. With the plan's switches at 1/0.15, OUT rose by 0.21 V to 1.51 V at
-       ss_cold, IN = 1.3 V (one-off run); it stayed 0.11 V below VDD, so the gate did not conduct (Cs moved by
-       about 1 uV). The case held in part: the kick is real, but not above VDD here.
-     - Low
-     - V1, VZ and the tail node are pulled up by 0.42/4 devices over about 1 us: OUT rises by 0.07 V.
-       The acquire bench reads Cs 2 ns before and 500 ns after every PD rise and counts the change as
-       error.
-     - acquire (err_pd_mv, at most a few uV at every corner); the one-off PD-entry run above
-   * - Mz loses overdrive at slow NMOS with fast PMOS, hot (the kit's fs corner), and the locked corners
-       move both devices together. In the plan's circuit (one-off runs) Rz gm6 reached 3.01 at fs, 85 C, 1.98 V,
-       IN = 1.0 V, and fell to 0.97 at the opposite crossing (sf, -40 C, 1.62 V, IN = 1.3 V), because
-       the replica's gate node V1R sat up to 35 mV from V1.
-     - High
-     - A servo holds V1R at V1 (below). Rz gm6 is now 1.22 to 2.40 over the locked corners and the
-       crossings, and where Mz's gate runs out of headroom (fs and ff hot) Rz only grows.
-     - comp and loop at the crossings: signoff/sardriverbuffer_crossings.toml (fs and sf at 85 C
-       and -40 C, ff at 85 C on 1.62 V, passives against transistors), rows cross_rz_gm6, cross_pm,
-       cross_pm_open, cross_ugb
-
-The servo on the replica
-------------------------
-
-M6 is 0.18 um long for the V1 window, so its drain voltage (OUT) shifts its gate voltage by 15 to 20 mV
-per 0.3 V of input, and the diode-connected replica M6R cannot follow. The servo is a 5 uA pair of
-pfet_01v8_lvt devices (8/1) that compares V1 with V1R and drives the gate of the replica's sink M7R
-through an NMOS mirror. An independent review of this change has not been held; the cases below were
-worked through in simulation.
+"Before" figures are those the review wrote. Where a row is named, the run judged it; figures that name
+no row were read from the same run's bench logs.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 10 35 25
+   :widths: 5 27 8 38 22
 
-   * - Case
+   * - Id
+     - Case
      - Severity
-     - Finding
+     - Fix and result
      - Test or run
-   * - The servo is a feedback amplifier and could ring or oscillate.
+
+   * - R1
+     - Standard pfet_01v8 in M3, M4 and M6 leaves no first-stage window: V1 = VDD - Vsg6 falls
+       below M2's source at IN = 1.3 V on 1.62 V.
      - High
-     - Loop gain 35 to 37 dB, crossover about 30 MHz, phase margin 65 to 74 deg at tt, ss_cold,
-       ff_hot, fs_hot and sf_cold (Middlebrook voltage injection at MSB's gate, in a one-off run; the
-       cell has no break point that a bench could reach). Step, wake and acquire show no ringing.
-     - One-off run only (pending: servo_stability)
-   * - The pair's inputs must stay in range: V1 runs from 0.6 V (ss_cold) to 1.4 V (ff_hot).
+     - M6 and M6R standard pfet_01v8 at 0.18 um in weak inversion (Vsg6 below 1.0 V at ss_cold);
+       the mirror M3/M4 a standard pfet_01v8 at 0.22 um, set so that Vsg3 tracks Vsg6; the pair
+       in 0.5 um fingers. Smallest margin over the corners: 0.108 V at ss_cold, IN = 1.3 V [E];
+       over the crossings 0.037 V (M1) and 0.042 V (M2) at sf_cold [X].
+     - comp bench at every corner and input level; rows cross_window_tail, cross_window_m1,
+       cross_window_m2 in the crossings configuration
+   * - R2
+     - Mz's gate headroom binds at ff_hot: Vsg6 - Vgs(Mzr) is about 0 V, so the PB source has no
+       room.
+     - High
+     - Mz and Mzr in weak inversion; where MPR leaves saturation (ff_hot: Vds 0.06 V,
+       doc/operating-points.md) GZ rises towards VDD and Rz moves to the larger, safe side. Rz
+       gm6 1.40 to 1.68 over the corners [E], 1.34 to 2.69 over the crossings [X].
+     - rows rz_gm6 and cross_rz_gm6 (comp bench); the op bench's region table
+   * - R3
+     - One shared p-well for Mz and Mzr joins V1 to V1R.
+     - High
+     - Two isolated p-wells, each in its own deep n-well, each body on its own source (V1, V1R),
+       in the schematic and in layout/sardrv_core.tcl. LVS of the drawn core passes; the planted
+       layout fault that draws both in one p-well fails LVS.
+     - signoff/sardrv_core.toml: lvs, and the fault mz_mzr_one_pwell
+   * - R4
+     - M6 leaves saturation at OUT = 1.3 V on the low supply.
      - Medium
-     - Low-threshold PMOS inputs: the tail source keeps 0.20 V or more at ff_hot (one-off
-       operating-point run).
-     - comp at every corner (rz_gm6 in range)
-   * - In power-down the pair's tail, mirror and output nodes float, and the lvt pair leaks.
+     - M6's Vsd 0.309 V against Vdsat 0.058 V at ss_cold, IN = 1.3 V (doc/operating-points.md,
+       schematic); pm at least 63.4 deg [E].
+     - loop and comp benches at IN = 1.3 V with VDD at the corner less half the ripple; op bench
+   * - R5
+     - UGB at ss_hot sits on the 20 MHz row.
      - Medium
-     - H and HD go to VSS, and so does the tail node ST, so the pair has no Vds.
-     - pdfloat (0 nodes floating), supply (ipd 10.5 nA at ff_hot)
-   * - An offset in the servo moves V1R from V1, and Rz with it.
+     - Tail at 130 uA. UGB 25.9 MHz at ss_hot [E], 28.2 MHz at the worst crossing [X].
+     - rows ugb and cross_ugb
+   * - R6
+     - The output-pole budget used the wrong load.
+     - High
+     - gm6 about 2 mS (384/0.18 at 120 uA). pm 63.4 deg worst (ff_hot) and pm_open 76.8 deg [E];
+       62.7 deg at ss_hot_fast_passives [X]; 63.3 deg in the worst of 30 mismatch samples at tt
+       [E].
+     - rows pm, pm_open, pm_mismatch, cross_pm, cross_pm_open
+   * - R7
+     - The offset split and the mirror pole cannot both hold.
+     - Medium
+     - Pair 24/1 and mirror 368/0.22: offset sigma 1.78 mV over 50 fixed-seed samples at tt [E];
+       pm as above.
+     - rows offset_sigma and pm
+   * - R8
+     - A ripple edge inside the step or wake window makes the figure follow the edge.
+     - Medium
+     - Step and wake place the ripple's edges outside their windows; acquire puts edges 200, 100
+       and 50 ns before three gate openings. Acquire 0.032 mV worst [E]. The blind-window sweep
+       is not built (signoff/pending: blind_window).
+     - step, wake and acquire benches; blind window pending
+   * - R9
+     - VZ and V1R float in power-down.
+     - Medium
+     - Every inner node has a named PD switch (README, power-down table); MS9 is 0.42/2 so that
+       Cc reaches VDD within 2 us at ss_cold. 0 nodes floating at every corner [E].
+     - row nodes_floating (pdfloat bench)
+   * - R10
+     - The acquisition error counted the gate's pedestal.
+     - Medium
+     - Each sample is compared with its level's long-track reference, read at the same delay
+       after the gate opens; a measurement test with a level-dependent pedestal must cancel.
+     - rows acquire and acquire_tt; tests/test_meas.py
+   * - R11
+     - The supply bench counted the reference's current as the macro's.
      - Low
-     - V1 - V1R is 1 to 2 mV at ss_cold and ff_hot (comp bench); 8 um^2 input devices.
-     - comp (v1_minus_v1r_v); no mismatch run of the comp bench yet
+     - The supply bench meters the macro's own VDD and IBIAS pins; the reference has its own
+       supply. ipd 31.5 nA at ff_hot [E].
+     - stretch row ipd (supply bench)
+   * - R12
+     - Standard devices in the SAR's gate barely conduct at 1.0 V.
+     - Medium
+     - The fixture's gate is in low-threshold devices: 757, 467 and 349 ohm at 1.0, 1.15 and 1.3
+       V at ss_cold [E], within the 1 kohm of the plan.
+     - step bench (gate_ohm)
+   * - R13
+     - The acquisition budget had no ripple term.
+     - Medium
+     - Acquire carries edges 200, 100 and 50 ns before gate openings: 0.032 mV worst [E], 0.188
+       mV at sf_cold [X]. The blind window is not built (pending).
+     - rows acquire, acquire_tt, cross_acquire; blind window pending
+   * - P1
+     - Second plan review: the layout was not drawn, so the rows that the specification asks on
+       an extracted layout were judged on estimated wire loads.
+     - High
+     - The whole sardrv_core is drawn (layout/sardrv_core.tcl) and every bench runs on its
+       extraction: every locked row but the model's is met at every corner [E] and at the
+       crossings [X]. DRC and LVS pass.
+     - signoff/sardrv_core.toml (drc, lvs, pex); every row of the two other configurations
+   * - P2
+     - Second plan review: entering power-down, the V1 and VZ pull-ups kick OUT through Cc while
+       the sample sits on Cs.
+     - Low
+     - V1 and the tail node are pulled up by 0.42/4 devices, VZ by 0.42/2 (R9). The acquire bench
+       reads Cs 2 ns before and 500 ns after every PD rise: at most 1.2 uV [E].
+     - acquire (err_pd_mv)
+   * - P3
+     - Second plan review: Mz loses overdrive at the fs and sf crossings, which the locked
+       corners do not reach; Rz gm6 reached 3.01 and 0.97 in the plan's circuit.
+     - High
+     - A servo holds V1R at V1. Rz gm6 1.34 to 2.69 over the crossings [X]; 1.16 in the worst of
+       50 mismatch samples at sf_hot [X].
+     - rows cross_rz_gm6, cross_rz_gm6_mismatch, cross_pm, cross_ugb
+   * - P4
+     - Second plan review: VZ lies inside sardrv_comp, so the clamp cannot hold Cc's inner plate
+       in power-down.
+     - Medium
+     - VZ is a port of sardrv_comp, and sardrv_clamp's MS9 holds it.
+     - row nodes_floating (pdfloat bench)
+   * - V1
+     - Servo review: the servo is a feedback amplifier and could ring.
+     - High
+     - A 100 nA step into H, both edges, every input level: V1R's overshoot at most 2.5 %
+       (ss_hot) [E]. This is S3's row.
+     - row servo_overshoot (servo bench)
+   * - V2
+     - Servo review: its pair's inputs must stay in range (V1 from 0.6 V to 1.4 V over the
+       corners).
+     - Medium
+     - Low-threshold PMOS pair; MST keeps Vsd 0.25 V at ss_cold (doc/operating-points.md) and the
+       tail source conducts at every corner.
+     - comp bench (mst_vsd_v); op bench
+   * - V3
+     - Servo review: in power-down the servo's nodes float and its low-threshold pair leaks.
+     - Medium
+     - H and HD go to VSS, ST to VDD; 0 nodes floating [E]; ipd 31.5 nA at ff_hot [E].
+     - rows nodes_floating and ipd
+   * - S1
+     - Second review: the servo's offset (sigma about 5.1 mV) moves Rz gm6 to 1.02 at tt and 1.00
+       at sf_hot in single samples.
+     - Serious
+     - Servo pair 32/2 (pfet_01v8_lvt, in halves, common-centroid) and mirror 8/4, with a 13 x 13 um
+       MIM at H as the servo's dominant pole; Mz 216 um. Servo offset sigma 1.61 mV at tt (50 samples)
+       [E]; Rz gm6 at least 1.19 at tt and 1.16 at sf_hot over 50 samples each [E, X]. Before:
+       5.1 mV, 1.02 and 1.00.
+     - rows servo_offset_sigma, rz_gm6_mismatch, cross_rz_gm6_mismatch
+   * - S2
+     - Second review: at wake the servo starts last: ST to -0.50 V, V1R 0.45 V above VDD, OUT
+       kicked 350 mV after it had settled.
+     - Serious
+     - ST held at VDD in PD, so that at wake it only falls; the replica's sink split into a fixed
+       part on NB (M7RA) and the servo's part (M7RB), so that V1R comes down with V1 as soon as NB
+       rises; PB held at VSS in PD with its diode opened by MSP, so that PB is up within about 10 ns.
+       Largest V1R - VDD 0.038 V (ff_hot), lowest ST 0.96 V (ss_cold) [E]; OUT's largest error
+       after its first entry into 0.9 mV is 0.9 to 3.7 mV over the corners [E]. Before: +0.45 V,
+       -0.50 V, 350 mV.
+     - rows wake_v1r_over_vdd, wake_st_min; wake bench (err_after_entry_mv)
+   * - S3
+     - Second review: the servo's stability was a one-off run that left out ss_hot.
+     - Minor
+     - The servo bench injects a 100 nA step at H by its hierarchical name and reads V1R's
+       overshoot: at most 2.5 % at ss_hot, 0.6 % at ff_hot [E]; 3.1 % at tt on the schematic [S].
+     - row servo_overshoot at every corner
+   * - S4
+     - Second review: M1's window margin is -9 mV at the sf_cold crossing, IN = 1.3 V.
+     - Minor
+     - Mirror M3/M4 a standard pfet_01v8 368/0.22 so that Vsg3 tracks Vsg6, pair 24/1 in 0.5 um
+       fingers, tail 130 uA. M1's margin 0.037 V and M2's 0.042 V at sf_cold [X]; step 84 ns and
+       acquire 0.19 mV at sf_cold [X]. Before: -9 mV.
+     - rows cross_window_tail, cross_window_m1, cross_window_m2, cross_settle, cross_acquire
+   * - W1
+     - Second review: on wake OUT falls to 43 mV at 80 ns (tt): V1 and VZ, held at VDD, fall 0.8
+       V and Cc carries that onto OUT.
+     - Minor
+     - W1RESULT
+     - wake bench (out_excursion_v) and row wake at every corner
