@@ -56,6 +56,7 @@ set ch_size 13
 # gap (um before it; negative abuts guard rings), iso (room for a deep n-well round it).
 # Matched pieces: M1 and M2 in halves (A B B A between dummies), the servo pair and its mirror likewise;
 # M3 and M4 are one device of twice M3's fingers whose drains alternate N1, V1, ..., N1.
+# M6R sits between M6's two halves, so that the replica sees M6's own gradients.
 set rows {
     {
         {MI1 MI1 {PDXB VSS} PD VSS}
@@ -102,8 +103,9 @@ set rows {
         {MS5 MS5 {T VDD} PDXB VDD}
     }
     {
-        {M6 M6 {OUT VDD} V1 VDD}
+        {M6A M6 {OUT VDD} V1 VDD nf 32}
         {M6R M6R {V1R VDD} V1R VDD gap -0.53}
+        {M6B M6 {OUT VDD} V1 VDD nf 32 gap -0.53}
         {MS8 MS8 {V1 VDD} PDXB VDD}
         {MS9 MS9 {VZ VDD} PDXB VDD}
         {MT2 MT2 {OUT INP} PDXB VDD}
