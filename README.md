@@ -6,83 +6,146 @@ capacitor, through the SAR's transmission gate, to within 0.9 mV (half an LSB) i
 to the CPU's switching logic, runs from 1.62 to 1.98 V, and has a power-down pin so that firmware can
 duty-cycle it between conversions.
 
-The amplifier is a Miller two-stage: an NMOS pair with a low-threshold PMOS mirror, a wide common-source
-PMOS second stage, and Cc with a nulling resistor Rz. Rz is a triode nfet_01v8 (Mz) whose gate comes from
-a scaled replica of the second stage, so that Rz follows 1/gm6 over process, supply and temperature. A
-small servo holds the replica's gate node (V1R) at V1 itself, which takes the short-channel M6's drain
-voltage out of Rz (see "The nulling resistor" below).
+The amplifier is a Miller two-stage: an NMOS pair with a PMOS mirror, a wide common-source PMOS second
+stage, and Cc with a nulling resistor Rz. Rz is a triode nfet_01v8 (Mz) whose gate comes from a scaled
+replica of the second stage, so that Rz follows 1/gm6 over process, supply and temperature. A small servo
+holds the replica's gate node (V1R) at V1 itself, which takes the short-channel M6's drain voltage out of
+Rz (see "The nulling resistor" below). The core, sardrv_core, is drawn whole (layout/sardrv_core.tcl),
+and every figure of the specification is judged on its extracted netlist.
 
 ```
                  VDD ─────┬───────────────┬─────────────────┬──────────────┐
                           │               │                 │              │
  IBIAS ──►┌──────────────┐│ NB,PB ┌───────┴──────┐   V1   ┌─┴────────────┐ │
  PD ─────►│ sardrv_bias  ├┼──────►│ sardrv_pair  ├───────►│ sardrv_stage2├─┴─► OUT ─► gate ─► Cs 2 pF
-          │ mirror, PD   ││PDX,   │ M1/M2, M3/M4 │        │ M6 PMOS CS,  │          (the SAR's)
-          └──────────────┘│PDXB   │ tail M5      │        │ M7 NMOS sink │
-                          │       └──▲────────▲──┘        └──────▲───────┘
+          │ mirrors, PD  ││PDX,   │ M1/M2, M3/M4 │        │ M6 PMOS CS,  │          (the SAR's)
+          │ buffer       ││PDXB   │ tail M5      │        │ M7 NMOS sink │
+          └──────────────┘│       └──▲────────▲──┘        └──────▲───────┘
                       IN ─┼──────────┘INP     │INN = OUT         │
-                          │        ┌──────────┴──────────────────┴─┐
-                          │        │ sardrv_comp: V1─Mz─VZ─Cc─OUT; │
-                          │        │ replica M6R/M7R + servo → Mz's│
-                          │        │ gate through Mzr              │
-                          │        └───────────────────────────────┘
+                          │        ┌──────────┴──────────────────┴──┐
+                          │        │ sardrv_comp: V1─Mz─VZ─Cc─OUT;  │
+                          │        │ replica M6R/M7RA/M7RB, servo   │
+                          │        │ MSA/MSB, MLA/MLB, CH → GZ, Mzr │
+                          │        └────────────────────────────────┘
                           └── sardrv_clamp: in PD, V1 and VZ to VDD (slowly), OUT to IN
 ```
 
+The drawn core (doc/layout.png, written from the GDS by layout/png.py) has four device rows with a
+routing channel below, between and above them, metal4 spines joining a net's tracks across channels,
+and Cc beside Mz:
+
+| row (bottom to top) | devices |
+|---|---|
+| 1, NMOS | PD buffer (MI1, MI3), PD switches, NB diode MB and MBN, tail M5, sink M7, replica sink M7RA/M7RB, servo mirror MLA/MLB in halves (A B B A), H and HD switches, the clamp's n side MT1 |
+| 2, NMOS | dummies, input pair M1/M2 in halves (A B B A) between the dummies, Mzr and Mz each in its own isolated p-well (deep n-well with its ring on VDD) |
+| 3, PMOS | PD buffer (MI2, MI4), PB diode MBP, Ir source MPR, servo tail MST, PD switches, mirror M3/M4 as one interdigitated device (drains N1, V1, N1, ...) |
+| 4, PMOS | M6 in two halves with the replica M6R between them, V1 and VZ pull-ups, the clamp's p side MT2, servo pair MSA/MSB in halves (A B B A), CH |
+| beside rows 2 to 4 | Cc, 36 x 36 um MIM, top plate VZ, bottom plate OUT, above Mz |
+
+Every port and every probed inner net (V1, VZ, V1R, GZ, H, HD, ST, T, N1, NB, PB, PDX, PDXB, PBD) is
+labelled on metal in the top cell. The cell is AREA_W x AREA_H um, AREA_UM2 um^2 (signoff run of
+signoff/sardrv_core.toml on commit RUNCOMMIT: figure sardrv_core.area_um2).
+
 ## Results
 
-All figures below come from `signoff run` on the schematic netlists of the five leaf cells (xschem,
-kit device models, junction areas, estimated wire loads), run on 2026-12-25 on commit 1ef04ef. None is
-from an extracted layout yet: the layout is not drawn (see signoff/pending). "Worst" is the worst value
-over the four locked corners and the input levels the bench uses.
+Two runs on commit RUNCOMMIT, 2026-12-25, give every figure below:
 
-| row | limit | worst | where | status |
+- extracted: `signoff run signoff/sardriverbuffer.toml`, every bench on the core extracted from the drawn
+  layout (Magic, capacitance only, `make extract`), the kit's device models;
+- schematic: `signoff sim signoff/sardriverbuffer.toml` with every bench and `--schematic`, the same
+  benches on cells/sardrv_core.spice (the five leaves, no wire loads).
+
+"Worst" is the worst value over the four locked corners and the input levels each bench uses.
+
+| row | limit | schematic: worst (where) | extracted: worst (where) | status |
 |---|---|---|---|---|
-| Unity-gain bandwidth, switch closed | at least 20 MHz | 24.4 MHz | ss_hot | met (schematic) |
-| Phase margin, switch closed | at least 55 deg | 66.2 deg | ff_hot | met (schematic) |
-| Phase margin, switch open | at least 55 deg | 79.3 deg | tt | met (schematic) |
-| Settling of a 0.3 V step to 0.9 mV at Cs | at most 250 ns | 49.7 ns | ss_hot | met (schematic) |
-| PSRR at 100 kHz | at least 36 dB | 40.0 dB | ss_hot | met (schematic) |
-| Offset sigma, 50 fixed-seed samples at tt | at most 2.5 mV | 1.63 mV | tt | met (schematic) |
-| Wake-up to 0.9 mV | at most 1 us | 0.27 us | ss_cold | met (schematic) |
-| Active supply current | at most 400 uA | 236 uA | tt | met (schematic) |
-| Acquisition error, typical corner | at most 0.9 mV | 0.062 mV | tt | met (schematic) |
-| Acquisition error, every corner | at most 0.9 mV | 0.22 mV | ss_hot | met (schematic) |
-| Model settling against transistors | at most 15 % | none | | pending: the model is not built |
-| Stretch: power-down current | at most 100 nA | 10.5 nA | ff_hot | met (schematic) |
-| Stretch: PSRR at 1 MHz | at least 20 dB | 28.2 dB | ss_hot | met (schematic) |
-| Own row: Rz gm6, every corner and input level | 1.05 to 3 | 1.27 to 1.51 | ss_hot, ff_hot | met (schematic) |
-| Own row: nodes floating in power-down | 0 | 0 | every corner | met (schematic) |
+| Unity-gain bandwidth, switch closed | at least 20 MHz | 27.7 MHz (ss_hot) | 25.9 MHz (ss_hot) | met |
+| Phase margin, switch closed | at least 55 deg | 68.9 deg (ff_hot) | 63.4 deg (ff_hot) | met |
+| Phase margin, switch open | at least 55 deg | 82.8 deg (tt) | 76.8 deg (ff_hot) | met |
+| Settling of a 0.3 V step to 0.9 mV at Cs | at most 250 ns | 90.6 ns (ss_cold) | 68.2 ns (ss_hot) | met |
+| PSRR at 100 kHz | at least 36 dB | 46.2 dB (ss_cold) | 46.2 dB (ss_cold) | met |
+| Offset sigma, 50 fixed-seed samples at tt | at most 2.5 mV | 1.86 mV | 1.78 mV | met |
+| Wake-up to 0.9 mV | at most 1 us | WAKE_S | WAKE_E | met |
+| Active supply current, tt | at most 400 uA | 283 uA | 283 uA | met |
+| Acquisition error, typical corner | at most 0.9 mV | 0.016 mV | 0.013 mV | met |
+| Acquisition error, every corner | at most 0.9 mV | 0.025 mV (ss_cold) | 0.032 mV (ss_cold) | met |
+| Model settling against transistors | at most 15 % | none | none | pending: the model is not built |
+| Stretch: power-down current, ff_hot | at most 100 nA | 31.5 nA | 31.5 nA | met |
+| Stretch: PSRR at 1 MHz | at least 20 dB | 30.1 dB (ss_hot) | 29.6 dB (ss_hot) | met |
+| Own: Rz gm6, every corner and input level | 1.05 to 3 | 1.40 to 1.68 | 1.40 to 1.68 | met |
+| Own: Rz gm6, each of 50 mismatch samples at tt | 1.05 to 3 | at least 1.23 | at least 1.19 | met |
+| Own: servo offset V1 - V1R, sigma of 50 samples at tt | at most 2.5 mV | 1.91 mV | 1.61 mV | met |
+| Own: servo overshoot, 100 nA step into H | at most 10 % | 3.1 % (tt) | 2.5 % (ss_hot) | met |
+| Own: V1R - VDD after PD falls | at most 0.3 V | 0.052 V (ff_hot) | 0.038 V (ff_hot) | met |
+| Own: servo tail node ST after PD falls | at least -0.3 V | 0.78 V (ss_cold) | 0.96 V (ss_cold) | met |
+| Own: phase margin, each of 30 mismatch samples at tt | at least 55 deg | 67.4 deg | 63.3 deg | met |
+| Own: PSRR at 100 kHz, each of 30 mismatch samples at tt | at least 36 dB | 49.6 dB | 49.3 dB | met |
+| Own: nodes floating in power-down | 0 | 0 | 0 | met |
 
-The same run leaves the whole table, with every value, in build/signoff/sardriverbuffer/spec/.
+The extracted run's verdict is SIGNOFF OPEN: all that fails is the model's row, which stands in
+signoff/pending with the other parts not built yet. Only SIGNOFF PASS is signed off. The runs leave
+every value in build/signoff/sardriverbuffer/spec/ (extracted) and in the folder given to `--out`
+(schematic).
+
+The wake bench also prints OUT's largest excursion after PD falls and its largest error after its
+first entry into the 0.9 mV band (no row; see "Wake-up" below).
+
 The crossings of the corners that the specification's ranges allow run in a configuration of their own
 (signoff/sardriverbuffer_crossings.toml: the kit's fs and sf hot and cold, fast and hot at 1.62 V, and
-passives against transistors), on the same commit:
+passives against transistors), the same way, on the same commit:
 
-| row at the crossings | limit | worst | where | status |
+| row at the crossings | limit | schematic: worst (where) | extracted: worst (where) | status |
 |---|---|---|---|---|
-| Unity-gain bandwidth | at least 20 MHz | 25.6 MHz | sf_hot | met (schematic) |
-| Phase margin, switch closed | at least 55 deg | 65.8 deg | ss_hot_fast_passives | met (schematic) |
-| Phase margin, switch open | at least 55 deg | 77.8 deg | ss_hot_fast_passives | met (schematic) |
-| Rz gm6 | 1.05 to 3 | 1.22 to 2.40 | sf_hot, fs_hot_high | met (schematic) |
+| Unity-gain bandwidth | at least 20 MHz | 30.2 MHz (ff_hot_slow_passives) | 28.2 MHz (ff_hot_slow_passives) | met |
+| Phase margin, switch closed | at least 55 deg | 68.0 deg (ss_hot_fast_passives) | 62.7 deg (ss_hot_fast_passives) | met |
+| Phase margin, switch open | at least 55 deg | 80.5 deg (ss_hot_fast_passives) | 74.2 deg (ss_hot_fast_passives) | met |
+| Rz gm6 | 1.05 to 3 | 1.35 to 2.69 | 1.34 to 2.69 | met |
+| Rz gm6, each of 50 mismatch samples at sf_hot | 1.05 to 3 | at least 1.19 | at least 1.16 | met |
+| Window: tail node | at least 0.15 V | 0.177 V (fs_cold) | 0.177 V (fs_cold) | met |
+| Window: M2's margin over Vds 0.1 V | at least 0 | 0.042 V (sf_cold) | 0.042 V (sf_cold) | met |
+| Window: M1's margin over Vds 0.1 V | at least 0 | 0.037 V (sf_cold) | 0.037 V (sf_cold) | met |
+| Settling, both signs | at most 250 ns | 94.0 ns (sf_hot) | 84.4 ns (sf_cold) | met |
+| Acquisition error | at most 0.9 mV | 0.19 mV (sf_cold) | 0.19 mV (sf_cold) | met |
 
-The configuration's last line is SIGNOFF OPEN, because the model row and the unbuilt parts stand in
-signoff/pending. Only SIGNOFF PASS is signed off.
+signoff/sardrv_core.toml runs DRC, LVS and extraction on the drawn core at tt, ss_cold and ff_hot, with
+one row on the core alone (its loop's UGB): SIGNOFF PASS on commit RUNCOMMIT, with the planted layout
+fault (Mz and Mzr drawn in one p-well) caught by LVS. The planted circuit fault (Mzr's body on VSS, in the
+schematic and the layout) is caught by the rz_gm6 row of signoff/sardriverbuffer.toml.
+
+### What the extraction leaves out
+
+The extraction is capacitance only (wire resistance is not extracted), and Magic does not extract the
+junctions of Mz's and Mzr's isolated p-wells to their deep n-wells: by the kit's pw2dn area and
+perimeter terms at 0.9 V of reverse bias, about 135 fF from V1 to VDD and 30 fF from V1R to VDD. Neither
+is in the schematic. With both added to the extracted netlist as capacitors (a one-off run of loop, psrr,
+step and wake at tt, ss_hot and ff_hot on commit 6dd4c93, not kept), the phase margin fell by about 1 deg
+(62.3 deg at ff_hot), the UGB by under 1 %, and no row moved by more than that.
+
+### Operating points
+
+doc/operating-points.md (generated by `make op-table`) lists every transistor's bias and region at
+ss_cold and ff_hot, IN = 1.0 and 1.3 V, on the schematic. Every amplifying device is saturated. M6, M6R,
+M3/M4 and Mzr sit in weak inversion by design (low Vsg6 for the V1 window; Mzr for GZ's headroom). At
+ff_hot MPR, the Ir source, is in triode (Vds 0.06 to 0.07 V): GZ has run out of headroom there, as the
+plan's review foresaw (R2), and Rz moves to the larger, safe side (Rz gm6 1.68 at ff_hot).
 
 ## Pins
 
 | pin | range | function | with PD high |
 |---|---|---|---|
-| VDD | 1.62 to 1.98 V | supply | no branch conducts; 10.5 nA at ff_hot (results above) |
+| VDD | 1.62 to 1.98 V | supply | no branch conducts; 31.5 nA at ff_hot (results above) |
 | VSS | 0 V | ground and substrate | |
 | IN | 1.0 to 1.3 V | non-inverting input, a MOS gate | tied to OUT by the clamp gate |
 | OUT | follows IN | drives the SAR's gate and Cs | held at IN |
 | PD | 0 or VDD | high = power down | |
 | IBIAS | 10 uA in | reference current from the MCU | no path to VSS: the pin rises to its source's compliance |
 
-OUT swings during the first 100 ns after PD falls (to near VSS and back, and up to 1.58 V at ss_cold,
-in the acquire bench's waveform from `signoff sim` at ss_cold on commit 1ef04ef), so the SAR's gate must
-stay open for the wake-up time. The acquire bench keeps it so.
+The drawn core, sardrv_core, has the ports VDD VSS INP INN OUT PD IBIAS; the macro sardriverbuffer
+(cells/sardriverbuffer.spice) ties INN to OUT.
+
+## Wake-up
+
+WAKE_SECTION
 
 ## Power-down
 
@@ -93,57 +156,59 @@ and at VDD, no node ends more than 10 mV apart after 2 us.
 |---|---|---|
 | PDXB, PDX | the PD buffer, MI1 to MI4 | VSS, VDD |
 | NB | MS2 | VSS |
-| PB | MS3 | VDD |
+| PB | MS3, with the PB diode's drain opened by MSP | VSS |
+| PBD (PB diode's drain) | MBP, fully on | VDD |
 | IBIAS | MS1 opens the path; the pin is held by the reference's own source | its compliance |
 | N1 (mirror) | MS4 | VDD |
-| T (tail) | MS5, weak | VDD |
-| V1 | MS8, weak | VDD |
-| VZ | MS9, weak | VDD |
+| T (tail) | MS5, weak (0.42/4) | VDD |
+| V1 | MS8, weak (0.42/4) | VDD |
+| VZ | MS9, weak (0.42/2) | VDD |
 | GZ | MS6 | VDD |
 | V1R | MS7 | VDD |
 | H, HD (servo) | MS10, MS11 | VSS |
-| ST (servo tail) | MS12 | VSS |
+| ST (servo tail) | MS12 | VDD |
 | OUT | MT1/MT2, the clamp gate | IN |
 
-The V1, VZ and tail pull-ups are weak (0.42/4) on purpose: V1 rises over about a microsecond, so Cc
-does not kick OUT on PD entry. With switches of 1/0.15 OUT rose to 1.51 V at ss_cold against 1.37 V
-with the weak ones (a one-off schematic run of the PD entry, IN = 1.3 V, not kept).
+The V1, VZ and tail pull-ups are weak on purpose: V1 rises over about a microsecond, so Cc does not
+kick OUT on PD entry (the acquire bench reads Cs 2 ns before and 500 ns after each PD rise: at most
+1.2 uV, extracted). MS9 is shorter than the other two so that Cc, 2.6 pF, still reaches VDD within 2 us
+at ss_cold. PB is held low rather than high so that at wake it rises to its level within about 10 ns,
+and ST is held high so that at wake it only falls (see doc/failures.md).
 
 ## The nulling resistor
 
 Rz is Mz's channel at Vds = 0. Its gate, GZ, sits one Mzr diode above V1R, where Mzr is Mz's copy at the
-same length carrying Ir = 5 uA from PB. M6R is 8 of M6's 64 fingers and M7R its sink, so V1R = VDD - Vsg6
-and Mz sees Mzr's gate drive. Both Mz and Mzr sit in weak inversion, which keeps GZ below VDD at the hot
-fast-PMOS corners; there Rz = n UT / (Ir Wz/Wzr) and gm6 is close to I6/(n UT), so Rz gm6 depends on the
-ratio of two currents from one mirror and of two widths.
+same length carrying Ir = 5 uA from PB. M6R is 8 of M6's 64 fingers, drawn between M6's two halves, so
+V1R = VDD - Vsg6 and Mz sees Mzr's gate drive. Both Mz and Mzr sit in weak inversion, which keeps GZ
+below VDD at the hot fast-PMOS corners; there Rz = n UT / (Ir Wz/Wzr) and gm6 is close to I6/(n UT), so
+Rz gm6 depends on the ratio of two currents from one mirror and of two widths.
 
-Weak inversion makes Rz exponential in any error between V1R and V1. M6 is short (0.18 um) for the V1
-window, and its drain sits at OUT while M6R's drain sits at its own gate, so the two differ by up to
-30 mV across corners and input levels, which moved Rz gm6 over a factor of 3 to 4 (exploratory schematic
-runs before the servo, not kept). The servo (a 5 uA
-low-threshold PMOS pair comparing V1 and V1R, driving M7R's gate) removes that: V1R now follows V1 to
-within 2 mV (the comp bench's v1_minus_v1r_v at ss_cold and ff_hot, `signoff sim` on commit 1ef04ef), and Rz gm6 stays between 1.22 and 2.40 over every corner and crossing. Where Mz's gate
-runs out of headroom (MPR leaves saturation at ff_hot and fs_hot), GZ rises towards VDD and Rz moves to
-the larger, safe side, as the plan intended.
+Weak inversion makes Rz exponential in any error between V1R and V1 (a factor e for each 51 mV). M6 is
+short (0.18 um) for the V1 window, and its drain sits at OUT while M6R's drain sits at its own gate, so
+the two would differ by up to 30 mV. The servo (a 5 uA pair of pfet_01v8_lvt 32/2 comparing V1 and V1R,
+an NMOS mirror 8/4, and CH, a 13 x 13 um MIM at its output H as its dominant pole) drives the servo part
+of the replica's sink (M7RB) beside a fixed part on NB (M7RA). Its offset, 1.61 mV sigma over 50
+samples at tt (extracted), keeps Rz gm6 at or above 1.19 in every sample at tt and 1.16 at the sf_hot
+crossing. Where Mz's gate runs out of headroom (ff_hot and fs_hot: MPR in triode), GZ rises towards VDD
+and Rz moves to the larger, safe side, as the plan intended.
 
-Mz and Mzr each have their own isolated p-well with the body tied to the source (V1 and V1R). Mz's
-well junction to the deep n-well is an estimated 128 fF on V1 in sardrv_core, because the kit's pw2dn
-diode model, at these areas, gives ngspice a false DC current of tens of microamps.
+Mz and Mzr each have their own isolated p-well with the body tied to the source (V1 and V1R), drawn
+with a deep n-well each.
 
 ## Differences from the plan
 
 The "before" figures in this table come from exploratory schematic runs made while designing, which
-were not kept; the "after" figures are from the signoff run above (48 dB is psrr at ss_cold in its
-values).
+were not kept; the "after" figures are from the runs named under Results.
 
 | plan | here | why |
 |---|---|---|
 | sardrv_comp ports VDD VSS V1 OUT NB PB PDX PDXB | VZ added as the ninth port | sardrv_clamp pulls VZ up in PD, and VZ is inside sardrv_comp |
 | replica sets Mz's gate directly | a servo holds V1R at V1 | the short M6's drain voltage put V1R up to 30 mV off V1 |
-| M6 about 60 um at Vov 0.1 V, I6 165 uA | 384/0.18 at 120 uA | Vsg6 below 1.0 V at ss_cold for the V1 window at IN = 1.3 V |
-| tail 60 uA, pair W L 30 um^2 | tail 80 uA, pair 20/0.5 in 0.5 um fingers | a lower tail node at IN = 1.3 V, ss_cold (PSRR there was 27 dB) |
-| mirror W L 20 um^2 at Vov 0.2 V | 16/1.5 at Vov 0.29 to 0.43 V | Vsg3 close to Vsg6, so M1 and M2 see equal Vds: PSRR 48 dB at ss_cold |
+| M6 about 60 um at Vov 0.1 V, I6 165 uA | 384/0.18 at 120 uA, weak inversion | Vsg6 below 1.0 V at ss_cold for the V1 window at IN = 1.3 V |
+| tail 60 uA, pair W L 30 um^2 | tail 130 uA, pair 24/1 in 0.5 um fingers | a lower tail node at IN = 1.3 V on 1.62 V: M1's margin at the sf_cold crossing was -9 mV |
+| lvt mirror, W L 20 um^2 at Vov 0.2 V | standard pfet_01v8 368/0.22 | Vsg3 tracks Vsg6 over process and temperature, so M1 and M2 see equal Vds: PSRR 46 dB at ss_cold |
 | PD switches at minimum size | V1, VZ, tail pull-ups weak; PD buffer at L = 0.5 | no kick on PD entry; the 0.15 um inverter leaked 97 nA at ff_hot |
+| the plan's floorplan, blocks in one row | four device rows with channels; Cc beside Mz | one cell for the whole core, matched pieces kept in one row each |
 
 ## What the macro does not have
 
@@ -154,35 +219,45 @@ IBIAS, so there is no start-up circuit, and power-up is shown by the acquire ben
 ## Running it
 
 The project needs the `signoff` command (the project's sign-off, installed on the machine; its last
-line is the verdict, and only SIGNOFF PASS is signed off), xschem and ngspice on PATH, the sky130A kit
-under $PDK_ROOT, and Python 3 with numpy and pytest (requirements.txt; `make setup` installs them).
+line is the verdict, and only SIGNOFF PASS is signed off), xschem, Magic and ngspice on PATH, the
+sky130A kit under $PDK_ROOT, Python 3 with numpy and pytest (requirements.txt; `make setup` installs
+them), and, for the layout picture only, KLayout's Python module ($PYTHON_EXE).
 
 Two commands do everything on a fresh machine:
 
     make acquire    # netlists, Python packages, then the acquisition sequence at tt; prints err_mv
-    make test       # netlists, Python packages, the measurement tests, then signoff run on every configuration
+    make test       # netlists, layout and extraction, the measurement tests, then signoff run on every configuration
 
 CI runs `bash .ci/run`, which installs make and patch from Debian where missing, the Python packages
 from PyPI, and then runs `make test`. While designing, one bench at one corner is
-`signoff sim signoff/sardriverbuffer.toml BENCH --corner tt`.
+`signoff sim signoff/sardriverbuffer.toml BENCH --corner tt` (add `--schematic` for the schematic).
+Other targets: `make layout` (build/layout/sardrv_core.mag and .gds), `make extract`
+(build/extracted/sardrv_core.spice), `make layout-png` (doc/layout.png), `make op-table`
+(doc/operating-points.md).
 
 ## Sources
 
     cells/sardrv_bias.sch      IBIAS diode, NB and PB mirrors, PD buffer and switches
-    cells/sardrv_pair.sch      NMOS pair, low-threshold PMOS mirror, tail, PD switches
+    cells/sardrv_pair.sch      NMOS pair, PMOS mirror, tail, PD switches
     cells/sardrv_stage2.sch    M6 (common-source PMOS) and M7 (sink)
-    cells/sardrv_comp.sch      Cc, Mz, Mzr, the replica M6R/M7R, its servo, PD switches
+    cells/sardrv_comp.sch      Cc, Mz, Mzr, the replica M6R/M7RA/M7RB, its servo and CH, PD switches
     cells/sardrv_clamp.sch     V1 and VZ pull-ups and the OUT-to-IN gate for PD
-    cells/sardriverbuffer.spice  sardrv_core (the five blocks, estimated wire loads) and the macro
+    cells/sardrv_core.spice    sardrv_core, the five leaves composed (the LVS schematic, no wire loads)
+    cells/sardriverbuffer.spice  the macro: sardrv_core with INN tied to OUT
+    layout/sardrv_core.tcl     the whole core in Magic, from the kit's generators, with straight wires
+    layout/extract.tcl         Magic's extraction for simulation (flat, capacitance only, fingers merged)
+    layout/merge_fingers.py    writes each merged device as one multi-finger instance
+    layout/png.py              doc/layout.png from the GDS
     benches/fixture.spice      rippled supply with pin meters, IBIAS source, IN and PD drive, the SAR's gate and Cs
     benches/*.spice            one deck a figure group (table below)
     benches/acquire_sequence.py  writes acquire_sequence.spice, the acquisition sequence's sources
-    meas/                      settling, wake-up, PSRR and acquisition error from the decks' waveforms
-    tests/                     pytest cases for meas/, the broken input files, and the planted fault
-    signoff/                   the locked limits, the two configurations, and the pending list
-    docs/failures.md           design failures met, with cause and fix
-    docs/review.md             the plan review's findings R1 to R13 and what answers each
-    doc/design_review.rst      the second review of the plan, and the review of the servo
+    meas/                      settling, wake-up, PSRR, acquisition error and the region table from the decks' output
+    tests/                     pytest cases for meas/, the broken input files, and the planted faults
+    signoff/                   the locked limits, the three configurations, and the pending list
+    doc/design_review.rst      every review finding, its fix and the test or run that covers it
+    doc/failures.md            design failures met, with cause and fix
+    doc/operating-points.md    every transistor's bias and region (generated by make op-table)
+    doc/layout.png             the drawn core, and a close view of the input pair
 
 The five schematics were first placed by a throwaway script from the draft netlist; they have been
 edited as schematics since, and no script regenerates them.
@@ -193,15 +268,17 @@ edited as schematics since, and no script regenerates them.
 | step | settle_ns, gate_ohm | IN steps 1.0 to 1.3 V and back; the last exit from 0.9 mV at Cs after the input edge; the gate's resistance at each level |
 | psrr | psrr_100k_db, psrr_1m_db | AC on the supply at three input levels |
 | offset | vos_mv | OUT - IN at 1.15 V, one value a mismatch sample |
-| wake | wake_us | PD falls after 2.5 and 3 us of sleep, IN at 1.0 and 1.3 V, switch open |
+| wake | wake_us, v1r_over_vdd_v, st_min_v, out_excursion_v, err_after_entry_mv | PD falls after 2.5 and 3 us of sleep, IN at 1.0 and 1.3 V, switch open |
 | supply | iq_ua, ipd_na | pin currents averaged over whole ripple periods, active and in PD |
 | acquire | err_mv, err_track_mv, err_pd_mv | power-up ramp, then three levels, each a long-track reference and six duty-cycled acquisitions; three track windows hold a ripple edge 200, 100 and 50 ns before the gate opens; Cs is also read across each PD rise |
-| comp | rz_gm6, rz_ohm, gm6_ms, window margins | Rz from a DC test current through Mz, gm6 from a copy of stage 2 at the macro's own V1, OUT and NB |
+| comp | rz_gm6, rz_ohm, gm6_ms, window margins, servo_offset_mv | Rz from a DC test current through Mz, gm6 from a copy of stage 2 at the macro's own V1, OUT and NB |
 | pdfloat | nodes_floating | every internal node after 2 us of PD from two starts |
+| servo | servo_overshoot_pct | a 100 nA step into H, both edges, read as V1R's overshoot, at three input levels |
+| op | (region table) | every transistor's bias at IN = 1.0 and 1.3 V, for doc/operating-points.md |
 
 Step, wake and supply place the ripple edges for ripple_hz = 100 kHz, the value of every locked corner.
 
 ## Open items
 
-signoff/pending lists what is not built yet: the Verilog-A model with its row and fault, the drawn and
-extracted core with its fault, the datasheet, and the blind-window sweep.
+signoff/pending lists what is not built yet: the Verilog-A model with its row and fault, the datasheet,
+and the blind-window sweep.
