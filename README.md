@@ -198,8 +198,10 @@ edited as schematics since, and no script regenerates them.
 | acquire | err_mv, err_track_mv, err_pd_mv | power-up ramp, then three levels, each a long-track reference and six duty-cycled acquisitions; three track windows hold a ripple edge 200, 100 and 50 ns before the gate opens; Cs is also read across each PD rise |
 | comp | rz_gm6, rz_ohm, gm6_ms, window margins | Rz from a DC test current through Mz, gm6 from a copy of stage 2 at the macro's own V1, OUT and NB |
 | pdfloat | nodes_floating | every internal node after 2 us of PD from two starts |
+| acquire_flat | err_flat_mv (no row) | the acquire sequence with the ripple set to zero: wake-up, level change and track alone (doc/slow-settling.md) |
+| ripple_hold | track_shift_mv, held_shift_mv, pedestal_shift_mv, late_drift_mv, recover_100uv_ns, recover_10uv_ns (no row) | awake, IN held at each level, one rising and one falling ripple edge tracked for 2.5 us and then sampled: the buffer's supply shift at Cs and the gate's pedestal shift, apart (doc/slow-settling.md) |
 
-Step, wake and supply place the ripple edges for ripple_hz = 100 kHz, the value of every locked corner.
+Step, wake, supply and ripple_hold place the ripple edges for ripple_hz = 100 kHz, the value of every locked corner.
 
 ## Open items
 

@@ -188,3 +188,17 @@ MIM boxes, and the only VSS track in the channel under CH is CH's own bottom-pla
 Fix: only Cc, which stands beside two channels, limits how far a track may be extended (capm.11,
 1.34 um from unrelated metal3); a MIM that sits in a row is 1.25 um beyond the channel's top track by
 its box, and its capacitor edge lies further in.
+
+## Samples in the high half of the ripple read up to 0.22 mV low at ss_hot
+
+At 7265cc5 the acquire bench read its ss_hot samples 0.04 to 0.22 mV below their references (err_mv
+0.22 mV, schematic). It looked like a slow tail after each level change. It was the ripple's level,
+not a tail. Every reference is taken in the low half of the 100 kHz ripple, and the errors appear only
+in samples taken in the high half, 20 mV higher. With the ripple off, the same sequence reads 0.0036 mV
+(acquire_flat), and from 0.3 to 2.4 us after a ripple edge Cs moves by less than 0.03 uV (ripple_hold):
+there is no component slower than the loop's, about 10 ns. Two shifts added up. The buffer's own was
+-8.2 mV/V at IN = 1.3 V, because the lvt mirror did not make M1's and M2's output conductances cancel.
+The fixture gate's pedestal moves by about -2.5 mV/V, because its pfet's n-well is on VDD. Fix: the
+pair and mirror of 07d5666 (Vsg3 = Vsg6), which make the buffer's shift +2.0 to +2.9 mV/V at ss_hot.
+The two shifts now nearly cancel, and acquire reads 0.017 mV at ss_hot (extracted). The runs, both
+shares and the tt comparison are in slow-settling.md.
