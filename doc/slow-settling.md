@@ -23,6 +23,9 @@ Two benches without rows show it (`signoff sim signoff/sardriverbuffer.toml BENC
   - pedestal_shift_mv: held_shift less track_shift, the share of the sampling gate.
   - recover_100uv_ns and recover_10uv_ns: the last exit of Cs from 0.1 and 0.01 mV of its new value.
 
+The 7265cc5 rows come from these two decks run on that commit's schematic netlists, in a checkout
+of it; the 6dd4c93 rows come from the extracted core of this tree.
+
 | run | level (V) | track_shift (mV) | held_shift (mV) | pedestal_shift (mV) | acquire error in the high half (mV) |
 |---|---|---|---|---|---|
 | 7265cc5, ss_hot, schematic | 1.0 / 1.15 / 1.3 | -0.023 / -0.051 / -0.163 | -0.070 / -0.104 / -0.223 | -0.047 / -0.053 / -0.059 | -0.069 to -0.083 / -0.104 / -0.222 |
