@@ -94,8 +94,12 @@ no row were read from the same run's bench logs.
      - The acquisition error counted the gate's pedestal.
      - Medium
      - Each sample is compared with its level's long-track reference, read at the same delay
-       after the gate opens; a measurement test with a level-dependent pedestal must cancel.
-     - rows acquire and acquire_tt; tests/test_meas.py
+       after the gate opens; a measurement test with a level-dependent pedestal must cancel. The
+       pedestal cancels only at the same VDD: the gate's PMOS n-well is on the rippled supply, so in
+       samples taken in the ripple's high half the pedestal moves by -0.04 to -0.06 mV and partly
+       cancels the buffer's own supply shift of +0.03 to +0.07 mV (ripple_hold bench,
+       doc/slow-settling.md).
+     - rows acquire and acquire_tt; tests/test_meas.py; ripple_hold bench
    * - R11
      - The supply bench counted the reference's current as the macro's.
      - Low
@@ -199,3 +203,14 @@ no row were read from the same run's bench logs.
      - Minor
      - W1RESULT
      - wake bench (out_excursion_v) and row wake at every corner
+   * - T1
+     - Second review's note: the ss_hot samples of the acquire bench read 0.04 to 0.22 mV below
+       their reference after a level change (schematic, commit 7265cc5): a slow component?
+     - Minor
+     - No slow component: those samples sat in the ripple's high half, where the buffer's supply
+       shift (then -8 mV/V at IN = 1.3 V, from M1 and M2 at unequal Vds under the lvt mirror) and the
+       gate's pedestal shift added. With the ripple off the sequence reads 0.0036 mV at ss_hot; the
+       recovery after a ripple edge has a 9 ns time constant and no late drift (under 0.03 uV from 0.3
+       to 2.4 us). The mirror that S4 needed (Vsg3 tracking Vsg6) turned the buffer's shift positive:
+       acquire reads 0.017 mV at ss_hot [E]. No further change.
+     - acquire_flat and ripple_hold benches (no rows); doc/slow-settling.md

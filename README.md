@@ -275,8 +275,10 @@ edited as schematics since, and no script regenerates them.
 | pdfloat | nodes_floating | every internal node after 2 us of PD from two starts |
 | servo | servo_overshoot_pct | a 100 nA step into H, both edges, read as V1R's overshoot, at three input levels |
 | op | (region table) | every transistor's bias at IN = 1.0 and 1.3 V, for doc/operating-points.md |
+| acquire_flat | err_flat_mv (no row) | the acquire sequence with the ripple set to zero: wake-up, level change and track alone (doc/slow-settling.md) |
+| ripple_hold | track_shift_mv, held_shift_mv, pedestal_shift_mv, late_drift_mv, recover_100uv_ns, recover_10uv_ns (no row) | awake, IN held at each level, one rising and one falling ripple edge tracked for 2.5 us and then sampled: the buffer's supply shift at Cs and the gate's pedestal shift, apart (doc/slow-settling.md) |
 
-Step, wake and supply place the ripple edges for ripple_hz = 100 kHz, the value of every locked corner.
+Step, wake, supply and ripple_hold place the ripple edges for ripple_hz = 100 kHz, the value of every locked corner.
 
 ## Open items
 
