@@ -3,9 +3,9 @@ Design review
 
 One table for every finding that the plan's reviews raised and for the cases worked through on the
 servo: R1 to R13 from the first review of the plan, P1 to P4 from its second review, V1 to V3 from the
-cases worked through on the servo when it was added, and S1 to S4 and W1 from the second review of the
-servo and the first circuit. The first review gave no severities; those of R1 to R13, P1 to P4 and V1 to
-V3 were assigned here. S1 to S4 and W1 carry the review's own.
+cases worked through on the servo when it was added, S1 to S4 and W1 from the second review of the
+servo and the first circuit, and T1 for the slow component that the same round asked to find. The first review gave no severities; those of R1 to R13, P1 to P4 and V1 to
+V3, and of T1, were assigned here. S1 to S4 and W1 carry the review's own.
 
 The figures come from these runs:
 
