@@ -12,6 +12,7 @@ C {devices/iopin.sym} 0 160 0 0 {name=p5 lab=V1}
 C {devices/iopin.sym} 0 200 0 0 {name=p6 lab=VZ}
 C {devices/ipin.sym} 0 240 0 0 {name=p7 lab=PDX}
 C {devices/ipin.sym} 0 280 0 0 {name=p8 lab=PDXB}
+C {devices/ipin.sym} 0 320 0 0 {name=p9 lab=NB}
 T {power-down pull-ups} 200 10 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 150 0 0 {name=MS8
 W=0.42
@@ -61,9 +62,9 @@ C {devices/lab_pin.sym} 380 310 0 1 {name=l8 sig_type=std_logic lab=VDD}
 T {VZ to VDD in PD (R9); weak for the same reason, L = 2 so that Cc (2.6 pF) still reaches VDD within 2 us at ss_cold} 450 302 0 0 0.25 0.25 {}
 T {output hold gate} 200 420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 560 0 0 {name=MT1
-W=2
+W=8
 L=0.5
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -78,15 +79,15 @@ N 280 530 280 510 {lab=OUT}
 C {devices/lab_pin.sym} 280 510 0 1 {name=l9 sig_type=std_logic lab=OUT}
 N 280 590 280 610 {lab=INP}
 C {devices/lab_pin.sym} 280 610 0 1 {name=l10 sig_type=std_logic lab=INP}
-N 240 560 220 560 {lab=PDX}
-C {devices/lab_pin.sym} 220 560 0 0 {name=l11 sig_type=std_logic lab=PDX}
+N 240 560 220 560 {lab=HX}
+C {devices/lab_pin.sym} 220 560 0 0 {name=l11 sig_type=std_logic lab=HX}
 N 280 560 380 560 {lab=VSS}
 C {devices/lab_pin.sym} 380 560 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {OUT held at INP in PD; low threshold for 1.0-1.3 V on 1.62 V} 450 552 0 0 0.25 0.25 {}
+T {OUT held at INP in PD and until HX falls; low threshold for 1.0-1.3 V on 1.62 V; 8/0.5 so that Cc's wake current moves OUT little} 450 552 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 720 0 0 {name=MT2
-W=4
+W=16
 L=0.35
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -101,8 +102,217 @@ N 280 690 280 670 {lab=INP}
 C {devices/lab_pin.sym} 280 670 0 1 {name=l13 sig_type=std_logic lab=INP}
 N 280 750 280 770 {lab=OUT}
 C {devices/lab_pin.sym} 280 770 0 1 {name=l14 sig_type=std_logic lab=OUT}
-N 240 720 220 720 {lab=PDXB}
-C {devices/lab_pin.sym} 220 720 0 0 {name=l15 sig_type=std_logic lab=PDXB}
+N 240 720 220 720 {lab=HXB}
+C {devices/lab_pin.sym} 220 720 0 0 {name=l15 sig_type=std_logic lab=HXB}
 N 280 720 380 720 {lab=VDD}
 C {devices/lab_pin.sym} 380 720 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {p side of the same gate} 450 712 0 0 0.25 0.25 {}
+T {p side of the same gate, 16/0.35} 450 712 0 0 0.25 0.25 {}
+T {Cc's inner plate to V1 while OUT is held} 200 850 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 960 0 0 {name=MZ1
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 280 930 280 910 {lab=VZ}
+C {devices/lab_pin.sym} 280 910 0 1 {name=l20 sig_type=std_logic lab=VZ}
+N 280 990 280 1010 {lab=V1}
+C {devices/lab_pin.sym} 280 1010 0 1 {name=l21 sig_type=std_logic lab=V1}
+N 240 960 220 960 {lab=HX}
+C {devices/lab_pin.sym} 220 960 0 0 {name=l22 sig_type=std_logic lab=HX}
+N 280 960 380 960 {lab=VSS}
+C {devices/lab_pin.sym} 380 960 0 1 {name=l23 sig_type=std_logic lab=VSS}
+T {VZ follows V1 at wake, so that Cc's charge moves while OUT is held at INP; n side for V1 at ss_cold (0.68 V)} 450 952 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1120 0 0 {name=MZ2
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 280 1090 280 1070 {lab=V1}
+C {devices/lab_pin.sym} 280 1070 0 1 {name=l24 sig_type=std_logic lab=V1}
+N 280 1150 280 1170 {lab=VZ}
+C {devices/lab_pin.sym} 280 1170 0 1 {name=l25 sig_type=std_logic lab=VZ}
+N 240 1120 220 1120 {lab=HXB}
+C {devices/lab_pin.sym} 220 1120 0 0 {name=l26 sig_type=std_logic lab=HXB}
+N 280 1120 380 1120 {lab=VDD}
+C {devices/lab_pin.sym} 380 1120 0 1 {name=l27 sig_type=std_logic lab=VDD}
+T {p side of the same gate, for V1 near VDD} 450 1112 0 0 0.25 0.25 {}
+T {hold release delay} 200 1230 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1340 0 0 {name=MD1
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 280 1310 280 1290 {lab=VDD}
+C {devices/lab_pin.sym} 280 1290 0 1 {name=l28 sig_type=std_logic lab=VDD}
+N 280 1370 280 1390 {lab=DL}
+C {devices/lab_pin.sym} 280 1390 0 1 {name=l29 sig_type=std_logic lab=DL}
+N 240 1340 220 1340 {lab=PDXB}
+C {devices/lab_pin.sym} 220 1340 0 0 {name=l30 sig_type=std_logic lab=PDXB}
+N 280 1340 380 1340 {lab=VDD}
+C {devices/lab_pin.sym} 380 1340 0 1 {name=l31 sig_type=std_logic lab=VDD}
+T {DL to VDD as soon as PD rises: the hold gate closes at once} 450 1332 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1500 0 0 {name=MD2
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 280 1470 280 1450 {lab=DL}
+C {devices/lab_pin.sym} 280 1450 0 1 {name=l32 sig_type=std_logic lab=DL}
+N 280 1530 280 1550 {lab=VSS}
+C {devices/lab_pin.sym} 280 1550 0 1 {name=l33 sig_type=std_logic lab=VSS}
+N 240 1500 220 1500 {lab=NB}
+C {devices/lab_pin.sym} 220 1500 0 0 {name=l34 sig_type=std_logic lab=NB}
+N 280 1500 380 1500 {lab=VSS}
+C {devices/lab_pin.sym} 380 1500 0 1 {name=l35 sig_type=std_logic lab=VSS}
+T {1.25 uA from NB (MB is 16/1 at 10 uA): the delay starts when the bias does, so it tracks V1's settling} 450 1492 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1660 0 0 {name=MD3
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 280 1630 280 1610 {lab=VSS}
+C {devices/lab_pin.sym} 280 1610 0 1 {name=l36 sig_type=std_logic lab=VSS}
+N 280 1690 280 1710 {lab=VSS}
+C {devices/lab_pin.sym} 280 1710 0 1 {name=l37 sig_type=std_logic lab=VSS}
+N 240 1660 220 1660 {lab=DL}
+C {devices/lab_pin.sym} 220 1660 0 0 {name=l38 sig_type=std_logic lab=DL}
+N 280 1660 380 1660 {lab=VSS}
+C {devices/lab_pin.sym} 380 1660 0 1 {name=l39 sig_type=std_logic lab=VSS}
+T {MOS capacitor, about 35 fF (DL's wiring adds about 25 fF), inverted while DL is above 0.5 V: HX falls 190 to 220 ns after PD} 450 1652 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1820 0 0 {name=MD4
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 280 1790 280 1770 {lab=HXB}
+C {devices/lab_pin.sym} 280 1770 0 1 {name=l40 sig_type=std_logic lab=HXB}
+N 280 1850 280 1870 {lab=VSS}
+C {devices/lab_pin.sym} 280 1870 0 1 {name=l41 sig_type=std_logic lab=VSS}
+N 240 1820 220 1820 {lab=DL}
+C {devices/lab_pin.sym} 220 1820 0 0 {name=l42 sig_type=std_logic lab=DL}
+N 280 1820 380 1820 {lab=VSS}
+C {devices/lab_pin.sym} 380 1820 0 1 {name=l43 sig_type=std_logic lab=VSS}
+T {inverter on DL; L = 0.5 keeps its leakage low at ff_hot, as in the PD buffer} 450 1812 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1980 0 0 {name=MD5
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 280 1950 280 1930 {lab=VDD}
+C {devices/lab_pin.sym} 280 1930 0 1 {name=l44 sig_type=std_logic lab=VDD}
+N 280 2010 280 2030 {lab=HXB}
+C {devices/lab_pin.sym} 280 2030 0 1 {name=l45 sig_type=std_logic lab=HXB}
+N 240 1980 220 1980 {lab=DL}
+C {devices/lab_pin.sym} 220 1980 0 0 {name=l46 sig_type=std_logic lab=DL}
+N 280 1980 380 1980 {lab=VDD}
+C {devices/lab_pin.sym} 380 1980 0 1 {name=l47 sig_type=std_logic lab=VDD}
+T {inverter on DL} 450 1972 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 2140 0 0 {name=MD6
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 280 2110 280 2090 {lab=HX}
+C {devices/lab_pin.sym} 280 2090 0 1 {name=l48 sig_type=std_logic lab=HX}
+N 280 2170 280 2190 {lab=VSS}
+C {devices/lab_pin.sym} 280 2190 0 1 {name=l49 sig_type=std_logic lab=VSS}
+N 240 2140 220 2140 {lab=HXB}
+C {devices/lab_pin.sym} 220 2140 0 0 {name=l50 sig_type=std_logic lab=HXB}
+N 280 2140 380 2140 {lab=VSS}
+C {devices/lab_pin.sym} 380 2140 0 1 {name=l51 sig_type=std_logic lab=VSS}
+T {inverter on HXB} 450 2132 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 2300 0 0 {name=MD7
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 280 2270 280 2250 {lab=VDD}
+C {devices/lab_pin.sym} 280 2250 0 1 {name=l52 sig_type=std_logic lab=VDD}
+N 280 2330 280 2350 {lab=HX}
+C {devices/lab_pin.sym} 280 2350 0 1 {name=l53 sig_type=std_logic lab=HX}
+N 240 2300 220 2300 {lab=HXB}
+C {devices/lab_pin.sym} 220 2300 0 0 {name=l54 sig_type=std_logic lab=HXB}
+N 280 2300 380 2300 {lab=VDD}
+C {devices/lab_pin.sym} 380 2300 0 1 {name=l55 sig_type=std_logic lab=VDD}
+T {inverter on HXB} 450 2292 0 0 0.25 0.25 {}
