@@ -316,3 +316,96 @@ C {devices/lab_pin.sym} 220 2300 0 0 {name=l54 sig_type=std_logic lab=HXB}
 N 280 2300 380 2300 {lab=VDD}
 C {devices/lab_pin.sym} 380 2300 0 1 {name=l55 sig_type=std_logic lab=VDD}
 T {inverter on HXB} 450 2292 0 0 0.25 0.25 {}
+T {bias kick at wake} 200 2410 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 2520 0 0 {name=MK3
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 280 2490 280 2470 {lab=VDD}
+C {devices/lab_pin.sym} 280 2470 0 1 {name=l56 sig_type=std_logic lab=VDD}
+N 280 2550 280 2570 {lab=BS}
+C {devices/lab_pin.sym} 280 2570 0 1 {name=l57 sig_type=std_logic lab=BS}
+N 240 2520 220 2520 {lab=PDX}
+C {devices/lab_pin.sym} 220 2520 0 0 {name=l58 sig_type=std_logic lab=PDX}
+N 280 2520 380 2520 {lab=VDD}
+C {devices/lab_pin.sym} 380 2520 0 1 {name=l59 sig_type=std_logic lab=VDD}
+T {supply of the kick, off in PD; L = 0.5 keeps its leakage low at ff_hot} 450 2512 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 2680 0 0 {name=MK4
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 280 2650 280 2630 {lab=BS}
+C {devices/lab_pin.sym} 280 2630 0 1 {name=l60 sig_type=std_logic lab=BS}
+N 280 2710 280 2730 {lab=NB}
+C {devices/lab_pin.sym} 280 2730 0 1 {name=l61 sig_type=std_logic lab=NB}
+N 240 2680 220 2680 {lab=BK}
+C {devices/lab_pin.sym} 220 2680 0 0 {name=l62 sig_type=std_logic lab=BK}
+N 280 2680 380 2680 {lab=VSS}
+C {devices/lab_pin.sym} 380 2680 0 1 {name=l63 sig_type=std_logic lab=VSS}
+T {source follower into NB: charges the mirror gates (about 3 pF) in about 15 ns instead of IBIAS's 100 ns} 450 2672 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 2840 0 0 {name=MK1
+W=8
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 280 2810 280 2790 {lab=BK}
+C {devices/lab_pin.sym} 280 2790 0 1 {name=l64 sig_type=std_logic lab=BK}
+N 280 2870 280 2890 {lab=VSS}
+C {devices/lab_pin.sym} 280 2890 0 1 {name=l65 sig_type=std_logic lab=VSS}
+N 240 2840 220 2840 {lab=NB}
+C {devices/lab_pin.sym} 220 2840 0 0 {name=l66 sig_type=std_logic lab=NB}
+N 280 2840 380 2840 {lab=VSS}
+C {devices/lab_pin.sym} 380 2840 0 1 {name=l67 sig_type=std_logic lab=VSS}
+T {pulls BK down, and ends the kick, as NB comes within a few mV of its level (8/1 carries MK2's current at less overdrive than MB)} 450 2832 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 3000 0 0 {name=MK2
+W=0.42
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 280 2970 280 2950 {lab=VDD}
+C {devices/lab_pin.sym} 280 2950 0 1 {name=l68 sig_type=std_logic lab=VDD}
+N 280 3030 280 3050 {lab=BK}
+C {devices/lab_pin.sym} 280 3050 0 1 {name=l69 sig_type=std_logic lab=BK}
+N 240 3000 220 3000 {lab=HXB}
+C {devices/lab_pin.sym} 220 3000 0 0 {name=l70 sig_type=std_logic lab=HXB}
+N 280 3000 380 3000 {lab=VDD}
+C {devices/lab_pin.sym} 380 3000 0 1 {name=l71 sig_type=std_logic lab=VDD}
+T {weak pull-up of BK while the hold gate is closed; off afterwards, so no current flows once awake} 450 2992 0 0 0.25 0.25 {}

@@ -401,9 +401,9 @@ N 2530 950 2630 950 {lab=VSS}
 C {devices/lab_pin.sym} 2630 950 0 1 {name=l207 sig_type=std_logic lab=VSS}
 T {7.5 uA (tt)} 2522 892 0 1 0.25 0.25 {layer=5}
 T {replica sink, servo part: 2 units; trims M7RA's fixed 12.5 uA to what M6R + Ir need (15 to 31 uA over the corners)} 2700 942 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2530 1110 0 0 {name=CH model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2530 1110 0 0 {name=CH model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
 N 2530 1080 2530 1060 {lab=H}
 C {devices/lab_pin.sym} 2530 1060 0 1 {name=l208 sig_type=std_logic lab=H}
 N 2530 1140 2530 1160 {lab=VSS}
 C {devices/lab_pin.sym} 2530 1160 0 1 {name=l209 sig_type=std_logic lab=VSS}
-T {servo's dominant pole at H, about 0.37 pF: the 64 um^2 pair on V1R and the 8/4 mirror put two poles near 20 to 50 MHz, and without it V1R overshot 50 % (servo bench, tt)} 2700 1102 0 0 0.25 0.25 {}
+T {servo's dominant pole at H, about 1.4 pF: the 64 um^2 pair on V1R and the 8/4 mirror put two poles near 20 to 50 MHz, and without it V1R overshot 50 % (servo bench, tt); 26 x 26 so that V1R slews slowly after wake and Mz's gate charge moves OUT by at most 0.6 mV (1.7 mV at 13 x 13, ss_cold)} 2700 1102 0 0 0.25 0.25 {}

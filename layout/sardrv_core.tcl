@@ -52,12 +52,16 @@ set devices {
     MD5    p     2     0.5   1    "inverter on DL"
     MD6    n     1     0.5   1    "inverter on HXB"
     MD7    p     2     0.5   1    "inverter on HXB"
+    MK1    n     8     1     1    "ends the NB kick as NB nears its level"
+    MK2    p     0.42  8     1    "weak pull-up of BK during the hold"
+    MK3    p     2     0.5   1    "supply of the NB kick, off in PD"
+    MK4    n     2     0.5   1    "NB kick, source follower"
     DUM    n     0.5   1     2    "pair dummies, M1's fingers with every terminal on VSS"
 }
 # Cc: cap_mim_m3_1, 36 x 36 um, top plate VZ, bottom plate OUT
 set cc_size 36
-# CH: cap_mim_m3_1, 13 x 13 um, top plate H, bottom plate VSS: the servo's dominant pole
-set ch_size 13
+# CH: cap_mim_m3_1, 26 x 26 um, top plate H, bottom plate VSS: the servo's dominant pole
+set ch_size 26
 
 # Floorplan: four device rows, bottom to top, with a routing channel below, between and above them.
 # Each entry: instance, device, stripe nets (source/drain stripes, left to right, repeated as needed),
@@ -91,6 +95,8 @@ set rows {
         {MD3 MD3 {VSS} DL VSS}
         {MD4 MD4 {HXB VSS} DL VSS}
         {MD6 MD6 {HX VSS} HXB VSS}
+        {MK1 MK1 {BK VSS} NB VSS}
+        {MK4 MK4 {BS NB} BK VSS}
     }
     {
         {DUML DUM {VSS} VSS VSS gap 0.3}
@@ -118,6 +124,8 @@ set rows {
         {MD1 MD1 {DL VDD} PDXB VDD}
         {MD5 MD5 {HXB VDD} DL VDD}
         {MD7 MD7 {HX VDD} HXB VDD}
+        {MK2 MK2 {BK VDD} HXB VDD}
+        {MK3 MK3 {BS VDD} PDX VDD}
     }
     {
         {M6 M6 {OUT VDD} V1 VDD}
@@ -135,8 +143,8 @@ set rows {
 
 # Ports in the schematic's order, and the inner nets that benches probe, by their flattened names
 set ports {VDD VSS INP INN OUT PD IBIAS}
-set probes {V1 VZ NB PB PDX PDXB PBD V1R GZ H HD ST T N1 DL HX HXB}
-set probe_names {PBD xbias_pbd V1R xcomp_v1r GZ xcomp_gz H xcomp_h HD xcomp_hd ST xcomp_st T xpair_t N1 xpair_n1 DL xclamp_dl HX xclamp_hx HXB xclamp_hxb}
+set probes {V1 VZ NB PB PDX PDXB PBD V1R GZ H HD ST T N1 DL HX HXB BK BS}
+set probe_names {PBD xbias_pbd V1R xcomp_v1r GZ xcomp_gz H xcomp_h HD xcomp_hd ST xcomp_st T xpair_t N1 xpair_n1 DL xclamp_dl HX xclamp_hx HXB xclamp_hxb BK xclamp_bk BS xclamp_bs}
 
 # Grid and wires (um)
 set track_pitch 1.0
