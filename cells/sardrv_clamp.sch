@@ -223,7 +223,7 @@ N 240 1660 220 1660 {lab=DL}
 C {devices/lab_pin.sym} 220 1660 0 0 {name=l38 sig_type=std_logic lab=DL}
 N 280 1660 380 1660 {lab=VSS}
 C {devices/lab_pin.sym} 380 1660 0 1 {name=l39 sig_type=std_logic lab=VSS}
-T {MOS capacitor, about 35 fF (DL's wiring adds about 25 fF), inverted while DL is above 0.5 V: HX falls 190 to 220 ns after PD} 450 1652 0 0 0.25 0.25 {}
+T {MOS capacitor, about 35 fF (DL's wiring adds about 25 fF), inverted while DL is above 0.5 V: HX falls 60 to 130 ns after PD (ff_hot to ss_cold)} 450 1652 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 1820 0 0 {name=MD4
 W=1
 L=0.5

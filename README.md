@@ -73,16 +73,50 @@ signoff/pending. Only SIGNOFF PASS is signed off.
 
 | pin | range | function | with PD high |
 |---|---|---|---|
-| VDD | 1.62 to 1.98 V | supply | no branch conducts; 10.5 nA at ff_hot (results above) |
+| VDD | 1.62 to 1.98 V | supply | no branch conducts; 31.6 nA at ff_hot (supply bench, extracted, commit c7dfc27) |
 | VSS | 0 V | ground and substrate | |
 | IN | 1.0 to 1.3 V | non-inverting input, a MOS gate | tied to OUT by the clamp gate |
 | OUT | follows IN | drives the SAR's gate and Cs | held at IN |
 | PD | 0 or VDD | high = power down | |
 | IBIAS | 10 uA in | reference current from the MCU | no path to VSS: the pin rises to its source's compliance |
 
-OUT swings during the first 100 ns after PD falls (to near VSS and back, and up to 1.58 V at ss_cold,
-in the acquire bench's waveform from `signoff sim` at ss_cold on commit 1ef04ef), so the SAR's gate must
-stay open for the wake-up time. The acquire bench keeps it so.
+OUT moves by up to 0.45 V during the first 60 to 130 ns after PD falls (see "Wake-up" below), so the
+SAR must not sample during the wake-up time. The acquire bench keeps its gate open for 1 us after PD
+falls.
+
+## Wake-up
+
+When PD falls, the bias, the first stage and the servo start from their power-down levels, and Cc's
+inner plate has to come down from VDD to V1, about 0.75 V. Three parts of sardrv_clamp and the servo's
+CH shape the wake-up.
+
+- The output hold gate (MT1/MT2) stays closed until HX falls, 60 to 130 ns after PD (ff_hot to
+  ss_cold), and MZ1/MZ2 tie VZ to V1 until then. Cc's charge moves while OUT is held at IN, and the loop
+  reaches its operating point before it has to hold OUT alone. HX comes from DL, which MD1 pulls to VDD
+  as soon as PD rises and MD2 discharges with 1.25 uA from NB after PD falls, so the delay starts with
+  the bias, and the gate closes within a few ns of PD rising.
+- A kick (MK1 to MK4) charges NB's 3 pF of mirror gates through a source follower until NB is within a
+  few mV of its level: NB reaches 90 % in 9 to 23 ns instead of about 110 ns on IBIAS alone. MK2 pulls
+  BK up only while the hold gate is closed, so nothing conducts once awake, and MK3 cuts the kick in PD.
+- The servo starts with V1R about 50 mV high and pulls it down as H rises, and Mz's gate charge then
+  moves OUT. CH at 26 x 26 um slows that move to at most 0.56 mV (2.4 mV with 13 x 13 um at ss_cold).
+
+The hold works through IN's source: OUT is held only as well as IN is. With the bench's 1 kohm source,
+Cc's charge and M7's current still move OUT by 0.23 to 0.45 V. A hold gate twice as wide moved OUT by
+0.25 to 0.31 V at tt and 0.18 to 0.21 V at ss_cold, against 0.29 to 0.37 V and 0.23 to 0.26 V, but made
+the wake-up 14 to 15 ns longer, because the loop sees the gate and IN's source as its load until the
+gate opens (wake deck on the extracted core of commit c7dfc27 with the gate's widths doubled, run with
+the sign-off's ngspice start-up file).
+
+| corner | wake_us before | wake_us now | out_excursion_v before | out_excursion_v now |
+|---|---|---|---|---|
+| tt | 0.279 | 0.095 | 0.97 to 1.01 | 0.29 to 0.37 |
+| ss_cold | 0.313 | 0.137 | 1.01 to 1.23 | 0.23 to 0.26 |
+| ss_hot | 0.290 | 0.116 | 0.87 | 0.27 to 0.29 |
+| ff_hot | 0.225 | 0.072 | 0.77 | 0.38 to 0.45 |
+
+Both columns are from `signoff sim` of the wake bench on the extracted core: "before" on commit 6dd4c93,
+"now" on commit c7dfc27. The range is over the two falling edges of PD (IN = 1.0 and 1.3 V).
 
 ## Power-down
 
@@ -93,17 +127,20 @@ and at VDD, no node ends more than 10 mV apart after 2 us.
 |---|---|---|
 | PDXB, PDX | the PD buffer, MI1 to MI4 | VSS, VDD |
 | NB | MS2 | VSS |
-| PB | MS3 | VDD |
+| PB | MS3 (MSP opens the PB diode) | VSS |
 | IBIAS | MS1 opens the path; the pin is held by the reference's own source | its compliance |
 | N1 (mirror) | MS4 | VDD |
 | T (tail) | MS5, weak | VDD |
 | V1 | MS8, weak | VDD |
-| VZ | MS9, weak | VDD |
+| VZ | MS9, weak, and MZ1/MZ2 to V1 | VDD |
 | GZ | MS6 | VDD |
 | V1R | MS7 | VDD |
 | H, HD (servo) | MS10, MS11 | VSS |
-| ST (servo tail) | MS12 | VSS |
-| OUT | MT1/MT2, the clamp gate | IN |
+| ST (servo tail) | MS12 | VDD |
+| OUT | MT1/MT2, the hold gate, until HX falls after wake | IN |
+| DL (hold delay) | MD1 | VDD |
+| HXB, HX | the inverters MD4 to MD7 | VSS, VDD |
+| BK, BS (NB kick) | MK2, and MK4 to NB | VDD, VSS |
 
 The V1, VZ and tail pull-ups are weak (0.42/4) on purpose: V1 rises over about a microsecond, so Cc
 does not kick OUT on PD entry. With switches of 1/0.15 OUT rose to 1.51 V at ss_cold against 1.37 V
@@ -172,7 +209,7 @@ from PyPI, and then runs `make test`. While designing, one bench at one corner i
     cells/sardrv_pair.sch      NMOS pair, low-threshold PMOS mirror, tail, PD switches
     cells/sardrv_stage2.sch    M6 (common-source PMOS) and M7 (sink)
     cells/sardrv_comp.sch      Cc, Mz, Mzr, the replica M6R/M7R, its servo, PD switches
-    cells/sardrv_clamp.sch     V1 and VZ pull-ups and the OUT-to-IN gate for PD
+    cells/sardrv_clamp.sch     V1 and VZ pull-ups, the OUT-to-IN hold gate and its release delay, the NB kick
     cells/sardriverbuffer.spice  sardrv_core (the five blocks, estimated wire loads) and the macro
     benches/fixture.spice      rippled supply with pin meters, IBIAS source, IN and PD drive, the SAR's gate and Cs
     benches/*.spice            one deck a figure group (table below)
@@ -193,7 +230,7 @@ edited as schematics since, and no script regenerates them.
 | step | settle_ns, gate_ohm | IN steps 1.0 to 1.3 V and back; the last exit from 0.9 mV at Cs after the input edge; the gate's resistance at each level |
 | psrr | psrr_100k_db, psrr_1m_db | AC on the supply at three input levels |
 | offset | vos_mv | OUT - IN at 1.15 V, one value a mismatch sample |
-| wake | wake_us | PD falls after 2.5 and 3 us of sleep, IN at 1.0 and 1.3 V, switch open |
+| wake | wake_us, out_excursion_v | PD falls after 2.5 and 3 us of sleep, IN at 1.0 and 1.3 V, switch open |
 | supply | iq_ua, ipd_na | pin currents averaged over whole ripple periods, active and in PD |
 | acquire | err_mv, err_track_mv, err_pd_mv | power-up ramp, then three levels, each a long-track reference and six duty-cycled acquisitions; three track windows hold a ripple edge 200, 100 and 50 ns before the gate opens; Cs is also read across each PD rise |
 | comp | rz_gm6, rz_ohm, gm6_ms, window margins | Rz from a DC test current through Mz, gm6 from a copy of stage 2 at the macro's own V1, OUT and NB |

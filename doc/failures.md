@@ -188,3 +188,37 @@ MIM boxes, and the only VSS track in the channel under CH is CH's own bottom-pla
 Fix: only Cc, which stands beside two channels, limits how far a track may be extended (capm.11,
 1.34 um from unrelated metal3); a MIM that sits in a row is 1.25 um beyond the channel's top track by
 its box, and its capacitor edge lies further in.
+
+## Holding OUT at IN after wake did not shorten the wake-up
+
+The first try kept the output hold gate (MT1/MT2, widened to 8/0.5 and 16/0.35) closed until about
+200 ns after PD falls, from a delay (DL) that NB discharges, and tied VZ to V1 meanwhile (MZ1/MZ2), so
+that Cc's charge moves while OUT is held. OUT's largest excursion after PD falls went from 0.77 to 1.23 V
+down to 0.13 to 0.24 V, but the wake-up time did not move: 0.292, 0.315, 0.301 and 0.211 us at tt,
+ss_cold, ss_hot and ff_hot against 0.279, 0.313, 0.290 and 0.225 us before (wake bench, extracted, on
+the commit that added the delay and on the one before it). Two causes remained. NB rose on IBIAS's
+10 uA alone into about 3 pF of mirror gates and reached 90 % of its level only about 110 ns after PD
+fell, so everything else started late. And the servo, starting after NB with V1R about 50 mV high,
+pulled V1R and with it Mz's gate down, and the gate's charge moved OUT by 1.5 mV at tt and 3.0 mV at
+ss_cold some 80 to 100 ns after the release (the next entry). Fix: a kick that charges NB through a source follower until NB is within
+a few mV of its level (MK1 to MK4, 9 to 23 ns to 90 %), and CH at 26 x 26 um.
+
+## The servo's start moved OUT by more than 0.9 mV
+
+After wake the servo's H rises from VSS at the rate its tail current allows, so V1R falls by about
+50 mV over some 50 ns. GZ follows V1R, and the charge of Mz's gate reaches V1, which the input pair can
+only take with an input error of about I/gm1. With the NB kick and CH at 13 x 13 um, OUT moved by
+1.3 mV at tt and 2.4 mV at ss_cold some 100 ns after it had settled, and that set the wake-up time. A
+larger CH slows the servo and the move with it: 0.67 and 0.92 mV with 20 x 20 um, 0.41 and 0.56 mV with
+26 x 26 um (wake deck on the extracted core, IN = 1.3 V, tt and ss_cold, with the sign-off's ngspice
+start-up file; the 26 x 26 figures from `signoff sim`). The servo's overshoot fell to below 0.6 % (servo bench, tt, ss_hot
+and ff_hot) and the step bench moved by less than 1 ns.
+
+## Exploratory decks run without the kit's compatibility mode
+
+Decks copied from a sign-off run and started with plain `ngspice -b` gave 0.135 us of wake-up at
+ss_cold where `signoff sim` gave 0.339 us on the same netlist: the servo's move above peaked at 0.67 mV
+in one and 0.92 mV in the other. signoff runs ngspice with a start-up file that sets ngbehavior=hsa for
+the kit's models, and plain runs miss it. Fix: exploratory runs use the same start-up file
+(SPICE_USERINIT_DIR), and the figures here and in the README come from `signoff sim` or from decks run
+that way.
