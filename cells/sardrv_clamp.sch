@@ -223,7 +223,7 @@ N 240 1660 220 1660 {lab=DL}
 C {devices/lab_pin.sym} 220 1660 0 0 {name=l38 sig_type=std_logic lab=DL}
 N 280 1660 380 1660 {lab=VSS}
 C {devices/lab_pin.sym} 380 1660 0 1 {name=l39 sig_type=std_logic lab=VSS}
-T {MOS capacitor, about 35 fF (DL's wiring adds about 25 fF), inverted while DL is above 0.5 V: HX falls 60 to 130 ns after PD (ff_hot to ss_cold)} 450 1652 0 0 0.25 0.25 {}
+T {MOS capacitor, about 35 fF (DL's wiring adds about 25 fF), inverted while DL is above 0.5 V: HX falls 85 to 145 ns after PD (ff_hot to ss_cold)} 450 1652 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 1820 0 0 {name=MD4
 W=1
 L=0.5
@@ -341,7 +341,7 @@ N 280 2520 380 2520 {lab=VDD}
 C {devices/lab_pin.sym} 380 2520 0 1 {name=l59 sig_type=std_logic lab=VDD}
 T {supply of the kick, off in PD; L = 0.5 keeps its leakage low at ff_hot} 450 2512 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 2680 0 0 {name=MK4
-W=2
+W=0.5
 L=0.5
 nf=1
 mult=1
@@ -362,7 +362,7 @@ N 240 2680 220 2680 {lab=BK}
 C {devices/lab_pin.sym} 220 2680 0 0 {name=l62 sig_type=std_logic lab=BK}
 N 280 2680 380 2680 {lab=VSS}
 C {devices/lab_pin.sym} 380 2680 0 1 {name=l63 sig_type=std_logic lab=VSS}
-T {source follower into NB: charges the mirror gates (about 3 pF) in about 15 ns instead of IBIAS's 100 ns} 450 2672 0 0 0.25 0.25 {}
+T {source follower into NB: charges the mirror gates (about 3 pF) in 11 to 30 ns instead of about 110 ns on IBIAS; 0.5 wide, because a stronger kick lets NB overshoot and M7 pull OUT further (2/0.5: 0.45 V against 0.27 V at ff_hot)} 450 2672 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 2840 0 0 {name=MK1
 W=8
 L=1

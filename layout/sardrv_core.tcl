@@ -55,7 +55,7 @@ set devices {
     MK1    n     8     1     1    "ends the NB kick as NB nears its level"
     MK2    p     0.42  8     1    "weak pull-up of BK during the hold"
     MK3    p     2     0.5   1    "supply of the NB kick, off in PD"
-    MK4    n     2     0.5   1    "NB kick, source follower"
+    MK4    n     0.5   0.5   1    "NB kick, source follower, weak so that NB does not overshoot"
     DUM    n     0.5   1     2    "pair dummies, M1's fingers with every terminal on VSS"
 }
 # Cc: cap_mim_m3_1, 36 x 36 um, top plate VZ, bottom plate OUT
