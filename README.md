@@ -73,14 +73,14 @@ signoff/pending. Only SIGNOFF PASS is signed off.
 
 | pin | range | function | with PD high |
 |---|---|---|---|
-| VDD | 1.62 to 1.98 V | supply | no branch conducts; 31.6 nA at ff_hot (supply bench, extracted, commit c7dfc27) |
+| VDD | 1.62 to 1.98 V | supply | no branch conducts; 31.6 nA at ff_hot (supply bench, extracted, commit 03429ad) |
 | VSS | 0 V | ground and substrate | |
 | IN | 1.0 to 1.3 V | non-inverting input, a MOS gate | tied to OUT by the clamp gate |
 | OUT | follows IN | drives the SAR's gate and Cs | held at IN |
 | PD | 0 or VDD | high = power down | |
 | IBIAS | 10 uA in | reference current from the MCU | no path to VSS: the pin rises to its source's compliance |
 
-OUT moves by up to 0.45 V during the first 60 to 130 ns after PD falls (see "Wake-up" below), so the
+OUT moves by up to 0.27 V during the first 85 to 145 ns after PD falls (see "Wake-up" below), so the
 SAR must not sample during the wake-up time. The acquire bench keeps its gate open for 1 us after PD
 falls.
 
@@ -90,33 +90,35 @@ When PD falls, the bias, the first stage and the servo start from their power-do
 inner plate has to come down from VDD to V1, about 0.75 V. Three parts of sardrv_clamp and the servo's
 CH shape the wake-up.
 
-- The output hold gate (MT1/MT2) stays closed until HX falls, 60 to 130 ns after PD (ff_hot to
+- The output hold gate (MT1/MT2) stays closed until HX falls, 85 to 145 ns after PD (ff_hot to
   ss_cold), and MZ1/MZ2 tie VZ to V1 until then. Cc's charge moves while OUT is held at IN, and the loop
   reaches its operating point before it has to hold OUT alone. HX comes from DL, which MD1 pulls to VDD
   as soon as PD rises and MD2 discharges with 1.25 uA from NB after PD falls, so the delay starts with
   the bias, and the gate closes within a few ns of PD rising.
 - A kick (MK1 to MK4) charges NB's 3 pF of mirror gates through a source follower until NB is within a
-  few mV of its level: NB reaches 90 % in 9 to 23 ns instead of about 110 ns on IBIAS alone. MK2 pulls
+  few mV of its level: NB reaches 90 % in 11 to 30 ns instead of about 110 ns on IBIAS alone. MK2 pulls
   BK up only while the hold gate is closed, so nothing conducts once awake, and MK3 cuts the kick in PD.
 - The servo starts with V1R about 50 mV high and pulls it down as H rises, and Mz's gate charge then
   moves OUT. CH at 26 x 26 um slows that move to at most 0.56 mV (2.4 mV with 13 x 13 um at ss_cold).
 
 The hold works through IN's source: OUT is held only as well as IN is. With the bench's 1 kohm source,
-Cc's charge and M7's current still move OUT by 0.23 to 0.45 V. A hold gate twice as wide moved OUT by
-0.25 to 0.31 V at tt and 0.18 to 0.21 V at ss_cold, against 0.29 to 0.37 V and 0.23 to 0.26 V, but made
-the wake-up 14 to 15 ns longer, because the loop sees the gate and IN's source as its load until the
-gate opens (wake deck on the extracted core of commit c7dfc27 with the gate's widths doubled, run with
-the sign-off's ngspice start-up file).
+Cc's charge and M7's current still move OUT by 0.19 to 0.27 V. Two trades set the sizes. A hold gate
+twice as wide moved OUT by 0.17 to 0.18 V at tt and 0.17 to 0.19 V at ss_cold, against 0.20 to 0.22 V
+and 0.20 to 0.24 V, but made the wake-up 15 ns longer, because the loop sees the gate and IN's source as
+its load until the gate opens (wake deck on the extracted core of commit 03429ad with the gate's widths
+doubled, run with the sign-off's ngspice start-up file). A kick four times stronger (MK4 at 2/0.5, commit
+c7dfc27) woke in 0.072 to 0.137 us but let NB overshoot by up to 58 mV at ff_hot, and M7 then pulled
+OUT by up to 0.45 V.
 
 | corner | wake_us before | wake_us now | out_excursion_v before | out_excursion_v now |
 |---|---|---|---|---|
-| tt | 0.279 | 0.095 | 0.97 to 1.01 | 0.29 to 0.37 |
-| ss_cold | 0.313 | 0.137 | 1.01 to 1.23 | 0.23 to 0.26 |
-| ss_hot | 0.290 | 0.116 | 0.87 | 0.27 to 0.29 |
-| ff_hot | 0.225 | 0.072 | 0.77 | 0.38 to 0.45 |
+| tt | 0.279 | 0.117 | 0.97 to 1.01 | 0.20 to 0.22 |
+| ss_cold | 0.313 | 0.155 | 1.01 to 1.23 | 0.20 to 0.24 |
+| ss_hot | 0.290 | 0.142 | 0.87 | 0.19 to 0.21 |
+| ff_hot | 0.225 | 0.098 | 0.77 | 0.24 to 0.27 |
 
 Both columns are from `signoff sim` of the wake bench on the extracted core: "before" on commit 6dd4c93,
-"now" on commit c7dfc27. The range is over the two falling edges of PD (IN = 1.0 and 1.3 V).
+"now" on commit 03429ad. The range is over the two falling edges of PD (IN = 1.0 and 1.3 V).
 
 ## Power-down
 

@@ -201,7 +201,7 @@ the commit that added the delay and on the one before it). Two causes remained. 
 fell, so everything else started late. And the servo, starting after NB with V1R about 50 mV high,
 pulled V1R and with it Mz's gate down, and the gate's charge moved OUT by 1.5 mV at tt and 3.0 mV at
 ss_cold some 80 to 100 ns after the release (the next entry). Fix: a kick that charges NB through a source follower until NB is within
-a few mV of its level (MK1 to MK4, 9 to 23 ns to 90 %), and CH at 26 x 26 um.
+a few mV of its level (MK1 to MK4, 11 to 30 ns to 90 %), and CH at 26 x 26 um.
 
 ## The servo's start moved OUT by more than 0.9 mV
 
@@ -222,3 +222,11 @@ in one and 0.92 mV in the other. signoff runs ngspice with a start-up file that 
 the kit's models, and plain runs miss it. Fix: exploratory runs use the same start-up file
 (SPICE_USERINIT_DIR), and the figures here and in the README come from `signoff sim` or from decks run
 that way.
+
+## A strong NB kick let NB overshoot and pulled OUT down further
+
+The first kick had MK4 at 2/0.5. NB reached 90 % of its level in 9 to 23 ns and the wake-up took 0.072
+to 0.137 us, but at ff_hot NB overshot its level by 58 mV before MK1 pulled BK down, M7 sank more than
+its current from OUT while M6 was still off, and OUT moved by 0.38 to 0.45 V at ff_hot (wake bench,
+extracted, commit c7dfc27). Fix: MK4 at 0.5/0.5. NB overshoots by at most 6 mV, OUT moves by at most
+0.27 V, and the wake-up takes 0.098 to 0.155 us (commit 03429ad).
