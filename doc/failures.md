@@ -245,3 +245,45 @@ The fixture gate's pedestal moves by about -2.5 mV/V, because its pfet's n-well 
 pair and mirror of 07d5666 (Vsg3 = Vsg6), which make the buffer's shift +2.0 to +2.9 mV/V at ss_hot.
 The two shifts now nearly cancel, and acquire reads 0.017 mV at ss_hot (extracted). The runs, both
 shares and the tt comparison are in slow-settling.md.
+
+## Holding OUT at IN after wake did not shorten the wake-up
+
+The first try kept the output hold gate (MT1/MT2, widened to 8/0.5 and 16/0.35) closed until about
+200 ns after PD falls, from a delay (DL) that NB discharges, and tied VZ to V1 meanwhile (MZ1/MZ2), so
+that Cc's charge moves while OUT is held. OUT's largest excursion after PD falls went from 0.77 to 1.23 V
+down to 0.13 to 0.24 V, but the wake-up time did not move: 0.292, 0.315, 0.301 and 0.211 us at tt,
+ss_cold, ss_hot and ff_hot against 0.279, 0.313, 0.290 and 0.225 us before (wake bench, extracted, on
+the commit that added the delay and on the one before it). Two causes remained. NB rose on IBIAS's
+10 uA alone into about 3 pF of mirror gates and reached 90 % of its level only about 110 ns after PD
+fell, so everything else started late. And the servo, starting after NB with V1R about 50 mV high,
+pulled V1R and with it Mz's gate down, and the gate's charge moved OUT by 1.5 mV at tt and 3.0 mV at
+ss_cold some 80 to 100 ns after the release (the next entry). Fix: a kick that charges NB through a source follower until NB is within
+a few mV of its level (MK1 to MK4, 11 to 30 ns to 90 %), and CH at 26 x 26 um.
+
+## The servo's start moved OUT by more than 0.9 mV
+
+After wake the servo's H rises from VSS at the rate its tail current allows, so V1R falls by about
+50 mV over some 50 ns. GZ follows V1R, and the charge of Mz's gate reaches V1, which the input pair can
+only take with an input error of about I/gm1. With the NB kick and CH at 13 x 13 um, OUT moved by
+1.3 mV at tt and 2.4 mV at ss_cold some 100 ns after it had settled, and that set the wake-up time. A
+larger CH slows the servo and the move with it: 0.67 and 0.92 mV with 20 x 20 um, 0.41 and 0.56 mV with
+26 x 26 um (wake deck on the extracted core, IN = 1.3 V, tt and ss_cold, with the sign-off's ngspice
+start-up file; the 26 x 26 figures from `signoff sim`). The servo's overshoot fell to below 0.6 % (servo bench, tt, ss_hot
+and ff_hot) and the step bench moved by less than 1 ns.
+
+## Exploratory decks run without the kit's compatibility mode
+
+Decks copied from a sign-off run and started with plain `ngspice -b` gave 0.135 us of wake-up at
+ss_cold where `signoff sim` gave 0.339 us on the same netlist: the servo's move above peaked at 0.67 mV
+in one and 0.92 mV in the other. signoff runs ngspice with a start-up file that sets ngbehavior=hsa for
+the kit's models, and plain runs miss it. Fix: exploratory runs use the same start-up file
+(SPICE_USERINIT_DIR), and the figures here and in the README come from `signoff sim` or from decks run
+that way.
+
+## A strong NB kick let NB overshoot and pulled OUT down further
+
+The first kick had MK4 at 2/0.5. NB reached 90 % of its level in 9 to 23 ns and the wake-up took 0.072
+to 0.137 us, but at ff_hot NB overshot its level by 58 mV before MK1 pulled BK down, M7 sank more than
+its current from OUT while M6 was still off, and OUT moved by 0.38 to 0.45 V at ff_hot (wake bench,
+extracted, commit c7dfc27). Fix: MK4 at 0.5/0.5. NB overshoots by at most 6 mV, OUT moves by at most
+0.27 V, and the wake-up takes 0.098 to 0.155 us (commit 03429ad).
