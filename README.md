@@ -27,7 +27,8 @@ and every figure of the specification is judged on its extracted netlist.
                           │        │ replica M6R/M7RA/M7RB, servo   │
                           │        │ MSA/MSB, MLA/MLB, CH → GZ, Mzr │
                           │        └────────────────────────────────┘
-                          └── sardrv_clamp: in PD, V1 and VZ to VDD (slowly), OUT to IN
+                          └── sardrv_clamp: in PD, V1 and VZ to VDD (slowly), OUT to IN until
+                              85 to 145 ns after wake, VZ to V1 meanwhile; NB kick at wake
 ```
 
 The drawn core (doc/layout.png, written from the GDS by layout/png.py) has four device rows with a
@@ -36,13 +37,14 @@ and Cc beside Mz:
 
 | row (bottom to top) | devices |
 |---|---|
-| 1, NMOS | PD buffer (MI1, MI3), PD switches, NB diode MB and MBN, tail M5, sink M7, replica sink M7RA/M7RB, servo mirror MLA/MLB in halves (A B B A), H and HD switches, the clamp's n side MT1 |
+| 1, NMOS | PD buffer (MI1, MI3), PD switches, NB diode MB and MBN, tail M5, sink M7, replica sink M7RA/M7RB, servo mirror MLA/MLB in halves (A B B A), H and HD switches, the hold gate's n side MT1, MZ1, the hold delay MD2, MD3, MD4, MD6, the NB kick MK1, MK4 |
 | 2, NMOS | dummies, input pair M1/M2 in halves (A B B A) between the dummies, Mzr and Mz each in its own isolated p-well (deep n-well with its ring on VDD) |
-| 3, PMOS | PD buffer (MI2, MI4), PB diode MBP, Ir source MPR, servo tail MST, PD switches, mirror M3/M4 as one interdigitated device (drains N1, V1, N1, ...) |
-| 4, PMOS | M6 in two halves with the replica M6R between them, V1 and VZ pull-ups, the clamp's p side MT2, servo pair MSA/MSB in halves (A B B A), CH |
+| 3, PMOS | PD buffer (MI2, MI4), PB diode MBP, Ir source MPR, servo tail MST, PD switches, mirror M3/M4 as one interdigitated device (drains N1, V1, N1, ...), MZ2, the hold delay MD1, MD5, MD7, the NB kick MK2, MK3 |
+| 4, PMOS | M6 in two halves with the replica M6R between them, V1 and VZ pull-ups, the hold gate's p side MT2, servo pair MSA/MSB in halves (A B B A), CH (26 x 26 um MIM) |
 | beside rows 2 to 4 | Cc, 36 x 36 um MIM, top plate VZ, bottom plate OUT, above Mz |
 
-Every port and every probed inner net (V1, VZ, V1R, GZ, H, HD, ST, T, N1, NB, PB, PDX, PDXB, PBD) is
+Every port and every probed inner net (V1, VZ, V1R, GZ, H, HD, ST, T, N1, NB, PB, PDX, PDXB, PBD, and the
+hold delay's and kick's DL, HX, HXB, BK, BS) is
 labelled on metal in the top cell. The cell is AREA_W x AREA_H um, AREA_UM2 um^2 (signoff run of
 signoff/sardrv_core.toml on commit RUNCOMMIT: figure sardrv_core.area_um2).
 
