@@ -3,13 +3,14 @@ Design review
 
 One table for every finding that the plan's reviews raised and for the cases worked through on the
 servo: R1 to R13 from the first review of the plan, P1 to P4 from its second review, V1 to V3 from the
-cases worked through on the servo when it was added, S1 to S4 and W1 from the second review of the
-servo and the first circuit, and T1 for the slow component that the same round asked to find. The first review gave no severities; those of R1 to R13, P1 to P4 and V1 to
-V3, and of T1, were assigned here. S1 to S4 and W1 carry the review's own.
+cases worked through on the servo when it was added, S1 to S4 and W1 from the second review of the servo
+and the first circuit, and T1 for the slow component that the same round asked to find. The first review
+gave no severities; those of R1 to R13, P1 to P4 and V1 to V3, and of T1, were assigned here. S1 to S4
+and W1 carry the review's own.
 
 The figures come from these runs:
 
-- [E] ``signoff run signoff/sardriverbuffer.toml`` on commit RUNCOMMIT, every bench on the extracted core
+- [E] ``signoff run signoff/sardriverbuffer.toml`` on commit ccd4fcc, every bench on the extracted core
   (Magic, capacitance only; ``make extract``).
 - [X] ``signoff run signoff/sardriverbuffer_crossings.toml`` on the same commit, extracted.
 - [S] ``signoff sim signoff/sardriverbuffer.toml`` with every bench and ``--schematic``, same commit.
@@ -43,8 +44,7 @@ no row were read from the same run's bench logs.
        room.
      - High
      - Mz and Mzr in weak inversion; where MPR leaves saturation (ff_hot: Vds 0.06 V,
-       doc/operating-points.md) GZ rises towards VDD and Rz moves to the larger, safe side. Rz
-       gm6 1.40 to 1.68 over the corners [E], 1.34 to 2.69 over the crossings [X].
+       doc/operating-points.md) GZ rises towards VDD and Rz moves to the larger, safe side. Rz gm6 1.40 to 1.69 over the corners [E], 1.34 to 2.69 over the crossings [X].
      - rows rz_gm6 and cross_rz_gm6 (comp bench); the op bench's region table
    * - R3
      - One shared p-well for Mz and Mzr joins V1 to V1R.
@@ -57,31 +57,29 @@ no row were read from the same run's bench logs.
      - M6 leaves saturation at OUT = 1.3 V on the low supply.
      - Medium
      - M6's Vsd 0.309 V against Vdsat 0.058 V at ss_cold, IN = 1.3 V (doc/operating-points.md,
-       schematic); pm at least 63.4 deg [E].
+       schematic); pm at least 63.5 deg [E].
      - loop and comp benches at IN = 1.3 V with VDD at the corner less half the ripple; op bench
    * - R5
      - UGB at ss_hot sits on the 20 MHz row.
      - Medium
-     - Tail at 130 uA. UGB 25.9 MHz at ss_hot [E], 28.2 MHz at the worst crossing [X].
+     - Tail at 130 uA. UGB 25.8 MHz at ss_hot [E], 27.4 MHz at the worst crossing [X].
      - rows ugb and cross_ugb
    * - R6
      - The output-pole budget used the wrong load.
      - High
-     - gm6 about 2 mS (384/0.18 at 120 uA). pm 63.4 deg worst (ff_hot) and pm_open 76.8 deg [E];
-       62.7 deg at ss_hot_fast_passives [X]; 63.3 deg in the worst of 30 mismatch samples at tt
-       [E].
+     - gm6 about 2 mS (384/0.18 at 120 uA). pm 63.5 deg worst (ff_hot) and pm_open 76.6 deg [E]; 62.3 deg at ss_hot_fast_passives [X]; 62.1 deg in the worst of 30 mismatch samples at tt [E].
      - rows pm, pm_open, pm_mismatch, cross_pm, cross_pm_open
    * - R7
      - The offset split and the mirror pole cannot both hold.
      - Medium
-     - Pair 24/1 and mirror 368/0.22: offset sigma 1.78 mV over 50 fixed-seed samples at tt [E];
+     - Pair 24/1 and mirror 368/0.22: offset sigma 1.51 mV over 50 fixed-seed samples at tt [E];
        pm as above.
      - rows offset_sigma and pm
    * - R8
      - A ripple edge inside the step or wake window makes the figure follow the edge.
      - Medium
      - Step and wake place the ripple's edges outside their windows; acquire puts edges 200, 100
-       and 50 ns before three gate openings. Acquire 0.032 mV worst [E]. The blind-window sweep
+       and 50 ns before three gate openings. Acquire 0.024 mV worst [E]. The blind-window sweep
        is not built (signoff/pending: blind_window).
      - step, wake and acquire benches; blind window pending
    * - R9
@@ -104,7 +102,7 @@ no row were read from the same run's bench logs.
      - The supply bench counted the reference's current as the macro's.
      - Low
      - The supply bench meters the macro's own VDD and IBIAS pins; the reference has its own
-       supply. ipd 31.5 nA at ff_hot [E].
+       supply. ipd 31.6 nA at ff_hot [E].
      - stretch row ipd (supply bench)
    * - R12
      - Standard devices in the SAR's gate barely conduct at 1.0 V.
@@ -115,8 +113,7 @@ no row were read from the same run's bench logs.
    * - R13
      - The acquisition budget had no ripple term.
      - Medium
-     - Acquire carries edges 200, 100 and 50 ns before gate openings: 0.032 mV worst [E], 0.188
-       mV at sf_cold [X]. The blind window is not built (pending).
+     - Acquire carries edges 200, 100 and 50 ns before gate openings: 0.024 mV worst [E], 0.188 mV at sf_cold [X]. The blind window is not built (pending).
      - rows acquire, acquire_tt, cross_acquire; blind window pending
    * - P1
      - Second plan review: the layout was not drawn, so the rows that the specification asks on
@@ -137,8 +134,7 @@ no row were read from the same run's bench logs.
      - Second plan review: Mz loses overdrive at the fs and sf crossings, which the locked
        corners do not reach; Rz gm6 reached 3.01 and 0.97 in the plan's circuit.
      - High
-     - A servo holds V1R at V1. Rz gm6 1.34 to 2.69 over the crossings [X]; 1.16 in the worst of
-       50 mismatch samples at sf_hot [X].
+     - A servo holds V1R at V1. Rz gm6 1.34 to 2.69 over the crossings [X]; 1.20 in the worst of 50 mismatch samples at sf_hot [X].
      - rows cross_rz_gm6, cross_rz_gm6_mismatch, cross_pm, cross_ugb
    * - P4
      - Second plan review: VZ lies inside sardrv_comp, so the clamp cannot hold Cc's inner plate
@@ -149,8 +145,7 @@ no row were read from the same run's bench logs.
    * - V1
      - Servo review: the servo is a feedback amplifier and could ring.
      - High
-     - A 100 nA step into H, both edges, every input level: V1R's overshoot at most 2.5 %
-       (ss_hot) [E]. This is S3's row.
+     - A 100 nA step into H, both edges, every input level: V1R's overshoot at most 0.58 % (ff_hot) [E]. This is S3's row.
      - row servo_overshoot (servo bench)
    * - V2
      - Servo review: its pair's inputs must stay in range (V1 from 0.6 V to 1.4 V over the
@@ -162,15 +157,13 @@ no row were read from the same run's bench logs.
    * - V3
      - Servo review: in power-down the servo's nodes float and its low-threshold pair leaks.
      - Medium
-     - H and HD go to VSS, ST to VDD; 0 nodes floating [E]; ipd 31.5 nA at ff_hot [E].
+     - H and HD go to VSS, ST to VDD; 0 nodes floating [E]; ipd 31.6 nA at ff_hot [E].
      - rows nodes_floating and ipd
    * - S1
      - Second review: the servo's offset (sigma about 5.1 mV) moves Rz gm6 to 1.02 at tt and 1.00
        at sf_hot in single samples.
      - Serious
-     - Servo pair 32/2 (pfet_01v8_lvt, in halves, common-centroid) and mirror 8/4, with a 13 x 13 um
-       MIM at H as the servo's dominant pole; Mz 216 um. Servo offset sigma 1.61 mV at tt (50 samples)
-       [E]; Rz gm6 at least 1.19 at tt and 1.16 at sf_hot over 50 samples each [E, X]. Before:
+     - Servo pair 32/2 (pfet_01v8_lvt, in halves, common-centroid) and mirror 8/4, with a MIM at H as the servo's dominant pole (13 x 13 um, then 26 x 26 um for W1); Mz 216 um. Servo offset sigma 2.14 mV at tt (50 samples) [E], 1.91 mV [S]; Rz gm6 at least 1.25 at tt and 1.20 at sf_hot over 50 samples each [E, X]. Before:
        5.1 mV, 1.02 and 1.00.
      - rows servo_offset_sigma, rz_gm6_mismatch, cross_rz_gm6_mismatch
    * - S2
@@ -180,28 +173,35 @@ no row were read from the same run's bench logs.
      - ST held at VDD in PD, so that at wake it only falls; the replica's sink split into a fixed
        part on NB (M7RA) and the servo's part (M7RB), so that V1R comes down with V1 as soon as NB
        rises; PB held at VSS in PD with its diode opened by MSP, so that PB is up within about 10 ns.
-       Largest V1R - VDD 0.038 V (ff_hot), lowest ST 0.96 V (ss_cold) [E]; OUT's largest error
-       after its first entry into 0.9 mV is 0.9 to 3.7 mV over the corners [E]. Before: +0.45 V,
+       Largest V1R - VDD 0.045 V (ff_hot), lowest ST 1.16 V (ss_cold) [E]; OUT's largest error after its first entry into 0.9 mV is at most 0.897 mV at every corner [E]: once in the band, OUT stays in. Before: +0.45 V,
        -0.50 V, 350 mV.
      - rows wake_v1r_over_vdd, wake_st_min; wake bench (err_after_entry_mv)
    * - S3
      - Second review: the servo's stability was a one-off run that left out ss_hot.
      - Minor
      - The servo bench injects a 100 nA step at H by its hierarchical name and reads V1R's
-       overshoot: at most 2.5 % at ss_hot, 0.6 % at ff_hot [E]; 3.1 % at tt on the schematic [S].
+       overshoot: at most 0.58 % (ff_hot) [E] and 0.39 % [S]; with the 13 x 13 um CH it was 2.5 % at ss_hot (signoff run on commit 6dd4c93, extracted).
      - row servo_overshoot at every corner
    * - S4
      - Second review: M1's window margin is -9 mV at the sf_cold crossing, IN = 1.3 V.
      - Minor
      - Mirror M3/M4 a standard pfet_01v8 368/0.22 so that Vsg3 tracks Vsg6, pair 24/1 in 0.5 um
-       fingers, tail 130 uA. M1's margin 0.037 V and M2's 0.042 V at sf_cold [X]; step 84 ns and
-       acquire 0.19 mV at sf_cold [X]. Before: -9 mV.
+       fingers, tail 130 uA. M1's margin 0.037 V and M2's 0.042 V at sf_cold [X]; step 57.9 ns and acquire 0.19 mV at sf_cold [X]. Before: -9 mV.
      - rows cross_window_tail, cross_window_m1, cross_window_m2, cross_settle, cross_acquire
    * - W1
      - Second review: on wake OUT falls to 43 mV at 80 ns (tt): V1 and VZ, held at VDD, fall 0.8
        V and Cc carries that onto OUT.
      - Minor
-     - W1RESULT
+     - The output hold gate MT1/MT2 (now 8/0.5 and 16/0.35) stays closed until HX falls, 85 to
+       145 ns after PD falls, from a delay (MD1 to MD7) that NB discharges, and MZ1/MZ2 tie VZ to
+       V1 meanwhile, so that Cc's charge moves while OUT is held at IN; a source-follower kick
+       (MK1 to MK4) brings NB up in 11 to 30 ns; CH is 26 x 26 um so that the servo's start moves
+       OUT by at most 0.56 mV. OUT's largest excursion after PD falls is 0.20 to 0.22 V at tt,
+       0.20 to 0.24 V at ss_cold, 0.19 to 0.21 V at ss_hot, 0.24 to 0.27 V at ff_hot, and the
+       wake-up 0.117, 0.155, 0.142 and 0.098 us [E]. Before (extracted, signoff run on commit
+       6dd4c93): 0.97 to 1.01, 1.01 to 1.23, 0.87 and 0.77 V; 0.279, 0.313, 0.290 and 0.225 us.
+       OUT is held only as well as IN's source holds IN (the bench's 1 kohm): a hold gate twice
+       as wide moved the excursion by 15 % and made the wake-up 15 ns longer.
      - wake bench (out_excursion_v) and row wake at every corner
    * - T1
      - Second review's note: the ss_hot samples of the acquire bench read 0.04 to 0.22 mV below
@@ -212,5 +212,5 @@ no row were read from the same run's bench logs.
        gate's pedestal shift added. With the ripple off the sequence reads 0.0036 mV at ss_hot; the
        recovery after a ripple edge has a 9 ns time constant and no late drift (under 0.03 uV from 0.3
        to 2.4 us). The mirror that S4 needed (Vsg3 tracking Vsg6) turned the buffer's shift positive:
-       acquire reads 0.017 mV at ss_hot [E]. No further change.
+       acquire reads 0.014 mV at ss_hot [E]. No further change.
      - acquire_flat and ripple_hold benches (no rows); doc/slow-settling.md

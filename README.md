@@ -45,12 +45,12 @@ and Cc beside Mz:
 
 Every port and every probed inner net (V1, VZ, V1R, GZ, H, HD, ST, T, N1, NB, PB, PDX, PDXB, PBD, and the
 hold delay's and kick's DL, HX, HXB, BK, BS) is
-labelled on metal in the top cell. The cell is AREA_W x AREA_H um, AREA_UM2 um^2 (signoff run of
-signoff/sardrv_core.toml on commit RUNCOMMIT: figure sardrv_core.area_um2).
+labelled on metal in the top cell. The cell is 213.29 x 130.79 um, 26,946 um^2 (signoff run of
+signoff/sardrv_core.toml on commit ccd4fcc: figure sardrv_core.area_um2).
 
 ## Results
 
-Two runs on commit RUNCOMMIT, 2026-12-25, give every figure below:
+Two runs on commit ccd4fcc, 2026-12-25, give every figure below:
 
 - extracted: `signoff run signoff/sardriverbuffer.toml`, every bench on the core extracted from the drawn
   layout (Magic, capacitance only, `make extract`), the kit's device models;
@@ -61,27 +61,27 @@ Two runs on commit RUNCOMMIT, 2026-12-25, give every figure below:
 
 | row | limit | schematic: worst (where) | extracted: worst (where) | status |
 |---|---|---|---|---|
-| Unity-gain bandwidth, switch closed | at least 20 MHz | 27.7 MHz (ss_hot) | 25.9 MHz (ss_hot) | met |
-| Phase margin, switch closed | at least 55 deg | 68.9 deg (ff_hot) | 63.4 deg (ff_hot) | met |
-| Phase margin, switch open | at least 55 deg | 82.8 deg (tt) | 76.8 deg (ff_hot) | met |
-| Settling of a 0.3 V step to 0.9 mV at Cs | at most 250 ns | 90.6 ns (ss_cold) | 68.2 ns (ss_hot) | met |
-| PSRR at 100 kHz | at least 36 dB | 46.2 dB (ss_cold) | 46.2 dB (ss_cold) | met |
-| Offset sigma, 50 fixed-seed samples at tt | at most 2.5 mV | 1.86 mV | 1.78 mV | met |
-| Wake-up to 0.9 mV | at most 1 us | WAKE_S | WAKE_E | met |
+| Unity-gain bandwidth, switch closed | at least 20 MHz | 27.8 MHz (ss_hot) | 25.8 MHz (ss_hot) | met |
+| Phase margin, switch closed | at least 55 deg | 69.6 deg (ff_hot) | 63.5 deg (ff_hot) | met |
+| Phase margin, switch open | at least 55 deg | 82.9 deg (tt) | 76.6 deg (tt) | met |
+| Settling of a 0.3 V step to 0.9 mV at Cs | at most 250 ns | 64.6 ns (ss_hot) | 70.1 ns (ss_hot) | met |
+| PSRR at 100 kHz | at least 36 dB | 46.2 dB (ss_cold) | 46.1 dB (ss_cold) | met |
+| Offset sigma, 50 fixed-seed samples at tt | at most 2.5 mV | 1.86 mV | 1.51 mV | met |
+| Wake-up to 0.9 mV | at most 1 us | 0.146 us (ss_cold) | 0.155 us (ss_cold) | met |
 | Active supply current, tt | at most 400 uA | 283 uA | 283 uA | met |
-| Acquisition error, typical corner | at most 0.9 mV | 0.016 mV | 0.013 mV | met |
-| Acquisition error, every corner | at most 0.9 mV | 0.025 mV (ss_cold) | 0.032 mV (ss_cold) | met |
+| Acquisition error, typical corner | at most 0.9 mV | 0.011 mV | 0.012 mV | met |
+| Acquisition error, every corner | at most 0.9 mV | 0.025 mV (ss_cold) | 0.024 mV (ss_cold) | met |
 | Model settling against transistors | at most 15 % | none | none | pending: the model is not built |
-| Stretch: power-down current, ff_hot | at most 100 nA | 31.5 nA | 31.5 nA | met |
-| Stretch: PSRR at 1 MHz | at least 20 dB | 30.1 dB (ss_hot) | 29.6 dB (ss_hot) | met |
-| Own: Rz gm6, every corner and input level | 1.05 to 3 | 1.40 to 1.68 | 1.40 to 1.68 | met |
-| Own: Rz gm6, each of 50 mismatch samples at tt | 1.05 to 3 | at least 1.23 | at least 1.19 | met |
-| Own: servo offset V1 - V1R, sigma of 50 samples at tt | at most 2.5 mV | 1.91 mV | 1.61 mV | met |
-| Own: servo overshoot, 100 nA step into H | at most 10 % | 3.1 % (tt) | 2.5 % (ss_hot) | met |
-| Own: V1R - VDD after PD falls | at most 0.3 V | 0.052 V (ff_hot) | 0.038 V (ff_hot) | met |
-| Own: servo tail node ST after PD falls | at least -0.3 V | 0.78 V (ss_cold) | 0.96 V (ss_cold) | met |
-| Own: phase margin, each of 30 mismatch samples at tt | at least 55 deg | 67.4 deg | 63.3 deg | met |
-| Own: PSRR at 100 kHz, each of 30 mismatch samples at tt | at least 36 dB | 49.6 dB | 49.3 dB | met |
+| Stretch: power-down current, ff_hot | at most 100 nA | 31.5 nA | 31.6 nA | met |
+| Stretch: PSRR at 1 MHz | at least 20 dB | 30.1 dB (ss_hot) | 29.4 dB (ss_hot) | met |
+| Own: Rz gm6, every corner and input level | 1.05 to 3 | 1.40 to 1.68 | 1.40 to 1.69 | met |
+| Own: Rz gm6, each of 50 mismatch samples at tt | 1.05 to 3 | at least 1.26 | at least 1.25 | met |
+| Own: servo offset V1 - V1R, sigma of 50 samples at tt | at most 2.5 mV | 1.91 mV | 2.14 mV | met |
+| Own: servo overshoot, 100 nA step into H | at most 10 % | 0.39 % (ff_hot) | 0.58 % (ff_hot) | met |
+| Own: V1R - VDD after PD falls | at most 0.3 V | 0.052 V (ff_hot) | 0.045 V (ff_hot) | met |
+| Own: servo tail node ST after PD falls | at least -0.3 V | 0.97 V (ss_cold) | 1.16 V (ss_cold) | met |
+| Own: phase margin, each of 30 mismatch samples at tt | at least 55 deg | 67.5 deg | 62.1 deg | met |
+| Own: PSRR at 100 kHz, each of 30 mismatch samples at tt | at least 36 dB | 49.6 dB | 49.2 dB | met |
 | Own: nodes floating in power-down | 0 | 0 | 0 | met |
 
 The extracted run's verdict is SIGNOFF OPEN: all that fails is the model's row, which stands in
@@ -89,8 +89,9 @@ signoff/pending with the other parts not built yet. Only SIGNOFF PASS is signed 
 every value in build/signoff/sardriverbuffer/spec/ (extracted) and in the folder given to `--out`
 (schematic).
 
-The wake bench also prints OUT's largest excursion after PD falls and its largest error after its
-first entry into the 0.9 mV band (no row; see "Wake-up" below).
+The wake bench also prints OUT's largest excursion after PD falls (0.19 to 0.27 V, extracted) and its
+largest error after its first entry into the 0.9 mV band (at most 0.897 mV, extracted: once in, OUT
+stays in), with no row; see "Wake-up" below.
 
 The crossings of the corners that the specification's ranges allow run in a configuration of their own
 (signoff/sardriverbuffer_crossings.toml: the kit's fs and sf hot and cold, fast and hot at 1.62 V, and
@@ -98,19 +99,19 @@ passives against transistors), the same way, on the same commit:
 
 | row at the crossings | limit | schematic: worst (where) | extracted: worst (where) | status |
 |---|---|---|---|---|
-| Unity-gain bandwidth | at least 20 MHz | 30.2 MHz (ff_hot_slow_passives) | 28.2 MHz (ff_hot_slow_passives) | met |
-| Phase margin, switch closed | at least 55 deg | 68.0 deg (ss_hot_fast_passives) | 62.7 deg (ss_hot_fast_passives) | met |
-| Phase margin, switch open | at least 55 deg | 80.5 deg (ss_hot_fast_passives) | 74.2 deg (ss_hot_fast_passives) | met |
+| Unity-gain bandwidth | at least 20 MHz | 29.5 MHz (ff_hot_slow_passives) | 27.4 MHz (ff_hot_slow_passives) | met |
+| Phase margin, switch closed | at least 55 deg | 68.2 deg (ss_hot_fast_passives) | 62.3 deg (ss_hot_fast_passives) | met |
+| Phase margin, switch open | at least 55 deg | 80.5 deg (ss_hot_fast_passives) | 73.4 deg (ss_hot_fast_passives) | met |
 | Rz gm6 | 1.05 to 3 | 1.35 to 2.69 | 1.34 to 2.69 | met |
-| Rz gm6, each of 50 mismatch samples at sf_hot | 1.05 to 3 | at least 1.19 | at least 1.16 | met |
+| Rz gm6, each of 50 mismatch samples at sf_hot | 1.05 to 3 | at least 1.21 | at least 1.20 | met |
 | Window: tail node | at least 0.15 V | 0.177 V (fs_cold) | 0.177 V (fs_cold) | met |
 | Window: M2's margin over Vds 0.1 V | at least 0 | 0.042 V (sf_cold) | 0.042 V (sf_cold) | met |
 | Window: M1's margin over Vds 0.1 V | at least 0 | 0.037 V (sf_cold) | 0.037 V (sf_cold) | met |
-| Settling, both signs | at most 250 ns | 94.0 ns (sf_hot) | 84.4 ns (sf_cold) | met |
+| Settling, both signs | at most 250 ns | 62.7 ns (ff_hot_slow_passives) | 68.5 ns (ff_hot_slow_passives) | met |
 | Acquisition error | at most 0.9 mV | 0.19 mV (sf_cold) | 0.19 mV (sf_cold) | met |
 
 signoff/sardrv_core.toml runs DRC, LVS and extraction on the drawn core at tt, ss_cold and ff_hot, with
-one row on the core alone (its loop's UGB): SIGNOFF PASS on commit RUNCOMMIT, with the planted layout
+one row on the core alone (its loop's UGB): SIGNOFF PASS on commit ccd4fcc, with the planted layout
 fault (Mz and Mzr drawn in one p-well) caught by LVS. The planted circuit fault (Mzr's body on VSS, in the
 schematic and the layout) is caught by the rz_gm6 row of signoff/sardriverbuffer.toml.
 
@@ -129,13 +130,13 @@ doc/operating-points.md (generated by `make op-table`) lists every transistor's 
 ss_cold and ff_hot, IN = 1.0 and 1.3 V, on the schematic. Every amplifying device is saturated. M6, M6R,
 M3/M4 and Mzr sit in weak inversion by design (low Vsg6 for the V1 window; Mzr for GZ's headroom). At
 ff_hot MPR, the Ir source, is in triode (Vds 0.06 to 0.07 V): GZ has run out of headroom there, as the
-plan's review foresaw (R2), and Rz moves to the larger, safe side (Rz gm6 1.68 at ff_hot).
+plan's review foresaw (R2), and Rz moves to the larger, safe side (Rz gm6 1.69 at ff_hot).
 
 ## Pins
 
 | pin | range | function | with PD high |
 |---|---|---|---|
-| VDD | 1.62 to 1.98 V | supply | no branch conducts; 31.5 nA at ff_hot (results above) |
+| VDD | 1.62 to 1.98 V | supply | no branch conducts; 31.6 nA at ff_hot (results above) |
 | VSS | 0 V | ground and substrate | |
 | IN | 1.0 to 1.3 V | non-inverting input, a MOS gate | tied to OUT by the clamp gate |
 | OUT | follows IN | drives the SAR's gate and Cs | held at IN |
@@ -171,6 +172,10 @@ doubled, run with the sign-off's ngspice start-up file). A kick four times stron
 c7dfc27) woke in 0.072 to 0.137 us but let NB overshoot by up to 58 mV at ff_hot, and M7 then pulled
 OUT by up to 0.45 V.
 
+With the larger CH the servo itself settles more slowly: it trims Rz for about 500 ns after PD falls
+(an exploratory wake run on the extracted core, not kept). No row judges that directly; the acquire
+rows, whose first sample follows each wake, are met.
+
 | corner | wake_us before | wake_us now | out_excursion_v before | out_excursion_v now |
 |---|---|---|---|---|
 | tt | 0.279 | 0.117 | 0.97 to 1.01 | 0.20 to 0.22 |
@@ -178,8 +183,9 @@ OUT by up to 0.45 V.
 | ss_hot | 0.290 | 0.142 | 0.87 | 0.19 to 0.21 |
 | ff_hot | 0.225 | 0.098 | 0.77 | 0.24 to 0.27 |
 
-Both columns are from `signoff sim` of the wake bench on the extracted core: "before" on commit 6dd4c93,
-"now" on commit 03429ad. The range is over the two falling edges of PD (IN = 1.0 and 1.3 V).
+Both columns are from the wake bench on the extracted core: "before" from `signoff sim` on commit
+6dd4c93, "now" from the signoff run on commit ccd4fcc named under Results. The range is over the two
+falling edges of PD (IN = 1.0 and 1.3 V).
 
 ## Power-down
 
