@@ -41,6 +41,7 @@ acquire: netlist setup
 
 # measurement tests, then the whole sign-off of every configuration (on the drawn and extracted core)
 test: netlist setup extract
+	@echo "== signoff/pending: what is not met or not built yet =="; cat signoff/pending
 	python3 -m pytest -q tests
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || exit 1; \
