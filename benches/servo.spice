@@ -41,6 +41,11 @@ foreach level 1.0 1.15 1.3
   let fall = after - stepped
   let over_off = 100*((fall gt 0)*(high_off - after) + (fall lt 0)*(after - low_off))/abs(fall)
   let shift_mv = 1e3*rise
+  * the level read 0.8 us after each edge must have settled: its move over the 0.2 us before, in % of the step
+  let drift_on = 100*abs(mean(v1r[26000,28000]) - stepped)/abs(rise)
+  let drift_off = 100*abs(mean(v1r[36000,38000]) - after)/abs(fall)
+  echo "servo_drift_pct = $&drift_on"
+  echo "servo_drift_pct = $&drift_off"
   echo "servo_shift_mv = $&shift_mv"
   echo "servo_overshoot_pct = $&over_on"
   echo "servo_overshoot_pct = $&over_off"

@@ -175,26 +175,16 @@ proc rect {layer x1 y1 x2 y2} {
 }
 proc pad {layer x y hw hh} { rect $layer [expr {$x-$hw}] [expr {$y-$hh}] [expr {$x+$hw}] [expr {$y+$hh}] }
 
-# metal1 to metal2 on a stripe or pad
-proc via1 {x y} {
-    pad m1 $x $y [i 0.16] [i 0.19]
-    pad via1 $x $y [i 0.13] [i 0.13]
-    pad m2 $x $y [i 0.16] [i 0.19]
+# contact stacks: layer, half width, half height (um), bottom to top
+proc stack {x y layers} {
+    foreach {layer hw hh} $layers { pad $layer $x $y [i $hw] [i $hh] }
 }
-proc via2 {x y} {
-    pad m2 $x $y [i 0.19] [i 0.19]
-    pad via2 $x $y [i 0.14] [i 0.14]
-    pad m3 $x $y [i 0.25] [i 0.25]
-}
-proc via3 {x y} {
-    pad m3 $x $y [i 0.25] [i 0.25]
-    pad via3 $x $y [i 0.16] [i 0.16]
-    pad m4 $x $y [i 0.25] [i 0.25]
-}
+proc via1 {x y} { stack $x $y {m1 0.16 0.19 via1 0.13 0.13 m2 0.16 0.19} }
+proc via2 {x y} { stack $x $y {m2 0.19 0.19 via2 0.14 0.14 m3 0.25 0.25} }
+proc via3 {x y} { stack $x $y {m3 0.25 0.25 via3 0.16 0.16 m4 0.25 0.25} }
 # li to metal2, for gate pads and tap rings
 proc licon {x y} {
-    pad li $x $y [i 0.2] [i 0.2]
-    pad mcon $x $y [i 0.085] [i 0.085]
+    stack $x $y {li 0.2 0.2 mcon 0.085 0.085}
     via1 $x $y
 }
 

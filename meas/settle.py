@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from meas.wave import MeasError, edges, in_file, mean, midlevel, span
+from meas.wave import MeasError, in_file, lone_edges, mean, span
 
 UNITS = {1.0: "s", 1e3: "ms", 1e6: "us", 1e9: "ns", 1e12: "ps"}
 
@@ -33,14 +33,8 @@ def settle_time(t, y, t0, window, final_span, band):
 def measure(wave, args):
     wave.expect_axis("time")
     t, trigger, signal = wave.x, wave[args.trigger], wave[args.signal]
-    every = edges(t, trigger, midlevel(trigger))
-    results = []
-    for n, (t0, kind) in enumerate(every):
-        if args.edges not in (kind, "both"):
-            continue
-        if n + 1 < len(every) and every[n + 1][0] < t0 + args.window:
-            raise MeasError(f"the window of the edge at {t0:.6g} s holds the next edge at {every[n + 1][0]:.6g} s")
-        results.append((t0, kind, settle_time(t, signal, t0, args.window, args.final_span, args.band)))
+    results = [(t0, kind, settle_time(t, signal, t0, args.window, args.final_span, args.band))
+               for t0, kind in lone_edges(t, trigger, args.edges, args.window)]
     if not results:
         raise MeasError(f"no {args.edges} edge on {args.trigger}")
     return results

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from meas.wave import MeasError, edges, in_file, mean, midlevel, span
+from meas.wave import MeasError, in_file, lone_edges, mean, span
 
 
 def after_edge(t, out, vdd, v1r, st, t0, window, final_span, band, hold):
@@ -43,14 +43,8 @@ def measure(wave, args):
     wave.expect_axis("time")
     t, trigger = wave.x, wave[args.trigger]
     columns = [wave[name] for name in (args.out, args.vdd, args.v1r, args.st)]
-    every = edges(t, trigger, midlevel(trigger))
-    results = []
-    for n, (t0, kind) in enumerate(every):
-        if kind != "fall":
-            continue
-        if n + 1 < len(every) and every[n + 1][0] < t0 + args.window:
-            raise MeasError(f"the window of the edge at {t0:.6g} s holds the next edge at {every[n + 1][0]:.6g} s")
-        results.append((t0, after_edge(t, *columns, t0, args.window, args.final_span, args.band, args.hold)))
+    results = [(t0, after_edge(t, *columns, t0, args.window, args.final_span, args.band, args.hold))
+               for t0, _ in lone_edges(t, trigger, "fall", args.window)]
     if not results:
         raise MeasError(f"no falling edge on {args.trigger}")
     return results

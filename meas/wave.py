@@ -98,6 +98,20 @@ def edges(x, y, level, direction="both"):
     return sorted(found)
 
 
+def lone_edges(x, y, kind, window):
+    """The trigger's edges of one kind ("rise", "fall" or "both"), each with no edge of any kind within
+    window after it, since a measurement window must not hold the next edge."""
+    every = edges(x, y, midlevel(y))
+    chosen = []
+    for n, (t0, edge) in enumerate(every):
+        if kind not in (edge, "both"):
+            continue
+        if n + 1 < len(every) and every[n + 1][0] < t0 + window:
+            raise MeasError(f"the window of the edge at {t0:.6g} s holds the next edge at {every[n + 1][0]:.6g} s")
+        chosen.append((t0, edge))
+    return chosen
+
+
 def at(x, y, t):
     if not x[0] <= t <= x[-1]:
         raise MeasError(f"time {t:.6g} s is outside the data [{x[0]:.6g}, {x[-1]:.6g}] s")

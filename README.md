@@ -55,7 +55,9 @@ Two runs on commit ccd4fcc, 2026-12-25, give every figure below:
 - extracted: `signoff run signoff/sardriverbuffer.toml`, every bench on the core extracted from the drawn
   layout (Magic, capacitance only, `make extract`), the kit's device models;
 - schematic: `signoff sim signoff/sardriverbuffer.toml` with every bench and `--schematic`, the same
-  benches on cells/sardrv_core.spice (the five leaves, no wire loads).
+  benches on cells/sardrv_core.spice (the five leaves with junction areas). It carries no estimated wire
+  loads, as the specification asks of schematics, because it is also the LVS schematic and the
+  extracted column now stands where the estimates did; the schematic column shows the wiring's share.
 
 "Worst" is the worst value over the four locked corners and the input levels each bench uses.
 
@@ -163,6 +165,10 @@ CH shape the wake-up.
 - The servo starts with V1R about 50 mV high and pulls it down as H rises, and Mz's gate charge then
   moves OUT. CH at 26 x 26 um slows that move to at most 0.56 mV (2.4 mV with 13 x 13 um at ss_cold).
 
+The delays, NB's rise times and the servo's moves in this list come from exploratory runs of the wake
+bench on the extracted core while these parts were sized (`signoff sim`, commits 0b79a94 to 03429ad),
+which were not kept; the table below is from the named runs.
+
 The hold works through IN's source: OUT is held only as well as IN is. With the bench's 1 kohm source,
 Cc's charge and M7's current still move OUT by 0.19 to 0.27 V. Two trades set the sizes. A hold gate
 twice as wide moved OUT by 0.17 to 0.18 V at tt and 0.17 to 0.19 V at ss_cold, against 0.20 to 0.22 V
@@ -212,11 +218,11 @@ and at VDD, no node ends more than 10 mV apart after 2 us.
 | HXB, HX | the inverters MD4 to MD7 | VSS, VDD |
 | BK, BS (NB kick) | MK2, and MK4 to NB | VDD, VSS |
 
-The V1, VZ and tail pull-ups are weak on purpose: V1 rises over about a microsecond, so Cc does not
-kick OUT on PD entry (the acquire bench reads Cs 2 ns before and 500 ns after each PD rise: at most
-1.2 uV, extracted). MS9 is shorter than the other two so that Cc, 2.6 pF, still reaches VDD within 2 us
-at ss_cold. PB is held low rather than high so that at wake it rises to its level within about 10 ns,
-and ST is held high so that at wake it only falls (see doc/failures.md).
+The V1, VZ and tail pull-ups are weak on purpose: V1 rises over about a microsecond, so Cc does not kick
+OUT on PD entry (the acquire bench reads Cs 2 ns before and 500 ns after each PD rise: at most 1.2 uV,
+extracted, in the signoff run on commit ccd4fcc). MS9 is shorter than the other two so that Cc, 2.6 pF,
+still reaches VDD within 2 us at ss_cold. PB is held low rather than high so that at wake it rises to
+its level within about 10 ns, and ST is held high so that at wake it only falls (see doc/failures.md).
 
 ## The nulling resistor
 
@@ -230,9 +236,9 @@ Weak inversion makes Rz exponential in any error between V1R and V1 (a factor e 
 short (0.18 um) for the V1 window, and its drain sits at OUT while M6R's drain sits at its own gate, so
 the two would differ by up to 30 mV. The servo (a 5 uA pair of pfet_01v8_lvt 32/2 comparing V1 and V1R,
 an NMOS mirror 8/4, and CH, a 13 x 13 um MIM at its output H as its dominant pole) drives the servo part
-of the replica's sink (M7RB) beside a fixed part on NB (M7RA). Its offset, 1.61 mV sigma over 50
-samples at tt (extracted), keeps Rz gm6 at or above 1.19 in every sample at tt and 1.16 at the sf_hot
-crossing. Where Mz's gate runs out of headroom (ff_hot and fs_hot: MPR in triode), GZ rises towards VDD
+of the replica's sink (M7RB) beside a fixed part on NB (M7RA). Its offset, 2.14 mV sigma over 50
+samples at tt (extracted, the runs named under Results), keeps Rz gm6 at or above 1.25 in every sample
+at tt and 1.20 at the sf_hot crossing. Where Mz's gate runs out of headroom (ff_hot and fs_hot: MPR in triode), GZ rises towards VDD
 and Rz moves to the larger, safe side, as the plan intended.
 
 Mz and Mzr each have their own isolated p-well with the body tied to the source (V1 and V1R), drawn
@@ -315,9 +321,9 @@ edited as schematics since, and no script regenerates them.
 | wake | wake_us, v1r_over_vdd_v, st_min_v, out_excursion_v, err_after_entry_mv | PD falls after 2.5 and 3 us of sleep, IN at 1.0 and 1.3 V, switch open |
 | supply | iq_ua, ipd_na | pin currents averaged over whole ripple periods, active and in PD |
 | acquire | err_mv, err_track_mv, err_pd_mv | power-up ramp, then three levels, each a long-track reference and six duty-cycled acquisitions; three track windows hold a ripple edge 200, 100 and 50 ns before the gate opens; Cs is also read across each PD rise |
-| comp | rz_gm6, rz_ohm, gm6_ms, window margins, servo_offset_mv | Rz from a DC test current through Mz, gm6 from a copy of stage 2 at the macro's own V1, OUT and NB |
+| comp | rz_gm6, rz_ohm, gm6_ms, window margins, servo_offset_mv | Rz from a DC test current through Mz, gm6 from a schematic copy of stage 2 at the macro's own V1, OUT and NB; in a mismatch sample the copy's M6 draws its own mismatch, so the sample's gm6 is the copy's at the macro's bias, not the macro's M6 itself; the part of the Rz gm6 spread that this adds was not measured |
 | pdfloat | nodes_floating | every internal node after 2 us of PD from two starts |
-| servo | servo_overshoot_pct | a 100 nA step into H, both edges, read as V1R's overshoot, at three input levels |
+| servo | servo_overshoot_pct, servo_drift_pct | a 100 nA step into H, both edges, read as V1R's overshoot past its level 0.8 to 1 us after the edge; servo_drift_pct is that level's move over the 0.2 us before (at most 2.2 %, ff_hot, a signoff sim of the servo bench after commit 8117da0), so a slow tail reads as overshoot, on the safe side |
 | op | (region table) | every transistor's bias at IN = 1.0 and 1.3 V, for doc/operating-points.md |
 | acquire_flat | err_flat_mv (no row) | the acquire sequence with the ripple set to zero: wake-up, level change and track alone (doc/slow-settling.md) |
 | ripple_hold | track_shift_mv, held_shift_mv, pedestal_shift_mv, late_drift_mv, recover_100uv_ns, recover_10uv_ns (no row) | awake, IN held at each level, one rising and one falling ripple edge tracked for 2.5 us and then sampled: the buffer's supply shift at Cs and the gate's pedestal shift, apart (doc/slow-settling.md) |

@@ -1,9 +1,10 @@
 # Design failures
 
-Each entry is a failure met while designing the first cut, with its cause and the fix. Figures are from
-the exploratory schematic simulations made while designing each fix (kit models, tt unless a corner is
-named), which were not kept. The figures after each fix (48 dB and 40 dB of PSRR, Rz gm6 1.22 to 2.40,
-10.5 nA) are from signoff run on commit 1ef04ef, as in the README.
+Each entry is a failure met while designing, with its cause and the fix. Where an entry names a bench,
+a corner and a commit, the figure is from that run; the other figures are from exploratory simulations
+made while designing each fix (kit models, tt unless a corner is named), which were not kept. In the
+entries up to "Bench decks that read nothing", the figures after each fix (48 dB and 40 dB of PSRR,
+Rz gm6 1.22 to 2.40, 10.5 nA) are from the signoff run on commit 1ef04ef, on the schematic.
 
 ## M6 at 0.15 um made Rz leave its range by a factor of 15
 
@@ -196,25 +197,28 @@ pair (16/0.5, mirror 208/0.2, tail of 22 units) while the schematic had moved on
 24/1 in 0.5 um fingers, mirror 368/0.22, tail of 26 units). Fix: the device table of
 layout/sardrv_core.tcl follows the schematic, and the pair's row was shifted 0.3 um so that a V1R
 terminal of the row below no longer runs into a tail-node terminal in the channel between them. DRC
-and LVS pass (signoff run of signoff/sardrv_core.toml).
+and LVS pass (signoff run of signoff/sardrv_core.toml on commit cd4e810).
 
 ## Cc did not reach VDD within 2 us of power-down at ss_cold
 
 After Mz was resized, pdfloat found VZ 12.9 mV apart between its two starts after 2 us of PD at
-ss_cold (schematic, signoff run), against 10 mV. VZ's pull-up MS9 was 0.42/4, weak so that Cc does not
+ss_cold (schematic, signoff run on commit 07d5666), against 10 mV. VZ's pull-up MS9 was 0.42/4, weak so that Cc does not
 kick OUT on PD entry; with Cc at 2.6 pF its time constant at ss_cold was about 0.5 us. Fix: MS9 at
 0.42/2. pdfloat is 0 at every corner, and the acquire bench's PD-entry reading (err_pd_mv) stays
-below 1 uV at ff_hot, where the pull-up is strongest.
+below 1 uV at ff_hot, where the pull-up is strongest (signoff sim of pdfloat and acquire, schematic,
+commit cd4e810).
 
 ## The per-finger extracted netlist was ten times slower
 
 Magic's extraction writes every finger as its own transistor: about 600 instances against 45 in the
-schematic. The whole spec of signoff/sardriverbuffer.toml took 624 s on 8 cores, with the wake and
+schematic. The whole spec of signoff/sardriverbuffer.toml took 624 s on 8 cores (the clean baseline
+of a faults run, on the tree of commit cd4e810 with the configurations moved to the drawn core), with the wake and
 servo transients at 320 s and 271 s each. Fix: `make extract` runs Magic's own extraction of the same
 layout with ext2spice merging parallel fingers, and layout/merge_fingers.py writes each merged device as
 one multi-finger instance (total w and nf, as in the schematic, so that the kit's mismatch, which scales
 with the instance's w l, is right). The capacitances are the same as in the per-finger netlist; the loop
-bench at tt reads the same to 0.04 deg. The whole spec now takes about 55 s.
+bench at tt reads the same to 0.04 deg (signoff sim of loop at tt on both netlists, before commit
+6dd4c93). The whole spec took 51 s in the signoff run on commit 6dd4c93.
 
 ## A leaf netlist included in a bench wired the gm6 copy to the bench's OUT
 
@@ -222,7 +226,7 @@ The comp bench measures gm6 on a copy of stage 2. Once the core came from the ex
 subcircuit was no longer in the run, and the first fix included the leaf's xschem netlist directly.
 xschem writes a leaf's .subckt line as a comment, so its devices landed at the bench's top level, on
 the bench's own OUT and on a floating V1: the servo read 719 mV of offset and Rz gm6 went negative
-(comp bench at tt, schematic). Fix: the bench wraps the include in a subcircuit of its own
+(comp bench at tt, schematic, on the tree between commits cd4e810 and 6dd4c93). Fix: the bench wraps the include in a subcircuit of its own
 (stage2_copy).
 
 ## Probe names changed under extraction
@@ -287,3 +291,18 @@ to 0.137 us, but at ff_hot NB overshot its level by 58 mV before MK1 pulled BK d
 its current from OUT while M6 was still off, and OUT moved by 0.38 to 0.45 V at ff_hot (wake bench,
 extracted, commit c7dfc27). Fix: MK4 at 0.5/0.5. NB overshoots by at most 6 mV, OUT moves by at most
 0.27 V, and the wake-up takes 0.098 to 0.155 us (commit 03429ad).
+
+## M6R sat beside M6, not among its fingers
+
+The first drawn core placed the replica M6R at one end of M6's row, so a gradient along the row would
+reach M6R and M6 differently, and V1R would leave V1 by a threshold step the servo must absorb. Fix: M6
+is drawn in two halves of 32 fingers with M6R between them. DRC and LVS pass, and the loop at tt moved
+by 0.4 deg (signoff sim of loop at tt on commit 7f6f0c2, extracted).
+
+## The circuit fault stopped building after the wake devices were drawn
+
+The planted fault that moves Mzr's body to VSS also takes Mzr out of its deep n-well in the layout
+script. Once the hold delay and the NB kick added terminals to the channel below, the fault's copy of
+the script stopped with a VSS terminal running into Mz's VZ terminal (signoff run on commit de224c8:
+the fault's build failed, which is no catch). Fix: the patch moves Mzr 1 um further right, clear of
+that terminal; the fault is caught again by the rz_gm6 row (signoff run on commit b534458).
