@@ -11,7 +11,7 @@ CELLS    := sardrv_bias sardrv_pair sardrv_stage2 sardrv_comp sardrv_clamp
 NETDIR   := build/netlist
 NETLISTS := $(CELLS:%=$(NETDIR)/%.spice)
 
-.PHONY: all netlist clean setup test acquire layout extract layout-png op-table
+.PHONY: all netlist clean setup test acquire layout extract layout-png op-table sar-record
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -82,6 +82,23 @@ op-table: netlist extract
 	  echo "read by meas/op.py) on commit $$(git rev-parse --short HEAD). Do not edit: run the rule again."; \
 	  for c in $(OP_CORNERS); do python3 -m meas.op build/op/$$c/spec/op/$$c/run.log --title "$$c, schematic," || exit 1; done; \
 	} > doc/operating-points.md
+
+# The long SAR record on the model at every corner (2000 acquisitions each), and its first 500 on the
+# extracted core at tt; one run a corner, in parallel under make -j. A failed run is written into the page.
+RECORD_CORNERS := tt ss_cold ss_hot ff_hot
+SAR_RUNS := $(RECORD_CORNERS:%=build/records/sar/%.run) build/records/sar/check.run
+sar-record: model netlist extract setup
+	rm -rf build/records/sar
+	-$(MAKE) -k $(SAR_RUNS)
+	python3 -m records.report sar build/records/sar $(RECORD_CORNERS) > doc/sar-record.md
+
+build/records/sar/check.run:
+	mkdir -p $(@D)
+	signoff sim signoff/sardriverbuffer.toml sar_check --corner tt --out build/records/sar/check > $@ 2>&1
+
+build/records/sar/%.run:
+	mkdir -p $(@D)
+	signoff sim signoff/sardriverbuffer.toml sar_record --corner $* --out build/records/sar/$* > $@ 2>&1
 
 clean:
 	rm -rf build
