@@ -11,7 +11,7 @@ CELLS    := sardrv_bias sardrv_pair sardrv_stage2 sardrv_comp sardrv_clamp
 NETDIR   := build/netlist
 NETLISTS := $(CELLS:%=$(NETDIR)/%.spice)
 
-.PHONY: all netlist clean setup test acquire layout extract layout-png op-table sar-record
+.PHONY: all netlist clean setup test acquire layout extract layout-png op-table sar-record psrr-spectra
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -99,6 +99,17 @@ build/records/sar/check.run:
 build/records/sar/%.run:
 	mkdir -p $(@D)
 	signoff sim signoff/sardriverbuffer.toml sar_record --corner $* --out build/records/sar/$* > $@ 2>&1
+
+# PSRR spectra of the model and the extracted core at every corner, in parallel under make -j
+PSRR_RUNS := $(RECORD_CORNERS:%=build/records/psrr/%.run)
+psrr-spectra: model netlist extract setup
+	rm -rf build/records/psrr
+	-$(MAKE) -k $(PSRR_RUNS)
+	python3 -m records.report psrr build/records/psrr $(RECORD_CORNERS) > doc/psrr-spectra.md
+
+build/records/psrr/%.run:
+	mkdir -p $(@D)
+	signoff sim signoff/sardriverbuffer.toml psrr_spectra --corner $* --out build/records/psrr/$* > $@ 2>&1
 
 clean:
 	rm -rf build
