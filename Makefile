@@ -11,7 +11,7 @@ CELLS    := sardrv_bias sardrv_pair sardrv_stage2 sardrv_comp sardrv_clamp
 NETDIR   := build/netlist
 NETLISTS := $(CELLS:%=$(NETDIR)/%.spice)
 
-.PHONY: all netlist clean setup test acquire layout extract layout-png op-table
+.PHONY: all netlist clean setup test acquire layout extract layout-png op-table plots datasheet
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -82,6 +82,28 @@ op-table: netlist extract
 	  echo "read by meas/op.py) on commit $$(git rev-parse --short HEAD). Do not edit: run the rule again."; \
 	  for c in $(OP_CORNERS); do python3 -m meas.op build/op/$$c/spec/op/$$c/run.log --title "$$c, schematic," || exit 1; done; \
 	} > doc/operating-points.md
+
+# the datasheet's plots: loop, step, PSRR and wake-up at every corner on the extracted core, into
+# build/plots/spec/BENCH/CORNER; doc/plots.py draws tt and the worst corner of each into doc/*.png
+PLOTS := build/plots
+PLOT_CORNERS := tt,ss_cold,ss_hot,ff_hot
+
+plots: netlist extract
+	signoff sim signoff/sardriverbuffer.toml loop step psrr wake --corner $(PLOT_CORNERS) --samples 0 -j 2 --out $(PLOTS)
+	python3 doc/plots.py $(PLOTS)/spec --commit $$(git rev-parse --short HEAD) --out doc
+
+# the datasheet's generated tables, from a whole signoff run (RUN, made on RUN_COMMIT), the op bench on
+# the schematic and the offset bench without mismatch on the extracted core at every corner; only the
+# blocks between the markers in doc/datasheet.md are rewritten
+RUN ?= build/signoff/sardriverbuffer
+RUN_COMMIT ?= $(shell git rev-parse --short HEAD)
+DATASHEET := build/datasheet
+
+datasheet: netlist extract
+	signoff sim signoff/sardriverbuffer.toml op --corner $(PLOT_CORNERS) --samples 0 --schematic -j 2 --out $(DATASHEET)/op
+	signoff sim signoff/sardriverbuffer.toml offset --corner $(PLOT_CORNERS) --samples 0 -j 2 --out $(DATASHEET)/nominal
+	python3 doc/datasheet_tables.py --run $(RUN) --commit $(RUN_COMMIT) --op $(DATASHEET)/op/spec \
+	  --nominal $(DATASHEET)/nominal/spec --here $$(git rev-parse --short HEAD) doc/datasheet.md
 
 clean:
 	rm -rf build

@@ -18,6 +18,8 @@ iinject 0 out dc 0 ac 0
 
 .control
 set noaskquit
+set wr_singlescale
+set wr_vecnames
 let levels = vector(3)
 let levels[0] = 1.0
 let levels[1] = 1.15
@@ -60,13 +62,19 @@ while nlevel < 3
       if crossed > 0.5
         echo "gain_margin_db = $&gmar"
       end
+      set switch = closed
     else
       echo "ugb_open_mhz = $&ugb"
       echo "pm_open_deg = $&pm"
       if crossed > 0.5
         echo "gain_margin_open_db = $&gmar"
       end
+      set switch = open
     end
+
+    * loop gain for the plots: loop_LEVEL_closed.txt, loop_LEVEL_open.txt
+    set levelname = "$&lv"
+    wrdata loop_{$levelname}_{$switch}.txt tdb tph
     let ngate = ngate + 1
   end
   let nlevel = nlevel + 1

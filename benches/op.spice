@@ -1,5 +1,6 @@
 * sardriverbuffer operating point: every transistor's bias at IN = 1.0 and 1.3 V, switch closed, for the
-* region table (meas/op.py reads the printed lines; no row judges them)
+* region table and the datasheet's sizing relations (meas/op.py and doc/datasheet_tables.py read the
+* printed lines; no row judges them)
 .include fixture.spice
 .include ../cells/sardriverbuffer.spice
 
@@ -22,6 +23,8 @@ foreach level 1.0 1.3
   op
   echo "level = $level"
   show all : vgs vth vds vdsat id
+  show m : gm gds cgg cgs
+  show c : capacitance
 end
 .endc
 .end
