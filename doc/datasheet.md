@@ -205,7 +205,7 @@ input levels, and the electrical table spans all three.
 IN steps from 1.0 V to 1.3 V and back through its 1 kohm source, and the settling time is the last
 exit of Cs from the 0.9 mV band around its final value (the final value is Cs's mean over the last
 100 ns of a 1.4 us window). The falling edge is the slower one at every corner: Cs undershoots it by 70
-to 100 mV and then settles from below, while the rising edge overshoots by 3 to 7 mV (step bench at
+to 100 mV, rings once and then settles from below, while the rising edge overshoots by 3 to 7 mV (step bench at
 every corner, the run behind the plot).
 
 ### PSRR
