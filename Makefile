@@ -11,7 +11,7 @@ CELLS    := sardrv_bias sardrv_pair sardrv_stage2 sardrv_comp sardrv_clamp
 NETDIR   := build/netlist
 NETLISTS := $(CELLS:%=$(NETDIR)/%.spice)
 
-.PHONY: all netlist clean setup test acquire layout extract layout-png op-table
+.PHONY: all netlist clean setup test acquire layout extract layout-png op-table blind-window
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -82,6 +82,22 @@ op-table: netlist extract
 	  echo "read by meas/op.py) on commit $$(git rev-parse --short HEAD). Do not edit: run the rule again."; \
 	  for c in $(OP_CORNERS); do python3 -m meas.op build/op/$$c/spec/op/$$c/run.log --title "$$c, schematic," || exit 1; done; \
 	} > doc/operating-points.md
+
+# the blind window: the blind bench at every corner, one after the other, on the extracted core, then
+# doc/blind-window.md and its plot (generated; committed with this rule). A corner whose run fails is
+# recorded so in the table, and the rule then fails. The commit it names carries "-modified" when the
+# sources differ from it.
+BLIND_CORNERS := tt ss_cold ss_hot ff_hot
+blind-window: netlist extract setup
+	rm -rf build/blind
+	failed=""; for c in $(BLIND_CORNERS); do \
+	  signoff sim signoff/sardriverbuffer.toml blind --corner $$c --samples 0 --out build/blind/$$c || failed="$$failed $$c"; \
+	done; \
+	commit=$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':(exclude)doc/blind-window.*' || echo "-modified"); \
+	python3 -m meas.blind_doc --commit $$commit --plot doc/blind-window.png \
+	  $(foreach c,$(BLIND_CORNERS),$(c)=build/blind/$(c)/spec/blind/$(c)/blind.json) > doc/blind-window.md.new && \
+	mv doc/blind-window.md.new doc/blind-window.md; \
+	test -z "$$failed" || { echo "blind-window: no record at$$failed" >&2; exit 1; }
 
 clean:
 	rm -rf build

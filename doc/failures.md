@@ -306,3 +306,16 @@ script. Once the hold delay and the NB kick added terminals to the channel below
 the script stopped with a VSS terminal running into Mz's VZ terminal (signoff run on commit de224c8:
 the fault's build failed, which is no catch). Fix: the patch moves Mzr 1 um further right, clear of
 that terminal; the fault is caught again by the rz_gm6 row (signoff run on commit b534458).
+
+## The blind window followed the simulator's tolerance
+
+The first runs of the blind bench used the default tolerances, as the acquire bench does. At tt the
+blind window read 20 ns, with errors of -1.09 mV at 20 ns and -1.44 mV at 17 ns. The edge's recovery
+rings through the band 10 to 25 ns after the edge with about a millivolt at Cs, and reltol = 1e-3 lets
+each step err by a millivolt on a node near 1 V, so the ringing came out too large. The same deck at
+reltol 1e-4 read 17 ns, and at 1e-5 and 1e-6 12 ns, with the errors at 17 ns at -0.68 and -0.63 mV
+(signoff sim of blind at tt, extracted, on the uncommitted deck of this change; the reltol 1e-4 run was
+the same deck run by ngspice directly). Fix: the deck runs at reltol 1e-6; there the trapezoidal and
+Gear methods agree within 0.04 mV at tt (same runs), and doc/blind-window.md marks a window set by an
+error within 0.05 mV of the band. The acquire bench keeps the default: at its closest edge, 50 ns before
+an opening, the default and the 1e-6 runs of the blind bench agree within 0.01 mV at tt.
