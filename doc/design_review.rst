@@ -15,6 +15,8 @@ The figures come from these runs:
 - [X] ``signoff run signoff/sardriverbuffer_crossings.toml`` on the same commit, extracted.
 - [S] ``signoff sim signoff/sardriverbuffer.toml`` with every bench and ``--schematic``, same commit.
 - doc/operating-points.md: ``make op-table`` (schematic), same commit.
+- [B] ``make blind-window`` on commit 3421b23: the blind bench through ``signoff sim`` at each of the
+  four corners, on the extracted core (doc/blind-window.md).
 
 "Before" figures are those the review wrote. Where a row is named, the run judged it; figures that name
 no row were read from the same run's bench logs.
@@ -79,9 +81,11 @@ no row were read from the same run's bench logs.
      - A ripple edge inside the step or wake window makes the figure follow the edge.
      - Medium
      - Step and wake place the ripple's edges outside their windows; acquire puts edges 200, 100
-       and 50 ns before three gate openings. Acquire 0.024 mV worst [E]. The blind-window sweep
-       is not built (signoff/pending: blind_window).
-     - step, wake and acquire benches; blind window pending
+       and 50 ns before three gate openings. Acquire 0.024 mV worst [E]. The blind window near
+       the sampling edge is a recorded sweep: edges 1000 down to 0.5 ns before the opening, both
+       signs, at 1.0, 1.15 and 1.3 V. It is 12 ns at tt, 15 ns at ss_cold, 17 ns at ss_hot and
+       10 ns at ff_hot [B]; from 20 ns on every sample at every corner is within 0.55 mV.
+     - step, wake and acquire benches; blind bench (``make blind-window``, doc/blind-window.md)
    * - R9
      - VZ and V1R float in power-down.
      - Medium
@@ -113,8 +117,12 @@ no row were read from the same run's bench logs.
    * - R13
      - The acquisition budget had no ripple term.
      - Medium
-     - Acquire carries edges 200, 100 and 50 ns before gate openings: 0.024 mV worst [E], 0.188 mV at sf_cold [X]. The blind window is not built (pending).
-     - rows acquire, acquire_tt, cross_acquire; blind window pending
+     - Acquire carries edges 200, 100 and 50 ns before gate openings: 0.024 mV worst [E], 0.188 mV at sf_cold [X]. Closer edges are the blind window, recorded by
+       ``make blind-window`` [B]: 17 ns at the worst corner (ss_hot, a falling edge at 1.0 V,
+       -0.912 mV, within the integration's 0.05 mV of the band), 10 to 15 ns at the others. An
+       edge 50 ns or more before the opening moves the sample by at most 0.021 mV at any corner,
+       and one 200 to 1000 ns before it (in the wake-up) by at most 0.004 mV [B].
+     - rows acquire, acquire_tt, cross_acquire; blind bench (doc/blind-window.md)
    * - P1
      - Second plan review: the layout was not drawn, so the rows that the specification asks on
        an extracted layout were judged on estimated wire loads.

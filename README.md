@@ -95,6 +95,13 @@ The wake bench also prints OUT's largest excursion after PD falls (0.19 to 0.27 
 largest error after its first entry into the 0.9 mV band (at most 0.897 mV, extracted: once in, OUT
 stays in), with no row; see "Wake-up" below.
 
+The blind window, how close to the gate's opening a 20 mV supply edge may fall and still leave the
+sample within 0.9 mV, is a recorded sweep with no row (doc/blind-window.md, `make blind-window` on commit
+3421b23, the blind bench on the extracted core at each corner): 12 ns at tt, 15 ns at ss_cold, 17 ns at
+ss_hot and 10 ns at ff_hot, over both edge signs and IN at 1.0, 1.15 and 1.3 V. At ss_cold and ss_hot
+the error that sets it is within 0.012 mV of the band. From 20 ns before the opening on, every sample at
+every corner is within 0.55 mV, and from 50 ns on within 0.021 mV.
+
 The crossings of the corners that the specification's ranges allow run in a configuration of their own
 (signoff/sardriverbuffer_crossings.toml: the kit's fs and sf hot and cold, fast and hot at 1.62 V, and
 passives against transistors), the same way, on the same commit:
