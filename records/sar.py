@@ -121,7 +121,10 @@ def deck(sources, stop, header, netlist, card):
              f".include {header}",
              f".include {ROOT / 'benches' / 'fixture.spice'}",
              f".include {netlist}",
-             f".param supply_start=1 supply_ramp=1n ripple_delay={RIPPLE_DELAY}"]
+             f".param supply_start=1 supply_ramp=1n ripple_delay={RIPPLE_DELAY}",
+             "* a supply edge's recovery moves Cs by about a millivolt: at the default reltol the errors near the",
+             "* band come out up to 0.5 mV too large (doc/blind-window.md)",
+             ".options reltol=1e-5"]
     if card is None:
         lines += [f".include {ROOT / 'cells' / 'sardriverbuffer.spice'}",
                   "xdut vdd vss in out pd ibias sardriverbuffer"]
