@@ -1,0 +1,502 @@
+"""The model bench (signoff command bench "model"): block simulations of the core at one corner give the
+parameters of model/sardriverbuffer.va; the card is written, and the step deck runs on the transistors
+and on the model. Figures are printed as `name = number`; diagnostics start with '#'.
+
+Runs in $SIGNOFF_DIR with $SIGNOFF_HEADER (the corner's models) and $SIGNOFF_NETLIST (the core); the
+.osdi comes from signoff's [spice] osdi through SPICE_USERINIT_DIR."""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from meas.settle import settle_time
+from meas.psrr import psrr_db
+from meas.wave import MeasError, lone_edges, mean, read, span
+from model import fit
+
+ROOT = Path(__file__).resolve().parents[1]
+LEVEL = 1.15                      # V, IN at the operating point of the block simulations (the offset bench's)
+SETTLE = dict(window=1.4e-6, final_span=100e-9, band=0.9e-3)   # the step and wake benches' meas.settle
+CARD = "sardrv_model.spice"
+
+
+class BenchError(Exception):
+    pass
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"${name} is not set: run through `signoff sim ... model`")
+    return value
+
+
+def ngspice(workdir, name, text, outputs):
+    """Writes deck name.sp, runs ngspice on it (its output in name.log), and checks that every file in
+    outputs was written anew. Returns the log's text."""
+    deck, log = workdir / f"{name}.sp", workdir / f"{name}.log"
+    for out in outputs:
+        (workdir / out).unlink(missing_ok=True)
+    deck.write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True,
+                              timeout=900)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{deck}: ngspice ran longer than 900 s") from None
+    log.write_text(done.stdout + done.stderr)
+    text = log.read_text()
+    bad = [line for line in text.splitlines()
+           if re.search(r"\berror\b|aborted|timestep too small|singular matrix|no such vector|can't find",
+                        line, re.I)]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"{deck}: ngspice failed (exit {done.returncode}): {bad[:3]} (see {log})")
+    missing = [out for out in outputs if not (workdir / out).is_file()]
+    if missing:
+        raise BenchError(f"{deck}: ngspice wrote no {', '.join(missing)} (see {log})")
+    return text
+
+
+def marks(log, deck):
+    """Values that a deck echoed as '@mark NAME VALUE'."""
+    found = {}
+    for name, value in re.findall(r"^@mark\s+(\S+)\s+(\S+)\s*$", log, re.M):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise BenchError(f"{deck}: mark {name} is not a number: {value}") from None
+        if not math.isfinite(found[name]):
+            raise BenchError(f"{deck}: mark {name} is not finite")
+    return found
+
+
+def need(found, names, deck):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"{deck}: no value for {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+def transistor_includes(header, netlist, macro=True):
+    lines = [f".include {header}", f".include {netlist}"]
+    if macro:
+        lines.append(f".include {ROOT}/cells/sardriverbuffer.spice")
+    return "\n".join(lines + [f".include {ROOT}/benches/fixture.spice"])
+
+
+def model_includes(header, card):
+    return "\n".join([f".include {header}", f".include {ROOT}/benches/fixture.spice", f".include {card}"])
+
+
+def from_bench(path, includes, prefix, model):
+    """A bench deck (benches/step.spice, psrr.spice) with its includes replaced, its output files prefixed,
+    and on the model its instance replaced by the Verilog-A one."""
+    text = path.read_text()
+    old = [".include fixture.spice\n", ".include ../cells/sardriverbuffer.spice\n"]
+    if any(line not in text for line in old):
+        raise BenchError(f"{path}: the includes this bench replaces are not there")
+    text = text.replace(old[0], includes + "\n").replace(old[1], "")
+    if model:
+        instance = "xdut vdd vss in out pd ibias sardriverbuffer\n"
+        if instance not in text:
+            raise BenchError(f"{path}: no macro instance '{instance.strip()}'")
+        text = text.replace(instance, "Ndut vdd vss in out pd ibias sardrv_model\n")
+    return re.sub(r"^(wrdata\s+)(\S+)", lambda m: m.group(1) + prefix + m.group(2), text, flags=re.M)
+
+
+def core_net(netlist_text, block, net):
+    """Hierarchical name of a leaf's inner net below the core instance xdut: the extracted netlist flattens
+    it to BLOCK_NET, the schematic keeps the leaf instance."""
+    if re.search(rf"\b{block}_{net}\b", netlist_text, re.I):
+        return f"xdut.{block}_{net}"
+    return f"xdut.{block}.{net}"
+
+
+def cc_deck(header, netlist_text):
+    """Cc as the core's netlist has it: its MIM instance between VZ and OUT and any wiring capacitance
+    between them, valued by an AC run with the corner's models."""
+    mims = re.findall(r"^(x\S*)\s+(?:vz\s+out|out\s+vz)\s+(sky130_fd_pr__cap_mim_m3_1\b.*)$", netlist_text, re.I | re.M)
+    if len(mims) != 1:
+        raise BenchError(f"$SIGNOFF_NETLIST: {len(mims)} MIM instances between VZ and OUT, expected 1")
+    wires = re.findall(r"^(c\S*)\s+(?:vz\s+out|out\s+vz)\s+(\S+)\s*$", netlist_text, re.I | re.M)
+    lines = [f"xcc a 0 {mims[0][1]}"] + [f"{name}w a 0 {value}" for name, value in wires]
+    return f"""* Cc: the core's MIM between VZ and OUT and its wiring capacitance
+.include {header}
+{chr(10).join(lines)}
+va a 0 dc 0 ac 1
+.control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+ac lin 3 0.1meg 10meg
+wrdata cc.txt i(va)
+.endc
+.end
+"""
+
+
+DC = """* Stage curves: the core at IN = {level} V, the loop closed for the operating point, then V1 and OUT held there
+{includes}
+.param supply_start=1 supply_ramp=1n ripple_delay=1u
+vinsrc insrc 0 {level}
+vpdsrc pdsrc 0 0
+vphisrc phisrc 0 {{vdd}}
+vphibsrc phibsrc 0 0
+xdut vdd vss in inn outc pd ibias sardrv_core
+vmeter_out outc out 0
+* the loop, closed through rfb; the forcing sources join through resistors that alter opens and closes
+rfb outc inn 1m
+vinn ninn 0 {level}
+rinn ninn inn 1e12
+vfo nfo 0 {level}
+rfo nfo outc 1e12
+vf1 nf1 0 0
+rf1 nf1 xdut.v1 1e12
+.control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+op
+let v1op = v(xdut.v1)
+let out0 = v(outc)
+let vddq = v(vdd)
+let vib = v(ibias)
+let iib = i(vmeter_ibias)
+echo "@mark v1 $&v1op"
+echo "@mark out $&out0"
+echo "@mark vdd $&vddq"
+echo "@mark vibias $&vib"
+echo "@mark ibias $&iib"
+let v1lo = v1op - 0.4
+let olo = out0 - 0.02
+let ohi = out0 + 0.02
+set v1op = $&v1op
+set out0 = $&out0
+set vddq = $&vddq
+set v1lo = $&v1lo
+set olo = $&olo
+set ohi = $&ohi
+alter iref dc = 12u
+op
+let vib2 = v(ibias)
+let iib2 = i(vmeter_ibias)
+echo "@mark vibias2 $&vib2"
+echo "@mark ibias2 $&iib2"
+alter iref dc = 10u
+alter rfb = 1e12
+alter rinn = 1m
+alter vinn dc = $out0
+alter rfo = 1m
+alter vfo dc = $out0
+alter vf1 dc = $v1op
+alter rf1 = 1m
+dc vinsrc {in_lo} {in_hi} 2m
+wrdata stage1.txt i(vf1) i(vfo)
+alter vinsrc dc = {level}
+dc vf1 $v1lo $vddq 2m
+wrdata stage2.txt i(vf1) i(vfo)
+alter vf1 dc = $v1op
+dc vfo $olo $ohi 1m
+wrdata stage2_out.txt i(vfo)
+.endc
+.end
+"""
+
+AC = """* Loop gain by voltage injection at INN, IN = {level} V, switch closed then open; node voltages for the fit;
+* then the follower itself (INN at OUT), AC on IN, switch closed
+{includes}
+.param supply_start=1 supply_ramp=1n ripple_delay=1u
+.param gate=1
+vinsrc insrc 0 {level}
+vpdsrc pdsrc 0 0
+vphisrc phisrc 0 {{gate*vdd}}
+vphibsrc phibsrc 0 {{(1-gate)*vdd}}
+xdut vdd vss in inn outc pd ibias sardrv_core
+vmeter_out outc out 0
+vinject inn out dc 0 ac 1
+.control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+ac dec 20 1k 1g
+wrdata ac_closed.txt v(inn) v(out) v(xdut.v1) v(xdut.vz) i(vmeter_out) v(xdut.nb) v({tail})
+alterparam gate = 0
+reset
+ac dec 20 1k 1g
+wrdata ac_open.txt v(inn) v(out) v(xdut.v1) v(xdut.vz) i(vmeter_out) v(xdut.nb) v({tail})
+alterparam gate = 1
+reset
+alter vinject acmag = 0
+alter vinsrc acmag = 1
+ac dec 20 1k 1g
+wrdata ac_follower.txt v(in) v(out) v(xdut.v1) v(xdut.vz) i(vmeter_out) v(xdut.nb) v({tail})
+.endc
+.end
+"""
+
+WAKE = """* Power-down and wake-up of the core, IN = {level} V, switch open: PD high from the start, a 10 uA test
+* current into OUT in PD (the hold's resistance), PD falls at {t_fall} s; no ripple edge in the run
+{includes}
+.param supply_start=1 supply_ramp=1n ripple_delay=5u
+vinsrc insrc 0 {level}
+vpdsrc pdsrc 0 pwl(0 {{vdd}} {t_fall} {{vdd}} {t_fall_end} 0)
+vphisrc phisrc 0 0
+vphibsrc phibsrc 0 {{vdd}}
+xdut vdd vss in out out pd ibias sardrv_core
+itest 0 out pwl(0 0 0.8u 0 0.801u 10u 1.2u 10u 1.201u 0)
+.control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+save pd out in vdd {nb} {hx} vmeter_vdd#branch vmeter_ibias#branch
+tran 0.1n {t_stop}
+let nb = v({nb})
+let hx = v({hx})
+let ivdd = i(vmeter_vdd)
+let iibias = i(vmeter_ibias)
+wrdata wake_t.txt v(pd) v(out) v(in) v(vdd) nb hx ivdd iibias
+.endc
+.end
+"""
+
+
+def wake_model_deck(includes):
+    """The wake bench's sources (benches/wake.spice) on the model."""
+    path = ROOT / "benches" / "wake.spice"
+    text = path.read_text()
+    keep = [line for line in text.splitlines()
+            if re.match(r"\.param\s|v(insrc|pdsrc|phisrc|phibsrc)\s|tran\s", line)]
+    if len([line for line in keep if line.startswith("tran")]) != 1 or len(keep) < 6:
+        raise BenchError(f"{path}: its sources and tran line are not where the model bench reads them")
+    tran = [line for line in keep if line.startswith("tran")][0]
+    sources = "\n".join(line for line in keep if not line.startswith("tran"))
+    return f"""* The wake bench's sources on the model
+{includes}
+{sources}
+Ndut vdd vss in out pd ibias sardrv_model
+.control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+save pd out
+{tran}
+wrdata m_wake.txt v(pd) v(out)
+.endc
+.end
+"""
+
+
+def settle(path, trigger, signal, edges):
+    wave = read(path)
+    t = wave.x
+    times = [settle_time(t, wave[signal], t0, **SETTLE) for t0, _ in lone_edges(t, wave[trigger], edges,
+                                                                                   SETTLE["window"])]
+    if not times:
+        raise MeasError(f"{path}: no {edges} edge on {trigger}")
+    return max(times), times
+
+
+def worst_psrr(paths, frequency):
+    values = []
+    for path in paths:
+        wave = read(path)
+        values.append(psrr_db(wave.x, wave["v(out)"], wave["v(vdd)"], frequency))
+    return min(values)
+
+
+def extract(workdir, header, netlist):
+    """The model's parameters from simulations of the core at this corner."""
+    netlist_text = Path(netlist).read_text()
+    p, info = {}, {}
+    # Cc
+    ngspice(workdir, "cc", cc_deck(header, netlist_text), ["cc.txt"])
+    wave = read(workdir / "cc.txt")
+    p["cc"] = fit.capacitance(wave.x, wave["i(va)"])
+
+    # operating point and the stage curves
+    core = transistor_includes(header, netlist, macro=False)
+    log = ngspice(workdir, "dc", DC.format(includes=core, level=LEVEL, in_lo=LEVEL - 0.4, in_hi=LEVEL + 0.4),
+                  ["stage1.txt", "stage2.txt", "stage2_out.txt"])
+    op = marks(log, "dc.sp")
+    v1op, out0, vddq, vib, iib, vib2, iib2 = need(op, ["v1", "out", "vdd", "vibias", "ibias", "vibias2",
+                                                       "ibias2"], "dc.sp")
+    p["vos"] = out0 - LEVEL
+    p["vout_q"] = out0
+    p["vdd_q"] = vddq
+    p["vsg6"] = vddq - v1op
+    if not (iib > 0 and iib2 > iib and vib2 > vib):
+        raise BenchError(f"dc.sp: IBIAS pin does not behave as a diode ({iib:g} A at {vib:g} V, "
+                         f"{iib2:g} A at {vib2:g} V)")
+    p["ibias0"], p["vibias"] = iib, vib
+    p["vt_ibias"] = (vib2 - vib) / math.log(iib2 / iib)
+    p["r_nb"] = (vib2 - vib) / (iib2 - iib)   # MB's diode, through the closed PD switch MS1
+    s1 = read(workdir / "stage1.txt")
+    vd = s1.x - LEVEL                         # IN - INN + vos: INN is held at OUT's operating point
+    p["gm1"], p["itail"] = fit.stage1(vd, -s1["i(vf1)"])
+    s2 = read(workdir / "stage2.txt")
+    v1, i_v1, i_out = s2.x, -s2["i(vf1)"], s2["i(vfo)"]
+    p["i7"] = -float(i_out[np.argmax(v1)])    # M6 off (V1 at VDD): all of M7's current
+    if p["i7"] <= 0:
+        raise BenchError(f"dc.sp: M7's current {p['i7']:g} A is not positive")
+    p["gm6"] = -fit._slope(v1, i_out, v1op, 5e-3)
+    p["g1"] = fit._slope(v1, i_v1, v1op, 5e-3)
+    if p["gm6"] <= 0 or p["g1"] <= 0:
+        raise BenchError(f"dc.sp: gm6 {p['gm6']:g} S or g1 {p['g1']:g} S is not positive")
+    p["ic6"] = fit.ekv_ic(vddq - v1, i_out + p["i7"], p["vsg6"], p["i7"], p["gm6"])
+    so = read(workdir / "stage2_out.txt")
+    p["g2"] = -fit._slope(so.x, so["i(vfo)"], out0, 5e-3)
+    if p["g2"] <= 0:
+        raise BenchError(f"dc.sp: g2 {p['g2']:g} S is not positive")
+
+    # Rz and the node capacitances from the broken loop
+    tail = core_net(netlist_text, "xpair", "t")
+    ngspice(workdir, "ac", AC.format(includes=core, level=LEVEL, tail=tail),
+            ["ac_closed.txt", "ac_open.txt", "ac_follower.txt"])
+    runs, loads = [], []
+    for name in ("ac_closed.txt", "ac_open.txt"):
+        w = read(workdir / name)
+        w.expect_axis("frequency")
+        runs.append((w.x, w["v(inn)"], w["v(out)"], w["v(xdut.v1)"], w["v(xdut.vz)"], w["i(vmeter_out)"],
+                     w["v(xdut.nb)"], w[f"v({tail})"]))
+    follower = read(workdir / "ac_follower.txt")
+    gain_t = follower[f"v({tail})"][0] / follower["v(in)"][0]
+    p["k_t"] = float(np.real(gain_t))
+    if not 0 < p["k_t"] < 1.5:
+        raise BenchError(f"ac.sp: the tail node follows IN with a gain of {p['k_t']:g}")
+    f, vinn, vo, v1ac, vz, _, _, _ = runs[0]
+    rz_ohm = fit.rz(f, v1ac, vz, vo, p["cc"])
+    p["rz_gm6"] = rz_ohm * p["gm6"]
+    p.update(fit.nb_node([(run[0], run[2], run[7], run[6]) for run in runs]
+                         + [(follower.x, follower["v(out)"], follower[f"v({tail})"], follower["v(xdut.nb)"])],
+                         p["r_nb"]))
+    p.update(fit.node_capacitances(runs + [(follower.x, follower["v(out)"] - follower["v(in)"], follower["v(out)"],
+                                            follower["v(xdut.v1)"], follower["v(xdut.vz)"],
+                                            follower["i(vmeter_out)"], follower["v(xdut.nb)"])], p))
+    loops = [(run[0], -run[2] / run[1], run[5] / run[2]) for run in runs]
+    start = dict(p, c1=max(p["c1"], 0.2e-12), c2=max(p["c2"], 0.1e-12), cgd6=max(p["cgd6"], 10e-15), tau_m=1e-9)
+    info["g_nb1_node"] = p["g_nb1"]
+    p, info["loop_rms"] = fit.fit_loop(loops, start, ["c1", "c2", "cgd6", "tau_m"], band=(1e5, 6e7))
+    for (f, vinn, vo, v1ac, vz, i_load, _, _), state in zip(runs, ("closed", "open")):
+        t_core = -vo / vinn
+        t_model = fit.loop_gain(f, i_load / vo, p)
+        info[f"loop_{state}"] = (fit.ugb_pm(f, t_core), fit.ugb_pm(f, t_model))
+
+    # supply rejection: the low-frequency supply gain gives kdd
+    macro = transistor_includes(header, netlist)
+    ngspice(workdir, "psrr_t", from_bench(ROOT / "benches" / "psrr.spice", macro, "t_", False),
+            ["t_psrr_low.txt", "t_psrr_mid.txt", "t_psrr_high.txt"])
+    w = read(workdir / "t_psrr_mid.txt")
+    h_low = w["v(out)"][0] / w["v(vdd)"][0]
+    p["kdd"] = fit.kdd(float(np.real(h_low)), p["gm1"], p["g1"])
+    info["psrr_100k_t"] = worst_psrr([workdir / f"t_psrr_{x}.txt" for x in ("low", "mid", "high")], 1e5)
+
+    # power-down, hold and wake-up
+    t_fall = 1.5e-6
+    log = ngspice(workdir, "wake_t", WAKE.format(includes=core, level=LEVEL, t_fall=t_fall,
+                                                 t_fall_end=t_fall + 1e-9, t_stop=3.5e-6,
+                                                 nb="xdut.nb",
+                                                 hx=core_net(netlist_text, "xclamp", "hx")), ["wake_t.txt"])
+    w = read(workdir / "wake_t.txt")
+    t = w.x
+    dv = w["v(out)"] - w["v(in)"]
+    p["r_hold"] = (mean(t, dv, 1.1e-6, 1.2e-6) - mean(t, dv, 0.6e-6, 0.7e-6)) / 10e-6
+    if p["r_hold"] <= 0:
+        raise BenchError(f"wake_t.sp: the hold's resistance {p['r_hold']:g} ohm is not positive")
+    p["ipd"] = mean(t, w["ivdd"] + w["iibias"], 0.4e-6, 0.79e-6)
+    p["iq"] = mean(t, w["ivdd"], 3.0e-6, 3.5e-6)
+    t_edge = fit.crossing(t, w["v(pd)"], vddq / 2, 1.0e-6, "fall")
+    nb = w["nb"]
+    nb_final = mean(t, nb, 3.0e-6, 3.5e-6)
+    nb_start = float(np.interp(t_edge, t, nb))
+    p["tau_wake"] = fit.crossing(t, nb, nb_start + 0.632 * (nb_final - nb_start), t_edge, "rise") - t_edge
+    p["t_hold"] = fit.crossing(t, w["hx"], vddq / 2, t_edge, "fall") - t_edge
+    info["wake_t_us"] = settle_time(t, w["v(out)"], t_edge, **SETTLE) * 1e6
+    info["rz_ohm"] = rz_ohm
+    return p, info
+
+
+ORDER = ["gm1", "itail", "g1", "c1", "tau_m", "vos", "cc", "rz_gm6", "cgd6", "gm6", "i7", "ic6", "vsg6", "g2", "c2",
+         "vout_q", "r_nb", "c_nb", "cgd7", "gm7", "cgd5", "k_t", "g_nb1", "kdd", "vdd_q", "tau_wake", "t_hold", "r_hold", "iq", "ipd", "ibias0", "vibias", "vt_ibias"]
+
+
+def card_text(p, corner):
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit = "unknown"
+    lines = [f"* sardrv_model at {corner}: generated by the model bench (python3 -m model.bench, through",
+             f"* `signoff sim signoff/sardriverbuffer.toml model --corner {corner}`, `make model-cards`) from the",
+             f"* extracted core on commit {commit}. Do not edit: run `make model-cards` again.",
+             ".model sardrv_model sardriverbuffer_va ("]
+    lines += [f"+ {name}={p[name]:.6g}" for name in ORDER]
+    return "\n".join(lines + ["+ )", ""])
+
+
+def main():
+    try:
+        workdir = Path(env("SIGNOFF_DIR")).resolve()
+        header, netlist, corner = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), env("SIGNOFF_CORNER")
+        p, info = extract(workdir, header, netlist)
+        missing = [name for name in ORDER if name not in p]
+        if missing:
+            raise BenchError(f"no value for {', '.join(missing)}")
+        card = workdir / CARD
+        card.write_text(card_text(p, corner))
+
+        # the step bench on the transistors and on the model
+        step = ROOT / "benches" / "step.spice"
+        ngspice(workdir, "step_t", from_bench(step, transistor_includes(header, netlist), "t_", False),
+                ["t_step.txt"])
+        ngspice(workdir, "step_m", from_bench(step, model_includes(header, card), "m_", True), ["m_step.txt"])
+        settle_t, edges_t = settle(workdir / "t_step.txt", "v(insrc)", "v(cs)", "both")
+        settle_m, edges_m = settle(workdir / "m_step.txt", "v(insrc)", "v(cs)", "both")
+        # the psrr and wake benches on the model
+        ngspice(workdir, "psrr_m", from_bench(ROOT / "benches" / "psrr.spice", model_includes(header, card),
+                                              "m_", True), ["m_psrr_low.txt", "m_psrr_mid.txt", "m_psrr_high.txt"])
+        psrr_m = worst_psrr([workdir / f"m_psrr_{x}.txt" for x in ("low", "mid", "high")], 1e5)
+        ngspice(workdir, "wake_m", wake_model_deck(model_includes(header, card)), ["m_wake.txt"])
+        wave = read(workdir / "m_wake.txt")
+        wake_m = max(settle_time(wave.x, wave["v(out)"], t0, **SETTLE)
+                     for t0, _ in lone_edges(wave.x, wave["v(pd)"], "fall", SETTLE["window"]))
+    except (BenchError, MeasError, OSError) as error:
+        print(f"model.bench: {error}", file=sys.stderr)
+        return 1
+
+    print(f"# card: {card}")
+    print("# step, rise and fall edges (ns): transistors " + ", ".join(f"{x * 1e9:.4g}" for x in edges_t)
+          + "; model " + ", ".join(f"{x * 1e9:.4g}" for x in edges_m))
+    for state in ("closed", "open"):
+        (fu_t, pm_t), (fu_m, pm_m) = info[f"loop_{state}"]
+        print(f"# loop gain, switch {state}, IN {LEVEL} V: core {fu_t / 1e6:.4g} MHz {pm_t:.4g} deg; "
+              f"model {fu_m / 1e6:.4g} MHz {pm_m:.4g} deg")
+    print(f"# loop fit's rms residual: {info['loop_rms']:.3g}")
+    print(f"# psrr at 100 kHz, worst of three levels: core {info['psrr_100k_t']:.4g} dB; model {psrr_m:.4g} dB")
+    print(f"# wake at IN {LEVEL} V from a long PD: core {info['wake_t_us']:.4g} us")
+    figures = {
+        "settle_err_pct": 100 * abs(settle_m - settle_t) / settle_t,
+        "model_settle_ns": settle_m * 1e9,
+        "settle_ns": settle_t * 1e9,
+        "model_psrr_100k_db": psrr_m,
+        "model_wake_us": wake_m * 1e6,
+        "gm1_ms": p["gm1"] * 1e3,
+        "itail_ua": p["itail"] * 1e6,
+        "cc_pf": p["cc"] * 1e12,
+        "rz_ohm": info["rz_ohm"],
+        "gm6_ms": p["gm6"] * 1e3,
+        "i7_ua": p["i7"] * 1e6,
+        "c1_pf": p["c1"] * 1e12,
+        "c2_pf": p["c2"] * 1e12,
+        "gm7_ms": p["gm7"] * 1e3,
+        "tau_wake_ns": p["tau_wake"] * 1e9,
+        "t_hold_ns": p["t_hold"] * 1e9,
+    }
+    print("\n".join(f"{name} = {value:.6g}" for name, value in figures.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,238 @@
+"""The model's parameters from the transistors' block simulations: each function takes the columns that a
+deck wrote and returns parameters in SI units. Errors are MeasError, naming what was missing or wrong."""
+import math
+
+import numpy as np
+
+from meas.wave import MeasError
+
+
+def _finite(name, *arrays):
+    for array in arrays:
+        if len(array) == 0 or not np.all(np.isfinite(array)):
+            raise MeasError(f"{name}: empty or non-finite data")
+
+
+def _slope(x, y, x0, half):
+    """Least-squares slope of y(x) over |x - x0| <= half."""
+    near = np.abs(np.asarray(x) - x0) <= half
+    if np.count_nonzero(near) < 3:
+        raise MeasError(f"fewer than 3 points within {half:g} of {x0:g} (sweep {np.min(x):g} to {np.max(x):g})")
+    return float(np.polyfit(np.asarray(x)[near], np.asarray(y)[near], 1)[0])
+
+
+def capacitance(f, current, voltage=1.0):
+    """C from an AC run with a source of amplitude voltage across the capacitor: I = j w C V."""
+    _finite("capacitance", np.atleast_1d(f), np.atleast_1d(np.abs(current)))
+    c = np.abs(np.imag(np.atleast_1d(current))) / (2 * np.pi * np.atleast_1d(f) * abs(voltage))
+    if not np.all(c > 0):
+        raise MeasError("capacitance: no reactive current")
+    return float(np.median(c))
+
+
+def stage1(vd, i_sink, span=0.3):
+    """gm1 (slope at vd = 0) and itail (mean of the currents at both ends of a sweep at least span wide)
+    from stage 1's DC curve: the current sunk from V1 (held at its operating point) against IN - INN."""
+    vd, i_sink = np.asarray(vd), np.asarray(i_sink)
+    _finite("stage 1 curve", vd, i_sink)
+    if vd.min() > -span or vd.max() < span:
+        raise MeasError(f"stage 1 curve: sweep {vd.min():g} to {vd.max():g} V does not reach +-{span:g} V")
+    gm1 = _slope(vd, i_sink, 0.0, 5e-3)
+    if gm1 <= 0:
+        raise MeasError(f"stage 1 curve: gm1 = {gm1:g} S is not positive (sign of the input or the meter)")
+    low, high = i_sink[np.argmin(vd)], i_sink[np.argmax(vd)]
+    if not (low < 0 < high):
+        raise MeasError(f"stage 1 curve: ends {low:g} and {high:g} A do not have opposite signs")
+    itail = (high - low) / 2
+    return gm1, itail
+
+
+def ekv_ic(vsg, i6, vsg_q, i7, gm6):
+    """M6's inversion coefficient at its operating point, from its DC curve I6(Vsg): the value of ic6 for
+    which the model's EKV curve through (vsg_q, i7) with slope gm6 fits log I6 best for I6 in [i7/10, 10 i7]."""
+    vsg, i6 = np.asarray(vsg), np.asarray(i6)
+    _finite("M6 curve", vsg, i6)
+    use = (i6 > i7 / 10) & (i6 < 10 * i7)
+    if np.count_nonzero(use) < 5:
+        raise MeasError("M6 curve: fewer than 5 points between i7/10 and 10 i7")
+    grid = np.exp(np.linspace(np.log(1e-3), np.log(100), 400))
+    errors = [np.sum((np.log(ekv_current(vsg[use], vsg_q, i7, gm6, ic)) - np.log(i6[use])) ** 2) for ic in grid]
+    best = int(np.argmin(errors))
+    if best in (0, len(grid) - 1):
+        raise MeasError(f"M6 curve: the best inversion coefficient lies at the grid's end ({grid[best]:g})")
+    return float(grid[best])
+
+
+def ekv_current(vsg, vsg_q, i7, gm6, ic6):
+    """The model's M6 current (sardriverbuffer.va, stage 2), awake."""
+    l0 = math.sqrt(ic6)
+    x0 = 2 * math.log(math.exp(l0) - 1)
+    n6ut = i7 * (1 - math.exp(-l0)) / (l0 * gm6)
+    x = x0 + (np.asarray(vsg) - vsg_q) / n6ut
+    return i7 / ic6 * np.logaddexp(0, x / 2) ** 2
+
+
+def rz(f, v1, vz, vo, cc, band=(1e6, 1e7)):
+    """Rz from AC node voltages: the current through Cc is j w Cc (vz - vo); the median real part of
+    (v1 - vz) / that current over band."""
+    f = np.asarray(f)
+    sel = (f >= band[0]) & (f <= band[1])
+    if np.count_nonzero(sel) < 3:
+        raise MeasError(f"Rz: fewer than 3 frequencies in {band[0]:g} to {band[1]:g} Hz")
+    icc = 2j * np.pi * f[sel] * cc * (np.asarray(vz)[sel] - np.asarray(vo)[sel])
+    values = np.real((np.asarray(v1)[sel] - np.asarray(vz)[sel]) / icc)
+    _finite("Rz", values)
+    value = float(np.median(values))
+    if value <= 0:
+        raise MeasError(f"Rz = {value:g} ohm is not positive")
+    return value
+
+
+def _weighted_lstsq(columns, rhs):
+    """Real unknowns of complex equations columns @ x = rhs, each equation weighted by 1 / |rhs|."""
+    a = np.column_stack(columns)
+    w = 1 / np.maximum(np.abs(rhs), 1e-300)
+    a, rhs = a * w[:, None], rhs * w
+    x, *_ = np.linalg.lstsq(np.vstack([a.real, a.imag]), np.concatenate([rhs.real, rhs.imag]), rcond=None)
+    return x
+
+
+def nb_node(runs, r_nb, band=(1e4, 3e7)):
+    """c_nb (NB's capacitance to VSS), cgd7 (M7's gate-drain capacitance, OUT to NB) and cgd5 (M5's, the
+    tail node T to NB) from AC runs (each: f, vo, v_t, v_nb), given NB's resistance r_nb (MB's diode):
+      v_nb / r_nb + s c_nb v_nb = s cgd7 (vo - v_nb) + s cgd5 (v_t - v_nb)"""
+    rows, rhs = [], []
+    for f, vo, v_t, v_nb in runs:
+        f = np.asarray(f)
+        sel = (f >= band[0]) & (f <= band[1])
+        if np.count_nonzero(sel) < 5:
+            raise MeasError(f"NB node: fewer than 5 frequencies in {band[0]:g} to {band[1]:g} Hz")
+        s, vo, v_t, v_nb = 2j * np.pi * f[sel], np.asarray(vo)[sel], np.asarray(v_t)[sel], np.asarray(v_nb)[sel]
+        _finite("NB node", np.abs(vo), np.abs(v_t), np.abs(v_nb))
+        rows.append(np.column_stack([s * v_nb, -s * (vo - v_nb), -s * (v_t - v_nb)]))
+        rhs.append(-v_nb / r_nb)
+    c_nb, cgd7, cgd5 = _weighted_lstsq(np.vstack(rows).T, np.concatenate(rhs))
+    if not (c_nb > 0 and cgd7 > 0 and cgd5 >= 0):
+        raise MeasError(f"NB node: c_nb {c_nb:g} F, cgd7 {cgd7:g} F or cgd5 {cgd5:g} F out of range")
+    return {"c_nb": float(c_nb), "cgd7": float(cgd7), "cgd5": float(cgd5)}
+
+
+def node_capacitances(runs, p, band=(1e5, 2e8)):
+    """c1, g_nb1, c2, cgd6 and gm7 from AC runs of the core (each run: f, vd, vo, v1, vz, i_load, v_nb,
+    with vd = INN - IN and i_load the current from the core's OUT into its load), given gm1, g1, gm6, g2,
+    cc and cgd7 in p. Node equations, linear in the unknowns:
+      OUT: i_load = -gm6 v1 - (g2 + s c2) vo + s cc (vz - vo) + s cgd6 (v1 - vo) - gm7 v_nb - s cgd7 (vo - v_nb)
+      V1:  gm1 vd + g_nb1 v_nb = (g1 + s c1) v1 + s cc (vz - vo) + s cgd6 (v1 - vo)
+    g_nb1 gathers what NB moves at V1 besides the pair (the replica's sink, Ir and the servo's tail, which
+    reach Mz's gate)."""
+    rows2, rhs2, data = [], [], []
+    for f, vinn, vo, v1, vz, i_load, v_nb, *_ in runs:
+        f = np.asarray(f)
+        sel = (f >= band[0]) & (f <= band[1])
+        if np.count_nonzero(sel) < 5:
+            raise MeasError(f"node capacitances: fewer than 5 frequencies in {band[0]:g} to {band[1]:g} Hz")
+        s = 2j * np.pi * f[sel]
+        vinn, vo, v1, vz, i_load, v_nb = (np.asarray(x)[sel] for x in (vinn, vo, v1, vz, i_load, v_nb))
+        _finite("node capacitances", *(np.abs(x) for x in (vinn, vo, v1, vz, i_load, v_nb)))
+        icc = s * p["cc"] * (vz - vo)
+        rows2.append(np.column_stack([-s * vo, s * (v1 - vo), -v_nb]))
+        rhs2.append(i_load - icc + p["gm6"] * v1 + p["g2"] * vo + s * p["cgd7"] * (vo - v_nb))
+        data.append((s, vinn, vo, v1, icc, v_nb))
+    c2, cgd6, gm7 = _weighted_lstsq(np.vstack(rows2).T, np.concatenate(rhs2))
+    rows1, rhs1 = [], []
+    for s, vinn, vo, v1, icc, v_nb in data:
+        rows1.append(np.column_stack([-s * v1, v_nb]))
+        rhs1.append(icc + s * cgd6 * (v1 - vo) - p["gm1"] * vinn + p["g1"] * v1)
+    c1, g_nb1 = _weighted_lstsq(np.vstack(rows1).T, np.concatenate(rhs1))
+    return {"c1": max(float(c1), 0.0), "g_nb1": float(g_nb1), "c2": max(float(c2), 0.0),
+            "cgd6": max(float(cgd6), 0.0), "gm7": max(float(gm7), 0.0)}
+
+
+def loop_gain(f, y_load, p):
+    """The model's loop gain T = -vo / vinn, broken at INN, with the load admittance y_load at OUT.
+    Unknowns v1, vo and v_nb for vinn = 1 (IN held), the tail node at k_t vinn / 2:
+      V1:  (g1 + s c1 + y) v1 - y vo - g_nb1 v_nb = gm1 (1 + 1 / (1 + s tau_m)) / 2   (half through the mirror)
+      OUT: (gm6 - y) v1 + (g2 + s c2 + y + y_load + s cgd7) vo + (gm7 - s cgd7) v_nb = 0
+      NB:  -s cgd7 vo + (1 / r_nb + s (c_nb + cgd7 + cgd5)) v_nb = s cgd5 k_t / 2
+    with y = s cc / (1 + s rz cc) + s cgd6, rz = rz_gm6 / gm6."""
+    s = 2j * np.pi * np.asarray(f)
+    y = s * p["cc"] / (1 + s * p["rz_gm6"] / p["gm6"] * p["cc"]) + s * p["cgd6"]
+    zero = np.zeros_like(s)
+    a = np.empty(s.shape + (3, 3), complex)
+    a[..., 0, :] = np.stack([p["g1"] + s * p["c1"] + y, -y, zero - p["g_nb1"]], -1)
+    a[..., 1, :] = np.stack([p["gm6"] - y, p["g2"] + s * p["c2"] + y + y_load + s * p["cgd7"],
+                             p["gm7"] - s * p["cgd7"]], -1)
+    a[..., 2, :] = np.stack([zero, -s * p["cgd7"], 1 / p["r_nb"] + s * (p["c_nb"] + p["cgd7"] + p["cgd5"])], -1)
+    b = np.stack([p["gm1"] * (1 + 1 / (1 + s * p["tau_m"])) / 2, zero, s * p["cgd5"] * p["k_t"] / 2], -1)
+    return -np.linalg.solve(a, b[..., None])[..., 1, 0]
+
+
+def ugb_pm(f, t):
+    """Unity-gain frequency (Hz) and phase margin (deg) of a loop gain, at its first fall through 0 dB."""
+    f, t = np.asarray(f), np.asarray(t)
+    db = 20 * np.log10(np.abs(t))
+    below = np.flatnonzero((db[:-1] >= 0) & (db[1:] < 0))
+    if below.size == 0:
+        raise MeasError("loop gain never falls through 0 dB")
+    k = int(below[0])
+    fu = math.exp(np.interp(0, [db[k + 1], db[k]], np.log([f[k + 1], f[k]])))
+    phase = np.unwrap(np.angle(t))
+    ph = np.interp(math.log(fu), np.log([f[k], f[k + 1]]), phase[k:k + 2])
+    return fu, 180 + math.degrees(ph)
+
+
+def kdd(h_low, gm1, g1):
+    """Share of g1 referred to VDD from the low-frequency supply gain h_low = vout / vdd (real, signed):
+    with M6's gate drive referred to VDD, OUT moves by g1 (1 - kdd) / gm1 per volt of VDD."""
+    if not math.isfinite(h_low):
+        raise MeasError("supply gain is not finite")
+    return 1 - gm1 * h_low / g1
+
+
+def crossing(t, y, level, after, direction):
+    """Time of the first crossing of level by y after time after, in direction "rise" or "fall"."""
+    t, y = np.asarray(t), np.asarray(y)
+    s = y - level
+    idx = np.flatnonzero((t[:-1] >= after) & ((s[:-1] < 0) & (s[1:] >= 0) if direction == "rise"
+                                              else (s[:-1] >= 0) & (s[1:] < 0)))
+    if idx.size == 0:
+        raise MeasError(f"no {direction} through {level:g} after {after:g} s")
+    i = int(idx[0])
+    return float(t[i] + (t[i + 1] - t[i]) * s[i] / (s[i] - s[i + 1]))
+
+
+def fit_loop(runs, p, free, band=(1e5, 2e8), iterations=60):
+    """Refines the parameters named in free (positive, fitted in log) so that the model's loop gain
+    matches the transistors' in every run (each: f, t_core, y_load): Levenberg-Marquardt on the complex
+    log ratio of the two loop gains (dB and phase errors alike). Returns the refined copy of p and the
+    rms of the residual (nepers and radians)."""
+    sel = [(np.asarray(f) >= band[0]) & (np.asarray(f) <= band[1]) for f, _, _ in runs]
+    if any(np.count_nonzero(s) < 5 for s in sel):
+        raise MeasError(f"loop fit: fewer than 5 frequencies in {band[0]:g} to {band[1]:g} Hz")
+    data = [(np.asarray(f)[s], np.asarray(t)[s], np.asarray(y)[s]) for (f, t, y), s in zip(runs, sel)]
+    for name in free:
+        if not p[name] > 0:
+            raise MeasError(f"loop fit: the start value of {name} ({p[name]:g}) is not positive")
+
+    def residual(x):
+        q = dict(p, **{name: math.exp(v) for name, v in zip(free, x)})
+        r = np.concatenate([np.log(loop_gain(f, y, q) / t) for f, t, y in data])
+        return np.concatenate([r.real, r.imag])
+
+    x = np.array([math.log(p[name]) for name in free])
+    r = residual(x)
+    lam = 1e-2
+    for _ in range(iterations):
+        jac = np.column_stack([(residual(x + dx) - r) / 1e-6 for dx in np.eye(len(x)) * 1e-6])
+        jtj, jtr = jac.T @ jac, jac.T @ r
+        step = np.linalg.solve(jtj + lam * np.diag(np.diag(jtj) + 1e-12), -jtr)
+        trial = residual(x + step)
+        if np.sum(trial ** 2) < np.sum(r ** 2):
+            x, r, lam = x + step, trial, lam / 3
+            if np.max(np.abs(step)) < 1e-6:
+                break
+        else:
+            lam *= 10
+    if not np.all(np.isfinite(r)):
+        raise MeasError("loop fit: the residual is not finite")
+    return dict(p, **{name: math.exp(v) for name, v in zip(free, x)}), float(np.sqrt(np.mean(r ** 2)))

@@ -1,0 +1,154 @@
+// sardriverbuffer_va: behavioural model of the sardriverbuffer macro (unity-gain SAR ADC input driver).
+//
+// A Miller two-stage amplifier in unity gain, as drawn in sardrv_core:
+//   stage 1  i1 = a itail tanh(gm1 vd / itail), vd = V(IN) + vos - V(OUT): M2 sinks (a itail + i1) / 2
+//            from V1, the mirror returns M1's (a itail - i1) / 2 with the lag tau_m; g1 and c1 at V1
+//            (referred to VDD, as the PMOS mirror's drain and M6's gate are); slew itail / cc
+//   zero     Rz = rz_gm6 / gm6 in series with Cc from V1 to OUT; cgd6 from V1 to OUT
+//   stage 2  M6: i6 = a Is L(x)^2, L(x) = ln(1 + exp(x/2)), x = x0 + (V(VDD,V1) - vsg6) / n6ut (EKV
+//            interpolation, i6 = i7 and di6/dvsg = gm6 at the operating point); M7 sinks a i7 with g2,
+//            so the sink current is bounded by i7 (slew i7 / CL); c2 at OUT
+//   NB       M7's and M5's gate, r_nb and c_nb to VSS, cgd7 from OUT and cgd5 from the tail node, which
+//            follows the input's common mode (k_t): M7 sinks gm7 v_nb more and the tail current moves in
+//            proportion (a slow doublet in the small signal, a change of slew in the large); g_nb1 v_nb
+//            into V1 gathers NB's other paths (replica sink, Ir, servo tail: Mz's gate)
+//   supply   M6's source is VDD: a change of VDD reaches OUT through gm6 and is corrected by the loop;
+//            kdd refers part of g1 to VDD's change (the pair's and mirror's unbalanced gds)
+//   PD       a = awake fraction, da/dt = (a_target - a) / tau_wake, a_target = 1 - tanh step of V(PD) at
+//            VDD/2; the stage currents, iq and the IBIAS sink scale with a; the output hold (OUT to IN
+//            through r_hold) lasts t_hold after PD falls (timer state h), V1 is pulled to VDD in PD
+//   supply current  VDD to VSS: a (iq - i7) + (1 - a) ipd, plus M6's current, which leaves through M7
+//            or the load, so that a meter at VDD reads what the transistors draw
+//   IBIAS    a diode-like sink, a ibias0 exp((V(IBIAS) - vibias) / vt_ibias), to VSS
+//
+// Continuous-time only (OpenVAF): no cross, timer, transition, idtmod or absdelay.
+// Parameters per corner: model/cards/CORNER.spice, written by the model bench (model/bench.py).
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module sardriverbuffer_va(VDD, VSS, IN, OUT, PD, IBIAS);
+    inout VDD, VSS, IN, OUT, PD, IBIAS;
+    electrical VDD, VSS, IN, OUT, PD, IBIAS;
+    electrical V1;      // dominant node: M6's gate, the mirror's output
+    electrical VZ;      // Cc's inner plate, behind Rz
+    electrical N1;      // the mirror's output current (1 V = 1 mA), a state: M3/M4's gate lags M1
+    electrical NB;      // M7's and M5's gate: its change from the operating point
+    electrical T;       // the pair's tail node: its change, following the input's common mode
+    electrical A;       // awake fraction a (1 V = awake), a state
+    electrical H;       // hold timer h (1 V = the output hold's release), a state
+
+    // stage 1: the NMOS pair with its PMOS mirror
+    parameter real gm1 = 0.77e-3 from (0:inf);      // S, transconductance into V1
+    parameter real itail = 125e-6 from (0:inf);     // A, tail current: stage 1's largest output current
+    parameter real g1 = 31e-6 from (0:inf);         // S, conductance at V1
+    parameter real c1 = 1.5e-12 from [0:inf);       // F, capacitance at V1 (to VDD)
+    parameter real tau_m = 1e-9 from (0:inf);       // s, the mirror's pole: M3/M4's gate capacitance over gm3
+    parameter real vos = 0 from (-0.1:0.1);         // V, systematic input offset (OUT - IN at vout_q)
+    // compensation
+    parameter real cc = 2.7e-12 from (0:inf);       // F, Miller capacitor Cc (MIM and its wiring)
+    parameter real rz_gm6 = 1.4 from (0:inf);       // 1, Rz gm6: the tracking zero's ratio
+    parameter real cgd6 = 0 from [0:inf);           // F, M6's gate-drain capacitance, V1 to OUT
+    // stage 2: M6 (PMOS common source) and M7 (NMOS sink)
+    parameter real gm6 = 2e-3 from (0:inf);         // S, M6's transconductance at the operating point
+    parameter real i7 = 125e-6 from (0:inf);        // A, M7's current: M6's quiescent current, the sink limit
+    parameter real ic6 = 0.3 from (0:inf);          // 1, M6's inversion coefficient at the operating point
+    parameter real vsg6 = 0.77 from (0:inf);        // V, M6's source-gate voltage at the operating point
+    parameter real g2 = 100e-6 from [0:inf);        // S, conductance at OUT
+    parameter real c2 = 0.5e-12 from [0:inf);       // F, the macro's own capacitance at OUT (to VSS)
+    parameter real vout_q = 1.15 from (0:inf);      // V, OUT at the operating point where g2 carries no current
+    // the bias node NB: MB's diode and the mirror gates, M7's gate-drain capacitance to OUT
+    parameter real r_nb = 5e3 from (0:inf);         // ohm, NB's resistance (MB's diode)
+    parameter real c_nb = 3e-12 from [0:inf);       // F, NB's capacitance (the mirror gates)
+    parameter real cgd7 = 60e-15 from [0:inf);      // F, M7's gate-drain capacitance, OUT to NB
+    parameter real gm7 = 2e-3 from [0:inf);         // S, M7's transconductance from NB
+    parameter real cgd5 = 60e-15 from [0:inf);      // F, M5's gate-drain capacitance, the tail node to NB
+    parameter real k_t = 0.8 from [0:2];            // 1, the tail node's change per volt of the pair's common mode
+    parameter real g_nb1 = 0 from (-1:1);           // S, current into V1 per volt of NB's change besides the pair's
+    // supply feedthrough
+    parameter real kdd = 1 from [-10:10];           // 1, share of g1 referred to VDD (1: all of it)
+    parameter real vdd_q = 1.8 from (0:inf);        // V, VDD at the operating point (the rest of g1's reference)
+    // power-down and wake-up
+    parameter real tau_wake = 20e-9 from (0:inf);   // s, time constant of the bias's start
+    parameter real t_hold = 100e-9 from (0:inf);    // s, release of the output hold after PD falls
+    parameter real r_hold = 500 from (0:inf);       // ohm, the hold gate from IN to OUT
+    parameter real iq = 283e-6 from [0:inf);        // A, active supply current from VDD
+    parameter real ipd = 30e-9 from [0:inf);        // A, supply current with PD high (VDD and IBIAS)
+    // IBIAS pin
+    parameter real ibias0 = 10e-6 from (0:inf);     // A, the pin current at vibias
+    parameter real vibias = 0.63 from (0:inf);      // V, the pin voltage at ibias0
+    parameter real vt_ibias = 0.06 from (0:inf);    // V, the pin voltage's rise per e-fold of current
+
+    // model constants (the same at every corner)
+    localparam real vpd_w = 0.05;   // V, width of PD's threshold
+    localparam real h_max = 2;      // the timer's end value: it crosses 1 at t_hold = tau_h ln 2
+    localparam real h_w = 0.05;     // width of the hold's release in h
+    localparam real tau_h_off = 2e-9; // s, the timer's reset when PD rises: the hold closes within ns
+    localparam real g_pd = 1e-6;    // S, V1's pull-up to VDD in PD
+    localparam real g_min = 1e-12;  // S, keeps the IBIAS pin defined in PD
+    localparam real k_state = 1e-6; // A per V: scale of the state equations' currents
+
+    real it, a, a_target, pd_on, h, hold, vd, i1, rz, x0, l0, s0, n6ut, is6, x6, l6, i6, v16;
+
+    analog begin
+        // PD: a goes to 0 while PD is above VDD/2
+        pd_on = 0.5 * (1 + tanh((V(PD, VSS) - 0.5 * V(VDD, VSS)) / vpd_w));
+        a_target = 1 - pd_on;
+        a = V(A);
+        I(A) <+ k_state * (tau_wake * ddt(V(A)) + V(A) - a_target);
+        // hold timer: rises towards h_max while awake (crossing 1 at t_hold), falls to 0 within ns in PD
+        h = V(H);
+        I(H) <+ k_state * (ddt(V(H)) - a_target * (h_max - h) * ln(2) / t_hold + pd_on * h / tau_h_off);
+        hold = 0.5 * (1 - tanh((h - 1) / h_w));
+
+        // stage 1
+        vd = V(IN, VSS) + vos - V(OUT, VSS);
+        // M5 shares M7's current density, so NB's change moves the tail current by gm7 itail / i7 per volt;
+        // M2 sinks half the tail current and more; M4 returns M1's half through the mirror, a tau_m later
+        it = a * (itail + gm7 * itail / i7 * V(NB, VSS));
+        i1 = it * tanh(gm1 * vd / itail);
+        I(N1, VSS) <+ 1e-3 * (tau_m * ddt(V(N1, VSS)) + V(N1, VSS) - 1e3 * 0.5 * (it - i1));
+        I(V1, VSS) <+ 0.5 * (it + i1) - 1e-3 * V(N1, VSS);
+        v16 = V(VDD, V1) - vsg6;
+        I(VDD, V1) <+ a * g1 * kdd * v16;
+        I(VSS, V1) <+ a * g1 * (1 - kdd) * (V(VSS, V1) + vdd_q - vsg6);
+        I(VDD, V1) <+ c1 * ddt(V(VDD, V1));
+        I(VDD, V1) <+ (1 - a) * g_pd * V(VDD, V1);
+
+        // compensation: Rz, tracking 1/gm6, in series with Cc; M6's gate-drain capacitance
+        rz = rz_gm6 / gm6;
+        I(V1, VZ) <+ V(V1, VZ) / rz;
+        I(VZ, OUT) <+ cc * ddt(V(VZ, OUT));
+        I(V1, OUT) <+ cgd6 * ddt(V(V1, OUT));
+
+        // stage 2: M6 in the EKV interpolation about its operating point, M7 a bounded sink
+        l0 = sqrt(ic6);
+        x0 = 2 * ln(exp(l0) - 1);
+        s0 = 1 - exp(-l0);
+        n6ut = i7 * s0 / (l0 * gm6);
+        is6 = i7 / ic6;
+        x6 = x0 + v16 / n6ut;
+        l6 = ln(1 + limexp(x6 / 2));
+        i6 = a * is6 * l6 * l6;
+        I(VDD, OUT) <+ i6;
+        I(OUT, VSS) <+ a * (i7 + g2 * (V(OUT, VSS) - vout_q));
+        I(OUT, VSS) <+ c2 * ddt(V(OUT, VSS));
+
+        // NB: OUT's steps reach M7's gate through cgd7, and M7's current follows (the Miller branch at OUT)
+        I(NB, VSS) <+ V(NB, VSS) / r_nb + c_nb * ddt(V(NB, VSS));
+        I(OUT, NB) <+ cgd7 * ddt(V(OUT, NB));
+        V(T) <+ k_t * 0.5 * (V(IN, VSS) + V(OUT, VSS));
+        I(T, NB) <+ cgd5 * ddt(V(T, NB));
+        I(OUT, VSS) <+ a * gm7 * V(NB, VSS);
+        I(VSS, V1) <+ a * g_nb1 * V(NB, VSS);
+
+        // the output hold: OUT tied to IN in PD and until t_hold after PD falls
+        I(IN, OUT) <+ hold * V(IN, OUT) / r_hold;
+
+        // supply: the quiescent current besides M6's, and the power-down current
+        I(VDD, VSS) <+ a * (iq - i7) + (1 - a) * ipd;
+
+        // IBIAS: a diode-like sink while awake
+        I(IBIAS, VSS) <+ a * ibias0 * limexp((V(IBIAS, VSS) - vibias) / vt_ibias) + g_min * V(IBIAS, VSS);
+    end
+endmodule
