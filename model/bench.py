@@ -336,6 +336,7 @@ def extract(workdir, header, netlist):
     s1 = read(workdir / "stage1.txt")
     vd = s1.x - LEVEL                         # IN - INN + vos: INN is held at OUT's operating point
     p["gm1"], p["itail"] = fit.stage1(vd, -s1["i(vf1)"])
+    p["n_pair"] = fit.pair_sharpness(vd, -s1["i(vf1)"], p["gm1"], p["itail"])
     s2 = read(workdir / "stage2.txt")
     v1, i_v1, i_out = s2.x, -s2["i(vf1)"], s2["i(vfo)"]
     p["i7"] = -float(i_out[np.argmax(v1)])    # M6 off (V1 at VDD): all of M7's current
@@ -418,7 +419,7 @@ def extract(workdir, header, netlist):
     return p, info
 
 
-ORDER = ["gm1", "itail", "g1", "c1", "tau_m", "vos", "cc", "rz_gm6", "cgd6", "gm6", "i7", "ic6", "vsg6", "g2", "c2",
+ORDER = ["gm1", "itail", "n_pair", "g1", "c1", "tau_m", "vos", "cc", "rz_gm6", "cgd6", "gm6", "i7", "ic6", "vsg6", "g2", "c2",
          "vout_q", "r_nb", "c_nb", "cgd7", "gm7", "cgd5", "k_t", "g_nb1", "kdd", "vdd_q", "tau_wake", "t_hold", "r_hold", "iq", "ipd", "ibias0", "vibias", "vt_ibias"]
 
 

@@ -47,6 +47,26 @@ def stage1(vd, i_sink, span=0.3):
     return gm1, itail
 
 
+def pair_current(vd, gm1, itail, n_pair):
+    """The model's stage 1 current: itail x / (1 + |x|^n_pair)^(1 / n_pair), x = gm1 vd / itail."""
+    x = gm1 * np.asarray(vd) / itail
+    return itail * x / (1 + (x * x) ** (n_pair / 2)) ** (1 / n_pair)
+
+
+def pair_sharpness(vd, i_sink, gm1, itail):
+    """n_pair: how sharply stage 1's current saturates at the tail current (2: algebraic, large: a clip),
+    the value that best fits the DC curve for |i| up to 0.95 itail."""
+    vd, i_sink = np.asarray(vd), np.asarray(i_sink)
+    _finite("stage 1 curve", vd, i_sink)
+    use = np.abs(i_sink) < 0.95 * itail
+    grid = np.linspace(1.2, 12, 541)
+    errors = [np.sum((pair_current(vd[use], gm1, itail, n) - i_sink[use]) ** 2) for n in grid]
+    best = int(np.argmin(errors))
+    if best in (0, len(grid) - 1):
+        raise MeasError(f"stage 1 curve: the best sharpness lies at the grid's end ({grid[best]:g})")
+    return float(grid[best])
+
+
 def ekv_ic(vsg, i6, vsg_q, i7, gm6):
     """M6's inversion coefficient at its operating point, from its DC curve I6(Vsg): the value of ic6 for
     which the model's EKV curve through (vsg_q, i7) with slope gm6 fits log I6 best for I6 in [i7/10, 10 i7]."""

@@ -1,7 +1,8 @@
 // sardriverbuffer_va: behavioural model of the sardriverbuffer macro (unity-gain SAR ADC input driver).
 //
 // A Miller two-stage amplifier in unity gain, as drawn in sardrv_core:
-//   stage 1  i1 = a itail tanh(gm1 vd / itail), vd = V(IN) + vos - V(OUT): M2 sinks (a itail + i1) / 2
+//   stage 1  i1 = a itail x / (1 + |x|^n_pair)^(1/n_pair), x = gm1 vd / itail, vd = V(IN) + vos - V(OUT)
+//            (a smooth limit at the tail current, as sharp as the pair's DC curve): M2 sinks (a itail + i1) / 2
 //            from V1, the mirror returns M1's (a itail - i1) / 2 with the lag tau_m; g1 and c1 at V1
 //            (referred to VDD, as the PMOS mirror's drain and M6's gate are); slew itail / cc
 //   zero     Rz = rz_gm6 / gm6 in series with Cc from V1 to OUT; cgd6 from V1 to OUT
@@ -41,6 +42,7 @@ module sardriverbuffer_va(VDD, VSS, IN, OUT, PD, IBIAS);
     // stage 1: the NMOS pair with its PMOS mirror
     parameter real gm1 = 0.77e-3 from (0:inf);      // S, transconductance into V1
     parameter real itail = 125e-6 from (0:inf);     // A, tail current: stage 1's largest output current
+    parameter real n_pair = 2.5 from [1:20];        // 1, how sharply stage 1's current saturates at itail
     parameter real g1 = 31e-6 from (0:inf);         // S, conductance at V1
     parameter real c1 = 1.5e-12 from [0:inf);       // F, capacitance at V1 (to VDD)
     parameter real tau_m = 1e-9 from (0:inf);       // s, the mirror's pole: M3/M4's gate capacitance over gm3
@@ -88,7 +90,7 @@ module sardriverbuffer_va(VDD, VSS, IN, OUT, PD, IBIAS);
     localparam real g_min = 1e-12;  // S, keeps the IBIAS pin defined in PD
     localparam real k_state = 1e-6; // A per V: scale of the state equations' currents
 
-    real it, a, a_target, pd_on, h, hold, vd, i1, rz, x0, l0, s0, n6ut, is6, x6, l6, i6, v16;
+    real x1, it, a, a_target, pd_on, h, hold, vd, i1, rz, x0, l0, s0, n6ut, is6, x6, l6, i6, v16;
 
     analog begin
         // PD: a goes to 0 while PD is above VDD/2
@@ -106,7 +108,8 @@ module sardriverbuffer_va(VDD, VSS, IN, OUT, PD, IBIAS);
         // M5 shares M7's current density, so NB's change moves the tail current by gm7 itail / i7 per volt;
         // M2 sinks half the tail current and more; M4 returns M1's half through the mirror, a tau_m later
         it = a * (itail + gm7 * itail / i7 * V(NB, VSS));
-        i1 = it * tanh(gm1 * vd / itail);
+        x1 = gm1 * vd / itail;
+        i1 = it * x1 / pow(1 + pow(x1 * x1 + 1e-12, 0.5 * n_pair), 1 / n_pair);
         I(N1, VSS) <+ 1e-3 * (tau_m * ddt(V(N1, VSS)) + V(N1, VSS) - 1e3 * 0.5 * (it - i1));
         I(V1, VSS) <+ 0.5 * (it + i1) - 1e-3 * V(N1, VSS);
         v16 = V(VDD, V1) - vsg6;
