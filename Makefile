@@ -11,7 +11,7 @@ CELLS    := sardrv_bias sardrv_pair sardrv_stage2 sardrv_comp sardrv_clamp
 NETDIR   := build/netlist
 NETLISTS := $(CELLS:%=$(NETDIR)/%.spice)
 
-.PHONY: all netlist clean setup test acquire layout extract layout-png op-table
+.PHONY: all netlist clean setup test acquire layout extract layout-png op-table model model-cards
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -39,8 +39,26 @@ setup: | $(HOME)/.xschem
 acquire: netlist setup
 	signoff sim signoff/sardriverbuffer.toml acquire --corner tt
 
+# the Verilog-A model, compiled by OpenVAF; every signoff run loads it ([spice] osdi)
+OPENVAF  ?= openvaf
+model: build/model/sardriverbuffer.osdi
+
+build/model/sardriverbuffer.osdi: model/sardriverbuffer.va
+	mkdir -p build/model
+	$(OPENVAF) $< -o $@
+
+# the model's cards: the model bench at each corner on the extracted core, its card copied to model/cards/
+MODEL_CORNERS := tt ss_cold ss_hot ff_hot
+model-cards: model netlist extract
+	rm -rf build/model-cards
+	mkdir -p model/cards
+	for c in $(MODEL_CORNERS); do \
+	  signoff sim signoff/sardriverbuffer.toml model --corner $$c --samples 0 --out build/model-cards/$$c || exit 1; \
+	  cp build/model-cards/$$c/spec/model/$$c/sardrv_model.spice model/cards/$$c.spice || exit 1; \
+	done
+
 # measurement tests, then the whole sign-off of every configuration (on the drawn and extracted core)
-test: netlist setup extract
+test: netlist setup extract model
 	@echo "== signoff/pending: what is not met or not built yet =="; cat signoff/pending
 	python3 -m pytest -q tests
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
