@@ -45,7 +45,7 @@ module sardriverbuffer_va(VDD, VSS, IN, OUT, PD, IBIAS);
     parameter real n_pair = 2.5 from [1:20];        // 1, how sharply stage 1's current saturates at itail
     parameter real g1 = 31e-6 from (0:inf);         // S, conductance at V1
     parameter real c1 = 1.5e-12 from [0:inf);       // F, capacitance at V1 (to VDD)
-    parameter real tau_m = 1e-9 from (0:inf);       // s, the mirror's pole: M3/M4's gate capacitance over gm3
+    parameter real tau_m = 1e-9 from [0:inf);       // s, the mirror's pole: M3/M4's gate capacitance over gm3
     parameter real vos = 0 from (-0.1:0.1);         // V, systematic input offset (OUT - IN at vout_q)
     // compensation
     parameter real cc = 2.7e-12 from (0:inf);       // F, Miller capacitor Cc (MIM and its wiring)
