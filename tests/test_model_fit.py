@@ -1,0 +1,164 @@
+"""The model bench's fitting and parsing: known answers that a factor of 2 or a swapped sign would miss,
+and inputs that must fail."""
+import math
+
+import numpy as np
+import pytest
+
+from meas.wave import MeasError
+from model import bench, fit
+
+F = np.logspace(3, 9, 121)
+P = dict(gm1=0.73e-3, itail=125e-6, g1=33e-6, c1=0.8e-12, tau_m=0.8e-9, cc=2.7e-12, rz_gm6=1.44, cgd6=30e-15,
+         gm6=1.97e-3, g2=112e-6, c2=0.9e-12, r_nb=5.1e3, c_nb=2.5e-12, cgd7=67e-15, gm7=2.4e-3, cgd5=78e-15,
+         k_t=0.83, g_nb1=-0.37e-3)
+Y_LOAD = 2j * np.pi * F * 2.1e-12
+
+
+def test_capacitance_known_answer():
+    f = np.array([1e5, 1e6])
+    assert fit.capacitance(f, 1j * 2 * np.pi * f * 2.6e-12) == pytest.approx(2.6e-12)
+    assert fit.capacitance(f, -1j * 2 * np.pi * f * 2.6e-12) == pytest.approx(2.6e-12)   # the source's sign
+
+
+def test_capacitance_without_reactive_current_fails():
+    with pytest.raises(MeasError):
+        fit.capacitance(np.array([1e6]), np.array([1e-6 + 0j]))
+
+
+def test_stage1_known_answer_and_sign():
+    vd = np.linspace(-0.4, 0.4, 401)
+    i = fit.pair_current(vd, 0.73e-3, 125e-6, 3.4)
+    gm1, itail = fit.stage1(vd, i)
+    assert gm1 == pytest.approx(0.73e-3, rel=1e-3)
+    assert itail == pytest.approx(125e-6, rel=0.02)
+    assert fit.pair_sharpness(vd, i, 0.73e-3, 125e-6) == pytest.approx(3.4, abs=0.05)
+    with pytest.raises(MeasError):
+        fit.stage1(vd, -i)                                   # the meter's sign swapped
+
+
+def test_stage1_short_sweep_fails():
+    vd = np.linspace(-0.1, 0.1, 101)
+    with pytest.raises(MeasError):
+        fit.stage1(vd, 1e-3 * vd)
+
+
+def test_ekv_known_answer():
+    vsg = np.linspace(0.5, 1.0, 251)
+    i6 = fit.ekv_current(vsg, 0.77, 126e-6, 1.97e-3, 0.5)
+    assert float(np.interp(0.77, vsg, i6)) == pytest.approx(126e-6, rel=1e-3)
+    slope = (fit.ekv_current(0.771, 0.77, 126e-6, 1.97e-3, 0.5) - fit.ekv_current(0.769, 0.77, 126e-6, 1.97e-3, 0.5)) / 2e-3
+    assert slope == pytest.approx(1.97e-3, rel=1e-3)
+    assert fit.ekv_ic(vsg, i6, 0.77, 126e-6, 1.97e-3) == pytest.approx(0.5, rel=0.05)
+
+
+def test_rz_known_answer():
+    s = 2j * np.pi * F
+    i = 1e-6 * np.ones_like(s)
+    vo = np.zeros_like(s)
+    vz = i / (s * 2.7e-12)
+    v1 = vz + 730 * i
+    assert fit.rz(F, v1, vz, vo, 2.7e-12) == pytest.approx(730)
+    with pytest.raises(MeasError):
+        fit.rz(F, vz - 730 * i, vz, vo, 2.7e-12)            # V1 and VZ swapped: a negative Rz
+
+
+def synthetic_runs(p):
+    """Node voltages of the model's own small-signal circuit, loop broken at INN, for the node fits."""
+    s = 2j * np.pi * F
+    t = fit.loop_gain(F, Y_LOAD, p)
+    vo = -t
+    y = s * p["cc"] / (1 + s * p["rz_gm6"] / p["gm6"] * p["cc"]) + s * p["cgd6"]
+    v_nb = (s * p["cgd7"] * vo + s * p["cgd5"] * p["k_t"] / 2) / (1 / p["r_nb"] + s * (p["c_nb"] + p["cgd7"] + p["cgd5"]))
+    gm1 = p["gm1"] * (1 + 1 / (1 + s * p["tau_m"])) / 2
+    v1 = (gm1 + y * vo + p["g_nb1"] * v_nb) / (p["g1"] + s * p["c1"] + y)
+    icc = (v1 - vo) * s * p["cc"] / (1 + s * p["rz_gm6"] / p["gm6"] * p["cc"])
+    vz = vo + icc / (s * p["cc"])
+    return s, vo, v1, vz, v_nb
+
+
+def test_loop_gain_known_answer():
+    t = fit.loop_gain(F, Y_LOAD, P)
+    dc = P["gm1"] / P["g1"] * P["gm6"] / P["g2"]
+    assert abs(t[0]) == pytest.approx(dc, rel=0.02)          # 1 kHz: near the DC gain
+    fu, pm = fit.ugb_pm(F, t)
+    assert 20e6 < fu < 45e6 and 50 < pm < 85
+    doubled = fit.loop_gain(F, Y_LOAD, dict(P, gm1=2 * P["gm1"]))
+    assert abs(doubled[60]) == pytest.approx(2 * abs(t[60]), rel=0.05)
+
+
+def test_nb_node_known_answer():
+    s, vo, v1, vz, v_nb = synthetic_runs(P)
+    v_t = P["k_t"] * np.ones_like(vo) / 2
+    found = fit.nb_node([(F, vo, v_t, v_nb)], P["r_nb"])
+    assert found["c_nb"] == pytest.approx(P["c_nb"], rel=1e-3)
+    assert found["cgd7"] == pytest.approx(P["cgd7"], rel=1e-3)
+    assert found["cgd5"] == pytest.approx(P["cgd5"], rel=1e-3)
+
+
+def test_node_capacitances_known_answer():
+    # the node fit's V1 equation has no mirror lag: the synthetic circuit gets none
+    p = dict(P, tau_m=0.0)
+    s, vo, v1, vz, v_nb = synthetic_runs(p)
+    i_load = Y_LOAD * vo
+    found = fit.node_capacitances([(F, np.ones_like(vo), vo, v1, vz, i_load, v_nb)], p)
+    for name in ("c1", "c2", "cgd6", "gm7", "g_nb1"):
+        assert found[name] == pytest.approx(p[name], rel=0.01), name
+
+
+def test_fit_loop_recovers_capacitances():
+    # both switch states, as the bench fits them: one load alone leaves c1, c2 and tau_m interchangeable
+    y_open = 2j * np.pi * F * 10e-15
+    runs = [(F, fit.loop_gain(F, Y_LOAD, P), Y_LOAD), (F, fit.loop_gain(F, y_open, P), y_open)]
+    start = dict(P, c1=0.5e-12, c2=0.5e-12, cgd6=10e-15, tau_m=2e-9)
+    found, rms = fit.fit_loop(runs, start, ["c1", "c2", "cgd6", "tau_m"], band=(1e5, 6e7))
+    assert rms < 1e-6
+    for name in ("c1", "c2", "cgd6", "tau_m"):
+        assert found[name] == pytest.approx(P[name], rel=1e-3), name
+
+
+def test_fit_loop_needs_frequencies():
+    with pytest.raises(MeasError):
+        fit.fit_loop([(F, fit.loop_gain(F, Y_LOAD, P), Y_LOAD)], P, ["c1"], band=(1e10, 1e11))
+
+
+def test_kdd_sign():
+    assert fit.kdd(0.0, 0.73e-3, 33e-6) == 1
+    # OUT rising with VDD: the part of g1 referred to VSS pulls V1 down, stage 1 must push: kdd < 1
+    assert fit.kdd(2e-3, 0.73e-3, 33e-6) == pytest.approx(1 - 0.73e-3 * 2e-3 / 33e-6)
+    with pytest.raises(MeasError):
+        fit.kdd(math.nan, 0.73e-3, 33e-6)
+
+
+def test_crossing():
+    t = np.linspace(0, 1, 101)
+    assert fit.crossing(t, t, 0.505, 0, "rise") == pytest.approx(0.505)
+    with pytest.raises(MeasError):
+        fit.crossing(t, t, 0.5, 0, "fall")
+
+
+def test_marks_parse_and_garbled():
+    log = "noise\n@mark v1 1.02\n@mark out 1.151042e+00\n"
+    assert bench.marks(log, "deck") == {"v1": 1.02, "out": 1.151042}
+    with pytest.raises(bench.BenchError):
+        bench.marks("@mark v1 1.0x2\n", "deck")
+    with pytest.raises(bench.BenchError):
+        bench.need(bench.marks(log, "deck"), ["v1", "vdd"], "deck")
+
+
+def test_cc_deck_reads_the_netlist():
+    text = ".subckt sardrv_core VDD VSS INP INN OUT PD IBIAS\nX17 VZ OUT sky130_fd_pr__cap_mim_m3_1 l=36 w=36\n" \
+           "C44 OUT VZ 0.114p\nC45 OUT VSS 1f\n.ends\n"
+    deck = bench.cc_deck("header.spice", text)
+    assert "xcc a 0 sky130_fd_pr__cap_mim_m3_1 l=36 w=36" in deck and "C44w a 0 0.114p" in deck
+    assert "C45" not in deck
+    with pytest.raises(bench.BenchError):
+        bench.cc_deck("header.spice", text.replace("X17 VZ OUT", "X17 VZ VSS"))
+
+
+def test_card_lists_every_parameter():
+    p = {name: 1.0 for name in bench.ORDER}
+    card = bench.card_text(p, "tt")
+    assert card.count("+ ") == len(bench.ORDER) + 1 and ".model sardrv_model sardriverbuffer_va (" in card
+    with pytest.raises(KeyError):
+        bench.card_text({}, "tt")
