@@ -47,13 +47,15 @@ build/model/sardriverbuffer.osdi: model/sardriverbuffer.va
 	mkdir -p build/model
 	$(OPENVAF) $< -o $@
 
-# the model's cards: the model bench at each corner on the extracted core, its card copied to model/cards/
+# the model's cards: the model bench at each corner on the extracted core, its card copied to model/cards/;
+# the bench writes the card only once every simulation and measurement has succeeded (a missed row still
+# makes signoff sim exit non-zero, and does not stop the cards)
 MODEL_CORNERS := tt ss_cold ss_hot ff_hot
 model-cards: model netlist extract
 	rm -rf build/model-cards
 	mkdir -p model/cards
 	for c in $(MODEL_CORNERS); do \
-	  signoff sim signoff/sardriverbuffer.toml model --corner $$c --samples 0 --out build/model-cards/$$c || exit 1; \
+	  signoff sim signoff/sardriverbuffer.toml model --corner $$c --samples 0 --out build/model-cards/$$c; \
 	  cp build/model-cards/$$c/spec/model/$$c/sardrv_model.spice model/cards/$$c.spice || exit 1; \
 	done
 

@@ -445,7 +445,8 @@ def main():
         missing = [name for name in ORDER if name not in p]
         if missing:
             raise BenchError(f"no value for {', '.join(missing)}")
-        card = workdir / CARD
+        card = workdir / f"draft_{CARD}"        # the decks' card; CARD itself only once every run succeeded
+        (workdir / CARD).unlink(missing_ok=True)
         card.write_text(card_text(p, corner))
 
         # the step bench on the transistors and on the model
@@ -463,11 +464,12 @@ def main():
         wave = read(workdir / "m_wake.txt")
         wake_m = max(settle_time(wave.x, wave["v(out)"], t0, **SETTLE)
                      for t0, _ in lone_edges(wave.x, wave["v(pd)"], "fall", SETTLE["window"]))
+        (workdir / CARD).write_text(card.read_text())
     except (BenchError, MeasError, OSError) as error:
         print(f"model.bench: {error}", file=sys.stderr)
         return 1
 
-    print(f"# card: {card}")
+    print(f"# card: {workdir / CARD}")
     print("# step, rise and fall edges (ns): transistors " + ", ".join(f"{x * 1e9:.4g}" for x in edges_t)
           + "; model " + ", ".join(f"{x * 1e9:.4g}" for x in edges_m))
     for state in ("closed", "open"):
