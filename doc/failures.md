@@ -306,3 +306,29 @@ script. Once the hold delay and the NB kick added terminals to the channel below
 the script stopped with a VSS terminal running into Mz's VZ terminal (signoff run on commit de224c8:
 the fault's build failed, which is no catch). Fix: the patch moves Mzr 1 um further right, clear of
 that terminal; the fault is caught again by the rz_gm6 row (signoff run on commit b534458).
+
+## The first model settled a quarter faster than the core
+
+The first model (two poles, Rz and Cc, a tanh pair) matched the core's loop gain within 1 MHz and 1 deg
+and still settled in 25 and 47 ns against the core's 42 and 63 ns: settle_err_pct 26.7 at tt (model
+bench, extracted, uncommitted tree on 0c13eec). A 10 mV step showed a tail of 0.4 % of the step with a
+17 ns time constant in the core, absent from the model. Cause: NB, the bias node of M5 and M7, is kicked
+by the step through M7's and M5's gate-drain capacitances and recovers through MB's diode into 2.5 pF
+of mirror gates, and M7 and the tail follow it. Fix: an NB node in the model with its couplings from
+OUT and from the tail node, M7 and the tail current on it, and NB's other paths into V1 (doc/model.md,
+attempts 1 to 3): 11.4 % at tt.
+
+## A fitted pole of zero stopped the model's operating point
+
+With the planted fault applied, the loop fit drove the mirror's lag tau_m to 0, and the model refused
+the card (its range excluded 0): every model deck stopped in OSDI setup and the bench exited non-zero
+(model bench at tt on the patched core, commit 622a7b5). Cause: the parameter's range, not the fit: a
+mirror with no lag is a valid model. Fix: tau_m's range includes 0.
+
+## The tail fault with fewer fingers did not build
+
+The first version of the planted model fault gave M5 2 fingers in place of 26. The layout script then
+stopped with V1R's terminal running into T's in the first channel, because the shorter device moved
+every terminal to its right (`make extract` on the patched scratch clone). A fault that does not build
+is no catch. Fix: the fault keeps the 26 fingers and narrows each to the kit's least width, 0.42 um,
+which leaves every terminal where it was.
