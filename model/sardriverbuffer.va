@@ -86,7 +86,7 @@ module sardriverbuffer_va(VDD, VSS, IN, OUT, PD, IBIAS);
     localparam real h_max = 2;      // the timer's end value: it crosses 1 at t_hold = tau_h ln 2
     localparam real h_w = 0.05;     // width of the hold's release in h
     localparam real tau_h_off = 2e-9; // s, the timer's reset when PD rises: the hold closes within ns
-    localparam real g_pd = 1e-6;    // S, V1's pull-up to VDD in PD
+    localparam real g_pd = 6e-6;    // S, V1's pull-up to VDD in PD: MS8, 0.42/4, about 150 kohm
     localparam real g_min = 1e-12;  // S, keeps the IBIAS pin defined in PD
     localparam real k_state = 1e-6; // A per V: scale of the state equations' currents
 

@@ -32,7 +32,7 @@ Voltages are from VSS unless two nodes are named; a is the awake fraction (1 awa
 | NB to V1 | a g_nb1 v_nb into V1 | NB's other paths to the dominant node: the replica's sink M7RA, Ir and the servo's tail from PB, which reach Mz's gate |
 | PD | tau_wake da/dt = a_target - a, a_target = 1 - (1 + tanh((V(PD) - V(VDD)/2) / 0.05 V)) / 2 | the bias's start |
 | hold | h rises towards 2 with (ln 2 / t_hold) (2 - h) while awake, falls to 0 within 2 ns in PD; OUT to IN through r_hold (1 - tanh((h - 1) / 0.05)) / 2 | MT1/MT2, released t_hold after PD falls (DL, HX) |
-| PD pull-up | (1 - a) 1 uS from VDD to V1 | MS8 |
+| PD pull-up | (1 - a) 6 uS from VDD to V1 | MS8 (0.42/4, about 150 kohm) |
 | supply | a (iq - i7) + (1 - a) ipd from VDD to VSS, besides i6 | the quiescent current; M6's current leaves through M7 or the load |
 | IBIAS | a ibias0 exp((V(IBIAS) - vibias) / vt_ibias) + 1 pS V(IBIAS) to VSS | MB's diode through MS1 |
 
