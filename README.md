@@ -73,7 +73,7 @@ Two runs on commit ccd4fcc, 2026-12-25, give every figure below:
 | Active supply current, tt | at most 400 uA | 283 uA | 283 uA | met |
 | Acquisition error, typical corner | at most 0.9 mV | 0.011 mV | 0.012 mV | met |
 | Acquisition error, every corner | at most 0.9 mV | 0.025 mV (ss_cold) | 0.024 mV (ss_cold) | met |
-| Model settling against transistors | at most 15 % | not run | 19.3 % (ff_hot; 11.4, 2.5, 6.4 % at tt, ss_cold, ss_hot: `make model-cards`, commit f8c818b) | pending: missed at ff_hot (doc/model.md) |
+| Model settling against transistors | at most 15 % | not run | 19.3 % (ff_hot; 11.4, 2.5, 6.4 % at tt, ss_cold, ss_hot: `make model-cards`, commit 0fa102f) | pending: missed at ff_hot (doc/model.md) |
 | Stretch: power-down current, ff_hot | at most 100 nA | 31.5 nA | 31.6 nA | met |
 | Stretch: PSRR at 1 MHz | at least 20 dB | 30.1 dB (ss_hot) | 29.4 dB (ss_hot) | met |
 | Own: Rz gm6, every corner and input level | 1.05 to 3 | 1.40 to 1.68 | 1.40 to 1.69 | met |
@@ -274,7 +274,7 @@ lag, Rz tracking 1/gm6 with Cc, M6 in the EKV interpolation, M7's sink, the bias
 the supply's feedthrough through M6's gate drive, the offset, the power-down state, the output hold and
 the supply and IBIAS currents. Its settling on the step bench is within 11.4, 2.5 and 6.4 % of the core's
 at tt, ss_cold and ss_hot, and 19.3 % at ff_hot, where the row (at most 15 %) is missed and pending
-(`make model-cards` on commit f8c818b). doc/model.md has the equations, how each parameter is
+(`make model-cards` on commit 0fa102f). doc/model.md has the equations, how each parameter is
 extracted, the parameters at each corner, the comparison, the attempts and the planted fault that the
 model's own PSRR row catches.
 

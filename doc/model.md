@@ -72,7 +72,7 @@ has succeeded. A corner takes about 40 s.
 
 ## Parameters at each corner
 
-From `make model-cards` on commit f8c818b (model bench on the extracted core, `signoff sim
+From `make model-cards` on commit 0fa102f (model bench on the extracted core, `signoff sim
 signoff/sardriverbuffer.toml model --corner C`); SI units.
 
 | parameter | tt | ss_cold | ss_hot | ff_hot |
@@ -114,21 +114,21 @@ signoff/sardriverbuffer.toml model --corner C`); SI units.
 
 ## The model against the extracted core
 
-Same runs (`make model-cards`, commit f8c818b, extracted core). Settling is the step bench's (0.3 V at
+Same runs (`make model-cards`, commit 0fa102f, extracted core). Settling is the step bench's (0.3 V at
 Cs to 0.9 mV, from the input edge's 50 %), rise and fall edge; the figure is the worse edge of each.
 
 | corner | core settle_ns (rise, fall) | model model_settle_ns (rise, fall) | settle_err_pct | loop, switch closed: core / model | psrr_100k, worst level: core / model | model_wake_us |
 |---|---|---|---|---|---|---|
-| tt | 63.47 (41.85, 63.47) | 56.26 (42.85, 56.26) | 11.4 | 32.5 MHz 66.0 deg / 31.7 MHz 67.8 deg | 49.4 / 49.9 dB | 0.119 |
+| tt | 63.47 (41.85, 63.47) | 56.26 (42.85, 56.26) | 11.4 | 32.5 MHz 66.0 deg / 31.7 MHz 67.8 deg | 49.4 / 49.9 dB | 0.107 |
 | ss_cold | 61.12 (38.34, 61.12) | 59.61 (40.83, 59.61) | 2.5 | 32.8 MHz 71.9 deg / 32.3 MHz 73.0 deg | 46.1 / 50.0 dB | 0.151 |
-| ss_hot | 70.06 (48.34, 70.06) | 65.57 (49.38, 65.57) | 6.4 | 26.0 MHz 67.4 deg / 25.4 MHz 68.7 deg | 47.0 / 48.3 dB | 0.126 |
-| ff_hot | 61.89 (32.25, 61.89) | 49.92 (45.43, 49.92) | 19.3 (row: at most 15, missed) | 33.1 MHz 65.0 deg / 32.4 MHz 66.7 deg | 48.4 / 48.8 dB | 0.101 |
+| ss_hot | 70.06 (48.34, 70.06) | 65.57 (49.38, 65.57) | 6.4 | 26.0 MHz 67.4 deg / 25.4 MHz 68.7 deg | 47.0 / 48.3 dB | 0.130 |
+| ff_hot | 61.89 (32.25, 61.89) | 49.92 (45.43, 49.92) | 19.3 (row: at most 15, missed) | 33.1 MHz 65.0 deg / 32.4 MHz 66.7 deg | 48.4 / 48.8 dB | 0.097 |
 
 The wake bench on the core gives 0.117, 0.155, 0.142 and 0.098 us (README, Results). The core's PSRR
 column is the psrr bench's deck run by the model bench on the core.
 
 doc/model_step.png (the step at ff_hot) and doc/model_wake.png (the wake bench at ff_hot, the core from
-`signoff sim signoff/sardriverbuffer.toml wake --corner ff_hot` on commit f8c818b) come from `python3 -m
+`signoff sim signoff/sardriverbuffer.toml wake --corner ff_hot` on commit f8c818b, the same core) come from `python3 -m
 model.plot build/model-cards/ff_hot/spec/model/ff_hot build/w/wake_ff/spec/wake/ff_hot --corner ff_hot`.
 
 ![step](model_step.png)
@@ -145,7 +145,7 @@ extracted core.
 | 1 | NB's Miller branch at OUT (r_nb, c_nb, cgd7, gm7), the mirror's lag, the caps by a fit of the loop gain | 20.8 | | | | the same, uncommitted |
 | 1b | the tail node's coupling into NB (cgd5, k_t) and the tail current following NB | 15.4 | | | | the same, uncommitted |
 | 2 | g_nb1: NB's other paths into V1 | 14.1 | 6.9 | 9.7 | 21.2 | `signoff sim ... model --corner C`, commit deab9c2 |
-| 3 | n_pair: stage 1 saturates as sharply as the pair's DC curve | 11.4 | 2.5 | 6.4 | 19.3 | commit 5d30af2, and `make model-cards` on f8c818b |
+| 3 | n_pair: stage 1 saturates as sharply as the pair's DC curve | 11.4 | 2.5 | 6.4 | 19.3 | commit 5d30af2, and `make model-cards` on f8c818b and 0fa102f |
 
 The small-signal loop matched the core's within about 1 MHz and 2 deg from attempt 1 on, and the
 small step (10 mV) of attempt 1 showed that the rest was a slow doublet: a tail of about 0.4 % of the
