@@ -103,7 +103,7 @@ op-table: netlist extract
 	  for c in $(OP_CORNERS); do python3 -m meas.op build/op/$$c/spec/op/$$c/run.log --title "$$c, schematic," || exit 1; done; \
 	} > doc/operating-points.md
 
-# The long SAR record on the model at every corner (2000 acquisitions each), and its first 500 on the
+# The long SAR record on the model at every corner (5000 acquisitions each), and its first 500 on the
 # extracted core at tt; one run a corner, in parallel under make -j. A failed run is written into the page.
 RECORD_CORNERS := tt ss_cold ss_hot ff_hot
 SAR_RUNS := $(RECORD_CORNERS:%=build/records/sar/%.run) build/records/sar/check.run
@@ -136,9 +136,13 @@ build/records/psrr/%.run:
 PLOTS := build/plots
 PLOT_CORNERS := tt,ss_cold,ss_hot,ff_hot
 
+# The model's PSRR curve comes from the PSRR spectra record (make psrr-spectra) at tt, IN = 1.15 V
+MODEL_PSRR := build/records/psrr/tt/spec/psrr_spectra/tt/psrr_model_1.15.txt
+
 plots: netlist extract
+	@test -s $(MODEL_PSRR) || { echo "plots: no $(MODEL_PSRR): run make psrr-spectra first" >&2; exit 1; }
 	signoff sim signoff/sardriverbuffer.toml loop step psrr wake --corner $(PLOT_CORNERS) --samples 0 -j 2 --out $(PLOTS)
-	python3 doc/plots.py $(PLOTS)/spec --commit $$(git rev-parse --short HEAD) --out doc
+	python3 doc/plots.py $(PLOTS)/spec --commit $$(git rev-parse --short HEAD) --out doc --model-psrr $(MODEL_PSRR) --model-label "model (make psrr-spectra), tt, IN = 1.15 V"
 
 # the datasheet's generated tables, from a whole signoff run (RUN, made on RUN_COMMIT), the op bench on
 # the schematic and the offset bench without mismatch on the extracted core at every corner; only the

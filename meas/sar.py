@@ -61,15 +61,16 @@ def errors(table, levels, states, held):
     return out
 
 
-def summary(err, leads, band, clear):
-    """Distribution of |error|; leads are each sample's time from the last supply edge to the opening.
-    clear: samples whose last edge lies at least this far before the opening."""
-    err, leads = np.asarray(err, dtype=float), np.asarray(leads, dtype=float)
-    if err.size == 0 or err.shape != leads.shape:
-        raise MeasError(f"need one lead for each of a non-empty set of errors, got {err.size} and {leads.size}")
+def summary(err, leads, clear, band):
+    """Distribution of |error|. leads: each sample's time from the last supply edge to the opening;
+    clear: True where no supply edge falls near the opening (the acquire rows' condition)."""
+    err, leads, clear = (np.asarray(a) for a in (err, leads, clear))
+    if err.size == 0 or err.shape != leads.shape or err.shape != clear.shape:
+        raise MeasError(f"need one lead and one clear flag for each of a non-empty set of errors, "
+                        f"got {err.size}, {leads.size} and {clear.size}")
+    err, leads, clear = err.astype(float), leads.astype(float), clear.astype(bool)
     size = np.abs(err)
     worst = int(np.argmax(size))
-    far = leads >= clear
     over = np.flatnonzero(size > band)
     return dict(count=int(err.size),
                 mean_mv=float(np.mean(err) * 1e3),
@@ -79,7 +80,7 @@ def summary(err, leads, band, clear):
                 max_mv=float(size[worst] * 1e3),
                 worst_index=worst,
                 worst_lead_ns=float(leads[worst] * 1e9),
-                clear_count=int(np.count_nonzero(far)),
-                clear_max_mv=float(np.max(size[far]) * 1e3) if np.any(far) else float("nan"),
+                clear_count=int(np.count_nonzero(clear)),
+                clear_max_mv=float(np.max(size[clear]) * 1e3) if np.any(clear) else float("nan"),
                 over_count=int(over.size),
                 over_leads_ns=[float(leads[i] * 1e9) for i in over])

@@ -70,29 +70,32 @@ def sar_page(runs, corners, check_corner):
            "from 1.0 to 1.3 V and sleeps from 0.5 to 1.5 us with the seed named sar_levels, the same at every "
            "corner. The 20 mV ripple at 100 kHz runs throughout, so the openings fall at every phase of it. "
            "Error: the sample read 20 ns after the opening less the references of its level (interpolated) and "
-           "ripple half (meas/sar.py). \"Lead\" is the time from the last supply edge to the opening; the "
-           f"acquire rows keep edges at least {CLEAR_NS} ns before an opening, closer ones are the blind window "
-           "(doc/blind-window.md).", ""]
+           "ripple half at the reading (meas/sar.py). \"Lead\" is the time from the last supply edge to the "
+           f"opening. A sample is clear when no edge falls within {CLEAR_NS} ns before its opening (the acquire "
+           "rows' condition; closer ones are the blind window, doc/blind-window.md) nor between its opening and "
+           "its reading (such an edge moves the held sample through the gate's own junctions while the "
+           "reference saw the other supply level at its opening).", ""]
     out += ["| corner | card from commit | acquisitions | median abs error (mV) | 99th percentile (mV) | worst (mV) "
-            f"| its lead (ns) | worst, lead at least {CLEAR_NS} ns (mV) | beyond {BAND_MV} mV (leads, ns) |",
-            "|---|---|---|---|---|---|---|---|---|"]
+            f"| its lead (ns) | clear samples | worst clear (mV) | beyond {BAND_MV} mV (leads, ns) |",
+            "|---|---|---|---|---|---|---|---|---|---|"]
     hist = []
     failures = []
     for corner in corners:
         rows, log = load(run_folder(runs, corner, "sar_record", corner))
         card = card_commit(root / "model" / "cards" / f"{corner}.spice")
         if rows is None:
-            out.append(f"| {corner} | {card} | failed: {failure(log)} | | | | | | |")
+            out.append(f"| {corner} | {card} | failed: {failure(log)} | | | | | | | |")
             failures.append(corner)
             continue
         err = np.array([float(r["error_mv"]) for r in rows])
         lead = np.array([float(r["lead_ns"]) for r in rows])
         size = np.abs(err)
         worst = int(np.argmax(size))
-        clear = size[lead >= CLEAR_NS]
+        clear = size[np.array([r["clear"] == "1" for r in rows])]
         over = [f"{lead[i]:.0f}" for i in np.flatnonzero(size > BAND_MV)]
         out.append(f"| {corner} | {card} | {len(rows)} | {np.median(size):.4f} | {np.percentile(size, 99):.4f} | "
-                   f"{size[worst]:.4f} | {lead[worst]:.0f} | {clear.max() if clear.size else float('nan'):.4f} | "
+                   f"{size[worst]:.4f} | {lead[worst]:.0f} | {clear.size} | "
+                   f"{clear.max() if clear.size else float('nan'):.4f} | "
                    f"{len(over)}" + (f" ({', '.join(over)})" if over else "") + " |")
         edges = (0,) + BINS_MV + (np.inf,)
         counts = [int(np.count_nonzero((size >= lo) & (size < hi))) for lo, hi in zip(edges[:-1], edges[1:])]
@@ -112,16 +115,17 @@ def sar_page(runs, corners, check_corner):
         em = np.array([float(r["error_mv"]) for r in model_rows[:n]])
         et = np.array([float(r["error_mv"]) for r in trans_rows])
         lead = np.array([float(r["lead_ns"]) for r in trans_rows])
-        same = all(abs(float(a["level_v"]) - float(b["level_v"])) < 1e-9 for a, b in zip(model_rows, trans_rows))
+        same = all(abs(float(a["level_v"]) - float(b["level_v"])) < 1e-6
+                   and abs(float(a["opening_s"]) - float(b["opening_s"])) < 1e-12 for a, b in zip(model_rows, trans_rows))
         if not same:
-            out.append("Not compared: the two runs' levels differ.")
+            out.append("Not compared: the two runs' levels or openings differ.")
         else:
-            far = lead >= CLEAR_NS
+            far = np.array([r["clear"] == "1" for r in trans_rows])
             out += [f"The first {n} acquisitions of the same sequence (same levels, sleeps and ripple phase) on the "
                     "transistors (records/sar.py --transistors through the bench sar_check):", "",
                     "| | transistors (extracted) | model |", "|---|---|---|",
                     f"| worst abs error (mV) | {np.abs(et).max():.4f} | {np.abs(em).max():.4f} |",
-                    f"| worst abs error, lead at least {CLEAR_NS} ns (mV) | "
+                    f"| worst abs error, clear samples (mV) | "
                     f"{np.abs(et[far]).max() if far.any() else float('nan'):.4f} | "
                     f"{np.abs(em[far]).max() if far.any() else float('nan'):.4f} |",
                     f"| rms error (mV) | {np.sqrt(np.mean(et ** 2)):.4f} | {np.sqrt(np.mean(em ** 2)):.4f} |",

@@ -14,8 +14,9 @@ supply, IBIAS mirror, low-threshold sampling gate, 2 pF MIM), the model's card f
    supply edges land inside track windows, some just before an opening.
 
 Each sample is read DELAY after its opening and referred to the references (meas.sar). Figures printed:
-sar_count, sar_max_mv, sar_p99_mv, sar_p50_mv, sar_rms_mv, sar_clear_max_mv (openings with no supply
-edge within CLEAR before them), sar_over_count (samples beyond 0.9 mV). Every sample goes to sar.csv.
+sar_count, sar_max_mv, sar_p99_mv, sar_p50_mv, sar_rms_mv, sar_clear_max_mv (samples with no supply edge
+within CLEAR before the opening nor between the opening and the reading), sar_over_count (samples beyond
+0.9 mV). Every sample goes to sar.csv.
 """
 import argparse
 import csv
@@ -31,7 +32,10 @@ from meas.sar import errors, readings, reference_table, summary
 from meas.wave import MeasError, read
 
 ROOT = Path(__file__).resolve().parents[1]
-LEVELS_SEED = 250_1013  # "sar_levels": the record's levels and sleeps, the same at every corner
+# Named seeds: the record's levels and its sleeps, each its own stream, so that the first N acquisitions of
+# a longer record are those of a shorter one (the cross-check on the core runs the first 500)
+LEVELS_SEED = 250_1013  # "sar_levels"
+SLEEPS_SEED = 250_1014  # "sar_sleeps"
 LOW, HIGH = 1.0, 1.3
 GRID = np.round(np.linspace(LOW, HIGH, 7), 6)
 RIPPLE_DELAY = 0.5e-6
@@ -61,7 +65,7 @@ class Pwl:
         return f"pwl(\n{body}\n+ )"
 
 
-def sequence(count, half, vdd, rng):
+def sequence(count, half, vdd, levels_rng, sleeps_rng):
     """Sources and the plan of readings: references first, then count samples."""
     insrc, pd, phi, phib = Pwl(GRID[0]), Pwl(0.0), Pwl(0.0), Pwl(vdd)
     plan = []
@@ -84,8 +88,8 @@ def sequence(count, half, vdd, rng):
             k += 1
     t = RIPPLE_DELAY + k * half - 0.2e-6
     pd.step(t, vdd, RISE)                        # asleep before the record
-    levels = rng.uniform(LOW, HIGH, count)
-    sleeps = rng.uniform(*SLEEP, count)
+    levels = levels_rng.uniform(LOW, HIGH, count)
+    sleeps = sleeps_rng.uniform(*SLEEP, count)
     t += 0.1e-6
     insrc.step(t, levels[0], RISE)
     t += sleeps[0]
@@ -159,14 +163,20 @@ def measure(wave_path, plan, half):
     samples = [i for i, item in enumerate(plan) if item["kind"] == "sample"]
     table = reference_table([plan[i]["level"] for i in refs], [states[i] for i in refs], held[refs])
     err = errors(table, [plan[i]["level"] for i in samples], [states[i] for i in samples], held[samples])
-    edges = supply_edges(half, t[-1])
-    leads = []
+    edges = supply_edges(half, t[-1] + half)
+    leads, lags = [], []
     for i in samples:
-        before = edges[edges <= plan[i]["opening"]]
-        leads.append(plan[i]["opening"] - before[-1])
+        opening = plan[i]["opening"]
+        leads.append(opening - edges[edges <= opening][-1])
+        lags.append(edges[edges > opening][0] - opening)
+    leads, lags = np.array(leads), np.array(lags)
+    # clear: no edge within CLEAR before the opening, nor between the opening and the reading (an edge
+    # there moves the held sample through the gate's own junctions, not through the macro)
+    clear = (leads >= CLEAR) & (lags > DELAY + RISE)
     rows = [dict(n=n, opening_s=plan[i]["opening"], level_v=plan[i]["level"], state=states[i],
-                 lead_ns=leads[n] * 1e9, error_mv=err[n] * 1e3) for n, i in enumerate(samples)]
-    return summary(err, np.array(leads), BAND, CLEAR), rows
+                 lead_ns=leads[n] * 1e9, lag_ns=lags[n] * 1e9, clear=int(clear[n]), error_mv=err[n] * 1e3)
+            for n, i in enumerate(samples)]
+    return summary(err, leads, clear, BAND), rows
 
 
 def main(argv=None):
@@ -191,8 +201,8 @@ def main(argv=None):
     elif not card.is_file():
         print(f"records.sar: no model card {card} (make model-cards)", file=sys.stderr)
         return 2
-    rng = np.random.default_rng(LEVELS_SEED)
-    sources, plan, stop = sequence(args.count, half, vdd, rng)
+    sources, plan, stop = sequence(args.count, half, vdd, np.random.default_rng(LEVELS_SEED),
+                                   np.random.default_rng(SLEEPS_SEED))
     (run_dir / "sar.sp").write_text(deck(sources, stop, header, netlist, card and card.resolve()))
     for stale in ("sar.txt", "sar.log"):
         (run_dir / stale).unlink(missing_ok=True)

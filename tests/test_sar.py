@@ -80,7 +80,7 @@ def test_a_state_without_references_fails():
 def test_summary_picks_the_worst_in_either_order(order):
     err = np.array([0.1e-3, -1.5e-3, 1.0e-3, 0.2e-3])[::order]
     leads = np.array([5e-6, 20e-9, 100e-9, 3e-6])[::order]
-    found = sar.summary(err, leads, BAND, CLEAR)
+    found = sar.summary(err, leads, leads >= CLEAR, BAND)
     assert found["max_mv"] == pytest.approx(1.5)
     assert found["worst_lead_ns"] == pytest.approx(20)
     assert found["clear_max_mv"] == pytest.approx(1.0)
@@ -92,6 +92,15 @@ def test_summary_picks_the_worst_in_either_order(order):
 
 def test_summary_needs_matching_inputs():
     with pytest.raises(MeasError):
-        sar.summary([], [], BAND, CLEAR)
+        sar.summary([], [], [], BAND)
     with pytest.raises(MeasError):
-        sar.summary([1e-3, 2e-3], [1e-6], BAND, CLEAR)
+        sar.summary([1e-3, 2e-3], [1e-6], [True], BAND)
+    with pytest.raises(MeasError):
+        sar.summary([1e-3, 2e-3], [1e-6, 2e-6], [True], BAND)
+
+
+def test_summary_clear_follows_the_flags_not_the_leads():
+    """a sample with a long lead but flagged (an edge just after the opening) is not clear"""
+    found = sar.summary([2e-3, 0.1e-3], [4.99e-6, 1e-6], [False, True], BAND)
+    assert found["clear_max_mv"] == pytest.approx(0.1)
+    assert found["clear_count"] == 1

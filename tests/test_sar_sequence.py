@@ -7,13 +7,17 @@ from records import sar
 HALF = 5e-6
 
 
+def rngs():
+    return np.random.default_rng(sar.LEVELS_SEED), np.random.default_rng(sar.SLEEPS_SEED)
+
+
 def test_state_follows_the_edges():
     t = sar.RIPPLE_DELAY + np.array([-1e-6, 1e-6, HALF + 1e-6, 2 * HALF + 1e-6])
     assert sar.state_at(t, HALF) == ["none", "high", "low", "high"]
 
 
 def test_sequence_timing():
-    sources, plan, stop = sar.sequence(50, HALF, 1.8, np.random.default_rng(sar.LEVELS_SEED))
+    sources, plan, stop = sar.sequence(50, HALF, 1.8, *rngs())
     refs = [item for item in plan if item["kind"] == "reference"]
     samples = [item for item in plan if item["kind"] == "sample"]
     assert len(refs) == 2 * len(sar.GRID) and len(samples) == 50
@@ -40,7 +44,8 @@ def test_sequence_timing():
         assert not np.any(window)
 
 
-def test_sequence_is_the_same_for_the_named_seed():
-    a = sar.sequence(20, HALF, 1.8, np.random.default_rng(sar.LEVELS_SEED))[1]
-    b = sar.sequence(20, HALF, 1.8, np.random.default_rng(sar.LEVELS_SEED))[1]
-    assert [x["level"] for x in a] == [x["level"] for x in b]
+def test_a_short_record_is_the_start_of_a_long_one():
+    """the cross-check on the core runs the first acquisitions of the model's record"""
+    short = sar.sequence(20, HALF, 1.8, *rngs())[1]
+    long = sar.sequence(60, HALF, 1.8, *rngs())[1]
+    assert [(x["level"], x["opening"]) for x in short] == [(x["level"], x["opening"]) for x in long[:len(short)]]
