@@ -238,7 +238,24 @@ from the GDS by `make layout-png`. The cell measures 213.29 x 130.79 um.
 
 ## Blind window
 
-Recorded by make blind-window (see doc/blind-window.md)
+A 20 mV supply edge (the CPU's ripple, 1 ns edges) that falls just before the sampling gate opens
+leaves its recovery on Cs. The blind window is the largest lead of such an edge before the opening at
+which some acquisition still errs by more than 0.9 mV; an edge further ahead is safe. It is a recorded
+sweep, not a row: `make blind-window` on commit 3421b23, the blind bench on the extracted core at every
+corner, duty-cycled acquisitions at 1.0, 1.15 and 1.3 V, both edge signs, leads from 1000 ns down to
+0.5 ns, integrated at reltol 1e-6 (doc/blind-window.md, with the whole table and its plot).
+
+| corner | blind window | set by | every sample in the band from |
+|---|---|---|---|
+| tt | 12 ns | falling edge, 1.15 V, -1.339 mV | 15 ns |
+| ss_cold | 15 ns | falling edge, 1.0 V, -0.905 mV (within 0.05 mV of the band) | 17 ns |
+| ss_hot | 17 ns | falling edge, 1.0 V, -0.912 mV (within 0.05 mV of the band) | 20 ns |
+| ff_hot | 10 ns | rising edge, 1.3 V, +2.810 mV | 12 ns |
+
+An edge 20 ns or more before the opening leaves at most 0.55 mV at every corner, and one 50 ns or more
+before it at most 0.021 mV; the worst, about 12 mV, comes with the edge 3 to 5 ns before the opening.
+The sweep does not say what happens between two swept leads, and the error rings with the lead (it
+changes sign between 12 and 15 ns at tt), so 20 ns is the safe figure at every corner.
 
 ## Long SAR record
 
