@@ -24,6 +24,17 @@ SETTLE = dict(window=1.4e-6, final_span=100e-9, band=0.9e-3)   # the step and wa
 CARD = "sardrv_model.spice"
 
 
+BOLTZMANN_Q = 8.617333e-5       # V/K, k/q
+
+
+def temperature(header):
+    """The corner's temperature (deg C) from $SIGNOFF_HEADER's .temp line."""
+    found = re.findall(r"^\.temp\s+(\S+)", Path(header).read_text(), re.I | re.M)
+    if len(found) != 1:
+        raise BenchError(f"{header}: {len(found)} .temp lines, expected 1")
+    return float(found[0])
+
+
 class BenchError(Exception):
     pass
 
@@ -138,6 +149,56 @@ wrdata cc.txt i(va)
 """
 
 
+def mz_gate_steps(vgb_q):
+    """V(GZ, V1) of Mz's DC sweeps: 0.3 V below its operating point to 0.15 V above, in 50 mV steps (the
+    falling edge's V1 swing takes it far below, the rising edge's a little above)."""
+    return vgb_q + 0.05 * np.arange(-6, 4)
+
+
+def mz_deck(header, netlist_text, v1op, vgb_q):
+    """Mz as the core's netlist has it (the NMOS with body and one terminal at V1, the other at VZ, its
+    gate on GZ), alone: DC sweeps of V(VZ, V1) at several V(GZ, V1) about vgb_q, V1 at v1op; then its gate
+    capacitance to V1 and to VZ at the operating point, AC, with the wiring capacitance between the nets."""
+    found = []
+    for line in netlist_text.splitlines():
+        m = re.match(r"^(x\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__nfet_01v8\b.*)$", line, re.I)
+        if m and m.group(5).lower() == "v1" and {m.group(2).lower(), m.group(4).lower()} == {"v1", "vz"} \
+                and re.search(r"(^|_)gz$", m.group(3), re.I):
+            found.append(m)
+    if len(found) != 1:
+        raise BenchError(f"$SIGNOFF_NETLIST: {len(found)} NMOS between V1 and VZ with its gate on GZ, expected 1")
+    m = found[0]
+    d, s_ = (x.lower() for x in (m.group(2), m.group(4)))
+    gz_net = re.escape(m.group(3))
+    wires = {}
+    for other in ("v1", "vz"):
+        wires[other] = sum(float(v.lower().replace("f", "e-15").replace("p", "e-12")) for v in re.findall(
+            rf"^c\S*\s+(?:{gz_net}\s+{other}|{other}\s+{gz_net})\s+(\S+)\s*$", netlist_text, re.I | re.M))
+    sweeps = "\n".join(f"alter vgb dc = {vgb:.6f}\ndc vzb -0.3 0.3 5m\nwrdata mz_dc{k}.txt i(vzb)"
+                        for k, vgb in enumerate(mz_gate_steps(vgb_q)))
+    deck = f"""* Mz alone at the operating point: body and one terminal at V1
+.include {header}
+xmz {d} gz {s_} v1 {m.group(6)}
+vv1 v1 0 {v1op}
+egz gz x v1 0 1
+vgb x 0 {vgb_q}
+evz vz y v1 0 1
+vzb y 0 0
+.control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+{sweeps}
+alter vgb dc = {vgb_q}
+alter vgb acmag = 1
+ac lin 3 1meg 10meg
+wrdata mz_ac.txt i(vv1) i(evz)
+.endc
+.end
+"""
+    return deck, wires
+
+
 DC = """* Stage curves: the core at IN = {level} V, the loop closed for the operating point, then V1 and OUT held there
 {includes}
 .param supply_start=1 supply_ramp=1n ripple_delay=1u
@@ -165,6 +226,8 @@ let out0 = v(outc)
 let vddq = v(vdd)
 let vib = v(ibias)
 let iib = i(vmeter_ibias)
+let gzq = v({gz})
+echo "@mark gz $&gzq"
 echo "@mark v1 $&v1op"
 echo "@mark out $&out0"
 echo "@mark vdd $&vddq"
@@ -222,17 +285,17 @@ set noaskquit
 set wr_singlescale
 set wr_vecnames
 ac dec 20 1k 1g
-wrdata ac_closed.txt v(inn) v(out) v(xdut.v1) v(xdut.vz) i(vmeter_out) v(xdut.nb) v({tail})
+wrdata ac_closed.txt v(inn) v(out) v(xdut.v1) v(xdut.vz) i(vmeter_out) v(xdut.nb) v({tail}) v({gz})
 alterparam gate = 0
 reset
 ac dec 20 1k 1g
-wrdata ac_open.txt v(inn) v(out) v(xdut.v1) v(xdut.vz) i(vmeter_out) v(xdut.nb) v({tail})
+wrdata ac_open.txt v(inn) v(out) v(xdut.v1) v(xdut.vz) i(vmeter_out) v(xdut.nb) v({tail}) v({gz})
 alterparam gate = 1
 reset
 alter vinject acmag = 0
 alter vinsrc acmag = 1
 ac dec 20 1k 1g
-wrdata ac_follower.txt v(in) v(out) v(xdut.v1) v(xdut.vz) i(vmeter_out) v(xdut.nb) v({tail})
+wrdata ac_follower.txt v(in) v(out) v(xdut.v1) v(xdut.vz) i(vmeter_out) v(xdut.nb) v({tail}) v({gz})
 .endc
 .end
 """
@@ -318,11 +381,13 @@ def extract(workdir, header, netlist):
 
     # operating point and the stage curves
     core = transistor_includes(header, netlist, macro=False)
-    log = ngspice(workdir, "dc", DC.format(includes=core, level=LEVEL, in_lo=LEVEL - 0.4, in_hi=LEVEL + 0.4),
-                  ["stage1.txt", "stage2.txt", "stage2_out.txt"])
+    gz_net = core_net(netlist_text, "xcomp", "gz")
+    log = ngspice(workdir, "dc", DC.format(includes=core, level=LEVEL, in_lo=LEVEL - 0.4, in_hi=LEVEL + 0.4,
+                                           gz=gz_net), ["stage1.txt", "stage2.txt", "stage2_out.txt"])
     op = marks(log, "dc.sp")
-    v1op, out0, vddq, vib, iib, vib2, iib2 = need(op, ["v1", "out", "vdd", "vibias", "ibias", "vibias2",
-                                                       "ibias2"], "dc.sp")
+    v1op, out0, vddq, vib, iib, vib2, iib2, gzq = need(op, ["v1", "out", "vdd", "vibias", "ibias", "vibias2",
+                                                            "ibias2", "gz"], "dc.sp")
+    p["vgz_dd"] = vddq - gzq
     p["vos"] = out0 - LEVEL
     p["vout_q"] = out0
     p["vdd_q"] = vddq
@@ -352,9 +417,26 @@ def extract(workdir, header, netlist):
     if p["g2"] <= 0:
         raise BenchError(f"dc.sp: g2 {p['g2']:g} S is not positive")
 
+    # Mz: its large-signal shape and its gate capacitances
+    deck, wires = mz_deck(header, netlist_text, v1op, gzq - v1op)
+    steps = mz_gate_steps(gzq - v1op)
+    ngspice(workdir, "mz", deck, [f"mz_dc{k}.txt" for k in range(len(steps))] + ["mz_ac.txt"])
+    vgb, vzb, i_zv = [], [], []
+    for k, step in enumerate(steps):
+        w = read(workdir / f"mz_dc{k}.txt")
+        vzb.append(w.x)
+        vgb.append(np.full(len(w.x), step))
+        i_zv.append(-w["i(vzb)"])        # the meter's current flows into VZ: the current from VZ to V1 is its opposite
+    p["ic_z"], p["n_z"], info["mz_rms"] = fit.mz_shape(np.concatenate(vgb), np.concatenate(vzb),
+                                                        np.concatenate(i_zv), gzq - v1op,
+                                                        BOLTZMANN_Q * (temperature(header) + 273.15))
+    w = read(workdir / "mz_ac.txt")
+    p["cgz1"] = fit.capacitance(w.x, w["i(vv1)"]) + wires["v1"]
+    p["cgzz"] = fit.capacitance(w.x, w["i(evz)"]) + wires["vz"]
+
     # Rz and the node capacitances from the broken loop
     tail = core_net(netlist_text, "xpair", "t")
-    ngspice(workdir, "ac", AC.format(includes=core, level=LEVEL, tail=tail),
+    ngspice(workdir, "ac", AC.format(includes=core, level=LEVEL, tail=tail, gz=gz_net),
             ["ac_closed.txt", "ac_open.txt", "ac_follower.txt"])
     runs, loads = [], []
     for name in ("ac_closed.txt", "ac_open.txt"):
@@ -362,7 +444,10 @@ def extract(workdir, header, netlist):
         w.expect_axis("frequency")
         runs.append((w.x, w["v(inn)"], w["v(out)"], w["v(xdut.v1)"], w["v(xdut.vz)"], w["i(vmeter_out)"],
                      w["v(xdut.nb)"], w[f"v({tail})"]))
+        loads.append(w[f"v({gz_net})"])
     follower = read(workdir / "ac_follower.txt")
+    p.update(fit.gz_node(follower.x, follower["v(xdut.v1)"], follower["v(xdut.vz)"], follower[f"v({gz_net})"],
+                         p["cgz1"], p["cgzz"]))
     gain_t = follower[f"v({tail})"][0] / follower["v(in)"][0]
     p["k_t"] = float(np.real(gain_t))
     if not 0 < p["k_t"] < 1.5:
@@ -375,7 +460,8 @@ def extract(workdir, header, netlist):
                          p["r_nb"]))
     p.update(fit.node_capacitances(runs + [(follower.x, follower["v(out)"] - follower["v(in)"], follower["v(out)"],
                                             follower["v(xdut.v1)"], follower["v(xdut.vz)"],
-                                            follower["i(vmeter_out)"], follower["v(xdut.nb)"])], p))
+                                            follower["i(vmeter_out)"], follower["v(xdut.nb)"])], p,
+                                          gz=loads + [follower[f"v({gz_net})"]]))
     loops = [(run[0], -run[2] / run[1], run[5] / run[2]) for run in runs]
     start = dict(p, c1=max(p["c1"], 0.2e-12), c2=max(p["c2"], 0.1e-12), cgd6=max(p["cgd6"], 10e-15), tau_m=1e-9)
     info["g_nb1_node"] = p["g_nb1"]
@@ -419,7 +505,8 @@ def extract(workdir, header, netlist):
     return p, info
 
 
-ORDER = ["gm1", "itail", "n_pair", "g1", "c1", "tau_m", "vos", "cc", "rz_gm6", "cgd6", "gm6", "i7", "ic6", "vsg6", "g2", "c2",
+ORDER = ["gm1", "itail", "n_pair", "g1", "c1", "tau_m", "vos", "cc", "rz_gm6", "cgd6", "ic_z", "n_z", "cgz1", "cgzz",
+         "c_gz", "g_gz", "vgz_dd", "k_gz", "tau_s", "gm6", "i7", "ic6", "vsg6", "g2", "c2",
          "vout_q", "r_nb", "c_nb", "cgd7", "gm7", "cgd5", "k_t", "g_nb1", "kdd", "vdd_q", "tau_wake", "t_hold", "r_hold", "iq", "ipd", "ibias0", "vibias", "vt_ibias"]
 
 

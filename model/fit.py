@@ -137,16 +137,19 @@ def nb_node(runs, r_nb, band=(1e4, 3e7)):
     return {"c_nb": float(c_nb), "cgd7": float(cgd7), "cgd5": float(cgd5)}
 
 
-def node_capacitances(runs, p, band=(1e5, 2e8)):
+def node_capacitances(runs, p, band=(1e5, 2e8), gz=None):
     """c1, g_nb1, c2, cgd6 and gm7 from AC runs of the core (each run: f, vd, vo, v1, vz, i_load, v_nb,
     with vd = INN - IN and i_load the current from the core's OUT into its load), given gm1, g1, gm6, g2,
     cc and cgd7 in p. Node equations, linear in the unknowns:
       OUT: i_load = -gm6 v1 - (g2 + s c2) vo + s cc (vz - vo) + s cgd6 (v1 - vo) - gm7 v_nb - s cgd7 (vo - v_nb)
       V1:  gm1 vd + g_nb1 v_nb = (g1 + s c1) v1 + s cc (vz - vo) + s cgd6 (v1 - vo)
-    g_nb1 gathers what NB moves at V1 besides the pair (the replica's sink, Ir and the servo's tail, which
-    reach Mz's gate)."""
+                                 + s cgz1 (v1 - v_gz) + s cgzz (vz - v_gz)
+    the last two terms (Mz's gate, to V1 and through Mz from VZ) only with gz, GZ's voltage in each run,
+    and cgz1, cgzz in p. g_nb1 gathers what NB moves at V1 besides the pair (the replica's sink and Ir)."""
+    if gz is not None and len(gz) != len(runs):
+        raise MeasError(f"node capacitances: {len(gz)} GZ voltages for {len(runs)} runs")
     rows2, rhs2, data = [], [], []
-    for f, vinn, vo, v1, vz, i_load, v_nb, *_ in runs:
+    for k, (f, vinn, vo, v1, vz, i_load, v_nb, *_) in enumerate(runs):
         f = np.asarray(f)
         sel = (f >= band[0]) & (f <= band[1])
         if np.count_nonzero(sel) < 5:
@@ -157,7 +160,12 @@ def node_capacitances(runs, p, band=(1e5, 2e8)):
         icc = s * p["cc"] * (vz - vo)
         rows2.append(np.column_stack([-s * vo, s * (v1 - vo), -v_nb]))
         rhs2.append(i_load - icc + p["gm6"] * v1 + p["g2"] * vo + s * p["cgd7"] * (vo - v_nb))
-        data.append((s, vinn, vo, v1, icc, v_nb))
+        i_gate = 0
+        if gz is not None:
+            v_gz = np.asarray(gz[k])[sel]
+            _finite("node capacitances", np.abs(v_gz))
+            i_gate = s * p["cgz1"] * (v1 - v_gz) + s * p["cgzz"] * (vz - v_gz)
+        data.append((s, vinn, vo, v1, icc + i_gate, v_nb))
     c2, cgd6, gm7 = _weighted_lstsq(np.vstack(rows2).T, np.concatenate(rhs2))
     rows1, rhs1 = [], []
     for s, vinn, vo, v1, icc, v_nb in data:
@@ -170,21 +178,114 @@ def node_capacitances(runs, p, band=(1e5, 2e8)):
 
 def loop_gain(f, y_load, p):
     """The model's loop gain T = -vo / vinn, broken at INN, with the load admittance y_load at OUT.
-    Unknowns v1, vo and v_nb for vinn = 1 (IN held), the tail node at k_t vinn / 2:
-      V1:  (g1 + s c1 + y) v1 - y vo - g_nb1 v_nb = gm1 (1 + 1 / (1 + s tau_m)) / 2   (half through the mirror)
-      OUT: (gm6 - y) v1 + (g2 + s c2 + y + y_load + s cgd7) vo + (gm7 - s cgd7) v_nb = 0
+    Unknowns v1, vz, vo, v_nb and v_gz for vinn = 1 (IN held), the tail node at k_t vinn / 2:
+      V1:  (g1 + s c1 + gz + s cgd6 + s cgz1) v1 - gz vz - s cgd6 vo - g_nb1 v_nb - s cgz1 v_gz
+             = gm1 (1 + 1 / (1 + s tau_m)) / 2                                 (half through the mirror)
+      VZ:  -gz v1 + (gz + s cc + s cgzz) vz - s cc vo - s cgzz v_gz = 0
+      OUT: (gm6 - s cgd6) v1 - s cc vz + (g2 + s (c2 + cc + cgd6 + cgd7) + y_load) vo + (gm7 - s cgd7) v_nb = 0
       NB:  -s cgd7 vo + (1 / r_nb + s (c_nb + cgd7 + cgd5)) v_nb = s cgd5 k_t / 2
-    with y = s cc / (1 + s rz cc) + s cgd6, rz = rz_gm6 / gm6."""
+      GZ:  -(s cgz1 + g_gz k_gz / (1 + s tau_s)) v1 - s cgzz vz + (g_gz + s (c_gz + cgz1 + cgzz)) v_gz = 0
+    with gz = gm6 / rz_gm6 (Mz at its operating point, whose current does not move with its gate there).
+    Without cgz1 and cgzz in p, GZ is apart and the rest is Rz in series with Cc."""
     s = 2j * np.pi * np.asarray(f)
-    y = s * p["cc"] / (1 + s * p["rz_gm6"] / p["gm6"] * p["cc"]) + s * p["cgd6"]
+    gz = p["gm6"] / p["rz_gm6"]
+    cgz1, cgzz = p.get("cgz1", 0.0), p.get("cgzz", 0.0)
+    g_gz, c_gz = p.get("g_gz", 1.0), p.get("c_gz", 0.0)
+    servo = g_gz * p.get("k_gz", 0.0) / (1 + s * p.get("tau_s", 0.0))
     zero = np.zeros_like(s)
-    a = np.empty(s.shape + (3, 3), complex)
-    a[..., 0, :] = np.stack([p["g1"] + s * p["c1"] + y, -y, zero - p["g_nb1"]], -1)
-    a[..., 1, :] = np.stack([p["gm6"] - y, p["g2"] + s * p["c2"] + y + y_load + s * p["cgd7"],
-                             p["gm7"] - s * p["cgd7"]], -1)
-    a[..., 2, :] = np.stack([zero, -s * p["cgd7"], 1 / p["r_nb"] + s * (p["c_nb"] + p["cgd7"] + p["cgd5"])], -1)
-    b = np.stack([p["gm1"] * (1 + 1 / (1 + s * p["tau_m"])) / 2, zero, s * p["cgd5"] * p["k_t"] / 2], -1)
-    return -np.linalg.solve(a, b[..., None])[..., 1, 0]
+    a = np.empty(s.shape + (5, 5), complex)
+    a[..., 0, :] = np.stack([p["g1"] + s * (p["c1"] + p["cgd6"] + cgz1) + gz, zero - gz, -s * p["cgd6"],
+                             zero - p["g_nb1"], -s * cgz1], -1)
+    a[..., 1, :] = np.stack([zero - gz, gz + s * (p["cc"] + cgzz), -s * p["cc"], zero, -s * cgzz], -1)
+    a[..., 2, :] = np.stack([p["gm6"] - s * p["cgd6"], -s * p["cc"],
+                             p["g2"] + s * (p["c2"] + p["cc"] + p["cgd6"] + p["cgd7"]) + y_load,
+                             p["gm7"] - s * p["cgd7"], zero], -1)
+    a[..., 3, :] = np.stack([zero, zero, -s * p["cgd7"], 1 / p["r_nb"] + s * (p["c_nb"] + p["cgd7"] + p["cgd5"]),
+                             zero], -1)
+    a[..., 4, :] = np.stack([-s * cgz1 - servo, -s * cgzz, zero, zero, g_gz + s * (c_gz + cgz1 + cgzz)], -1)
+    b = np.stack([p["gm1"] * (1 + 1 / (1 + s * p["tau_m"])) / 2, zero, zero, s * p["cgd5"] * p["k_t"] / 2, zero], -1)
+    return -np.linalg.solve(a, b[..., None])[..., 2, 0]
+
+
+def mz_current(vgb, vzb, ut, is_z, vt0, n_z):
+    """Mz in the EKV interpolation, referred to its body and one terminal at V1: the current from VZ to V1
+    with V(GZ, V1) = vgb and V(VZ, V1) = vzb, is_z (F(xp) - F(xp - vzb / ut)), xp = (vgb - vt0) / (n_z ut),
+    F(x) = ln(1 + e^(x/2))^2."""
+    xp = (np.asarray(vgb) - vt0) / (n_z * ut)
+    return is_z * (np.logaddexp(0, xp / 2) ** 2 - np.logaddexp(0, (xp - np.asarray(vzb) / ut) / 2) ** 2)
+
+
+def _levenberg(residual, x, iterations=200):
+    """Least squares of a real residual vector by Levenberg-Marquardt; returns x and the residual."""
+    r = residual(x)
+    lam = 1e-2
+    for _ in range(iterations):
+        jac = np.column_stack([(residual(x + dx) - r) / 1e-7 for dx in np.eye(len(x)) * 1e-7])
+        jtj, jtr = jac.T @ jac, jac.T @ r
+        step = np.linalg.solve(jtj + lam * np.diag(np.diag(jtj) + 1e-12), -jtr)
+        trial = residual(x + step)
+        if np.sum(trial ** 2) < np.sum(r ** 2):
+            x, r, lam = x + step, trial, lam / 3
+            if np.max(np.abs(step)) < 1e-9:
+                break
+        else:
+            lam *= 10
+    return x, r
+
+
+def mz_shape(vgb, vzb, i_zv, vgb_q, ut, least=1e-9):
+    """Mz's inversion coefficient at its operating point (V(GZ, V1) = vgb_q, VZ at V1) and its slope
+    factor, from DC sweeps of the device alone (vgb, vzb and the current i_zv from VZ to V1, flat arrays):
+    the EKV curve (mz_current) that fits log |i| best where |i| > least and |vzb| > 2 mV.
+    Returns (ic_z, n_z, rms of the log residual)."""
+    vgb, vzb, i_zv = (np.asarray(x, float).ravel() for x in (vgb, vzb, i_zv))
+    _finite("Mz curves", vgb, vzb, i_zv)
+    use = (np.abs(i_zv) > least) & (np.abs(vzb) > 2e-3)
+    if np.count_nonzero(use) < 20:
+        raise MeasError("Mz curves: fewer than 20 usable points")
+    if np.any(np.sign(i_zv[use]) != np.sign(vzb[use])):
+        raise MeasError("Mz curves: the current does not flow from the higher terminal (sign of the meter)")
+    g, z, i = vgb[use], vzb[use], i_zv[use]
+
+    def residual(x):
+        return np.log(np.abs(mz_current(g, z, ut, math.exp(x[0]), x[1], x[2])) + 1e-30) - np.log(np.abs(i))
+
+    best = None
+    for vt0 in np.linspace(vgb_q - 0.2, vgb_q + 0.2, 5):
+        x, r = _levenberg(residual, np.array([math.log(1e-4), vt0, 1.3]))
+        if best is None or np.sum(r ** 2) < np.sum(best[1] ** 2):
+            best = (x, r)
+    x, r = best
+    if not 1 <= x[2] <= 3:
+        raise MeasError(f"Mz curves: slope factor {x[2]:g} out of range")
+    xq = (vgb_q - x[1]) / (x[2] * ut)
+    return float(np.logaddexp(0, xq / 2) ** 2), float(x[2]), float(np.sqrt(np.mean(r ** 2)))
+
+
+def gz_node(f, v1, vz, v_gz, cgz1, cgzz, low=1e5, band=(1e6, 1e8)):
+    """GZ's servo and node from an AC run of the core (the follower): below low, GZ follows V1 as
+    k_gz / (1 + s tau_s) (the servo's lag); over band, its node equation, VDD at AC ground,
+      g_gz (v_gz - k_gz v1 / (1 + s tau_s)) + s c_gz v_gz = -s cgz1 (v_gz - v1) - s cgzz (v_gz - vz),
+    gives g_gz and c_gz. Returns a dict of k_gz, tau_s, g_gz, c_gz."""
+    f, v1, vz, v_gz = (np.asarray(x) for x in (f, v1, vz, v_gz))
+    _finite("GZ node", f, np.abs(v1), np.abs(vz), np.abs(v_gz))
+    lo = f <= low
+    if np.count_nonzero(lo) < 3:
+        raise MeasError(f"GZ node: fewer than 3 frequencies below {low:g} Hz")
+    h = v_gz[lo] / v1[lo]
+    k_gz = float(np.abs(h[0]))
+    tau_s = float(np.median(np.imag(k_gz / h) / (2 * np.pi * f[lo])))
+    if not (0 < k_gz <= 1.05 and tau_s > 0):
+        raise MeasError(f"GZ node: GZ follows V1 by {k_gz:g} with a lag of {tau_s:g} s")
+    sel = (f >= band[0]) & (f <= band[1])
+    if np.count_nonzero(sel) < 5:
+        raise MeasError(f"GZ node: fewer than 5 frequencies in {band[0]:g} to {band[1]:g} Hz")
+    s = 2j * np.pi * f[sel]
+    rhs = -s * cgz1 * (v_gz[sel] - v1[sel]) - s * cgzz * (v_gz[sel] - vz[sel])
+    g_gz, c_gz = _weighted_lstsq([v_gz[sel] - k_gz * v1[sel] / (1 + s * tau_s), s * v_gz[sel]], rhs)
+    if not g_gz > 0:
+        raise MeasError(f"GZ node: conductance {g_gz:g} S is not positive")
+    return {"k_gz": min(k_gz, 1.0), "tau_s": tau_s, "g_gz": float(g_gz), "c_gz": max(float(c_gz), 0.0)}
 
 
 def ugb_pm(f, t):

@@ -33,6 +33,8 @@ module sardriverbuffer_va(VDD, VSS, IN, OUT, PD, IBIAS);
     electrical VDD, VSS, IN, OUT, PD, IBIAS;
     electrical V1;      // dominant node: M6's gate, the mirror's output
     electrical VZ;      // Cc's inner plate, behind Rz
+    electrical GZ;      // Mz's gate
+    electrical S;       // the servo's copy of V1's change (V1R's, which GZ follows), a state
     electrical N1;      // the mirror's output current (1 V = 1 mA), a state: M3/M4's gate lags M1
     electrical NB;      // M7's and M5's gate: its change from the operating point
     electrical T;       // the pair's tail node: its change, following the input's common mode
@@ -51,6 +53,16 @@ module sardriverbuffer_va(VDD, VSS, IN, OUT, PD, IBIAS);
     parameter real cc = 2.7e-12 from (0:inf);       // F, Miller capacitor Cc (MIM and its wiring)
     parameter real rz_gm6 = 1.4 from (0:inf);       // 1, Rz gm6: the tracking zero's ratio
     parameter real cgd6 = 0 from [0:inf);           // F, M6's gate-drain capacitance, V1 to OUT
+    // Mz, the triode MOS that is Rz: body and one terminal at V1, gate GZ (EKV, as M6)
+    parameter real ic_z = 0.25 from (0:inf);        // 1, Mz's inversion coefficient at the operating point
+    parameter real n_z = 1.35 from [1:3];           // 1, Mz's slope factor: GZ - V1 per volt of pinch-off
+    parameter real cgz1 = 0 from [0:inf);           // F, Mz's gate to V1 (and the body at V1)
+    parameter real cgzz = 0 from [0:inf);           // F, Mz's gate to VZ
+    parameter real c_gz = 0 from [0:inf);           // F, GZ's other capacitance (Mzr, MPR, wiring), to VDD
+    parameter real g_gz = 100e-6 from (0:inf);      // S, GZ's conductance to its level (MPR and the diode Mzr)
+    parameter real vgz_dd = 0.3 from (-1:3);        // V, VDD - GZ at the operating point
+    parameter real k_gz = 1 from [0:1];             // 1, GZ's share of V1R's change (Mzr's pull against MPR's)
+    parameter real tau_s = 100e-9 from (0:inf);     // s, the servo's lag: V1R, and GZ with it, follow V1 in tau_s
     // stage 2: M6 (PMOS common source) and M7 (NMOS sink)
     parameter real gm6 = 2e-3 from (0:inf);         // S, M6's transconductance at the operating point
     parameter real i7 = 125e-6 from (0:inf);        // A, M7's current: M6's quiescent current, the sink limit
@@ -88,9 +100,11 @@ module sardriverbuffer_va(VDD, VSS, IN, OUT, PD, IBIAS);
     localparam real tau_h_off = 2e-9; // s, the timer's reset when PD rises: the hold closes within ns
     localparam real g_pd = 6e-6;    // S, V1's pull-up to VDD in PD: MS8, 0.42/4, about 150 kohm
     localparam real g_min = 1e-12;  // S, keeps the IBIAS pin defined in PD
+    localparam real g_off = 1e-9;   // S, across Mz: keeps VZ defined while Mz is off (a million times Mz's on-conductance)
     localparam real k_state = 1e-6; // A per V: scale of the state equations' currents
+    localparam real n_s = 1.3;      // slope factor of the servo pair MSA/MSB (weak inversion): its range 2 n_s ut
 
-    real x1, it, a, a_target, pd_on, h, hold, vd, i1, rz, x0, l0, s0, n6ut, is6, x6, l6, i6, v16;
+    real v_s, vgb_q, ut, lz0, xz0, isz, xgz, lzs, lzd, x1, it, a, a_target, pd_on, h, hold, vd, i1, rz, x0, l0, s0, n6ut, is6, x6, l6, i6, v16;
 
     analog begin
         // PD: a goes to 0 while PD is above VDD/2
@@ -119,8 +133,29 @@ module sardriverbuffer_va(VDD, VSS, IN, OUT, PD, IBIAS);
         I(VDD, V1) <+ (1 - a) * g_pd * V(VDD, V1);
 
         // compensation: Rz, tracking 1/gm6, in series with Cc; M6's gate-drain capacitance
+        // Mz in the EKV interpolation, referred to its body V1: the current from VZ to V1 is
+        // is_z (F(xg) - F(xg - V(VZ,V1) / ut)), F(x) = ln(1 + e^(x/2))^2, xg = xq + (V(GZ,V1) - vgb_q) / (n_z ut);
+        // at the operating point (V(VZ,V1) = 0, F(xq) = ic_z) its conductance is 1 / rz
         rz = rz_gm6 / gm6;
-        I(V1, VZ) <+ V(V1, VZ) / rz;
+        ut = `P_K * $temperature / `P_Q;
+        lz0 = sqrt(ic_z);
+        xz0 = 2 * ln(exp(lz0) - 1);
+        isz = ut / (rz * lz0 * (1 - exp(-lz0)));
+        vgb_q = vsg6 - vgz_dd;
+        xgz = xz0 + (V(GZ, V1) - vgb_q) / (n_z * ut);
+        lzs = ln(1 + limexp(xgz / 2));
+        lzd = ln(1 + limexp((xgz - V(VZ, V1) / ut) / 2));
+        I(VZ, V1) <+ isz * (lzs * lzs - lzd * lzd) + g_off * V(VZ, V1);
+        // the servo: V1R, and GZ a diode drop above it, follow V1 with the lag tau_s, the rate bounded by
+        // the servo pair's tail current (tanh of the error over v_s)
+        v_s = 2 * n_s * ut;
+        I(S, VSS) <+ k_state * (tau_s * ddt(V(S, VSS)) - v_s * tanh((V(V1, VSS) - V(S, VSS)) / v_s));
+        // GZ: Mz's gate capacitance to V1 and VZ; held through g_gz (MPR from VDD, Mzr on V1R) at its
+        // level VDD - vgz_dd, moved by k_gz of the servo's change from V1's level VDD - vsg6
+        I(GZ, V1) <+ cgz1 * ddt(V(GZ, V1));
+        I(GZ, VZ) <+ cgzz * ddt(V(GZ, VZ));
+        I(GZ, VDD) <+ c_gz * ddt(V(GZ, VDD));
+        I(GZ, VDD) <+ g_gz * (V(GZ, VDD) + vgz_dd - k_gz * (V(S, VDD) + vsg6));
         I(VZ, OUT) <+ cc * ddt(V(VZ, OUT));
         I(V1, OUT) <+ cgd6 * ddt(V(V1, OUT));
 

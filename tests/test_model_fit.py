@@ -162,3 +162,81 @@ def test_card_lists_every_parameter():
     assert card.count("+ ") == len(bench.ORDER) + 1 and ".model sardrv_model sardriverbuffer_va (" in card
     with pytest.raises(KeyError):
         bench.card_text({}, "tt")
+
+
+UT = 8.617333e-5 * 358.15
+MZ = dict(is_z=160e-6, vt0=0.545, n_z=1.35)
+
+
+def mz_sweeps(**kw):
+    q = dict(MZ, **kw)
+    vgb, vzb = np.meshgrid(0.504 + 0.05 * np.arange(-6, 4), np.linspace(-0.3, 0.3, 121), indexing="ij")
+    return vgb, vzb, fit.mz_current(vgb, vzb, UT, q["is_z"], q["vt0"], q["n_z"])
+
+
+def test_mz_shape_known_answer():
+    vgb, vzb, i = mz_sweeps()
+    ic_z, n_z, rms = fit.mz_shape(vgb, vzb, i, 0.504, UT)
+    xq = (0.504 - MZ["vt0"]) / (MZ["n_z"] * UT)
+    assert ic_z == pytest.approx(float(np.logaddexp(0, xq / 2) ** 2), rel=1e-3)
+    assert n_z == pytest.approx(MZ["n_z"], rel=1e-3) and rms < 1e-6
+    # twice the slope factor: the same curves at half the gate's pull, a different answer
+    vgb, vzb, i = mz_sweeps(n_z=2 * MZ["n_z"])
+    assert fit.mz_shape(vgb, vzb, i, 0.504, UT)[1] == pytest.approx(2 * MZ["n_z"], rel=1e-3)
+
+
+def test_mz_shape_wrong_sign_or_empty_fails():
+    vgb, vzb, i = mz_sweeps()
+    with pytest.raises(MeasError):
+        fit.mz_shape(vgb, vzb, -i, 0.504, UT)               # the meter's sign not turned
+    with pytest.raises(MeasError):
+        fit.mz_shape(vgb[:1, :5], vzb[:1, :5], i[:1, :5], 0.504, UT)
+    i_bad = i.copy()
+    i_bad[3, 7] = np.nan
+    with pytest.raises(MeasError):
+        fit.mz_shape(vgb, vzb, i_bad, 0.504, UT)
+
+
+GZ = dict(cgz1=0.37e-12, cgzz=0.30e-12, c_gz=12e-15, g_gz=72e-6, k_gz=0.7, tau_s=127e-9)
+
+
+def gz_run(q):
+    """GZ's voltage from its node equation, for given V1 and VZ."""
+    s = 2j * np.pi * F
+    v1 = 1 / (1 + s * 5e-9)
+    vz = 0.3 * v1 / (1 + s * 2e-9)
+    v_gz = (q["g_gz"] * q["k_gz"] / (1 + s * q["tau_s"]) * v1 + s * q["cgz1"] * v1 + s * q["cgzz"] * vz) \
+        / (q["g_gz"] + s * (q["c_gz"] + q["cgz1"] + q["cgzz"]))
+    return v1, vz, v_gz
+
+
+def test_gz_node_known_answer():
+    v1, vz, v_gz = gz_run(GZ)
+    found = fit.gz_node(F, v1, vz, v_gz, GZ["cgz1"], GZ["cgzz"], low=1e4)
+    for name in ("k_gz", "tau_s", "g_gz", "c_gz"):
+        assert found[name] == pytest.approx(GZ[name], rel=0.02), name
+    with pytest.raises(MeasError):
+        fit.gz_node(F, v1, vz, 2 * v_gz, GZ["cgz1"], GZ["cgzz"], low=1e4)    # GZ read twice: more than V1's change
+    with pytest.raises(MeasError):
+        fit.gz_node(F, v1, vz, -v_gz, GZ["cgz1"], GZ["cgzz"], low=1e4)   # a swapped sign: a negative lag
+    with pytest.raises(MeasError):
+        fit.gz_node(F[F > 1e6], v1[F > 1e6], vz[F > 1e6], v_gz[F > 1e6], GZ["cgz1"], GZ["cgzz"])
+
+
+def test_loop_gain_with_gz_apart_is_rz_and_cc():
+    # Mz's gate coupled: the loop gain moves; with the gate's capacitances at zero it is the series Rz Cc
+    apart = fit.loop_gain(F, Y_LOAD, dict(P, **dict(GZ, cgz1=0.0, cgzz=0.0)))
+    assert np.allclose(apart, fit.loop_gain(F, Y_LOAD, P), rtol=1e-9)
+    coupled = fit.loop_gain(F, Y_LOAD, dict(P, **GZ))
+    assert not np.allclose(coupled, apart, rtol=1e-3)
+
+
+def test_mz_deck_reads_the_netlist():
+    text = "X6 VZ xcomp_gz V1 V1 sky130_fd_pr__nfet_01v8 w=216 l=0.5 nf=48\nC189 xcomp_gz V1 25.1f\n" \
+           "C74 xcomp_gz VZ 9.8f\nC86 VDD xcomp_gz 11f\n"
+    deck, wires = bench.mz_deck("header.spice", text, 1.39, 0.51)
+    assert "xmz vz gz v1 v1 sky130_fd_pr__nfet_01v8 w=216 l=0.5 nf=48" in deck
+    assert wires["v1"] == pytest.approx(25.1e-15) and wires["vz"] == pytest.approx(9.8e-15)
+    assert deck.count("dc vzb") == len(bench.mz_gate_steps(0.51))
+    with pytest.raises(bench.BenchError):
+        bench.mz_deck("header.spice", text.replace("X6 VZ xcomp_gz V1 V1", "X6 VZ xcomp_gz V1 VSS"), 1.39, 0.51)
