@@ -345,3 +345,29 @@ stopped with V1R's terminal running into T's in the first channel, because the s
 every terminal to its right (`make extract` on the patched scratch clone). A fault that does not build
 is no catch. Fix: the fault keeps the 26 fingers and narrows each to the kit's least width, 0.42 um,
 which leaves every terminal where it was.
+
+## The model's fall settled 12 ns early at ff_hot: Rz was linear
+
+With Rz a linear resistor the model settled the falling 0.3 V edge at ff_hot in 49.9 ns against the
+core's 61.9 (settle_err_pct 19.3, model bench, extracted, commit 0fa102f). Cause: Mz is near its
+threshold with its body on V1, and GZ sits within 70 mV of VDD, so V1's 260 mV rise on the falling edge
+takes Mz's gate drive away; the core's VZ follows V1 by 70 mV where the linear Rz let it follow by
+230 mV, and Mz's 0.6 pF of gate capacitance kicks GZ when V1 comes back. Fix: Mz in the EKV
+interpolation, GZ a node with the gate's capacitances, its conductance and its share of the servo, all
+from simulations of the core (doc/model.md, attempt 4): 0.3 % at ff_hot, 2.8 to 7.1 % at the others.
+
+## GZ's level referred to VDD sat on the supply's ripple
+
+A first GZ node pulled GZ towards VDD - vgz_dd plus the servo's change. In the step bench VDD carries
+the fixture's ripple, 20 mV above its operating point in the window, and GZ went up with it: Mz's
+gate drive was 20 mV too high, Rz too low, and settle_err_pct at ff_hot went to 16.7 % (a hand-made
+card, ngspice on the bench's step deck, uncommitted tree on bf8adf1). Cause: in the core GZ follows V1
+through the servo at low frequency (by 0.70 at ff_hot), and VDD only through what is left. Fix: the
+servo state follows V1 itself, and GZ takes the measured share k_gz of it.
+
+## The model stopped on a singular matrix at VZ
+
+With Mz as a MOS, the model bench's step deck on the model stopped in its first operating point with
+"singular matrix: check node VZ" (model bench at ff_hot on the tree that became fc19b60). Cause: at the
+solver's starting voltages Mz is off, and VZ's only other element is Cc, open at DC. Fix: 1 nS across
+Mz (g_off, a millionth of its on-conductance), which keeps VZ defined while Mz is off.

@@ -25,7 +25,9 @@ Voltages are from VSS unless two nodes are named; a is the awake fraction (1 awa
 | stage 1 | i1 = it x / (1 + \|x\|^n_pair)^(1/n_pair), x = gm1 vd / itail | the pair's DC curve, saturating at the tail current (slew it / cc) |
 | mirror | M2 sinks (it + i1) / 2 from V1; M4 returns (it - i1) / 2 through a first-order lag tau_m | M1, M3/M4 and N1's capacitance |
 | V1 | a g1 kdd (V(VDD,V1) - vsg6) from VDD, a g1 (1 - kdd) (vdd_q - vsg6 - V(V1)) from VSS, c1 to VDD | M4's and M2's output conductance, M6's gate |
-| zero | Rz = rz_gm6 / gm6 from V1 to VZ, cc from VZ to OUT, cgd6 from V1 to OUT | Mz (tracking 1/gm6), Cc, M6's gate-drain capacitance |
+| zero | Mz from VZ to V1: i_z = is_z (F(xg) - F(xg - V(VZ,V1) / ut)), F(x) = ln(1 + e^(x/2))^2, xg = xq + (V(GZ,V1) - vgb_q) / (n_z ut), vgb_q = vsg6 - vgz_dd, F(xq) = ic_z, is_z such that its conductance at V(VZ,V1) = 0 is gm6 / rz_gm6; cc from VZ to OUT, cgd6 from V1 to OUT | Mz (body and one terminal at V1, tracking 1/gm6 at the operating point, and far from linear on a large swing: V1's rise takes its gate drive away), Cc, M6's gate-drain capacitance |
+| GZ | cgz1 from GZ to V1, cgzz from GZ to VZ, c_gz to VDD; g_gz (V(GZ) - V(VDD) + vgz_dd - k_gz (s - V(VDD) + vsg6)) from GZ | Mz's gate capacitance; MPR from VDD and the diode Mzr on V1R, of which GZ follows the share k_gz |
+| servo | tau_s ds/dt = v_s tanh((V(V1) - s) / v_s), v_s = 2 n_s ut, n_s = 1.3 | V1R following V1 through MSA/MSB, H and M7RB, the pair's current bounded by its tail (weak inversion) |
 | M6 | i6 = a (i7 / ic6) L(x)^2, L(x) = ln(1 + e^(x/2)), x = x0 + (V(VDD,V1) - vsg6) / n6ut; x0 and n6ut such that i6 = i7 and di6/dVsg = gm6 at the operating point | M6 in the EKV interpolation (weak inversion by design) |
 | M7 | a (i7 + g2 (V(OUT) - vout_q) + gm7 v_nb) from OUT, c2 at OUT | M7: the sink current is bounded near i7 (slew i7 / CL) |
 | NB | v_nb / r_nb + c_nb dv_nb/dt = cgd7 d(V(OUT) - v_nb)/dt + cgd5 d(v_t - v_nb)/dt, v_t = k_t (V(IN) + V(OUT)) / 2 | MB's diode, the mirror gates on NB, M7's and M5's gate-drain capacitances, the tail node following the input's common mode |
@@ -57,8 +59,13 @@ IN = 1.15 V, the offset bench's level.
 | k_t | ac.sp: the follower, AC on IN | the tail node's gain at 1 kHz |
 | c_nb, cgd7, cgd5 | ac.sp: loop broken at INN (switch closed, open) and the follower | least squares of NB's node equation, r_nb known |
 | rz_gm6 | ac.sp, loop broken, switch closed | Re (V1 - VZ) / (j w cc (VZ - OUT)), median over 1 to 10 MHz, times gm6 |
-| c2, cgd6, gm7; c1, g_nb1 | ac.sp, all three runs | least squares of OUT's and V1's node equations (start values) |
-| c1, c2, cgd6, tau_m | ac.sp, loop broken, switch closed and open | Levenberg-Marquardt on the log ratio of the model's loop gain to the core's, 0.1 to 60 MHz; the two switch states together make them unique |
+| vgz_dd | dc.sp: op, loop closed | VDD - GZ |
+| ic_z, n_z | mz.sp: the core's Mz instance alone, V1 at its operating point, V(VZ,V1) swept 0.3 V each way at ten V(GZ,V1) from 0.3 V below its operating point to 0.15 V above | the EKV curve that fits log i_z best (Levenberg-Marquardt from five starts of the threshold), ut = kT/q at the corner's .temp |
+| cgz1, cgzz | mz.sp: the same instance, AC on GZ at the operating point | imaginary current in V1's and VZ's sources over w, plus the extracted wiring capacitance between GZ and each net |
+| k_gz, tau_s | ac.sp, the follower | GZ / V1 below 100 kHz: its magnitude, and the lag from Im(k_gz V1 / GZ) / w |
+| g_gz, c_gz | ac.sp, the follower | least squares of GZ's node equation over 1 to 100 MHz |
+| c2, cgd6, gm7; c1, g_nb1 | ac.sp, all three runs | least squares of OUT's and V1's node equations, V1's with Mz's gate capacitances and GZ's measured voltage (start values) |
+| c1, c2, cgd6, tau_m | ac.sp, loop broken, switch closed and open | Levenberg-Marquardt on the log ratio of the model's loop gain (V1, VZ, OUT, NB and GZ) to the core's, 0.1 to 60 MHz; the two switch states together make them unique |
 | kdd | the psrr bench's deck on the core, IN = 1.15 V | the supply gain at 1 kHz |
 | r_hold, ipd, iq, tau_wake, t_hold | wake_t.sp: PD high from the start, 10 uA into OUT in PD, PD falls at 1.5 us | (OUT - IN) / 10 uA; VDD and IBIAS current in PD; VDD current 1.5 us after; NB's 63 % rise after PD's 50 %; HX's fall through VDD/2 |
 
@@ -72,7 +79,7 @@ has succeeded. A corner takes about 40 s.
 
 ## Parameters at each corner
 
-From `make model-cards` on commit 0fa102f (model bench on the extracted core, `signoff sim
+From `make model-cards` on commit fc19b60 (model bench on the extracted core, `signoff sim
 signoff/sardriverbuffer.toml model --corner C`); SI units.
 
 | parameter | tt | ss_cold | ss_hot | ff_hot |
@@ -81,18 +88,27 @@ signoff/sardriverbuffer.toml model --corner C`); SI units.
 | itail | 0.000125052 | 0.000123551 | 0.000125616 | 0.000125061 |
 | n_pair | 3.4 | 3.48 | 3.46 | 3.3 |
 | g1 | 3.30212e-05 | 4.09785e-05 | 3.32936e-05 | 3.19804e-05 |
-| c1 | 7.25258e-13 | 7.90842e-13 | 7.39519e-13 | 8.44636e-13 |
-| tau_m | 7.75546e-10 | 6.01989e-10 | 8.77713e-10 | 8.3427e-10 |
+| c1 | 7.23323e-13 | 8.58873e-13 | 7.23214e-13 | 9.5348e-13 |
+| tau_m | 9.09385e-10 | 7.52157e-10 | 9.96209e-10 | 1.04633e-09 |
 | vos | 0.00123 | 0.00027 | 0.00027 | 0.0028 |
 | cc | 2.72764e-12 | 3.04355e-12 | 3.04355e-12 | 2.42793e-12 |
 | rz_gm6 | 1.44089 | 1.60141 | 1.41789 | 1.62695 |
-| cgd6 | 1.37683e-13 | 1.39394e-13 | 1.24733e-13 | 1.51457e-13 |
+| cgd6 | 1.1028e-13 | 1.16535e-13 | 1.0017e-13 | 1.06679e-13 |
+| ic_z | 0.344457 | 0.473785 | 0.29242 | 0.240421 |
+| n_z | 1.35646 | 1.38486 | 1.34356 | 1.34648 |
+| cgz1 | 3.7964e-13 | 3.89608e-13 | 3.73077e-13 | 3.71439e-13 |
+| cgzz | 3.1641e-13 | 3.33039e-13 | 3.06474e-13 | 3.02271e-13 |
+| c_gz | 2.02453e-13 | 5.09421e-14 | 2.42501e-13 | 1.10233e-14 |
+| g_gz | 7.48631e-05 | 7.23347e-05 | 7.00874e-05 | 7.27771e-05 |
+| vgz_dd | 0.18898 | 0.3199 | 0.1377 | 0.06611 |
+| k_gz | 0.974057 | 0.980275 | 0.951761 | 0.70454 |
+| tau_s | 7.64556e-08 | 7.05692e-08 | 8.91482e-08 | 1.26639e-07 |
 | gm6 | 0.00197308 | 0.00252039 | 0.00168895 | 0.00167084 |
 | i7 | 0.000125913 | 0.00012623 | 0.000125666 | 0.00012586 |
 | ic6 | 0.0239027 | 0.0695193 | 0.0318977 | 0.0146357 |
 | vsg6 | 0.76885 | 0.968899 | 0.69003 | 0.57634 |
 | g2 | 0.000111738 | 0.000119648 | 8.80074e-05 | 0.00011952 |
-| c2 | 9.37648e-13 | 1.04557e-12 | 9.84034e-13 | 7.38028e-13 |
+| c2 | 7.43808e-13 | 7.68635e-13 | 8.1846e-13 | 5.21022e-13 |
 | vout_q | 1.15123 | 1.15027 | 1.15027 | 1.1528 |
 | r_nb | 5148.87 | 7634.87 | 6266.17 | 5627.73 |
 | c_nb | 2.53221e-12 | 1.53653e-12 | 2.31127e-12 | 2.54502e-12 |
@@ -100,35 +116,43 @@ signoff/sardriverbuffer.toml model --corner C`); SI units.
 | gm7 | 0.00238971 | 0.00276152 | 0.00211399 | 0.00212868 |
 | cgd5 | 7.8063e-14 | 4.57535e-14 | 7.19635e-14 | 8.11529e-14 |
 | k_t | 0.826656 | 0.818054 | 0.823717 | 0.830672 |
-| g_nb1 | -0.000367521 | -0.000454227 | -0.000306673 | -0.000316591 |
+| g_nb1 | -0.000326158 | -0.000419542 | -0.000273525 | -0.000296954 |
 | kdd | 0.956238 | 0.963975 | 0.955831 | 0.941557 |
 | vdd_q | 1.78972 | 1.60971 | 1.60972 | 1.96972 |
 | tau_wake | 9.7763e-09 | 1.66106e-08 | 1.45009e-08 | 7.1116e-09 |
 | t_hold | 1.05441e-07 | 1.45727e-07 | 1.23195e-07 | 8.40091e-08 |
 | r_hold | 488.27 | 541.474 | 595.955 | 371.773 |
 | iq | 0.000283378 | 0.000286479 | 0.000284209 | 0.000279883 |
-| ipd | 1.44159e-10 | 3.54158e-11 | 1.42221e-09 | 3.14336e-08 |
+| ipd | 1.44159e-10 | 3.54158e-11 | 1.42222e-09 | 3.14336e-08 |
 | ibias0 | 9.96974e-06 | 9.92309e-06 | 9.9472e-06 | 1.0008e-05 |
 | vibias | 0.629152 | 0.69769 | 0.61553 | 0.580592 |
 | vt_ibias | 0.0562917 | 0.0830745 | 0.0683421 | 0.0617625 |
 
 ## The model against the extracted core
 
-Same runs (`make model-cards`, commit 0fa102f, extracted core). Settling is the step bench's (0.3 V at
+Same runs (`make model-cards`, commit fc19b60, extracted core). Settling is the step bench's (0.3 V at
 Cs to 0.9 mV, from the input edge's 50 %), rise and fall edge; the figure is the worse edge of each.
 
 | corner | core settle_ns (rise, fall) | model model_settle_ns (rise, fall) | settle_err_pct | loop, switch closed: core / model | psrr_100k, worst level: core / model | model_wake_us |
 |---|---|---|---|---|---|---|
-| tt | 63.47 (41.85, 63.47) | 56.26 (42.85, 56.26) | 11.4 | 32.5 MHz 66.0 deg / 31.7 MHz 67.8 deg | 49.4 / 49.9 dB | 0.107 |
-| ss_cold | 61.12 (38.34, 61.12) | 59.61 (40.83, 59.61) | 2.5 | 32.8 MHz 71.9 deg / 32.3 MHz 73.0 deg | 46.1 / 50.0 dB | 0.151 |
-| ss_hot | 70.06 (48.34, 70.06) | 65.57 (49.38, 65.57) | 6.4 | 26.0 MHz 67.4 deg / 25.4 MHz 68.7 deg | 47.0 / 48.3 dB | 0.130 |
-| ff_hot | 61.89 (32.25, 61.89) | 49.92 (45.43, 49.92) | 19.3 (row: at most 15, missed) | 33.1 MHz 65.0 deg / 32.4 MHz 66.7 deg | 48.4 / 48.8 dB | 0.097 |
+| tt | 63.47 (41.85, 63.47) | 61.67 (45.92, 61.67) | 2.8 | 32.5 MHz 66.0 deg / 31.3 MHz 68.2 deg | 49.4 / 50.0 dB | 0.142 |
+| ss_cold | 61.12 (38.34, 61.12) | 65.44 (43.24, 65.44) | 7.1 | 32.8 MHz 71.9 deg / 32.0 MHz 73.3 deg | 46.1 / 50.1 dB | 0.164 |
+| ss_hot | 70.06 (48.34, 70.06) | 66.72 (52.75, 66.72) | 4.8 | 26.0 MHz 67.4 deg / 25.1 MHz 69.0 deg | 47.0 / 48.3 dB | 0.203 |
+| ff_hot | 61.89 (32.25, 61.89) | 62.09 (48.30, 62.09) | 0.3 | 33.1 MHz 65.0 deg / 32.0 MHz 67.2 deg | 48.4 / 48.9 dB | 0.110 |
 
 The wake bench on the core gives 0.117, 0.155, 0.142 and 0.098 us (README, Results). The core's PSRR
 column is the psrr bench's deck run by the model bench on the core.
 
+The figure is the worse edge, which is the fall at every corner, and there the model is within 7 %.
+The model's rising edge settles later than the core's: by 4 to 5 ns at tt, ss_cold and ss_hot, and by
+16 ns at ff_hot (48.3 against 32.3 ns), where the core's rise ends on a plateau of 0.8 to 0.9 mV
+between 30 and 40 ns, just inside the 0.9 mV band: the same deck run by ngspice without signoff's
+.spiceinit (ngbehavior=hsa) reads 29.4 ns. The model's wake is slower than the core's since GZ and the
+servo state came in (0.14 against 0.12 us at tt, 0.20 against 0.14 at ss_hot): in PD the servo state
+follows V1 up to VDD and comes back at its bounded rate; the row (at most 1 us) is far.
+
 doc/model_step.png (the step at ff_hot) and doc/model_wake.png (the wake bench at ff_hot, the core from
-`signoff sim signoff/sardriverbuffer.toml wake --corner ff_hot` on commit f8c818b, the same core) come from `python3 -m
+`signoff sim signoff/sardriverbuffer.toml wake --corner ff_hot` on commit fc19b60, the same core) come from `python3 -m
 model.plot build/model-cards/ff_hot/spec/model/ff_hot build/w/wake_ff/spec/wake/ff_hot --corner ff_hot`.
 
 ![step](model_step.png)
@@ -146,6 +170,10 @@ extracted core.
 | 1b | the tail node's coupling into NB (cgd5, k_t) and the tail current following NB | 15.4 | | | | the same, uncommitted |
 | 2 | g_nb1: NB's other paths into V1 | 14.1 | 6.9 | 9.7 | 21.2 | `signoff sim ... model --corner C`, commit deab9c2 |
 | 3 | n_pair: stage 1 saturates as sharply as the pair's DC curve | 11.4 | 2.5 | 6.4 | 19.3 | commit 5d30af2, and `make model-cards` on f8c818b and 0fa102f |
+| 4a | Mz as an EKV device (ic_z, n_z from a sweep of Mz alone), GZ a node with Mz's gate capacitances held at a fixed level by 135 uS; hand-made card at ff_hot (rise 47.2, fall 54.0 ns) | | | | 12.7 | ngspice on the bench's step deck with the card, uncommitted tree on bf8adf1 |
+| 4b | 4a with GZ pulled towards VDD - vgz_dd plus a servo state following V1 - (VDD - vsg6): GZ sat 20 mV high on the supply's ripple, Rz low (rise 49.1, fall 51.6 ns) | | | | 16.7 | the same |
+| 4c | GZ measured: k_gz 0.70, tau_s 127 ns, g_gz 72 uS, c_gz 12 fF from the follower's AC; servo state on V1 itself, bounded by tanh (rise 49.5, fall 64.1 ns) | | | | 3.6 | the same |
+| 4 | 4c extracted by the bench (mz.sp, GZ in dc.sp and ac.sp), V1's node fit and the loop fit with GZ | 2.8 | 7.1 | 4.8 | 0.3 | `make model-cards` on fc19b60 |
 
 The small-signal loop matched the core's within about 1 MHz and 2 deg from attempt 1 on, and the
 small step (10 mV) of attempt 1 showed that the rest was a slow doublet: a tail of about 0.4 % of the
@@ -153,21 +181,24 @@ step with a 17 ns time constant. That is NB: a step at OUT and at the tail node 
 M7's and M5's gate-drain capacitances, and NB (5 kohm of MB's diode, 2.5 pF of mirror gates) recovers
 in r_nb c_nb. Attempts 1 to 2 model that path.
 
-### Why ff_hot still misses
+### What ff_hot lacked: Mz's large signal
 
-At ff_hot the core's falling edge ends on a tail from below, about -4 mV 45 ns after the edge and
-decaying in some 15 ns (doc/model_step.png), which the model does not have; its own fall rings once and
-settles 12 ns earlier. The rising edge, where the core's tail is small, the model settles 13 ns later.
-The core's tail follows the falling edge only, which points at a large-signal path: to cut M6 off, V1
-swings up by hundreds of mV on the falling edge (M6's exponential needs only tens of mV on the rising
-one), and the servo (MSA on V1) and Mz's gate GZ then move and come back with the servo's own time
-constant. The follower's AC shows GZ following V1 up to about 1.7 MHz (-27 deg at 1 MHz at tt) and
-Mz's gate capacitance coupling at higher frequencies. The model has no servo: g_nb1 is NB's share of
-that path, linear and fixed. The next step is a GZ node in the model: Mz's gate capacitance from V1
-and VZ to GZ, and GZ pulled towards V1 by the servo with its measured lag, so that Rz and the gate's
-charge follow V1's large swing. With three recorded attempts that miss at ff_hot, the row stands in
-signoff/pending with its best figure, 19.3 % at ff_hot.
-
+The core's falling edge at ff_hot ends on a tail from below, about -5 mV 45 ns after the edge and
+decaying in some 15 ns; attempts 0 to 3 gave a fall that rang once and settled 12 ns early. The core's
+step deck at ff_hot, run by ngspice with one node at a time held by an ideal source in a scratch copy
+of the extracted netlist, showed that no single slow node carries that tail: with NB held the fall
+settles in 51.5 ns, with GZ held at V1 + 0.504 V 56.7 ns (and the rise in 39.5 ns), with PB held
+56.7 ns, with the servo's H held 60.6 ns, against 61.9 ns. What differs is the edge itself: V1 rises by
+some 260 mV to cut M6 off, and VZ behind Mz only by 70 mV, where the model's linear Rz let VZ follow V1
+to 230 mV. Mz sits near its threshold (V(GZ,V1) about 0.5 V, 1 kohm at W/L 216/0.5) with its body on
+V1, and its gate cannot follow V1 up: GZ sits 66 mV below VDD at ff_hot (34 mV at IN = 1.0 V), where
+MPR leaves saturation, and GZ follows V1 only by 0.70 at low frequency. V1's rise takes Mz's gate
+drive away, its conductance falls by orders of magnitude, and Cc is left on VZ while V1 swings; its
+0.6 pF of gate capacitance kicks GZ by -100 mV when V1 comes back, and GZ recovers in g_gz / c, some
+10 ns. Attempt 4 models that: Mz in the EKV interpolation fitted to its own DC curves, GZ a node with
+the gate's capacitances, its conductance and its share of the servo, and the servo's lag bounded by
+its pair. The servo's own lag (127 ns) matters little within the settling window: with it held, the
+fall settles 3 ns later (4c against a frozen servo, 66.6 ns).
 ## The planted fault
 
 tests/faults/tail_least_width.patch draws the tail M5 with 26 fingers of 0.42 um instead of 8 um, in
@@ -181,6 +212,10 @@ signoff/sardriverbuffer.toml model --corner C`, on commit a884e43 with the patch
 | tt | 6.7 | 0.071 | 31.7 | 260 | 10.1 |
 | ss_cold | 6.1 | 0.077 | 31.4 | 292 | 6.2 |
 | ff_hot | 7.3 | 0.069 | 32.5 | 227 | 17.0 |
+
+With Mz and GZ in the model (commit fc19b60, the patch applied in a scratch clone, `make model netlist
+extract`, the model bench at tt) it reads itail_ua 6.7, gm1_ms 0.071, model_psrr_100k_db 31.7,
+model_settle_ns 252 (the core 289) and settle_err_pct 12.8: still caught.
 
 The fault's entry in signoff/sardriverbuffer.toml names model_psrr_100k, which it misses at every corner
 run by 3.5 dB or more. The model followed the faulty core too: its settling stayed within 6 to 17 % of
