@@ -5,7 +5,10 @@
 //            (a smooth limit at the tail current, as sharp as the pair's DC curve): M2 sinks (a itail + i1) / 2
 //            from V1, the mirror returns M1's (a itail - i1) / 2 with the lag tau_m; g1 and c1 at V1
 //            (referred to VDD, as the PMOS mirror's drain and M6's gate are); slew itail / cc
-//   zero     Rz = rz_gm6 / gm6 in series with Cc from V1 to OUT; cgd6 from V1 to OUT
+//   zero     Mz (Rz) from V1 to VZ in the EKV interpolation, body at V1, gate GZ: conductance gm6 / rz_gm6 at the
+//            operating point, and little once V1's rise takes its gate drive away; Cc from VZ to OUT; cgd6 V1 to OUT
+//   GZ       Mz's gate capacitance to V1 and VZ; g_gz holds GZ at VDD - vgz_dd plus k_gz of the servo state s,
+//            which follows V1 with the servo's lag tau_s, its rate bounded by the servo pair (tanh over 2 n_s ut)
 //   stage 2  M6: i6 = a Is L(x)^2, L(x) = ln(1 + exp(x/2)), x = x0 + (V(VDD,V1) - vsg6) / n6ut (EKV
 //            interpolation, i6 = i7 and di6/dvsg = gm6 at the operating point); M7 sinks a i7 with g2,
 //            so the sink current is bounded by i7 (slew i7 / CL); c2 at OUT

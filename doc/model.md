@@ -75,7 +75,7 @@ step settings, and prints settle_err_pct = 100 |model - core| / core of the wors
 bench's deck and the wake bench's sources on the model (model_psrr_100k_db, model_wake_us), and prints a
 few parameters. Comparisons that are not figures go to the log as lines starting with '#'. Any failed
 simulation or measurement stops it with a non-zero exit, and the card is written only after every run
-has succeeded. A corner takes about 40 s.
+has succeeded. A corner takes about 50 s.
 
 ## Parameters at each corner
 
