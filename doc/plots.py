@@ -59,7 +59,7 @@ def bench_file(spec, bench, corner, name):
 
 def title(fig, text, worst, figure, bench, commit):
     runs = "tt (solid)" + (f" and {worst} (dashed, the worst {figure})" if worst else "")
-    fig.suptitle(f"{text}\n{runs}, extracted core, signoff sim {bench} on commit {commit}", fontsize=10)
+    fig.suptitle(f"{text}\n{runs}\nextracted core, signoff sim {bench} on commit {commit}", fontsize=9)
 
 
 def save(fig, path):
@@ -119,7 +119,7 @@ def plot_loop(spec, commit, out):
     gain.legend(fontsize=8, loc="lower left")
     title(fig, "Loop gain at INN (Middlebrook), IN = 1.15 V, 2 pF through the gate", worst, "phase margin",
           "loop", commit)
-    fig.tight_layout()
+    fig.tight_layout(rect=(0, 0, 1, 0.95))
     save(fig, os.path.join(out, "loop_gain.png"))
 
 
@@ -161,7 +161,7 @@ def plot_step(spec, commit, out):
     axes[1][0].set_ylabel("Cs - final value (mV)")
     title(fig, "0.3 V input steps at the sampling capacitor, switch closed (red: last exit from the band)",
           worst, "settling", "step", commit)
-    fig.tight_layout()
+    fig.tight_layout(rect=(0, 0, 1, 0.95))
     save(fig, os.path.join(out, "step.png"))
 
 
@@ -194,7 +194,7 @@ def plot_psrr(spec, commit, out, model=None, model_label="model"):
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=8, loc="lower left", ncol=2)
     title(fig, "PSRR from VDD to OUT, unity gain, switch closed", worst, "PSRR at 100 kHz", "psrr", commit)
-    fig.tight_layout()
+    fig.tight_layout(rect=(0, 0, 1, 0.95))
     save(fig, os.path.join(out, "psrr.png"))
 
 
@@ -239,7 +239,7 @@ def plot_wake(spec, commit, out):
     axes[2][0].set_ylabel("replica and servo (V)")
     title(fig, "Wake-up from power-down, switch open (red: last exit from the band)", worst, "wake-up",
           "wake", commit)
-    fig.tight_layout()
+    fig.tight_layout(rect=(0, 0, 1, 0.95))
     save(fig, os.path.join(out, "wake.png"))
 
 
