@@ -61,7 +61,8 @@ model-cards: model netlist extract
 
 # measurement tests, then the whole sign-off of every configuration (on the drawn and extracted core)
 test: netlist setup extract model
-	@echo "== signoff/pending: what is not met or not built yet =="; cat signoff/pending
+	@echo "== signoff/pending: what is not met or not built yet =="; \
+	  if [ -s signoff/pending ]; then cat signoff/pending; else echo "(nothing: every row is met and every part built)"; fi
 	python3 -m pytest -q tests
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || exit 1; \
