@@ -25,6 +25,8 @@ CARD = "sardrv_model.spice"
 
 
 BOLTZMANN_Q = 8.617333e-5       # V/K, k/q
+SERVO_N = 1.3                   # the servo pair's slope factor, n_s of sardriverbuffer.va
+SERVO_AFTER = 100e-9            # s, from the hold's release to the servo fit's window (the output settled)
 
 
 def temperature(header):
@@ -314,13 +316,16 @@ itest 0 out pwl(0 0 0.8u 0 0.801u 10u 1.2u 10u 1.201u 0)
 set noaskquit
 set wr_singlescale
 set wr_vecnames
-save pd out in vdd {nb} {hx} vmeter_vdd#branch vmeter_ibias#branch
+save pd out in vdd {nb} {hx} xdut.v1 {v1r} {h} vmeter_vdd#branch vmeter_ibias#branch
 tran 0.1n {t_stop}
 let nb = v({nb})
 let hx = v({hx})
+let v1 = v(xdut.v1)
+let v1r = v({v1r})
+let h = v({h})
 let ivdd = i(vmeter_vdd)
 let iibias = i(vmeter_ibias)
-wrdata wake_t.txt v(pd) v(out) v(in) v(vdd) nb hx ivdd iibias
+wrdata wake_t.txt v(pd) v(out) v(in) v(vdd) nb hx v1 v1r h ivdd iibias
 .endc
 .end
 """
@@ -434,6 +439,35 @@ def extract(workdir, header, netlist):
     p["cgz1"] = fit.capacitance(w.x, w["i(vv1)"]) + wires["v1"]
     p["cgzz"] = fit.capacitance(w.x, w["i(evz)"]) + wires["vz"]
 
+    # power-down, hold and wake-up
+    t_fall = 1.5e-6
+    log = ngspice(workdir, "wake_t", WAKE.format(includes=core, level=LEVEL, t_fall=t_fall,
+                                                 t_fall_end=t_fall + 1e-9, t_stop=3.5e-6,
+                                                 nb="xdut.nb", hx=core_net(netlist_text, "xclamp", "hx"),
+                                                 v1r=core_net(netlist_text, "xcomp", "v1r"),
+                                                 h=core_net(netlist_text, "xcomp", "h")), ["wake_t.txt"])
+    w = read(workdir / "wake_t.txt")
+    t = w.x
+    dv = w["v(out)"] - w["v(in)"]
+    p["r_hold"] = (mean(t, dv, 1.1e-6, 1.2e-6) - mean(t, dv, 0.6e-6, 0.7e-6)) / 10e-6
+    if p["r_hold"] <= 0:
+        raise BenchError(f"wake_t.sp: the hold's resistance {p['r_hold']:g} ohm is not positive")
+    p["ipd"] = mean(t, w["ivdd"] + w["iibias"], 0.4e-6, 0.79e-6)
+    p["iq"] = mean(t, w["ivdd"], 3.0e-6, 3.5e-6)
+    t_edge = fit.crossing(t, w["v(pd)"], vddq / 2, 1.0e-6, "fall")
+    nb = w["nb"]
+    nb_final = mean(t, nb, 3.0e-6, 3.5e-6)
+    nb_start = float(np.interp(t_edge, t, nb))
+    p["tau_wake"] = fit.crossing(t, nb, nb_start + 0.632 * (nb_final - nb_start), t_edge, "rise") - t_edge
+    p["t_hold"] = fit.crossing(t, w["hx"], vddq / 2, t_edge, "fall") - t_edge
+    info["wake_t_us"] = settle_time(t, w["v(out)"], t_edge, **SETTLE) * 1e6
+    # the servo from the same wake-up: H starts from 0, V1R stands on its plateau until H reaches M7RB's
+    # threshold; the fit begins once the hold has let go and the output has settled
+    v_s = 2 * SERVO_N * BOLTZMANN_Q * (temperature(header) + 273.15)
+    servo, info["servo_rms"] = fit.servo_wake(t, w["h"], w["v1r"] - w["v1"],
+                                              t_edge + p["t_hold"] + SERVO_AFTER, v_s)
+    p.update(servo)
+
     # Rz and the node capacitances from the broken loop
     tail = core_net(netlist_text, "xpair", "t")
     ngspice(workdir, "ac", AC.format(includes=core, level=LEVEL, tail=tail, gz=gz_net),
@@ -446,8 +480,12 @@ def extract(workdir, header, netlist):
                      w["v(xdut.nb)"], w[f"v({tail})"]))
         loads.append(w[f"v({gz_net})"])
     follower = read(workdir / "ac_follower.txt")
-    p.update(fit.gz_node(follower.x, follower["v(xdut.v1)"], follower["v(xdut.vz)"], follower[f"v({gz_net})"],
-                         p["cgz1"], p["cgzz"]))
+    gz = fit.gz_node(follower.x, follower["v(xdut.v1)"], follower["v(xdut.vz)"], follower[f"v({gz_net})"],
+                     p["cgz1"], p["cgzz"])
+    info["tau_s_ac"] = gz.pop("tau_s")
+    p.update(gz)
+    # the model's own small-signal servo lag, from the wake's fit, stands in the node and loop fits
+    p["tau_s"] = fit.servo_lag(p, v_s)
     gain_t = follower[f"v({tail})"][0] / follower["v(in)"][0]
     p["k_t"] = float(np.real(gain_t))
     if not 0 < p["k_t"] < 1.5:
@@ -480,33 +518,12 @@ def extract(workdir, header, netlist):
     p["kdd"] = fit.kdd(float(np.real(h_low)), p["gm1"], p["g1"])
     info["psrr_100k_t"] = worst_psrr([workdir / f"t_psrr_{x}.txt" for x in ("low", "mid", "high")], 1e5)
 
-    # power-down, hold and wake-up
-    t_fall = 1.5e-6
-    log = ngspice(workdir, "wake_t", WAKE.format(includes=core, level=LEVEL, t_fall=t_fall,
-                                                 t_fall_end=t_fall + 1e-9, t_stop=3.5e-6,
-                                                 nb="xdut.nb",
-                                                 hx=core_net(netlist_text, "xclamp", "hx")), ["wake_t.txt"])
-    w = read(workdir / "wake_t.txt")
-    t = w.x
-    dv = w["v(out)"] - w["v(in)"]
-    p["r_hold"] = (mean(t, dv, 1.1e-6, 1.2e-6) - mean(t, dv, 0.6e-6, 0.7e-6)) / 10e-6
-    if p["r_hold"] <= 0:
-        raise BenchError(f"wake_t.sp: the hold's resistance {p['r_hold']:g} ohm is not positive")
-    p["ipd"] = mean(t, w["ivdd"] + w["iibias"], 0.4e-6, 0.79e-6)
-    p["iq"] = mean(t, w["ivdd"], 3.0e-6, 3.5e-6)
-    t_edge = fit.crossing(t, w["v(pd)"], vddq / 2, 1.0e-6, "fall")
-    nb = w["nb"]
-    nb_final = mean(t, nb, 3.0e-6, 3.5e-6)
-    nb_start = float(np.interp(t_edge, t, nb))
-    p["tau_wake"] = fit.crossing(t, nb, nb_start + 0.632 * (nb_final - nb_start), t_edge, "rise") - t_edge
-    p["t_hold"] = fit.crossing(t, w["hx"], vddq / 2, t_edge, "fall") - t_edge
-    info["wake_t_us"] = settle_time(t, w["v(out)"], t_edge, **SETTLE) * 1e6
     info["rz_ohm"] = rz_ohm
     return p, info
 
 
 ORDER = ["gm1", "itail", "n_pair", "g1", "c1", "tau_m", "vos", "cc", "rz_gm6", "cgd6", "ic_z", "n_z", "cgz1", "cgzz",
-         "c_gz", "g_gz", "vgz_dd", "k_gz", "tau_s", "gm6", "i7", "ic6", "vsg6", "g2", "c2",
+         "c_gz", "g_gz", "vgz_dd", "k_gz", "sr_s", "h_q", "dv1r0", "m_r", "h_b", "gm6", "i7", "ic6", "vsg6", "g2", "c2",
          "vout_q", "r_nb", "c_nb", "cgd7", "gm7", "cgd5", "k_t", "g_nb1", "kdd", "vdd_q", "tau_wake", "t_hold", "r_hold", "iq", "ipd", "ibias0", "vibias", "vt_ibias"]
 
 
@@ -566,6 +583,9 @@ def main():
     print(f"# loop fit's rms residual: {info['loop_rms']:.3g}")
     print(f"# psrr at 100 kHz, worst of three levels: core {info['psrr_100k_t']:.4g} dB; model {psrr_m:.4g} dB")
     print(f"# wake at IN {LEVEL} V from a long PD: core {info['wake_t_us']:.4g} us")
+    print(f"# servo: sr_s {p['sr_s'] * 1e-6:.4g} V/us, h_q {p['h_q']:.4g} V, dv1r0 {p['dv1r0'] * 1e3:.4g} mV, "
+          f"m_r {p['m_r'] * 1e3:.4g} mV, h_b {p['h_b'] * 1e3:.4g} mV, fit rms {info['servo_rms'] * 1e3:.3g} mV; "
+          f"lag: core (AC) {info['tau_s_ac'] * 1e9:.4g} ns, model {p['tau_s'] * 1e9:.4g} ns")
     figures = {
         "settle_err_pct": 100 * abs(settle_m - settle_t) / settle_t,
         "model_settle_ns": settle_m * 1e9,

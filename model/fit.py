@@ -288,6 +288,63 @@ def gz_node(f, v1, vz, v_gz, cgz1, cgzz, low=1e5, band=(1e6, 1e8)):
     return {"k_gz": min(k_gz, 1.0), "tau_s": tau_s, "g_gz": float(g_gz), "c_gz": max(float(c_gz), 0.0)}
 
 
+def replica_offset(h, h_q, dv1r0, m_r, h_b):
+    """The model's V1R less its operating level against the servo's output H: M6R's diode (m_r per e-fold)
+    on the replica's current, of which M7RA carries the fixed share r0 = exp(-dv1r0 / m_r) and M7RB the rest,
+    exponential in H (h_b per e-fold): -m_r ln(r0 + (1 - r0) exp((H - h_q) / h_b))."""
+    r0 = math.exp(-dv1r0 / m_r)
+    return -m_r * np.log(r0 + (1 - r0) * np.exp(np.minimum((np.asarray(h) - h_q) / h_b, 80)))
+
+
+def servo_wake(t, h, y, after, v_s, step=2e-9):
+    """The servo's large signal from the core's wake-up, where its output H starts from 0 (reset in PD) and
+    V1R stands above V1 until H reaches M7RB's threshold: from time after on (V1 settled), y = V1R - V1
+    against H fits replica_offset (h_q, dv1r0, m_r, h_b; Levenberg-Marquardt from nine starts), and H's rate
+    fits sr_s tanh(y / v_s) (least squares), v_s the servo pair's range 2 n_s ut. The window must begin on
+    the plateau (y within 10 % of dv1r0) and end with H settled. Returns a dict of sr_s, h_q, dv1r0, m_r,
+    h_b and the rms of the offset's residual (V)."""
+    t, h, y = (np.asarray(x, float) for x in (t, h, y))
+    _finite("servo wake", t, h, y)
+    if t[-1] - after < 50 * step:
+        raise MeasError(f"servo wake: fewer than {50 * step:g} s after {after:g} s")
+    tu = np.arange(after, t[-1], step)
+    hu, yu = np.interp(tu, t, h), np.interp(tu, t, y)
+    tail = tu > tu[-1] - 0.1 * (tu[-1] - tu[0])
+    if np.ptp(hu[tail]) > 0.01 * max(np.ptp(hu), 1e-3):
+        raise MeasError("servo wake: H is still moving at the end of the run")
+
+    def residual(x):
+        return replica_offset(hu, *x) - yu
+
+    best = None
+    with np.errstate(invalid="ignore", over="ignore", divide="ignore"):   # trial steps through dv1r0 <= 0
+        fits = [_levenberg(residual, np.array([float(np.mean(hu[tail])), float(np.max(yu)), m_r, h_b]))
+                for m_r in (0.02, 0.04, 0.08) for h_b in (0.02, 0.04, 0.08)]
+    for x, r in fits:
+        if np.all(np.isfinite(r)) and min(x[1:]) > 0 and (best is None or np.sum(r ** 2) < np.sum(best[1] ** 2)):
+            best = (x, r)
+    if best is None:
+        raise MeasError("servo wake: no fit of V1R's offset against H")
+    (h_q, dv1r0, m_r, h_b), r = best
+    if yu[0] < 0.9 * dv1r0:
+        raise MeasError(f"servo wake: the window begins {yu[0] * 1e3:.3g} mV above V1, past the plateau "
+                        f"({dv1r0 * 1e3:.3g} mV)")
+    rate = np.gradient(hu, tu)
+    g = np.tanh(yu / v_s)
+    sr_s = float(np.sum(rate * g) / np.sum(g * g))
+    if not sr_s > 0:
+        raise MeasError(f"servo wake: H's rate {sr_s:g} V/s is not positive")
+    return {"sr_s": sr_s, "h_q": float(h_q), "dv1r0": float(dv1r0), "m_r": float(m_r), "h_b": float(h_b)}, \
+        float(np.sqrt(np.mean(r ** 2)))
+
+
+def servo_lag(p, v_s):
+    """The model servo's small-signal lag: V1R follows V1 as 1 / (1 + s tau), tau = v_s / (sr_s k), k the
+    slope of replica_offset at the operating point, m_r (1 - r0) / h_b."""
+    k = p["m_r"] * (1 - math.exp(-p["dv1r0"] / p["m_r"])) / p["h_b"]
+    return v_s / (p["sr_s"] * k)
+
+
 def ugb_pm(f, t):
     """Unity-gain frequency (Hz) and phase margin (deg) of a loop gain, at its first fall through 0 dB."""
     f, t = np.asarray(f), np.asarray(t)

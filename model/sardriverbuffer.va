@@ -7,8 +7,12 @@
 //            (referred to VDD, as the PMOS mirror's drain and M6's gate are); slew itail / cc
 //   zero     Mz (Rz) from V1 to VZ in the EKV interpolation, body at V1, gate GZ: conductance gm6 / rz_gm6 at the
 //            operating point, and little once V1's rise takes its gate drive away; Cc from VZ to OUT; cgd6 V1 to OUT
-//   GZ       Mz's gate capacitance to V1 and VZ; g_gz holds GZ at VDD - vgz_dd plus k_gz of the servo state s,
-//            which follows V1 with the servo's lag tau_s, its rate bounded by the servo pair (tanh over 2 n_s ut)
+//   GZ       Mz's gate capacitance to V1 and VZ; g_gz holds GZ at VDD - vgz_dd plus k_gz of V1R's change
+//   servo    V1R is M6R's diode on the replica's current, of which M7RB's share grows exponentially with the
+//            servo's output H: V1R = VDD - vsg6 - m_r ln(r0 + (1 - r0) exp((H - h_q) / h_b)), r0 = exp(-dv1r0 / m_r)
+//            (dv1r0 above V1 while H is low, M7RA alone); H integrates V1R - V1 at a rate bounded by the
+//            servo pair's tail, dH/dt = sr_s tanh((V1R - V1) / 2 n_s ut); in PD H is reset to 0 and V1R and
+//            GZ are pulled to VDD
 //   stage 2  M6: i6 = a Is L(x)^2, L(x) = ln(1 + exp(x/2)), x = x0 + (V(VDD,V1) - vsg6) / n6ut (EKV
 //            interpolation, i6 = i7 and di6/dvsg = gm6 at the operating point); M7 sinks a i7 with g2,
 //            so the sink current is bounded by i7 (slew i7 / CL); c2 at OUT
@@ -20,7 +24,9 @@
 //            kdd refers part of g1 to VDD's change (the pair's and mirror's unbalanced gds)
 //   PD       a = awake fraction, da/dt = (a_target - a) / tau_wake, a_target = 1 - tanh step of V(PD) at
 //            VDD/2; the stage currents, iq and the IBIAS sink scale with a; the output hold (OUT to IN
-//            through r_hold) lasts t_hold after PD falls (timer state h), V1 is pulled to VDD in PD
+//            through r_hold, VZ to V1 through r_hz) lasts t_hold after PD falls (timer state h), V1 is
+//            pulled to VDD in PD; the
+//            servo starts from H = 0 at each wake, as the core's does
 //   supply current  VDD to VSS: a (iq - i7) + (1 - a) ipd, plus M6's current, which leaves through M7
 //            or the load, so that a meter at VDD reads what the transistors draw
 //   IBIAS    a diode-like sink, a ibias0 exp((V(IBIAS) - vibias) / vt_ibias), to VSS
@@ -37,7 +43,7 @@ module sardriverbuffer_va(VDD, VSS, IN, OUT, PD, IBIAS);
     electrical V1;      // dominant node: M6's gate, the mirror's output
     electrical VZ;      // Cc's inner plate, behind Rz
     electrical GZ;      // Mz's gate
-    electrical S;       // the servo's copy of V1's change (V1R's, which GZ follows), a state
+    electrical S;       // the servo's output H from its operating point h_q (1 V = 1 V on the core's H), a state
     electrical N1;      // the mirror's output current (1 V = 1 mA), a state: M3/M4's gate lags M1
     electrical NB;      // M7's and M5's gate: its change from the operating point
     electrical T;       // the pair's tail node: its change, following the input's common mode
@@ -65,7 +71,12 @@ module sardriverbuffer_va(VDD, VSS, IN, OUT, PD, IBIAS);
     parameter real g_gz = 100e-6 from (0:inf);      // S, GZ's conductance to its level (MPR and the diode Mzr)
     parameter real vgz_dd = 0.3 from (-1:3);        // V, VDD - GZ at the operating point
     parameter real k_gz = 1 from [0:1];             // 1, GZ's share of V1R's change (Mzr's pull against MPR's)
-    parameter real tau_s = 100e-9 from (0:inf);     // s, the servo's lag: V1R, and GZ with it, follow V1 in tau_s
+    // the servo: H sets M7RB's share of the replica's current, and so V1R (which GZ follows)
+    parameter real sr_s = 1e6 from (0:inf);         // V/s, H's largest rate: the servo pair's tail current over CH
+    parameter real h_q = 0.6 from (0:inf);          // V, H at the operating point (V1R = V1)
+    parameter real dv1r0 = 0.04 from (0:inf);       // V, V1R above its operating level while H is low (M7RA alone)
+    parameter real m_r = 0.04 from (0:inf);         // V, V1R's fall per e-fold of the replica's current (M6R's n ut)
+    parameter real h_b = 0.04 from (0:inf);         // V, H's rise per e-fold of M7RB's current (its n ut)
     // stage 2: M6 (PMOS common source) and M7 (NMOS sink)
     parameter real gm6 = 2e-3 from (0:inf);         // S, M6's transconductance at the operating point
     parameter real i7 = 125e-6 from (0:inf);        // A, M7's current: M6's quiescent current, the sink limit
@@ -102,12 +113,16 @@ module sardriverbuffer_va(VDD, VSS, IN, OUT, PD, IBIAS);
     localparam real h_w = 0.05;     // width of the hold's release in h
     localparam real tau_h_off = 2e-9; // s, the timer's reset when PD rises: the hold closes within ns
     localparam real g_pd = 6e-6;    // S, V1's pull-up to VDD in PD: MS8, 0.42/4, about 150 kohm
+    localparam real r_hz = 1e3;     // ohm, the hold's gate from V1 to VZ: MT3/MT4, 4/0.15 each, about 1 kohm
+                                    // (3 ns with Cc, far below t_hold)
     localparam real g_min = 1e-12;  // S, keeps the IBIAS pin defined in PD
     localparam real g_off = 1e-9;   // S, across Mz: keeps VZ defined while Mz is off (a million times Mz's on-conductance)
     localparam real k_state = 1e-6; // A per V: scale of the state equations' currents
     localparam real n_s = 1.3;      // slope factor of the servo pair MSA/MSB (weak inversion): its range 2 n_s ut
+    localparam real tau_sl = 100e-6; // s, H's leak towards h_q: the servo's finite gain (MSA's and MLB's output
+                                     // resistance), some 3000; it keeps H defined in the operating point's search
 
-    real v_s, vgb_q, ut, lz0, xz0, isz, xgz, lzs, lzd, x1, it, a, a_target, pd_on, h, hold, vd, i1, rz, x0, l0, s0, n6ut, is6, x6, l6, i6, v16;
+    real v_s, r0, e_r, v1r, vgb_q, ut, lz0, xz0, isz, xgz, lzs, lzd, x1, it, a, a_target, pd_on, h, hold, vd, i1, rz, x0, l0, s0, n6ut, is6, x6, l6, i6, v16;
 
     analog begin
         // PD: a goes to 0 while PD is above VDD/2
@@ -149,16 +164,21 @@ module sardriverbuffer_va(VDD, VSS, IN, OUT, PD, IBIAS);
         lzs = ln(1 + limexp(xgz / 2));
         lzd = ln(1 + limexp((xgz - V(VZ, V1) / ut) / 2));
         I(VZ, V1) <+ isz * (lzs * lzs - lzd * lzd) + g_off * V(VZ, V1);
-        // the servo: V1R, and GZ a diode drop above it, follow V1 with the lag tau_s, the rate bounded by
-        // the servo pair's tail current (tanh of the error over v_s)
+        // the servo: V1R is M6R's diode on the replica's current, M7RA's fixed part (r0 of the operating
+        // current) and M7RB's, exponential in H; e_r is V1R's change from V1's level VDD - vsg6. H integrates
+        // V1R - V1 at a rate bounded by the servo pair's tail current (tanh of the error over v_s), and
+        // leaks towards h_q in tau_sl; in PD it is reset to 0 within ns (MS10), and V1R is pulled to VDD (MS7)
         v_s = 2 * n_s * ut;
-        I(S, VSS) <+ k_state * (tau_s * ddt(V(S, VSS)) - v_s * tanh((V(V1, VSS) - V(S, VSS)) / v_s));
+        r0 = exp(-dv1r0 / m_r);
+        e_r = -m_r * ln(r0 + (1 - r0) * limexp(V(S, VSS) / h_b));
+        v1r = V(VDD, VSS) - a * (vsg6 - e_r);
+        I(S, VSS) <+ k_state * (ddt(V(S, VSS)) - a * sr_s * tanh((v1r - V(V1, VSS)) / v_s) + V(S, VSS) / tau_sl + pd_on * (V(S, VSS) + h_q) / tau_h_off);
         // GZ: Mz's gate capacitance to V1 and VZ; held through g_gz (MPR from VDD, Mzr on V1R) at its
-        // level VDD - vgz_dd, moved by k_gz of the servo's change from V1's level VDD - vsg6
+        // level VDD - vgz_dd, moved by k_gz of V1R's change; pulled to VDD in PD (MS6)
         I(GZ, V1) <+ cgz1 * ddt(V(GZ, V1));
         I(GZ, VZ) <+ cgzz * ddt(V(GZ, VZ));
         I(GZ, VDD) <+ c_gz * ddt(V(GZ, VDD));
-        I(GZ, VDD) <+ g_gz * (V(GZ, VDD) + vgz_dd - k_gz * (V(S, VDD) + vsg6));
+        I(GZ, VDD) <+ g_gz * (V(GZ, VDD) + a * (vgz_dd - k_gz * e_r));
         I(VZ, OUT) <+ cc * ddt(V(VZ, OUT));
         I(V1, OUT) <+ cgd6 * ddt(V(V1, OUT));
 
@@ -183,8 +203,9 @@ module sardriverbuffer_va(VDD, VSS, IN, OUT, PD, IBIAS);
         I(OUT, VSS) <+ a * gm7 * V(NB, VSS);
         I(VSS, V1) <+ a * g_nb1 * V(NB, VSS);
 
-        // the output hold: OUT tied to IN in PD and until t_hold after PD falls
+        // the output hold: OUT tied to IN in PD and until t_hold after PD falls, and VZ to V1 (Cc holds V1 - IN)
         I(IN, OUT) <+ hold * V(IN, OUT) / r_hold;
+        I(V1, VZ) <+ hold * V(V1, VZ) / r_hz;
 
         // supply: the quiescent current besides M6's, and the power-down current
         I(VDD, VSS) <+ a * (iq - i7) + (1 - a) * ipd;

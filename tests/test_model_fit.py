@@ -240,3 +240,55 @@ def test_mz_deck_reads_the_netlist():
     assert deck.count("dc vzb") == len(bench.mz_gate_steps(0.51))
     with pytest.raises(bench.BenchError):
         bench.mz_deck("header.spice", text.replace("X6 VZ xcomp_gz V1 V1", "X6 VZ xcomp_gz V1 VSS"), 1.39, 0.51)
+
+
+SERVO = dict(sr_s=1.8e6, h_q=0.62, dv1r0=0.050, m_r=0.039, h_b=0.039)
+V_S = 2 * 1.3 * 8.617333e-5 * 300.15
+
+
+def servo_wake_run(q, t_stop=2e-6, dt=0.5e-9):
+    """The model servo's wake with V1 at its operating level: H from 0, dH/dt = sr_s tanh(y / v_s),
+    y = V1R - V1 = replica_offset(H) (forward Euler at 0.5 ns)."""
+    t = np.arange(0, t_stop, dt)
+    h = np.zeros_like(t)
+    for k in range(1, len(t)):
+        y = fit.replica_offset(h[k - 1], q["h_q"], q["dv1r0"], q["m_r"], q["h_b"])
+        h[k] = h[k - 1] + dt * q["sr_s"] * math.tanh(y / V_S)
+    return t, h, fit.replica_offset(h, q["h_q"], q["dv1r0"], q["m_r"], q["h_b"])
+
+
+def test_replica_offset_plateau_and_zero():
+    q = SERVO
+    assert fit.replica_offset(0.0, q["h_q"], q["dv1r0"], q["m_r"], q["h_b"]) == pytest.approx(q["dv1r0"], rel=1e-4)
+    assert fit.replica_offset(q["h_q"], q["h_q"], q["dv1r0"], q["m_r"], q["h_b"]) == pytest.approx(0, abs=1e-12)
+    assert fit.replica_offset(q["h_q"] + 0.05, q["h_q"], q["dv1r0"], q["m_r"], q["h_b"]) < 0  # M7RB pulls below
+
+
+def test_servo_wake_known_answer():
+    t, h, y = servo_wake_run(SERVO)
+    found, rms = fit.servo_wake(t, h, y, 0.05e-6, V_S)
+    for name, value in SERVO.items():
+        assert found[name] == pytest.approx(value, rel=0.03), name
+    assert rms < 1e-5
+
+
+def test_servo_wake_fails_past_the_plateau_or_still_moving_or_swapped():
+    t, h, y = servo_wake_run(SERVO)
+    past = t[np.argmax(y < 0.5 * SERVO["dv1r0"])]
+    with pytest.raises(MeasError):
+        fit.servo_wake(t, h, y, past, V_S)                      # the window misses the plateau
+    short = t < 0.4e-6
+    with pytest.raises(MeasError):
+        fit.servo_wake(t[short], h[short], y[short], 0.05e-6, V_S)   # H still on its ramp at the end
+    with pytest.raises(MeasError):
+        fit.servo_wake(t, h, -y, 0.05e-6, V_S)                  # V1 - V1R: the rate comes out negative
+
+
+def test_servo_lag_is_the_small_signal_of_the_wake_equations():
+    q = dict(SERVO)
+    tau = fit.servo_lag(q, V_S)
+    # linearised, dh/dt = -(sr_s / v_s) (k h + v1): V1R = -k h follows V1 with the lag v_s / (sr_s k)
+    k = -(fit.replica_offset(q["h_q"] + 1e-6, q["h_q"], q["dv1r0"], q["m_r"], q["h_b"])
+          - fit.replica_offset(q["h_q"] - 1e-6, q["h_q"], q["dv1r0"], q["m_r"], q["h_b"])) / 2e-6
+    assert tau == pytest.approx(V_S / (q["sr_s"] * k), rel=1e-4)
+    assert 30e-9 < tau < 80e-9
