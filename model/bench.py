@@ -464,7 +464,7 @@ def extract(workdir, header, netlist):
     # the servo from the same wake-up: H starts from 0, V1R stands on its plateau until H reaches M7RB's
     # threshold; the fit begins once the hold has let go and the output has settled
     v_s = 2 * SERVO_N * BOLTZMANN_Q * (temperature(header) + 273.15)
-    servo, info["servo_rms"] = fit.servo_wake(t, w["h"], w["v1r"] - w["v1"],
+    servo, info["servo_rms"], info["servo_plateau"] = fit.servo_wake(t, w["h"], w["v1r"] - w["v1"],
                                               t_edge + p["t_hold"] + SERVO_AFTER, v_s)
     p.update(servo)
 
@@ -586,6 +586,8 @@ def main():
     print(f"# servo: sr_s {p['sr_s'] * 1e-6:.4g} V/us, h_q {p['h_q']:.4g} V, dv1r0 {p['dv1r0'] * 1e3:.4g} mV, "
           f"m_r {p['m_r'] * 1e3:.4g} mV, h_b {p['h_b'] * 1e3:.4g} mV, fit rms {info['servo_rms'] * 1e3:.3g} mV; "
           f"lag: core (AC) {info['tau_s_ac'] * 1e9:.4g} ns, model {p['tau_s'] * 1e9:.4g} ns")
+    if not info["servo_plateau"]:
+        print("# servo: the fit's window begins past V1R's plateau (the output settled late); dv1r0 is extrapolated")
     figures = {
         "settle_err_pct": 100 * abs(settle_m - settle_t) / settle_t,
         "model_settle_ns": settle_m * 1e9,

@@ -300,9 +300,10 @@ def servo_wake(t, h, y, after, v_s, step=2e-9):
     """The servo's large signal from the core's wake-up, where its output H starts from 0 (reset in PD) and
     V1R stands above V1 until H reaches M7RB's threshold: from time after on (V1 settled), y = V1R - V1
     against H fits replica_offset (h_q, dv1r0, m_r, h_b; Levenberg-Marquardt from nine starts), and H's rate
-    fits sr_s tanh(y / v_s) (least squares), v_s the servo pair's range 2 n_s ut. The window must begin on
-    the plateau (y within 10 % of dv1r0) and end with H settled. Returns a dict of sr_s, h_q, dv1r0, m_r,
-    h_b and the rms of the offset's residual (V)."""
+    fits sr_s tanh(y / v_s) (least squares), v_s the servo pair's range 2 n_s ut. The window must end with
+    H settled. Returns a dict of sr_s, h_q, dv1r0, m_r, h_b, the rms of the offset's residual (V), and
+    whether the window began on the plateau (y within 10 % of dv1r0; if not, dv1r0 is extrapolated: a
+    core that settles late, as the planted tail fault)."""
     t, h, y = (np.asarray(x, float) for x in (t, h, y))
     _finite("servo wake", t, h, y)
     if t[-1] - after < 50 * step:
@@ -326,16 +327,13 @@ def servo_wake(t, h, y, after, v_s, step=2e-9):
     if best is None:
         raise MeasError("servo wake: no fit of V1R's offset against H")
     (h_q, dv1r0, m_r, h_b), r = best
-    if yu[0] < 0.9 * dv1r0:
-        raise MeasError(f"servo wake: the window begins {yu[0] * 1e3:.3g} mV above V1, past the plateau "
-                        f"({dv1r0 * 1e3:.3g} mV)")
     rate = np.gradient(hu, tu)
     g = np.tanh(yu / v_s)
     sr_s = float(np.sum(rate * g) / np.sum(g * g))
     if not sr_s > 0:
         raise MeasError(f"servo wake: H's rate {sr_s:g} V/s is not positive")
     return {"sr_s": sr_s, "h_q": float(h_q), "dv1r0": float(dv1r0), "m_r": float(m_r), "h_b": float(h_b)}, \
-        float(np.sqrt(np.mean(r ** 2)))
+        float(np.sqrt(np.mean(r ** 2))), bool(yu[0] >= 0.9 * dv1r0)
 
 
 def servo_lag(p, v_s):

@@ -266,17 +266,17 @@ def test_replica_offset_plateau_and_zero():
 
 def test_servo_wake_known_answer():
     t, h, y = servo_wake_run(SERVO)
-    found, rms = fit.servo_wake(t, h, y, 0.05e-6, V_S)
+    found, rms, plateau = fit.servo_wake(t, h, y, 0.05e-6, V_S)
+    assert plateau
     for name, value in SERVO.items():
         assert found[name] == pytest.approx(value, rel=0.03), name
     assert rms < 1e-5
 
 
-def test_servo_wake_fails_past_the_plateau_or_still_moving_or_swapped():
+def test_servo_wake_flags_a_late_window_and_fails_still_moving_or_swapped():
     t, h, y = servo_wake_run(SERVO)
     past = t[np.argmax(y < 0.5 * SERVO["dv1r0"])]
-    with pytest.raises(MeasError):
-        fit.servo_wake(t, h, y, past, V_S)                      # the window misses the plateau
+    assert not fit.servo_wake(t, h, y, past, V_S)[2]           # the window misses the plateau: flagged
     short = t < 0.4e-6
     with pytest.raises(MeasError):
         fit.servo_wake(t[short], h[short], y[short], 0.05e-6, V_S)   # H still on its ramp at the end
