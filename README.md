@@ -77,7 +77,7 @@ Two runs on commit ccd4fcc, 2026-12-25, give every figure below:
 | Active supply current, tt | at most 400 uA | 283 uA | 283 uA | met |
 | Acquisition error, typical corner | at most 0.9 mV | 0.011 mV | 0.012 mV | met |
 | Acquisition error, every corner | at most 0.9 mV | 0.025 mV (ss_cold) | 0.024 mV (ss_cold) | met |
-| Model settling against transistors | at most 15 % | not run | 7.1 % (ss_cold; 2.8, 4.8, 0.3 % at tt, ss_hot, ff_hot: `make model-cards`, commit fc19b60) | met |
+| Model settling against transistors | at most 15 % | not run | 7.3 % (ss_hot; 6.1, 2.5, 0.8 % at tt, ss_cold, ff_hot: `make model-cards`, commits cba5027 and a01d522) | met |
 | Stretch: power-down current, ff_hot | at most 100 nA | 31.5 nA | 31.6 nA | met |
 | Stretch: PSRR at 1 MHz | at least 20 dB | 30.1 dB (ss_hot) | 29.4 dB (ss_hot) | met |
 | Own: Rz gm6, every corner and input level | 1.05 to 3 | 1.40 to 1.68 | 1.40 to 1.69 | met |
@@ -283,10 +283,11 @@ model/sardriverbuffer.va is a Verilog-A model of the macro (OpenVAF, `make model
 corner in model/cards/, written by the model bench from simulations of the extracted core at that corner
 (`make model-cards`). It reads like its equations: the pair saturating at the tail current, the mirror's
 lag, Mz (the Rz that tracks 1/gm6) in the EKV interpolation with its gate GZ, its gate capacitance and the
-servo's lag, Cc, M6 in the EKV interpolation, M7's sink, the bias node NB and its couplings,
-the supply's feedthrough through M6's gate drive, the offset, the power-down state, the output hold and
-the supply and IBIAS currents. Its settling on the step bench is within 2.8, 7.1, 4.8 and 0.3 % of the
-core's at tt, ss_cold, ss_hot and ff_hot (row: at most 15 %; `make model-cards` on commit fc19b60); its
+servo (its output H reset in PD, V1R from the replica's current share), Cc, M6 in the EKV interpolation,
+M7's sink, the bias node NB and its couplings, the supply's feedthrough through M6's gate drive, the
+offset, the power-down state, the output hold and the supply and IBIAS currents. Its settling on the step
+bench is within 6.1, 2.5, 7.3 and 0.8 % of the core's at tt, ss_cold, ss_hot and ff_hot (row: at most
+15 %; `make model-cards` on commits cba5027 and a01d522); its
 rising edge, not the worse one, settles 4 to 16 ns later than the core's. doc/model.md has the equations, how each parameter is
 extracted, the parameters at each corner, the comparison, the attempts and the planted fault that the
 model's own PSRR row catches.

@@ -371,3 +371,37 @@ With Mz as a MOS, the model bench's step deck on the model stopped in its first 
 "singular matrix: check node VZ" (model bench at ff_hot on the tree that became fc19b60). Cause: at the
 solver's starting voltages Mz is off, and VZ's only other element is Cc, open at DC. Fix: 1 nS across
 Mz (g_off, a millionth of its on-conductance), which keeps VZ defined while Mz is off.
+
+## The model's wake ended on a tail of half a millivolt: the servo state started at VDD
+
+With the servo state s following V1 (attempt 4 of doc/model.md), the model woke in 0.142 us against the
+core's 0.117 at tt and ended on a tail of about 0.8 mV for most of a microsecond; on the SAR record's
+first 500 acquisitions at tt its worst clear error was 0.102 mV against the core's 0.0058 (model wake
+runs on commit fc19b60's cards, ngspice with every state saved). Cause: in PD V1 is pulled to VDD and s
+followed it; after the wake s came back 0.75 V at its bounded rate (0.9 V/us), and GZ with it through
+k_gz, so that Mz's 0.7 pF of gate capacitance carried some 0.6 uA into V1 for 0.9 us. The core does
+otherwise: V1R falls onto a plateau 40 to 60 mV above V1 within 50 ns (M7RA alone), the servo's output
+H ramps from 0 (reset in PD) at about 1 V/us, and V1R comes down only once H reaches M7RB's threshold,
+500 to 600 ns after the wake, by 40 mV. Fix: H is the model's state, reset to 0 in PD; V1R follows from
+the replica's current share, and the plateau, knee and rate are fitted to the core's own wake transient
+by the model bench.
+
+## The model's operating point failed on a singular matrix at the servo's state
+
+With H as the state and V1R exponential in it, the wake deck's first operating point on the model
+stopped with "singular matrix: check nodes ndut#S and ndut#A", gmin and source stepping failed, and the
+fixture's nodes came out NaN (a hand-made card at tt, ngspice on the bench's wake deck, uncommitted
+tree on 47df34f). Cause: H is an integrator, and at the solver's starting voltages V1R - V1 is far
+beyond the servo pair's range (tanh flat) while V1R is flat in H below M7RB's threshold: H's row held
+nothing in H's own column. Fix: H is kept as its change from h_q (the starting guess is the operating
+point) and leaks towards h_q in 100 us, the servo's finite gain of some 3000; the operating point then
+converges with dynamic gmin stepping, as before.
+
+## The servo's fit refused the planted tail fault
+
+On the patched core of tests/faults/tail_least_width.patch (7 uA of tail) the model bench stopped with
+"servo wake: the window begins 12.4 mV above V1, past the plateau" (scratch clone on cba5027, model
+bench at tt), so its row model_psrr_100k was not measured. Cause: the faulty core's output settles
+slowly after the hold lets go, and the servo's H passes M7RB's threshold before the window opens. Fix:
+such a window is printed as beginning past the plateau (dv1r0 extrapolated) and the bench goes on; the
+fault's model_psrr_100k_db reads 31.7 dB (row: at least 36), caught.

@@ -26,14 +26,15 @@ Voltages are from VSS unless two nodes are named; a is the awake fraction (1 awa
 | mirror | M2 sinks (it + i1) / 2 from V1; M4 returns (it - i1) / 2 through a first-order lag tau_m | M1, M3/M4 and N1's capacitance |
 | V1 | a g1 kdd (V(VDD,V1) - vsg6) from VDD, a g1 (1 - kdd) (vdd_q - vsg6 - V(V1)) from VSS, c1 to VDD | M4's and M2's output conductance, M6's gate |
 | zero | Mz from VZ to V1: i_z = is_z (F(xg) - F(xg - V(VZ,V1) / ut)), F(x) = ln(1 + e^(x/2))^2, xg = xq + (V(GZ,V1) - vgb_q) / (n_z ut), vgb_q = vsg6 - vgz_dd, F(xq) = ic_z, is_z such that its conductance at V(VZ,V1) = 0 is gm6 / rz_gm6; cc from VZ to OUT, cgd6 from V1 to OUT | Mz (body and one terminal at V1, tracking 1/gm6 at the operating point, and far from linear on a large swing: V1's rise takes its gate drive away), Cc, M6's gate-drain capacitance |
-| GZ | cgz1 from GZ to V1, cgzz from GZ to VZ, c_gz to VDD; g_gz (V(GZ) - V(VDD) + vgz_dd - k_gz (s - V(VDD) + vsg6)) from GZ | Mz's gate capacitance; MPR from VDD and the diode Mzr on V1R, of which GZ follows the share k_gz |
-| servo | tau_s ds/dt = v_s tanh((V(V1) - s) / v_s), v_s = 2 n_s ut, n_s = 1.3 | V1R following V1 through MSA/MSB, H and M7RB, the pair's current bounded by its tail (weak inversion) |
+| GZ | cgz1 from GZ to V1, cgzz from GZ to VZ, c_gz to VDD; g_gz (V(GZ) - V(VDD) + a (vgz_dd - k_gz e_r)) from GZ | Mz's gate capacitance; MPR from VDD and the diode Mzr on V1R, of which GZ follows the share k_gz; MS6 pulls GZ to VDD in PD |
+| replica | e_r = -m_r ln(r0 + (1 - r0) e^((H - h_q) / h_b)), r0 = e^(-dv1r0 / m_r); V1R = V(VDD) - a (vsg6 - e_r) | M6R's diode on the replica's current: M7RA's fixed share r0, M7RB's exponential in the servo's output H; V1R stands dv1r0 above V1 while H is low; MS7 pulls V1R to VDD in PD |
+| servo | dH/dt = a sr_s tanh((V1R - V(V1)) / v_s) - (H - h_q) / 100 us, v_s = 2 n_s ut, n_s = 1.3; H falls to 0 within 2 ns in PD | MSA/MSB charging CH, the pair's current bounded by its tail (weak inversion); its finite gain; MS10 |
 | M6 | i6 = a (i7 / ic6) L(x)^2, L(x) = ln(1 + e^(x/2)), x = x0 + (V(VDD,V1) - vsg6) / n6ut; x0 and n6ut such that i6 = i7 and di6/dVsg = gm6 at the operating point | M6 in the EKV interpolation (weak inversion by design) |
 | M7 | a (i7 + g2 (V(OUT) - vout_q) + gm7 v_nb) from OUT, c2 at OUT | M7: the sink current is bounded near i7 (slew i7 / CL) |
 | NB | v_nb / r_nb + c_nb dv_nb/dt = cgd7 d(V(OUT) - v_nb)/dt + cgd5 d(v_t - v_nb)/dt, v_t = k_t (V(IN) + V(OUT)) / 2 | MB's diode, the mirror gates on NB, M7's and M5's gate-drain capacitances, the tail node following the input's common mode |
 | NB to V1 | a g_nb1 v_nb into V1 | NB's other paths to the dominant node: the replica's sink M7RA, Ir and the servo's tail from PB, which reach Mz's gate |
 | PD | tau_wake da/dt = a_target - a, a_target = 1 - (1 + tanh((V(PD) - V(VDD)/2) / 0.05 V)) / 2 | the bias's start |
-| hold | h rises towards 2 with (ln 2 / t_hold) (2 - h) while awake, falls to 0 within 2 ns in PD; OUT to IN through r_hold (1 - tanh((h - 1) / 0.05)) / 2 | MT1/MT2, released t_hold after PD falls (DL, HX) |
+| hold | h rises towards 2 with (ln 2 / t_hold) (2 - h) while awake, falls to 0 within 2 ns in PD; OUT to IN through r_hold, VZ to V1 through 1 kohm, both times (1 - tanh((h - 1) / 0.05)) / 2 | MT1/MT2 and MT3/MT4 (4/0.15 each), released t_hold after PD falls (DL, HX) |
 | PD pull-up | (1 - a) 6 uS from VDD to V1 | MS8 (0.42/4, about 150 kohm) |
 | supply | a (iq - i7) + (1 - a) ipd from VDD to VSS, besides i6 | the quiescent current; M6's current leaves through M7 or the load |
 | IBIAS | a ibias0 exp((V(IBIAS) - vibias) / vt_ibias) + 1 pS V(IBIAS) to VSS | MB's diode through MS1 |
@@ -62,10 +63,11 @@ IN = 1.15 V, the offset bench's level.
 | vgz_dd | dc.sp: op, loop closed | VDD - GZ |
 | ic_z, n_z | mz.sp: the core's Mz instance alone, V1 at its operating point, V(VZ,V1) swept 0.3 V each way at ten V(GZ,V1) from 0.3 V below its operating point to 0.15 V above | the EKV curve that fits log i_z best (Levenberg-Marquardt from five starts of the threshold), ut = kT/q at the corner's .temp |
 | cgz1, cgzz | mz.sp: the same instance, AC on GZ at the operating point | imaginary current in V1's and VZ's sources over w, plus the extracted wiring capacitance between GZ and each net |
-| k_gz, tau_s | ac.sp, the follower | GZ / V1 below 100 kHz: its magnitude, and the lag from Im(k_gz V1 / GZ) / w |
-| g_gz, c_gz | ac.sp, the follower | least squares of GZ's node equation over 1 to 100 MHz |
+| k_gz | ac.sp, the follower | GZ / V1 below 100 kHz: its magnitude (and the core's lag tau_s from Im(k_gz V1 / GZ) / w, printed beside the model's v_s / (sr_s k), k the slope of e_r at h_q) |
+| g_gz, c_gz | ac.sp, the follower | least squares of GZ's node equation over 1 to 100 MHz, with the core's lag |
+| h_q, dv1r0, m_r, h_b, sr_s | wake_t.sp (below): H, V1R and V1 from 100 ns after the hold's release to the end | V1R - V1 against H fits e_r (Levenberg-Marquardt from nine starts); H's rate fits sr_s tanh((V1R - V1) / v_s) (least squares); a window that begins past V1R's plateau is printed as such |
 | c2, cgd6, gm7; c1, g_nb1 | ac.sp, all three runs | least squares of OUT's and V1's node equations, V1's with Mz's gate capacitances and GZ's measured voltage (start values) |
-| c1, c2, cgd6, tau_m | ac.sp, loop broken, switch closed and open | Levenberg-Marquardt on the log ratio of the model's loop gain (V1, VZ, OUT, NB and GZ) to the core's, 0.1 to 60 MHz; the two switch states together make them unique |
+| c1, c2, cgd6, tau_m | ac.sp, loop broken, switch closed and open | Levenberg-Marquardt on the log ratio of the model's loop gain (V1, VZ, OUT, NB and GZ, the servo with the model's own lag) to the core's, 0.1 to 60 MHz; the two switch states together make them unique |
 | kdd | the psrr bench's deck on the core, IN = 1.15 V | the supply gain at 1 kHz |
 | r_hold, ipd, iq, tau_wake, t_hold | wake_t.sp: PD high from the start, 10 uA into OUT in PD, PD falls at 1.5 us | (OUT - IN) / 10 uA; VDD and IBIAS current in PD; VDD current 1.5 us after; NB's 63 % rise after PD's 50 %; HX's fall through VDD/2 |
 
@@ -79,8 +81,9 @@ has succeeded. A corner takes about 50 s.
 
 ## Parameters at each corner
 
-From `make model-cards` on commit fc19b60 (model bench on the extracted core, `signoff sim
-signoff/sardriverbuffer.toml model --corner C`); SI units.
+From `make model-cards` on commits cba5027 (tt, ss_cold) and a01d522 (ss_hot, ff_hot; the same model
+and fits) (model bench on the extracted core, `signoff sim signoff/sardriverbuffer.toml model --corner
+C`); SI units.
 
 | parameter | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -88,12 +91,12 @@ signoff/sardriverbuffer.toml model --corner C`); SI units.
 | itail | 0.000125052 | 0.000123551 | 0.000125616 | 0.000125061 |
 | n_pair | 3.4 | 3.48 | 3.46 | 3.3 |
 | g1 | 3.30212e-05 | 4.09785e-05 | 3.32936e-05 | 3.19804e-05 |
-| c1 | 7.23323e-13 | 8.58873e-13 | 7.23214e-13 | 9.5348e-13 |
-| tau_m | 9.09385e-10 | 7.52157e-10 | 9.96209e-10 | 1.04633e-09 |
+| c1 | 7.13168e-13 | 8.43114e-13 | 7.15299e-13 | 9.49955e-13 |
+| tau_m | 9.05863e-10 | 7.46693e-10 | 9.93572e-10 | 1.04535e-09 |
 | vos | 0.00123 | 0.00027 | 0.00027 | 0.0028 |
 | cc | 2.72764e-12 | 3.04355e-12 | 3.04355e-12 | 2.42793e-12 |
 | rz_gm6 | 1.44089 | 1.60141 | 1.41789 | 1.62695 |
-| cgd6 | 1.1028e-13 | 1.16535e-13 | 1.0017e-13 | 1.06679e-13 |
+| cgd6 | 1.14982e-13 | 1.22196e-13 | 1.04458e-13 | 1.08539e-13 |
 | ic_z | 0.344457 | 0.473785 | 0.29242 | 0.240421 |
 | n_z | 1.35646 | 1.38486 | 1.34356 | 1.34648 |
 | cgz1 | 3.7964e-13 | 3.89608e-13 | 3.73077e-13 | 3.71439e-13 |
@@ -102,13 +105,17 @@ signoff/sardriverbuffer.toml model --corner C`); SI units.
 | g_gz | 7.48631e-05 | 7.23347e-05 | 7.00874e-05 | 7.27771e-05 |
 | vgz_dd | 0.18898 | 0.3199 | 0.1377 | 0.06611 |
 | k_gz | 0.974057 | 0.980275 | 0.951761 | 0.70454 |
-| tau_s | 7.64556e-08 | 7.05692e-08 | 8.91482e-08 | 1.26639e-07 |
+| sr_s | 1.81519e+06 | 1.64344e+06 | 1.75037e+06 | 2.21258e+06 |
+| h_q | 0.624547 | 0.708505 | 0.61113 | 0.518592 |
+| dv1r0 | 0.0501747 | 0.0601123 | 0.057104 | 0.0202103 |
+| m_r | 0.0388722 | 0.0258402 | 0.0516354 | 0.0526118 |
+| h_b | 0.0394286 | 0.0311577 | 0.0466849 | 0.0485219 |
 | gm6 | 0.00197308 | 0.00252039 | 0.00168895 | 0.00167084 |
 | i7 | 0.000125913 | 0.00012623 | 0.000125666 | 0.00012586 |
 | ic6 | 0.0239027 | 0.0695193 | 0.0318977 | 0.0146357 |
 | vsg6 | 0.76885 | 0.968899 | 0.69003 | 0.57634 |
 | g2 | 0.000111738 | 0.000119648 | 8.80074e-05 | 0.00011952 |
-| c2 | 7.43808e-13 | 7.68635e-13 | 8.1846e-13 | 5.21022e-13 |
+| c2 | 7.3878e-13 | 7.65964e-13 | 8.13032e-13 | 5.18812e-13 |
 | vout_q | 1.15123 | 1.15027 | 1.15027 | 1.1528 |
 | r_nb | 5148.87 | 7634.87 | 6266.17 | 5627.73 |
 | c_nb | 2.53221e-12 | 1.53653e-12 | 2.31127e-12 | 2.54502e-12 |
@@ -123,40 +130,82 @@ signoff/sardriverbuffer.toml model --corner C`); SI units.
 | t_hold | 1.05441e-07 | 1.45727e-07 | 1.23195e-07 | 8.40091e-08 |
 | r_hold | 488.27 | 541.474 | 595.955 | 371.773 |
 | iq | 0.000283378 | 0.000286479 | 0.000284209 | 0.000279883 |
-| ipd | 1.44159e-10 | 3.54158e-11 | 1.42222e-09 | 3.14336e-08 |
+| ipd | 1.44157e-10 | 3.54171e-11 | 1.42222e-09 | 3.14336e-08 |
 | ibias0 | 9.96974e-06 | 9.92309e-06 | 9.9472e-06 | 1.0008e-05 |
 | vibias | 0.629152 | 0.69769 | 0.61553 | 0.580592 |
 | vt_ibias | 0.0562917 | 0.0830745 | 0.0683421 | 0.0617625 |
 
 ## The model against the extracted core
 
-Same runs (`make model-cards`, commit fc19b60, extracted core). Settling is the step bench's (0.3 V at
+Same runs (`make model-cards` on cba5027 and a01d522, extracted core). Settling is the step bench's (0.3 V at
 Cs to 0.9 mV, from the input edge's 50 %), rise and fall edge; the figure is the worse edge of each.
 
 | corner | core settle_ns (rise, fall) | model model_settle_ns (rise, fall) | settle_err_pct | loop, switch closed: core / model | psrr_100k, worst level: core / model | model_wake_us |
 |---|---|---|---|---|---|---|
-| tt | 63.47 (41.85, 63.47) | 61.67 (45.92, 61.67) | 2.8 | 32.5 MHz 66.0 deg / 31.3 MHz 68.2 deg | 49.4 / 50.0 dB | 0.142 |
-| ss_cold | 61.12 (38.34, 61.12) | 65.44 (43.24, 65.44) | 7.1 | 32.8 MHz 71.9 deg / 32.0 MHz 73.3 deg | 46.1 / 50.1 dB | 0.164 |
-| ss_hot | 70.06 (48.34, 70.06) | 66.72 (52.75, 66.72) | 4.8 | 26.0 MHz 67.4 deg / 25.1 MHz 69.0 deg | 47.0 / 48.3 dB | 0.203 |
-| ff_hot | 61.89 (32.25, 61.89) | 62.09 (48.30, 62.09) | 0.3 | 33.1 MHz 65.0 deg / 32.0 MHz 67.2 deg | 48.4 / 48.9 dB | 0.110 |
+| tt | 63.47 (41.85, 63.47) | 59.63 (46.12, 59.63) | 6.1 | 32.5 MHz 66.0 deg / 31.3 MHz 68.2 deg | 49.4 / 50.0 dB | 0.116 |
+| ss_cold | 61.12 (38.34, 61.12) | 62.65 (43.30, 62.65) | 2.5 | 32.8 MHz 71.9 deg / 32.0 MHz 73.3 deg | 46.1 / 50.1 dB | 0.138 |
+| ss_hot | 70.06 (48.34, 70.06) | 64.91 (52.84, 64.91) | 7.3 | 26.0 MHz 67.4 deg / 25.1 MHz 69.0 deg | 47.0 / 48.3 dB | 0.135 |
+| ff_hot | 61.89 (32.25, 61.89) | 61.40 (48.37, 61.40) | 0.8 | 33.1 MHz 65.0 deg / 32.0 MHz 67.2 deg | 48.4 / 48.9 dB | 0.104 |
 
 The wake bench on the core gives 0.117, 0.155, 0.142 and 0.098 us (README, Results). The core's PSRR
 column is the psrr bench's deck run by the model bench on the core.
 
-The figure is the worse edge, which is the fall at every corner, and there the model is within 7 %.
+The figure is the worse edge, which is the fall at every corner, and there the model is within 8 %.
 The model's rising edge settles later than the core's: by 4 to 5 ns at tt, ss_cold and ss_hot, and by
 16 ns at ff_hot (48.3 against 32.3 ns), where the core's rise ends on a plateau of 0.8 to 0.9 mV
 between 30 and 40 ns, just inside the 0.9 mV band: the same deck run by ngspice without signoff's
-.spiceinit (ngbehavior=hsa) reads 29.4 ns. The model's wake is slower than the core's since GZ and the
-servo state came in (0.14 against 0.12 us at tt, 0.20 against 0.14 at ss_hot): in PD the servo state
-follows V1 up to VDD and comes back at its bounded rate; the row (at most 1 us) is far.
+.spiceinit (ngbehavior=hsa) reads 29.4 ns. The model's wake follows the core's within 6 ns at tt,
+ss_hot and ff_hot and is 17 ns early at ss_cold; the servo's wake (H from 0, V1R on its plateau until
+H reaches M7RB's threshold) is in section "The servo's wake" below.
 
 doc/model_step.png (the step at ff_hot) and doc/model_wake.png (the wake bench at ff_hot, the core from
-`signoff sim signoff/sardriverbuffer.toml wake --corner ff_hot` on commit fc19b60, the same core) come from `python3 -m
+`signoff sim signoff/sardriverbuffer.toml wake --corner ff_hot` on commit cba5027, the same core) come from `python3 -m
 model.plot build/model-cards/ff_hot/spec/model/ff_hot build/w/wake_ff/spec/wake/ff_hot --corner ff_hot`.
 
 ![step](model_step.png)
 ![wake](model_wake.png)
+
+## The servo's wake
+
+The core's servo wakes in two phases (wake bench at tt, extracted, inner nets saved): within 50 ns of
+PD's fall V1R drops from VDD onto a plateau 40 mV above V1 (M7RA alone carries the replica's sink), while
+the servo's output H, reset to 0 in PD, ramps at about 1 V/us; 500 ns after the wake H reaches M7RB's
+threshold and V1R comes down to V1 in some 300 ns, moving GZ by 40 mV, and OUT by +0.2 mV through Mz's
+gate capacitance; by 1 us everything is still. The model had s (V1R) follow V1 up to VDD in PD and come
+back 0.75 V at its bounded rate, which took 0.9 us at tt and more than 1.4 us at ss_cold, with OUT
+0.5 to 0.8 mV off meanwhile. The model now carries H itself, reset to 0 in PD, with V1R from the
+replica's current share (e_r) and the servo pair's bounded rate, fitted to the core's own wake (fit rms
+0.02 to 0.05 mV). The model's H starts some 100 ns behind the core's (at wake the core's ST node, held at
+VDD in PD, gives CH an extra charge), so its +0.1 mV bump comes 100 to 200 ns after the core's and
+is gone by 1 us.
+
+The SAR record's first 500 acquisitions (records/sar.py through a scratch command bench `python3 -m
+records.sar --count 500 --card FILE`, the card from the model bench's run folder; the core's figures
+are sar_check's, doc/sar-record.md):
+
+| corner | card | worst clear (mV) | median (mV) | worst (mV) |
+|---|---|---|---|---|
+| tt | extracted core (sar_check) | 0.0058 | about 0.0007 | 0.5411 |
+| tt | fc19b60 (s follows V1) | 0.1020 | | 0.7221 |
+| tt | this model (make model-cards, cba5027) | 0.0034 | 0.0009 | 0.2497 |
+| ss_cold | fc19b60, 5000 acquisitions | 0.2077 | 0.0046 | |
+| ss_cold | attempt 5c below (model bench, uncommitted tree on 47df34f) | 0.0047 | 0.0019 | 0.4020 |
+| ss_cold | this model (make model-cards, cba5027) | 0.0047 | 0.0019 | 0.4020 |
+
+## Attempts on the wake's tail
+
+| attempt | what changed | settle_err_pct tt / ss_cold / ss_hot / ff_hot | model_wake_us tt / ss_cold / ss_hot / ff_hot | run |
+|---|---|---|---|---|
+| 4 | s follows V1 (up to VDD in PD) | 2.8 / 7.1 / 4.8 / 0.3 | 0.142 / 0.164 / 0.203 / 0.110 | `make model-cards` on fc19b60; the model bench again at tt and ss_cold on 47df34f gives the same |
+| 5a | H the state, reset to 0 in PD; V1R = VDD - vsg6 + e_r(H); GZ and V1R to VDD in PD; hand-made card (fit of the wake bench's IN = 1.0 V run) | | H 100 ns late, bump 0.08 mV at 800 ns (tt) | ngspice on the wake deck, uncommitted tree on 47df34f |
+| 5b | 5a with the operating point's search: H from h_q, a 100 us leak | | | the same (failures.md) |
+| 5c | 5b fitted by the bench (wake_t.sp at IN = 1.15 V) | 6.1 / 2.5 / 7.3 / 0.8 | 0.123 / 0.157 / 0.142 / 0.123 | model bench, uncommitted tree on 47df34f |
+| 5 | 5c and the hold's gate from V1 to VZ (VZ floated in PD once GZ sat at VDD, and the ff_hot wake was 25 ns late) | 6.1 / 2.5 / 7.3 / 0.8 | 0.116 / 0.138 / 0.135 / 0.104 | `make model-cards` on cba5027 and a01d522 |
+
+The core's wake bench: 0.117, 0.155, 0.142 and 0.098 us. The settle figures moved because the loop fit
+now carries the model's own servo lag (52, 42, 62 and 105 ns) where it carried the core's AC lag (76,
+71, 89 and 127 ns): the model's linearised servo is faster than the core's by a third; the large signal,
+which the wake and the SAR record see, is the one fitted.
 
 ## Attempts on model_settle
 
@@ -216,6 +265,11 @@ signoff/sardriverbuffer.toml model --corner C`, on commit a884e43 with the patch
 With Mz and GZ in the model (commit fc19b60, the patch applied in a scratch clone, `make model netlist
 extract`, the model bench at tt) it reads itail_ua 6.7, gm1_ms 0.071, model_psrr_100k_db 31.7,
 model_settle_ns 252 (the core 289) and settle_err_pct 12.8: still caught.
+
+With the servo's H (commit cba5027 and the bench of a01d522, the patch applied in a scratch clone, `make
+model netlist extract`, the model bench at tt) it reads itail_ua 6.7, gm1_ms 0.071, model_psrr_100k_db
+31.7, model_settle_ns 256 (the core 289) and settle_err_pct 11.6: still caught. The faulty core settles
+so late after the hold that the servo's window begins past V1R's plateau; the bench prints so.
 
 The fault's entry in signoff/sardriverbuffer.toml names model_psrr_100k, which it misses at every corner
 run by 3.5 dB or more. The model followed the faulty core too: its settling stayed within 6 to 17 % of
