@@ -17,6 +17,11 @@ The figures come from these runs:
 - doc/operating-points.md: ``make op-table`` (schematic), same commit.
 - [B] ``make blind-window`` on commit 3421b23: the blind bench through ``signoff sim`` at each of the
   four corners, on the extracted core (doc/blind-window.md).
+- [M] ``signoff run signoff/sardriverbuffer.toml`` on commit 1813b5e: the same benches on the same
+  extracted core (the circuit and layout have not changed since ccd4fcc, and every transistor figure
+  above reads the same to the digits shown), with the model bench: SIGNOFF PASS.
+- [R] ``make sar-record`` with the model cards of commit 1986f03 (doc/sar-record.md): 5000 duty-cycled
+  acquisitions a corner on the behavioural model, the first 500 also on the extracted core at tt.
 
 "Before" figures are those the review wrote. Where a row is named, the run judged it; figures that name
 no row were read from the same run's bench logs.
@@ -84,8 +89,12 @@ no row were read from the same run's bench logs.
        and 50 ns before three gate openings. Acquire 0.024 mV worst [E]. The blind window near
        the sampling edge is a recorded sweep: edges 1000 down to 0.5 ns before the opening, both
        signs, at 1.0, 1.15 and 1.3 V. It is 12 ns at tt, 15 ns at ss_cold, 17 ns at ss_hot and
-       10 ns at ff_hot [B]; from 20 ns on every sample at every corner is within 0.55 mV.
-     - step, wake and acquire benches; blind bench (``make blind-window``, doc/blind-window.md)
+       10 ns at ff_hot [B]; from 20 ns on every sample at every corner is within 0.55 mV. The
+       model bench compares the model with the core on the step bench's sources, so no edge falls
+       in the compared window and model_settle compares settling: 6.1, 2.5, 7.3 and 0.8 % at tt,
+       ss_cold, ss_hot and ff_hot [M].
+     - step, wake and acquire benches; blind bench (``make blind-window``, doc/blind-window.md);
+       model bench (row model_settle)
    * - R9
      - VZ and V1R float in power-down.
      - Medium
@@ -121,15 +130,19 @@ no row were read from the same run's bench logs.
        ``make blind-window`` [B]: 17 ns at the worst corner (ss_hot, a falling edge at 1.0 V,
        -0.912 mV, within the integration's 0.05 mV of the band), 10 to 15 ns at the others. An
        edge 50 ns or more before the opening moves the sample by at most 0.021 mV at any corner,
-       and one 200 to 1000 ns before it (in the wake-up) by at most 0.004 mV [B].
-     - rows acquire, acquire_tt, cross_acquire; blind bench (doc/blind-window.md)
+       and one 200 to 1000 ns before it (in the wake-up) by at most 0.004 mV [B]. Over 5000
+       acquisitions a corner at random levels and ripple phases on the model, every sample beyond
+       0.9 mV had an edge 3 to 16 ns before its opening; with no edge from 50 ns before the opening
+       to the reading, the worst error is 0.014, 0.008, 0.015 and 0.034 mV at tt, ss_cold, ss_hot and ff_hot [R].
+     - rows acquire, acquire_tt, cross_acquire; blind bench (doc/blind-window.md); ``make
+       sar-record`` (doc/sar-record.md)
    * - P1
      - Second plan review: the layout was not drawn, so the rows that the specification asks on
        an extracted layout were judged on estimated wire loads.
      - High
      - The whole sardrv_core is drawn (layout/sardrv_core.tcl) and every bench runs on its
-       extraction: every locked row but the model's is met at every corner [E] and at the
-       crossings [X]. DRC and LVS pass.
+       extraction: every locked row is met at every corner [M] and at the crossings [X]. DRC and
+       LVS pass.
      - signoff/sardrv_core.toml (drc, lvs, pex); every row of the two other configurations
    * - P2
      - Second plan review: entering power-down, the V1 and VZ pull-ups kick OUT through Cc while

@@ -54,12 +54,15 @@ signoff/sardrv_core.toml on commit ccd4fcc: figure sardrv_core.area_um2).
 
 ## Results
 
-Two runs on commit ccd4fcc, 2026-12-25, give every figure below:
+Runs on two commits, 2026-12-25, give every figure below. The circuit, the layout and the benches of the
+transistor rows did not change between them; the later commit added the behavioural model's records.
 
-- extracted: `signoff run signoff/sardriverbuffer.toml`, every bench on the core extracted from the drawn
-  layout (Magic, capacitance only, `make extract`), the kit's device models;
-- schematic: `signoff sim signoff/sardriverbuffer.toml` with every bench and `--schematic`, the same
-  benches on cells/sardrv_core.spice (the five leaves with junction areas). It carries no estimated wire
+- extracted: `signoff run signoff/sardriverbuffer.toml` on commit 1813b5e, every bench on the core
+  extracted from the drawn layout (Magic, capacitance only, `make extract`), the kit's device models,
+  and the model bench. The same run on commit ccd4fcc gave the same transistor figures to the digits
+  shown;
+- schematic: `signoff sim signoff/sardriverbuffer.toml` with every bench and `--schematic` on commit
+  ccd4fcc, the same benches on cells/sardrv_core.spice (the five leaves with junction areas). It carries no estimated wire
   loads, as the specification asks of schematics, because it is also the LVS schematic and the
   extracted column now stands where the estimates did; the schematic column shows the wiring's share.
 
@@ -77,7 +80,7 @@ Two runs on commit ccd4fcc, 2026-12-25, give every figure below:
 | Active supply current, tt | at most 400 uA | 283 uA | 283 uA | met |
 | Acquisition error, typical corner | at most 0.9 mV | 0.011 mV | 0.012 mV | met |
 | Acquisition error, every corner | at most 0.9 mV | 0.025 mV (ss_cold) | 0.024 mV (ss_cold) | met |
-| Model settling against transistors | at most 15 % | not run | 7.3 % (ss_hot; 6.1, 2.5, 0.8 % at tt, ss_cold, ff_hot: `make model-cards`, commits cba5027 and a01d522) | met |
+| Model settling against transistors | at most 15 % | not run | 7.3 % (ss_hot; 6.1, 2.5, 0.8 % at tt, ss_cold, ff_hot) | met |
 | Stretch: power-down current, ff_hot | at most 100 nA | 31.5 nA | 31.6 nA | met |
 | Stretch: PSRR at 1 MHz | at least 20 dB | 30.1 dB (ss_hot) | 29.4 dB (ss_hot) | met |
 | Own: Rz gm6, every corner and input level | 1.05 to 3 | 1.40 to 1.68 | 1.40 to 1.69 | met |
@@ -89,12 +92,16 @@ Two runs on commit ccd4fcc, 2026-12-25, give every figure below:
 | Own: phase margin, each of 30 mismatch samples at tt | at least 55 deg | 67.5 deg | 62.1 deg | met |
 | Own: PSRR at 100 kHz, each of 30 mismatch samples at tt | at least 36 dB | 49.6 dB | 49.2 dB | met |
 | Own: nodes floating in power-down | 0 | 0 | 0 | met |
+| Own: the model's settling, step bench | at most 250 ns | not run | 64.9 ns (ss_hot), model | met |
+| Own: the model's PSRR at 100 kHz | at least 36 dB | not run | 48.3 dB (ss_hot), model | met |
+| Own: the model's wake-up to 0.9 mV | at most 1 us | not run | 0.138 us (ss_cold), model | met |
 
-The extracted run's verdict was SIGNOFF OPEN: all that failed was the model's row, which the model bench
-has since met at every corner (`make model-cards` on commit fc19b60); the whole sign-off has not been run
-again since. Only SIGNOFF PASS is signed off. The runs leave
-every value in build/signoff/sardriverbuffer/spec/ (extracted) and in the folder given to `--out`
-(schematic).
+The extracted run's verdict is SIGNOFF PASS: every row met at every corner, and both planted faults of
+this configuration caught (Mzr's body on VSS by rz_gm6; the tail drawn at the least finger width by the
+model's PSRR row, 31.7 dB at tt). Only SIGNOFF PASS is signed off. The three "model" rows are the
+behavioural model's own figures on the benches' sources, with the card that the model bench writes at
+that corner from the extracted core. The runs leave every value in build/signoff/sardriverbuffer/spec/
+(extracted) and in the folder given to `--out` (schematic).
 
 The wake bench also prints OUT's largest excursion after PD falls (0.19 to 0.27 V, extracted) and its
 largest error after its first entry into the 0.9 mV band (at most 0.897 mV, extracted: once in, OUT
@@ -109,7 +116,8 @@ every corner is within 0.55 mV, and from 50 ns on within 0.021 mV.
 
 The crossings of the corners that the specification's ranges allow run in a configuration of their own
 (signoff/sardriverbuffer_crossings.toml: the kit's fs and sf hot and cold, fast and hot at 1.62 V, and
-passives against transistors), the same way, on the same commit:
+passives against transistors), the same way, on commit ccd4fcc (and with the same figures and
+SIGNOFF PASS on commit 1813b5e):
 
 | row at the crossings | limit | schematic: worst (where) | extracted: worst (where) | status |
 |---|---|---|---|---|
@@ -125,7 +133,7 @@ passives against transistors), the same way, on the same commit:
 | Acquisition error | at most 0.9 mV | 0.19 mV (sf_cold) | 0.19 mV (sf_cold) | met |
 
 signoff/sardrv_core.toml runs DRC, LVS and extraction on the drawn core at tt, ss_cold and ff_hot, with
-one row on the core alone (its loop's UGB): SIGNOFF PASS on commit ccd4fcc, with the planted layout
+one row on the core alone (its loop's UGB): SIGNOFF PASS on commits ccd4fcc and 1813b5e, with the planted layout
 fault (Mz and Mzr drawn in one p-well) caught by LVS. The planted circuit fault (Mzr's body on VSS, in the
 schematic and the layout) is caught by the rz_gm6 row of signoff/sardriverbuffer.toml.
 
@@ -287,10 +295,24 @@ servo (its output H reset in PD, V1R from the replica's current share), Cc, M6 i
 M7's sink, the bias node NB and its couplings, the supply's feedthrough through M6's gate drive, the
 offset, the power-down state, the output hold and the supply and IBIAS currents. Its settling on the step
 bench is within 6.1, 2.5, 7.3 and 0.8 % of the core's at tt, ss_cold, ss_hot and ff_hot (row: at most
-15 %; `make model-cards` on commits cba5027 and a01d522); its
-rising edge, not the worse one, settles 4 to 16 ns later than the core's. doc/model.md has the equations, how each parameter is
-extracted, the parameters at each corner, the comparison, the attempts and the planted fault that the
-model's own PSRR row catches.
+15 %; the signoff run on commit 1813b5e, with the cards of `make model-cards` on commit 1986f03); its
+rising edge, not the worse one, settles 4 to 16 ns later than the core's. doc/model.md has the
+equations, how each parameter is extracted, the parameters at each corner, the comparison, the attempts
+and the planted fault that the model's own PSRR row catches.
+
+Two long records run on the model (figures from the model unless named):
+
+- The long SAR record (`make sar-record`, doc/sar-record.md, cards of commit 1986f03): 5000
+  duty-cycled acquisitions a corner at random levels from 1.0 to 1.3 V with the ripple running. The
+  median error is 0.0008, 0.0019, 0.0012 and 0.0051 mV at tt, ss_cold, ss_hot and ff_hot. With no
+  supply edge from 50 ns before the opening to the reading, the worst is 0.014, 0.008, 0.015 and
+  0.034 mV. Six to ten samples a corner exceed 0.9 mV (up to 10.8 mV), every one with an edge 3 to
+  16 ns before its opening: the blind window. The first 500 on the extracted core at tt: worst 0.54 mV
+  (model 0.25 mV), worst clear sample 0.0057 mV (model 0.0034 mV), none beyond 0.9 mV.
+- PSRR spectra from 1 kHz to 100 MHz (`make psrr-spectra`, doc/psrr-spectra.md), model beside the
+  extracted core: within 1.3 dB from 100 kHz up except ss_cold at 100 kHz (4 dB); below 100 kHz within
+  2.2 dB except ss_cold, where the model reads up to 7 dB high (its low-frequency supply gain is fitted
+  at IN = 1.15 V, and the core's worst level there is 1.3 V).
 
 ## Running it
 
@@ -394,5 +416,19 @@ Step, wake, supply and ripple_hold place the ripple edges for ripple_hz = 100 kH
 
 ## Open items
 
-signoff/pending lists what is not built yet: the Verilog-A model with its row and fault. The
-datasheet's sections on the long SAR record and the model wait for those records.
+signoff/pending is empty: every row, cell and fault of the specification is built, and the three
+configurations reach SIGNOFF PASS (runs named under Results). Known and left as they are:
+
+- No row judges the systematic offset: 1.23 mV at tt and 2.80 mV at ff_hot (extracted, the offset
+  bench without mismatch, doc/datasheet.md); systematic plus 3 sigma is 5.76 mV at tt, where the
+  mismatch samples run.
+- At ff_hot the core's rising step ends on a plateau of 0.8 to 0.9 mV between 30 and 40 ns, just
+  inside the band; the fall sets the settle figure there. MPR, the Ir source, is in triode at ff_hot
+  (see "Operating points"), as the plan's review foresaw.
+- The blind window is 15 ns at ss_cold and 17 ns at ss_hot, where the error that sets it lies within
+  0.012 mV of the band (doc/blind-window.md).
+- The model: its rising edge settles 4 to 16 ns later than the core's; its linearised servo is about a
+  third faster than the core's; at ss_cold below 100 kHz its PSRR reads up to 7 dB high (doc/model.md
+  gives all three). The model carries the input offset but not the servo's own offset.
+- The long SAR record's cross-check on the transistors runs at tt only (its first 500 acquisitions).
+- Noise is not characterised (doc/datasheet.md, "Limits of these figures").

@@ -81,9 +81,10 @@ has succeeded. A corner takes about 50 s.
 
 ## Parameters at each corner
 
-From `make model-cards` on commits cba5027 (tt, ss_cold) and a01d522 (ss_hot, ff_hot; the same model
-and fits) (model bench on the extracted core, `signoff sim signoff/sardriverbuffer.toml model --corner
-C`); SI units.
+From `make model-cards` on commit 1986f03, the cards in model/cards/ (model bench on the extracted core,
+`signoff sim signoff/sardriverbuffer.toml model --corner C`); SI units. The earlier runs of the same
+model and fits on commits cba5027 (tt, ss_cold) and a01d522 (ss_hot, ff_hot) gave the same values in
+every digit shown here (the cards differ only in ipd's sixth digit).
 
 | parameter | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -137,7 +138,9 @@ C`); SI units.
 
 ## The model against the extracted core
 
-Same runs (`make model-cards` on cba5027 and a01d522, extracted core). Settling is the step bench's (0.3 V at
+Same runs (`make model-cards` on 1986f03, extracted core; the model bench in the signoff run of
+signoff/sardriverbuffer.toml on commit 1813b5e printed the same settle_err_pct, settling, PSRR and
+wake figures). Settling is the step bench's (0.3 V at
 Cs to 0.9 mV, from the input edge's 50 %), rise and fall edge; the figure is the worse edge of each.
 
 | corner | core settle_ns (rise, fall) | model model_settle_ns (rise, fall) | settle_err_pct | loop, switch closed: core / model | psrr_100k, worst level: core / model | model_wake_us |
