@@ -104,7 +104,7 @@ N 240 630 220 630 {lab=PDXB}
 C {devices/lab_pin.sym} 220 630 0 0 {name=l15 sig_type=std_logic lab=PDXB}
 N 280 630 380 630 {lab=VSS}
 C {devices/lab_pin.sym} 380 630 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {second inverter} 450 622 0 0 0.25 0.25 {}
+T {second inverter; L = 0.5 for leakage, as MI1} 450 622 0 0 0.25 0.25 {}
 T {reference} 887 10 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 947 150 0 0 {name=MBP
 W=32
@@ -224,7 +224,7 @@ N 927 880 907 880 {lab=PDX}
 C {devices/lab_pin.sym} 907 880 0 0 {name=l35 sig_type=std_logic lab=PDX}
 N 967 880 1067 880 {lab=VSS}
 C {devices/lab_pin.sym} 1067 880 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {NB to VSS in PD: every NB mirror off} 1137 872 0 0 0.25 0.25 {}
+T {NB to VSS in PD: every NB mirror off; least size: it holds a node and carries no current once NB is low} 1137 872 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 947 1040 0 0 {name=MS3
 W=1
 L=0.15

@@ -106,7 +106,7 @@ N 240 720 220 720 {lab=HXB}
 C {devices/lab_pin.sym} 220 720 0 0 {name=l15 sig_type=std_logic lab=HXB}
 N 280 720 380 720 {lab=VDD}
 C {devices/lab_pin.sym} 380 720 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {p side of the same gate, 16/0.35} 450 712 0 0 0.25 0.25 {}
+T {p side of the same gate: twice MT1's width for the pfet's lower mobility; 0.35 um is the lvt pfet's least length} 450 712 0 0 0.25 0.25 {}
 T {Cc's inner plate to V1 while OUT is held} 200 850 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 960 0 0 {name=MZ1
 W=4
@@ -130,7 +130,7 @@ N 240 960 220 960 {lab=HX}
 C {devices/lab_pin.sym} 220 960 0 0 {name=l22 sig_type=std_logic lab=HX}
 N 280 960 380 960 {lab=VSS}
 C {devices/lab_pin.sym} 380 960 0 1 {name=l23 sig_type=std_logic lab=VSS}
-T {VZ follows V1 at wake, so that Cc's charge moves while OUT is held at INP; n side for V1 at ss_cold (0.68 V)} 450 952 0 0 0.25 0.25 {}
+T {VZ follows V1 at wake, so that Cc's charge moves while OUT is held at INP; n side for V1 at ss_cold (0.68 V); 4/0.15 is under about 1 kohm (square-law estimate), so Cc's 2.6 pF follows V1 within a few ns, well inside the 85 ns hold} 450 952 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 1120 0 0 {name=MZ2
 W=4
 L=0.15
@@ -153,7 +153,7 @@ N 240 1120 220 1120 {lab=HXB}
 C {devices/lab_pin.sym} 220 1120 0 0 {name=l26 sig_type=std_logic lab=HXB}
 N 280 1120 380 1120 {lab=VDD}
 C {devices/lab_pin.sym} 380 1120 0 1 {name=l27 sig_type=std_logic lab=VDD}
-T {p side of the same gate, for V1 near VDD} 450 1112 0 0 0.25 0.25 {}
+T {p side of the same gate, for V1 near VDD; the same 4/0.15 as MZ1} 450 1112 0 0 0.25 0.25 {}
 T {hold release delay} 200 1230 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 1340 0 0 {name=MD1
 W=1
@@ -177,7 +177,7 @@ N 240 1340 220 1340 {lab=PDXB}
 C {devices/lab_pin.sym} 220 1340 0 0 {name=l30 sig_type=std_logic lab=PDXB}
 N 280 1340 380 1340 {lab=VDD}
 C {devices/lab_pin.sym} 380 1340 0 1 {name=l31 sig_type=std_logic lab=VDD}
-T {DL to VDD as soon as PD rises: the hold gate closes at once} 450 1332 0 0 0.25 0.25 {}
+T {DL to VDD as soon as PD rises: the hold gate closes at once; least size: it charges only DL's 60 fF} 450 1332 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 1500 0 0 {name=MD2
 W=2
 L=1
@@ -269,7 +269,7 @@ N 240 1980 220 1980 {lab=DL}
 C {devices/lab_pin.sym} 220 1980 0 0 {name=l46 sig_type=std_logic lab=DL}
 N 280 1980 380 1980 {lab=VDD}
 C {devices/lab_pin.sym} 380 1980 0 1 {name=l47 sig_type=std_logic lab=VDD}
-T {inverter on DL} 450 1972 0 0 0.25 0.25 {}
+T {inverter on DL; p twice n for balanced edges, L = 0.5 for leakage as MD4} 450 1972 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 2140 0 0 {name=MD6
 W=1
 L=0.5
@@ -292,7 +292,7 @@ N 240 2140 220 2140 {lab=HXB}
 C {devices/lab_pin.sym} 220 2140 0 0 {name=l50 sig_type=std_logic lab=HXB}
 N 280 2140 380 2140 {lab=VSS}
 C {devices/lab_pin.sym} 380 2140 0 1 {name=l51 sig_type=std_logic lab=VSS}
-T {inverter on HXB} 450 2132 0 0 0.25 0.25 {}
+T {inverter on HXB; L = 0.5 for leakage as MD4} 450 2132 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 2300 0 0 {name=MD7
 W=2
 L=0.5
@@ -315,7 +315,7 @@ N 240 2300 220 2300 {lab=HXB}
 C {devices/lab_pin.sym} 220 2300 0 0 {name=l54 sig_type=std_logic lab=HXB}
 N 280 2300 380 2300 {lab=VDD}
 C {devices/lab_pin.sym} 380 2300 0 1 {name=l55 sig_type=std_logic lab=VDD}
-T {inverter on HXB} 450 2292 0 0 0.25 0.25 {}
+T {inverter on HXB; p twice n for balanced edges, L = 0.5 for leakage as MD4} 450 2292 0 0 0.25 0.25 {}
 T {bias kick at wake} 200 2410 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 2520 0 0 {name=MK3
 W=2

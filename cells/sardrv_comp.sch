@@ -165,7 +165,7 @@ N 1430 880 1410 880 {lab=PDXB}
 C {devices/lab_pin.sym} 1410 880 0 0 {name=l31 sig_type=std_logic lab=PDXB}
 N 1470 880 1570 880 {lab=VDD}
 C {devices/lab_pin.sym} 1570 880 0 1 {name=l32 sig_type=std_logic lab=VDD}
-T {GZ held high in PD} 1640 872 0 0 0.25 0.25 {}
+T {GZ held high in PD; least size: it holds a node and carries no current} 1640 872 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1450 1040 0 0 {name=MS7
 W=1
 L=0.15
@@ -188,7 +188,7 @@ N 1430 1040 1410 1040 {lab=PDXB}
 C {devices/lab_pin.sym} 1410 1040 0 0 {name=l35 sig_type=std_logic lab=PDXB}
 N 1470 1040 1570 1040 {lab=VDD}
 C {devices/lab_pin.sym} 1570 1040 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {V1R to VDD in PD (R9)} 1640 1032 0 0 0.25 0.25 {}
+T {V1R to VDD in PD (R9); least size: it holds a node and carries no current} 1640 1032 0 0 0.25 0.25 {}
 T {replica servo: holds V1R at V1, so M6's drain voltage does not shift Mz's gate drive} 2450 10 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2510 150 0 0 {name=MST
 W=32
@@ -330,7 +330,7 @@ N 1430 1200 1410 1200 {lab=PDX}
 C {devices/lab_pin.sym} 1410 1200 0 0 {name=l122 sig_type=std_logic lab=PDX}
 N 1470 1200 1570 1200 {lab=VSS}
 C {devices/lab_pin.sym} 1570 1200 0 1 {name=l123 sig_type=std_logic lab=VSS}
-T {H to VSS in PD: M7RB off} 1640 1192 0 0 0.25 0.25 {}
+T {H to VSS in PD: M7RB off; least size: it holds a node and carries no current} 1640 1192 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1450 1360 0 0 {name=MS11
 W=1
 L=0.15
@@ -353,7 +353,7 @@ N 1430 1360 1410 1360 {lab=PDX}
 C {devices/lab_pin.sym} 1410 1360 0 0 {name=l126 sig_type=std_logic lab=PDX}
 N 1470 1360 1570 1360 {lab=VSS}
 C {devices/lab_pin.sym} 1570 1360 0 1 {name=l127 sig_type=std_logic lab=VSS}
-T {servo mirror node to VSS in PD (R9)} 1640 1352 0 0 0.25 0.25 {}
+T {servo mirror node to VSS in PD (R9); least size: it holds a node and carries no current} 1640 1352 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1450 1520 0 0 {name=MS12
 W=1
 L=0.15
@@ -376,7 +376,7 @@ N 1430 1520 1410 1520 {lab=PDXB}
 C {devices/lab_pin.sym} 1410 1520 0 0 {name=l202 sig_type=std_logic lab=PDXB}
 N 1470 1520 1570 1520 {lab=VDD}
 C {devices/lab_pin.sym} 1570 1520 0 1 {name=l203 sig_type=std_logic lab=VDD}
-T {servo tail node to VDD in PD: at wake ST only falls, following V1 down, so it can neither leave the rails nor kick V1R above VDD (S2)} 1640 1512 0 0 0.25 0.25 {}
+T {servo tail node to VDD in PD: at wake ST only falls, following V1 down, so it can neither leave the rails nor kick V1R above VDD (S2); least size: it holds a node and carries no current} 1640 1512 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2510 950 0 0 {name=M7RB
 W=16
 L=1

@@ -158,7 +158,7 @@ N 1181 150 1161 150 {lab=PDXB}
 C {devices/lab_pin.sym} 1161 150 0 0 {name=l23 sig_type=std_logic lab=PDXB}
 N 1221 150 1321 150 {lab=VDD}
 C {devices/lab_pin.sym} 1321 150 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {mirror node to VDD in PD: M3, M4 off with no Vds} 1391 142 0 0 0.25 0.25 {}
+T {mirror node to VDD in PD: M3, M4 off with no Vds; least size: it holds a node and carries no current} 1391 142 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1201 310 0 0 {name=MS5
 W=0.42
 L=4

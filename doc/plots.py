@@ -13,13 +13,11 @@ import numpy as np  # noqa: E402
 from PIL import Image  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from meas.settle import settle_time  # noqa: E402
-from meas.wave import MeasError, lone_edges, read  # noqa: E402
+from meas.settle import BENCH, settle_time  # noqa: E402
+from meas.wave import MeasError, final_value, lone_edges, read  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
-BAND = 0.9e-3
-WINDOW = 1.4e-6
-FINAL_SPAN = 100e-9
+BAND, WINDOW, FINAL_SPAN = BENCH["band"], BENCH["window"], BENCH["final_span"]  # the step and wake benches'
 DPI = 100
 TYPICAL = dict(linestyle="-", linewidth=1.4)
 WORST = dict(linestyle="--", linewidth=1.2)
@@ -123,6 +121,11 @@ def plot_loop(spec, commit, out):
     save(fig, os.path.join(out, "loop_gain.png"))
 
 
+def settle_and_final(t, v, t0):
+    """The step and wake benches' measures: the last exit from the band after t0, and the final value."""
+    return settle_time(t, v, t0, WINDOW, FINAL_SPAN, BAND), final_value(t, v, t0, WINDOW, FINAL_SPAN)[1]
+
+
 # 0.3 V steps at Cs, both edges, with the 0.9 mV band
 def plot_step(spec, commit, out):
     worst = worst_corner(spec, "step", "post.log", "settle_ns", max)
@@ -133,9 +136,7 @@ def plot_step(spec, commit, out):
         wave = read(bench_file(spec, "step", corner, "step.txt"))
         t, trigger, cs = wave.x, wave["v(insrc)"], wave["v(cs)"]
         for column, (t0, kind) in enumerate(lone_edges(t, trigger, "both", WINDOW)):
-            settle = settle_time(t, cs, t0, WINDOW, FINAL_SPAN, BAND)
-            end = t0 + WINDOW
-            final = np.mean(cs[(t >= end - FINAL_SPAN) & (t <= end)])
+            settle, final = settle_and_final(t, cs, t0)
             inside = (t >= t0 - 20e-9) & (t <= t0 + 300e-9)
             tn, (vin, vcs) = decimate((t[inside] - t0) * 1e9, [trigger[inside], cs[inside]])
             top, bottom = axes[0][column], axes[1][column]
@@ -209,9 +210,7 @@ def plot_wake(spec, commit, out):
         t = wave.x
         pd, vout = wave["v(pd)"], wave["v(out)"]
         for column, (t0, _) in enumerate(lone_edges(t, pd, "fall", WINDOW)):
-            wake = settle_time(t, vout, t0, WINDOW, FINAL_SPAN, BAND)
-            end = t0 + WINDOW
-            final = np.mean(vout[(t >= end - FINAL_SPAN) & (t <= end)])
+            wake, final = settle_and_final(t, vout, t0)
             inside = (t >= t0 - 50e-9) & (t <= t0 + 800e-9)
             names = ["v(pd)", "v(out)", "v1r", "st", "v(vdd)"]
             tn, (vpd, vo, v1r, st, vdd) = decimate((t[inside] - t0) * 1e9, [wave[n][inside] for n in names])

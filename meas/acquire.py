@@ -7,23 +7,38 @@ from meas.wave import MeasError, at, edges, in_file, midlevel
 TOLERANCE = 10e-3  # input to nominal level
 
 
-def acquisitions(wave, args):
-    t = wave.x
-    sample, gate, pd, source = (wave[name] for name in (args.sample, args.gate, args.pd, args.input))
+def holds(t, gate):
+    """Each opening of the gate (high while it conducts) that follows a closing, as (opening, last closing
+    before it, end of the hold: the next closing or the data's end); and the openings with no closing
+    before them."""
     closings = [time for time, _ in edges(t, gate, midlevel(gate), "rise")]
-    openings = [time for time, _ in edges(t, gate, midlevel(gate), "fall")]
-    pd_rises = [time for time, _ in edges(t, pd, midlevel(pd), "rise")]
     found, skipped = [], []
-    for t_open in openings:
+    for t_open, _ in edges(t, gate, midlevel(gate), "fall"):
         before = [time for time in closings if time < t_open]
         if not before:
             skipped.append(t_open)
             continue
-        hold_end = min([time for time in closings if time > t_open] + [t[-1]])
-        value = at(t, source, t_open)
-        level = min(args.levels, key=lambda nominal: abs(value - nominal))
-        if abs(value - level) > TOLERANCE:
-            raise MeasError(f"input {value:.6g} V at {t_open:.6g} s is on no level")
+        found.append((t_open, before[-1], min([time for time in closings if time > t_open] + [t[-1]])))
+    return found, skipped
+
+
+def on_level(t, source, t_open, levels):
+    """The nominal level that the input sits on at t_open, within TOLERANCE."""
+    value = at(t, source, t_open)
+    level = min(levels, key=lambda nominal: abs(value - nominal))
+    if abs(value - level) > TOLERANCE:
+        raise MeasError(f"input {value:.6g} V at {t_open:.6g} s is on no level")
+    return level
+
+
+def acquisitions(wave, args):
+    t = wave.x
+    sample, gate, pd, source = (wave[name] for name in (args.sample, args.gate, args.pd, args.input))
+    pd_rises = [time for time, _ in edges(t, pd, midlevel(pd), "rise")]
+    found = []
+    windows, skipped = holds(t, gate)
+    for t_open, t_close, hold_end in windows:
+        level = on_level(t, source, t_open, args.levels)
         if t_open + args.delay >= hold_end:
             raise MeasError(f"the hold from {t_open:.6g} s ends before the delay")
         drifts = []
@@ -31,8 +46,8 @@ def acquisitions(wave, args):
             if t_pd + args.pd_after >= hold_end:
                 raise MeasError(f"the hold from {t_open:.6g} s ends before {args.pd_after:.6g} s after PD at {t_pd:.6g} s")
             drifts.append((t_pd, at(t, sample, t_pd + args.pd_after) - at(t, sample, t_pd - args.pd_before)))
-        kind = "reference" if t_open - before[-1] >= args.reference_track else "sample"
-        found.append(dict(time=t_open, track=t_open - before[-1], level=level, kind=kind,
+        kind = "reference" if t_open - t_close >= args.reference_track else "sample"
+        found.append(dict(time=t_open, track=t_open - t_close, level=level, kind=kind,
                           held=at(t, sample, t_open + args.delay), drifts=drifts))
     return found, skipped
 

@@ -4,10 +4,9 @@ import argparse
 import json
 import sys
 
-from meas.acquire import volt_list
+from meas.acquire import holds, on_level, volt_list
 from meas.wave import MeasError, at, edges, in_file, midlevel
 
-TOLERANCE = 10e-3    # input to nominal level
 RESOLUTION = 0.1     # ns: leads are read from the waveforms and grouped to this
 SIGNS = ("rise", "fall")
 
@@ -16,18 +15,12 @@ def acquisitions(wave, args):
     """Each opening of the gate after a closing: its level, the last supply edge before it and the held value."""
     t = wave.x
     sample, gate, supply, source = (wave[name] for name in (args.sample, args.gate, args.supply, args.input))
-    closings = [time for time, _ in edges(t, gate, midlevel(gate), "rise")]
-    openings = [time for time, _ in edges(t, gate, midlevel(gate), "fall")]
     supply_edges = edges(t, supply, midlevel(supply))
     if not supply_edges:
         raise MeasError("the supply has no edge")
-    found, skipped = [], []
-    for t_open in openings:
-        if not any(time < t_open for time in closings):
-            skipped.append(t_open)
-            continue
-        t_close = max(time for time in closings if time < t_open)
-        hold_end = min([time for time in closings if time > t_open] + [t[-1]])
+    found = []
+    windows, skipped = holds(t, gate)
+    for t_open, t_close, hold_end in windows:
         t_read = t_open + args.delay
         if t_read >= hold_end:
             raise MeasError(f"the hold from {t_open:.6g} s ends before the delay")
@@ -38,10 +31,7 @@ def acquisitions(wave, args):
         if inside:
             raise MeasError(f"a supply edge at {inside[0]:.6g} s falls between the opening at {t_open:.6g} s and its reading")
         t_edge, sign = before[-1]
-        value = at(t, source, t_open)
-        level = min(args.levels, key=lambda nominal: abs(value - nominal))
-        if abs(value - level) > TOLERANCE:
-            raise MeasError(f"input {value:.6g} V at {t_open:.6g} s is on no level")
+        level = on_level(t, source, t_open, args.levels)
         lead = t_open - t_edge
         found.append(dict(time=t_open, track=t_open - t_close, level=level, sign=sign, lead=lead,
                           lead_ns=round(lead * 1e9 / RESOLUTION) * RESOLUTION,

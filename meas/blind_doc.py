@@ -61,7 +61,7 @@ def corner_section(corner, record):
              f"Blind window: {describe(record['windows']['both'], band_mv, sample_leads(record))}.", "",
              f"- rising edges: {describe(record['windows']['rise'], band_mv, sample_leads(record, 'rise'))}",
              f"- falling edges: {describe(record['windows']['fall'], band_mv, sample_leads(record, 'fall'))}",
-             f"- references: " + ", ".join(
+             "- references: " + ", ".join(
                  f"{item['level']:g} V {'rising' if item['sign'] == 'rise' else 'falling'} "
                  f"(edge {item['lead_ns'] / 1e3:g} us before) {item['held']:.6f} V"
                  for item in sorted(references, key=lambda item: (item["sign"] == "fall", item["level"]))),
@@ -103,7 +103,7 @@ def plot(records, band_mv, path):
         ax.set_xlabel("edge lead before the opening (ns)", fontsize=8)
         ax.tick_params(labelsize=7)
         ax.grid(True, which="major", lw=0.3)
-    axes[0][0].set_ylabel(f"worst |error| over the levels (mV)", fontsize=8)
+    axes[0][0].set_ylabel("worst |error| over the levels (mV)", fontsize=8)
     axes[0][0].legend(fontsize=7, loc="upper right")
     fig.suptitle(f"Blind window: sample error against the supply edge's lead (dotted: {band_mv:g} mV)", fontsize=9)
     fig.tight_layout()

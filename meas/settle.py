@@ -4,16 +4,16 @@ import sys
 
 import numpy as np
 
-from meas.wave import MeasError, in_file, lone_edges, mean, span
+from meas.wave import MeasError, final_value, in_file, lone_edges, span
 
 UNITS = {1.0: "s", 1e3: "ms", 1e6: "us", 1e9: "ns", 1e12: "ps"}
+# the step and wake benches' settings, for the Python that measures as they do (model bench, plots);
+# signoff/sardriverbuffer.toml passes the same on the command line (tests/test_meas.py compares them)
+BENCH = dict(window=1.4e-6, final_span=100e-9, band=0.9e-3)
 
 
 def settle_time(t, y, t0, window, final_span, band):
-    t_end = t0 + window
-    if t_end > t[-1]:
-        raise MeasError(f"window of the edge at {t0:.6g} s ends at {t_end:.6g} s, after the data ({t[-1]:.6g} s)")
-    final = mean(t, y, t_end - final_span, t_end)
+    t_end, final = final_value(t, y, t0, window, final_span)
     tw, yw = span(t, y, t0, t_end)
     outside = np.flatnonzero(np.abs(yw - final) > band)
     if outside.size == 0:

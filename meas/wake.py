@@ -4,14 +4,11 @@ import sys
 
 import numpy as np
 
-from meas.wave import MeasError, in_file, lone_edges, mean, span
+from meas.wave import MeasError, final_value, in_file, lone_edges, span
 
 
 def after_edge(t, out, vdd, v1r, st, t0, window, final_span, band, hold):
-    t_end = t0 + window
-    if t_end > t[-1]:
-        raise MeasError(f"window of the edge at {t0:.6g} s ends at {t_end:.6g} s, after the data ({t[-1]:.6g} s)")
-    final = mean(t, out, t_end - final_span, t_end)
+    t_end, final = final_value(t, out, t0, window, final_span)
     tw, error = span(t, out - final, t0, t_end)
     # OUT is held at IN in PD and starts inside the band: the entry that counts follows its first exit,
     # and OUT must then stay inside for hold seconds, so that a swing passing through the band is no entry

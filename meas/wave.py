@@ -134,6 +134,15 @@ def mean(x, y, t1, t2):
     return float(np.sum((ys[1:] + ys[:-1]) * np.diff(xs)) / 2 / (t2 - t1))
 
 
+def final_value(x, y, t0, window, final_span):
+    """The end of the window that follows an edge at t0, and the final value: the mean over the window's
+    last final_span. The window must lie within the data."""
+    t_end = t0 + window
+    if t_end > x[-1]:
+        raise MeasError(f"window of the edge at {t0:.6g} s ends at {t_end:.6g} s, after the data ({x[-1]:.6g} s)")
+    return t_end, mean(x, y, t_end - final_span, t_end)
+
+
 def in_file(path, measure, *args):
     """Runs measure on one file; errors name the file."""
     wave = read(path)

@@ -13,14 +13,13 @@ from pathlib import Path
 
 import numpy as np
 
-from meas.settle import settle_time
+from meas.settle import BENCH as SETTLE, settle_time
 from meas.psrr import psrr_db
-from meas.wave import MeasError, lone_edges, mean, read, span
+from meas.wave import MeasError, lone_edges, mean, read
 from model import fit
 
 ROOT = Path(__file__).resolve().parents[1]
 LEVEL = 1.15                      # V, IN at the operating point of the block simulations (the offset bench's)
-SETTLE = dict(window=1.4e-6, final_span=100e-9, band=0.9e-3)   # the step and wake benches' meas.settle
 CARD = "sardrv_model.spice"
 
 

@@ -215,18 +215,19 @@ def mz_current(vgb, vzb, ut, is_z, vt0, n_z):
     return is_z * (np.logaddexp(0, xp / 2) ** 2 - np.logaddexp(0, (xp - np.asarray(vzb) / ut) / 2) ** 2)
 
 
-def _levenberg(residual, x, iterations=200):
-    """Least squares of a real residual vector by Levenberg-Marquardt; returns x and the residual."""
+def _levenberg(residual, x, iterations=200, h=1e-7, tol=1e-9):
+    """Least squares of a real residual vector by Levenberg-Marquardt, the Jacobian by forward differences
+    of h, stopping when an accepted step is below tol in every coordinate; returns x and the residual."""
     r = residual(x)
     lam = 1e-2
     for _ in range(iterations):
-        jac = np.column_stack([(residual(x + dx) - r) / 1e-7 for dx in np.eye(len(x)) * 1e-7])
+        jac = np.column_stack([(residual(x + dx) - r) / h for dx in np.eye(len(x)) * h])
         jtj, jtr = jac.T @ jac, jac.T @ r
         step = np.linalg.solve(jtj + lam * np.diag(np.diag(jtj) + 1e-12), -jtr)
         trial = residual(x + step)
         if np.sum(trial ** 2) < np.sum(r ** 2):
             x, r, lam = x + step, trial, lam / 3
-            if np.max(np.abs(step)) < 1e-9:
+            if np.max(np.abs(step)) < tol:
                 break
         else:
             lam *= 10
@@ -395,20 +396,7 @@ def fit_loop(runs, p, free, band=(1e5, 2e8), iterations=60):
         r = np.concatenate([np.log(loop_gain(f, y, q) / t) for f, t, y in data])
         return np.concatenate([r.real, r.imag])
 
-    x = np.array([math.log(p[name]) for name in free])
-    r = residual(x)
-    lam = 1e-2
-    for _ in range(iterations):
-        jac = np.column_stack([(residual(x + dx) - r) / 1e-6 for dx in np.eye(len(x)) * 1e-6])
-        jtj, jtr = jac.T @ jac, jac.T @ r
-        step = np.linalg.solve(jtj + lam * np.diag(np.diag(jtj) + 1e-12), -jtr)
-        trial = residual(x + step)
-        if np.sum(trial ** 2) < np.sum(r ** 2):
-            x, r, lam = x + step, trial, lam / 3
-            if np.max(np.abs(step)) < 1e-6:
-                break
-        else:
-            lam *= 10
+    x, r = _levenberg(residual, np.array([math.log(p[name]) for name in free]), iterations, h=1e-6, tol=1e-6)
     if not np.all(np.isfinite(r)):
         raise MeasError("loop fit: the residual is not finite")
     return dict(p, **{name: math.exp(v) for name, v in zip(free, x)}), float(np.sqrt(np.mean(r ** 2)))

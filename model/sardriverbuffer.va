@@ -113,7 +113,7 @@ module sardriverbuffer_va(VDD, VSS, IN, OUT, PD, IBIAS);
     localparam real h_w = 0.05;     // width of the hold's release in h
     localparam real tau_h_off = 2e-9; // s, the timer's reset when PD rises: the hold closes within ns
     localparam real g_pd = 6e-6;    // S, V1's pull-up to VDD in PD: MS8, 0.42/4, about 150 kohm
-    localparam real r_hz = 1e3;     // ohm, the hold's gate from V1 to VZ: MT3/MT4, 4/0.15 each, about 1 kohm
+    localparam real r_hz = 1e3;     // ohm, the hold's gate from V1 to VZ: MZ1/MZ2, 4/0.15 each, about 1 kohm
                                     // (3 ns with Cc, far below t_hold)
     localparam real g_min = 1e-12;  // S, keeps the IBIAS pin defined in PD
     localparam real g_off = 1e-9;   // S, across Mz: keeps VZ defined while Mz is off (a million times Mz's on-conductance)

@@ -121,7 +121,7 @@ def state_at(times, half):
 def deck(sources, stop, header, netlist, card):
     """The model's deck, or with card None the same sequence on the transistors (the macro around the
     core of $SIGNOFF_NETLIST)."""
-    lines = [f"* sardriverbuffer long SAR record (written by records/sar.py)",
+    lines = ["* sardriverbuffer long SAR record (written by records/sar.py)",
              f".include {header}",
              f".include {ROOT / 'benches' / 'fixture.spice'}",
              f".include {netlist}",

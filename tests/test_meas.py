@@ -362,3 +362,22 @@ def test_acquire_faults(tmp_path):
 ])
 def test_cli_broken_files(case, module, args):
     fails(module, CASES / case, *args)
+
+
+def test_bench_settings_match_the_configuration():
+    """meas.settle.BENCH (used by the model bench and the plots) carries the step and wake benches' settings."""
+    import shlex
+    import tomllib
+    from meas.settle import BENCH
+    signoff = Path(__file__).resolve().parents[1] / "signoff"
+    posts = {}
+    for config, names in (("sardriverbuffer", ("step", "wake")), ("sardriverbuffer_crossings", ("step",))):
+        benches = tomllib.loads((signoff / f"{config}.toml").read_text())["bench"]
+        posts.update({f"{config}:{bench['name']}": bench["post"] for bench in benches if bench["name"] in names})
+    assert set(posts) == {"sardriverbuffer:step", "sardriverbuffer:wake", "sardriverbuffer_crossings:step"}
+    for name, post in posts.items():
+        words = shlex.split(post.splitlines()[0])
+        assert words[:3] == ["python3", "-m", "meas.settle"], name
+        given = {key: float(words[words.index(f"--{flag}") + 1])
+                 for key, flag in (("window", "window"), ("final_span", "final-span"), ("band", "band"))}
+        assert given == BENCH, name

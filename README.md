@@ -62,9 +62,11 @@ transistor rows did not change between them; the later commit added the behaviou
   and the model bench. The same run on commit ccd4fcc gave the same transistor figures to the digits
   shown;
 - schematic: `signoff sim signoff/sardriverbuffer.toml` with every bench and `--schematic` on commit
-  ccd4fcc, the same benches on cells/sardrv_core.spice (the five leaves with junction areas). It carries no estimated wire
-  loads, as the specification asks of schematics, because it is also the LVS schematic and the
-  extracted column now stands where the estimates did; the schematic column shows the wiring's share.
+  ccd4fcc, the same benches on cells/sardrv_core.spice (the five leaves with junction areas). The
+  specification asks for schematics to be simulated with estimated wire loads; this netlist carries
+  none, because it is also the LVS schematic, and the extracted column, with the drawn wiring, stands
+  where the estimates did. The difference between the two columns is the wiring's share. The rows that
+  the specification places on the schematic (offset sigma, active supply current) are met in both.
 
 "Worst" is the worst value over the four locked corners and the input levels each bench uses.
 
@@ -307,7 +309,8 @@ Two long records run on the model (figures from the model unless named):
   median error is 0.0008, 0.0019, 0.0012 and 0.0051 mV at tt, ss_cold, ss_hot and ff_hot. With no
   supply edge from 50 ns before the opening to the reading, the worst is 0.014, 0.008, 0.015 and
   0.034 mV. Six to ten samples a corner exceed 0.9 mV (up to 10.8 mV), every one with an edge 3 to
-  16 ns before its opening: the blind window. The first 500 on the extracted core at tt: worst 0.54 mV
+  16 ns before its opening, within the transistors' blind window except three at ff_hot with the edge
+  11 ns before it, where the transistor sweep has a point at 10 ns (in the window) and at 12 ns (clear). The first 500 on the extracted core at tt: worst 0.54 mV
   (model 0.25 mV), worst clear sample 0.0057 mV (model 0.0034 mV), none beyond 0.9 mV.
 - PSRR spectra from 1 kHz to 100 MHz (`make psrr-spectra`, doc/psrr-spectra.md), model beside the
   extracted core: within 1.3 dB from 100 kHz up except ss_cold at 100 kHz (4 dB); below 100 kHz within

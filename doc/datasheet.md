@@ -281,8 +281,11 @@ the opening nor between the opening and the reading: 4913 of the 5000.
 | ss_hot | 0.0012 | 0.077 | 0.015 | 10.2, 5 ns | 10, edge 3 to 16 ns before |
 | ff_hot | 0.0051 | 0.055 | 0.034 | 10.8, 5 ns | 6, edge 3 to 11 ns before |
 
-Every acquisition beyond 0.9 mV had a supply edge inside the blind window; no other acquisition comes
-near the band. The first 500 acquisitions of the same sequence run on the extracted core at tt as a
+Every acquisition beyond 0.9 mV on the model had a supply edge 3 to 16 ns before the opening: within
+the blind window that the transistor sweep found at tt, ss_cold and ss_hot, and at ff_hot three at
+11 ns, between the sweep's 10 ns (the window there) and 12 ns (inside the band on the core). The 2 to 11
+acquisitions a corner between 0.3 and 0.9 mV also had an edge within 50 ns of the opening; the clear
+ones stay below 0.034 mV. The first 500 acquisitions of the same sequence run on the extracted core at tt as a
 cross-check: worst clear error 0.0057 mV on the core against 0.0034 mV on the model, worst overall
 0.54 mV against 0.25 mV (an edge 16 ns before the opening), none beyond 0.9 mV on either.
 

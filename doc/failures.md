@@ -405,3 +405,14 @@ bench at tt), so its row model_psrr_100k was not measured. Cause: the faulty cor
 slowly after the hold lets go, and the servo's H passes M7RB's threshold before the window opens. Fix:
 such a window is printed as beginning past the plateau (dv1r0 extrapolated) and the bench goes on; the
 fault's model_psrr_100k_db reads 31.7 dB (row: at least 36), caught.
+
+## The plots measured the final value their own way
+
+doc/plots.py drew the step and wake errors against a final value that it took as the plain mean of the
+samples in the window's last 100 ns, while meas.settle and meas.wake take the time-weighted mean over
+the same span; on ngspice's uneven time steps the two differ, so the plotted error curve was not quite
+the one the row judges (by how much was not measured). Cause: the plot code had its own copy of the
+measurement. Fix: the window check and the final value are one function, meas.wave.final_value, which
+meas.settle, meas.wake and the plots call, and the benches' window, final span and band are one
+constant (meas.settle.BENCH) that the model bench and the plots import; tests/test_meas.py checks it
+against the command lines in signoff/sardriverbuffer.toml and signoff/sardriverbuffer_crossings.toml.

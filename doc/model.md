@@ -34,7 +34,7 @@ Voltages are from VSS unless two nodes are named; a is the awake fraction (1 awa
 | NB | v_nb / r_nb + c_nb dv_nb/dt = cgd7 d(V(OUT) - v_nb)/dt + cgd5 d(v_t - v_nb)/dt, v_t = k_t (V(IN) + V(OUT)) / 2 | MB's diode, the mirror gates on NB, M7's and M5's gate-drain capacitances, the tail node following the input's common mode |
 | NB to V1 | a g_nb1 v_nb into V1 | NB's other paths to the dominant node: the replica's sink M7RA, Ir and the servo's tail from PB, which reach Mz's gate |
 | PD | tau_wake da/dt = a_target - a, a_target = 1 - (1 + tanh((V(PD) - V(VDD)/2) / 0.05 V)) / 2 | the bias's start |
-| hold | h rises towards 2 with (ln 2 / t_hold) (2 - h) while awake, falls to 0 within 2 ns in PD; OUT to IN through r_hold, VZ to V1 through 1 kohm, both times (1 - tanh((h - 1) / 0.05)) / 2 | MT1/MT2 and MT3/MT4 (4/0.15 each), released t_hold after PD falls (DL, HX) |
+| hold | h rises towards 2 with (ln 2 / t_hold) (2 - h) while awake, falls to 0 within 2 ns in PD; OUT to IN through r_hold, VZ to V1 through 1 kohm, both times (1 - tanh((h - 1) / 0.05)) / 2 | the hold gate MT1/MT2 and MZ1/MZ2 (4/0.15 each, VZ to V1), released t_hold after PD falls (DL, HX) |
 | PD pull-up | (1 - a) 6 uS from VDD to V1 | MS8 (0.42/4, about 150 kohm) |
 | supply | a (iq - i7) + (1 - a) ipd from VDD to VSS, besides i6 | the quiescent current; M6's current leaves through M7 or the load |
 | IBIAS | a ibias0 exp((V(IBIAS) - vibias) / vt_ibias) + 1 pS V(IBIAS) to VSS | MB's diode through MS1 |
