@@ -106,12 +106,14 @@ op-table: netlist extract
 
 # The long SAR record on the model at every corner (5000 acquisitions each), and its first 500 on the
 # extracted core at tt; one run a corner, in parallel under make -j. A failed run is written into the page.
+# The page is written aside and moved in, so that the commit it names is not marked changed by the page itself.
 RECORD_CORNERS := tt ss_cold ss_hot ff_hot
 SAR_RUNS := $(RECORD_CORNERS:%=build/records/sar/%.run) build/records/sar/check.run
 sar-record: model netlist extract setup
 	rm -rf build/records/sar
 	-$(MAKE) -k $(SAR_RUNS)
-	python3 -m records.report sar build/records/sar $(RECORD_CORNERS) > doc/sar-record.md
+	python3 -m records.report sar build/records/sar $(RECORD_CORNERS) > build/records/sar-record.md
+	mv build/records/sar-record.md doc/sar-record.md
 
 build/records/sar/check.run:
 	mkdir -p $(@D)
@@ -126,7 +128,8 @@ PSRR_RUNS := $(RECORD_CORNERS:%=build/records/psrr/%.run)
 psrr-spectra: model netlist extract setup
 	rm -rf build/records/psrr
 	-$(MAKE) -k $(PSRR_RUNS)
-	python3 -m records.report psrr build/records/psrr $(RECORD_CORNERS) > doc/psrr-spectra.md
+	python3 -m records.report psrr build/records/psrr $(RECORD_CORNERS) > build/records/psrr-spectra.md
+	mv build/records/psrr-spectra.md doc/psrr-spectra.md
 
 build/records/psrr/%.run:
 	mkdir -p $(@D)

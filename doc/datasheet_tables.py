@@ -15,6 +15,9 @@ import re
 import sys
 import tomllib
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from meas.wave import printed  # noqa: E402
+
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 CONFIG = os.path.join(ROOT, "signoff", "sardriverbuffer.toml")
@@ -118,11 +121,9 @@ def read_status(run):
     return status
 
 
-def printed(path, name):
-    if not os.path.exists(path):
-        return []
-    pattern = re.compile(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$")
-    return [float(m.group(1)) for m in map(pattern.match, open(path)) if m]
+def printed_if_run(path, name):
+    """A figure's values from a log; a bench that a corner does not run has no log, and gives none."""
+    return printed(path, name) if os.path.exists(path) else []
 
 
 def limit_text(spec):
@@ -188,7 +189,7 @@ def sample_values(run, bench, name):
     found = []
     for entry in sorted(os.listdir(folder)) if os.path.isdir(folder) else []:
         if entry.startswith("tt_sample_"):
-            found += printed(os.path.join(folder, entry, "run.log"), name)
+            found += printed_if_run(os.path.join(folder, entry, "run.log"), name)
     return found
 
 
@@ -210,7 +211,7 @@ def offsets(run, commit, nominal, here):
     ]
     systematic = {}
     for corner in CORNERS:
-        found = printed(os.path.join(nominal, "offset", corner, "run.log"), "vos_mv")
+        found = printed_if_run(os.path.join(nominal, "offset", corner, "run.log"), "vos_mv")
         if found:
             systematic[corner] = found[0]
     if "tt" not in systematic:
@@ -243,7 +244,7 @@ def other_figures(run, commit):
     for bench, log, name, label, unit, scale in PRINTED:
         every, at_tt, where = [], [], []
         for corner in CORNERS:
-            found = [v * scale for v in printed(os.path.join(run, "spec", bench, corner, log), name)]
+            found = [v * scale for v in printed_if_run(os.path.join(run, "spec", bench, corner, log), name)]
             every += found
             if found:
                 where.append(corner)

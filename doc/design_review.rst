@@ -15,12 +15,12 @@ The figures come from these runs:
 - [X] ``signoff run signoff/sardriverbuffer_crossings.toml`` on the same commit, extracted.
 - [S] ``signoff sim signoff/sardriverbuffer.toml`` with every bench and ``--schematic``, same commit.
 - doc/operating-points.md: ``make op-table`` (schematic), same commit.
-- [B] ``make blind-window`` on commit 3421b23: the blind bench through ``signoff sim`` at each of the
+- [B] ``make blind-window`` on commit 90b9f7e: the blind bench through ``signoff sim`` at each of the
   four corners, on the extracted core (doc/blind-window.md).
 - [M] ``signoff run signoff/sardriverbuffer.toml`` on commit 1813b5e: the same benches on the same
   extracted core (the circuit and layout have not changed since ccd4fcc, and every transistor figure
   above reads the same to the digits shown), with the model bench: SIGNOFF PASS.
-- [R] ``make sar-record`` with the model cards of commit 1986f03 (doc/sar-record.md): 5000 duty-cycled
+- [R] ``make sar-record`` on commit 90b9f7e with the model cards of commit 1986f03 (doc/sar-record.md): 5000 duty-cycled
   acquisitions a corner on the behavioural model, the first 500 also on the extracted core at tt.
 
 "Before" figures are those the review wrote. Where a row is named, the run judged it; figures that name
@@ -128,7 +128,7 @@ no row were read from the same run's bench logs.
      - Medium
      - Acquire carries edges 200, 100 and 50 ns before gate openings: 0.024 mV worst [E], 0.188 mV at sf_cold [X]. Closer edges are the blind window, recorded by
        ``make blind-window`` [B]: 17 ns at the worst corner (ss_hot, a falling edge at 1.0 V,
-       -0.912 mV, within the integration's 0.05 mV of the band), 10 to 15 ns at the others. An
+       -0.911 mV, within the integration's 0.05 mV of the band), 10 to 15 ns at the others. An
        edge 50 ns or more before the opening moves the sample by at most 0.021 mV at any corner,
        and one 200 to 1000 ns before it (in the wake-up) by at most 0.004 mV [B]. Over 5000
        acquisitions a corner at random levels and ripple phases on the model, every sample beyond

@@ -2,7 +2,6 @@
 import argparse
 import io
 import os
-import re
 import sys
 
 import matplotlib
@@ -14,7 +13,7 @@ from PIL import Image  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from meas.settle import BENCH, settle_time  # noqa: E402
-from meas.wave import MeasError, final_value, lone_edges, read  # noqa: E402
+from meas.wave import MeasError, final_value, lone_edges, printed, read  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 BAND, WINDOW, FINAL_SPAN = BENCH["band"], BENCH["window"], BENCH["final_span"]  # the step and wake benches'
@@ -23,28 +22,15 @@ TYPICAL = dict(linestyle="-", linewidth=1.4)
 WORST = dict(linestyle="--", linewidth=1.2)
 
 
-def printed(path, name):
-    """Every value of 'name = value' in a log, in order."""
-    if not os.path.exists(path):
-        return []
-    pattern = re.compile(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$")
-    values = []
-    for line in open(path):
-        match = pattern.match(line)
-        if match:
-            values.append(float(match.group(1)))
-    return values
-
-
 def worst_corner(spec, bench, log, name, pick):
     """The corner other than tt whose printed figure is the worst (pick = min or max)."""
     found = {}
     for corner in CORNERS[1:]:
-        values = printed(os.path.join(spec, bench, corner, log), name)
-        if values:
-            found[corner] = pick(values)
-    if not found:
-        return None
+        path = os.path.join(spec, bench, corner, log)
+        values = printed(path, name)
+        if not values:
+            raise MeasError(f"{path}: no {name}")
+        found[corner] = pick(values)
     return pick(found, key=found.get)
 
 
@@ -56,7 +42,7 @@ def bench_file(spec, bench, corner, name):
 
 
 def title(fig, text, worst, figure, bench, commit):
-    runs = "tt (solid)" + (f" and {worst} (dashed, the worst {figure})" if worst else "")
+    runs = f"tt (solid) and {worst} (dashed, the worst {figure})"
     fig.suptitle(f"{text}\n{runs}\nextracted core, signoff sim {bench} on commit {commit}", fontsize=9)
 
 
@@ -81,8 +67,6 @@ def plot_loop(spec, commit, out):
     worst = worst_corner(spec, "loop", "run.log", "pm_deg", min)
     fig, (gain, phase) = plt.subplots(2, 1, figsize=(7.5, 6.2), sharex=True)
     for corner, style in (("tt", TYPICAL), (worst, WORST)):
-        if corner is None:
-            continue
         for switch, color in (("closed", "tab:blue"), ("open", "tab:orange")):
             wave = read(bench_file(spec, "loop", corner, f"loop_1.15_{switch}.txt"))
             f = wave.x
@@ -90,17 +74,18 @@ def plot_loop(spec, commit, out):
             phase.semilogx(f, wave["tph"], color=color, **style)
     notes = []
     for corner in ("tt", worst):
-        log = os.path.join(spec, "loop", corner or "", "run.log")
+        log = os.path.join(spec, "loop", corner, "run.log")
         ugb, pm = printed(log, "ugb_mhz"), printed(log, "pm_deg")
         ugb_open, pm_open = printed(log, "ugb_open_mhz"), printed(log, "pm_open_deg")
-        if corner and len(ugb) == 3 and len(ugb_open) == 3:
-            # the deck runs IN = 1.0, 1.15, 1.3 V in this order
-            notes.append(f"{corner}: closed {ugb[1]:.1f} MHz, PM {pm[1]:.1f} deg; "
-                         f"open {ugb_open[1]:.1f} MHz, PM {pm_open[1]:.1f} deg")
-            if corner == "tt":
-                for f_mhz, margin, color in ((ugb[1], pm[1], "tab:blue"), (ugb_open[1], pm_open[1], "tab:orange")):
-                    gain.plot(f_mhz * 1e6, 0, "o", color=color, markersize=4)
-                    phase.plot(f_mhz * 1e6, margin - 180, "o", color=color, markersize=4)
+        if not len(ugb) == len(pm) == len(ugb_open) == len(pm_open) == 3:
+            raise MeasError(f"{log}: expected the loop figures at three input levels")
+        # the deck runs IN = 1.0, 1.15, 1.3 V in this order
+        notes.append(f"{corner}: closed {ugb[1]:.1f} MHz, PM {pm[1]:.1f} deg; "
+                     f"open {ugb_open[1]:.1f} MHz, PM {pm_open[1]:.1f} deg")
+        if corner == "tt":
+            for f_mhz, margin, color in ((ugb[1], pm[1], "tab:blue"), (ugb_open[1], pm_open[1], "tab:orange")):
+                gain.plot(f_mhz * 1e6, 0, "o", color=color, markersize=4)
+                phase.plot(f_mhz * 1e6, margin - 180, "o", color=color, markersize=4)
     phase.text(0.02, 0.05, "\n".join(notes), transform=phase.transAxes, fontsize=8,
                bbox=dict(facecolor="white", edgecolor="gray", linewidth=0.5))
     gain.axhline(0, color="gray", linewidth=0.6)
@@ -131,8 +116,6 @@ def plot_step(spec, commit, out):
     worst = worst_corner(spec, "step", "post.log", "settle_ns", max)
     fig, axes = plt.subplots(2, 2, figsize=(9, 6.2), sharex=True)
     for corner, style in (("tt", TYPICAL), (worst, WORST)):
-        if corner is None:
-            continue
         wave = read(bench_file(spec, "step", corner, "step.txt"))
         t, trigger, cs = wave.x, wave["v(insrc)"], wave["v(cs)"]
         for column, (t0, kind) in enumerate(lone_edges(t, trigger, "both", WINDOW)):
@@ -178,8 +161,6 @@ def plot_psrr(spec, commit, out, model=None, model_label="model"):
     colors = {"low": "tab:blue", "mid": "tab:green", "high": "tab:red"}
     levels = {"low": "1.0 V", "mid": "1.15 V", "high": "1.3 V"}
     for corner, style in (("tt", TYPICAL), (worst, WORST)):
-        if corner is None:
-            continue
         for level, color in colors.items():
             f, db = psrr_curve(bench_file(spec, "psrr", corner, f"psrr_{level}.txt"))
             axis.semilogx(f, db, color=color, label=f"{corner}, IN = {levels[level]}", **style)
@@ -204,8 +185,6 @@ def plot_wake(spec, commit, out):
     worst = worst_corner(spec, "wake", "post.log", "wake_us", max)
     fig, axes = plt.subplots(3, 2, figsize=(9, 8), sharex=True)
     for corner, style in (("tt", TYPICAL), (worst, WORST)):
-        if corner is None:
-            continue
         wave = read(bench_file(spec, "wake", corner, "wake.txt"))
         t = wave.x
         pd, vout = wave["v(pd)"], wave["v(out)"]

@@ -1,4 +1,7 @@
 """Reading ngspice wrdata files and the primitives the measurements share."""
+import os
+import re
+
 import numpy as np
 
 
@@ -141,6 +144,23 @@ def final_value(x, y, t0, window, final_span):
     if t_end > x[-1]:
         raise MeasError(f"window of the edge at {t0:.6g} s ends at {t_end:.6g} s, after the data ({x[-1]:.6g} s)")
     return t_end, mean(x, y, t_end - final_span, t_end)
+
+
+def printed(path, name):
+    """The values of the lines 'name = number' that a bench's log holds, in order."""
+    if not os.path.isfile(path):
+        raise MeasError(f"no {path}")
+    pattern = re.compile(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$")
+    values = []
+    with open(path, errors="replace") as handle:
+        for line in handle:
+            match = pattern.match(line)
+            if match:
+                try:
+                    values.append(float(match.group(1)))
+                except ValueError:
+                    raise MeasError(f"{path}: {name} is not a number: {match.group(1)}") from None
+    return values
 
 
 def in_file(path, measure, *args):

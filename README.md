@@ -111,7 +111,7 @@ stays in), with no row; see "Wake-up" below.
 
 The blind window, how close to the gate's opening a 20 mV supply edge may fall and still leave the
 sample within 0.9 mV, is a recorded sweep with no row (doc/blind-window.md, `make blind-window` on commit
-3421b23, the blind bench on the extracted core at each corner): 12 ns at tt, 15 ns at ss_cold, 17 ns at
+90b9f7e, the blind bench on the extracted core at each corner): 12 ns at tt, 15 ns at ss_cold, 17 ns at
 ss_hot and 10 ns at ff_hot, over both edge signs and IN at 1.0, 1.15 and 1.3 V. At ss_cold and ss_hot
 the error that sets it is within 0.012 mV of the band. From 20 ns before the opening on, every sample at
 every corner is within 0.55 mV, and from 50 ns on within 0.021 mV.
@@ -304,15 +304,15 @@ and the planted fault that the model's own PSRR row catches.
 
 Two long records run on the model (figures from the model unless named):
 
-- The long SAR record (`make sar-record`, doc/sar-record.md, cards of commit 1986f03): 5000
+- The long SAR record (`make sar-record` on commit 90b9f7e, doc/sar-record.md, the cards of 1986f03): 5000
   duty-cycled acquisitions a corner at random levels from 1.0 to 1.3 V with the ripple running. The
   median error is 0.0008, 0.0019, 0.0012 and 0.0051 mV at tt, ss_cold, ss_hot and ff_hot. With no
   supply edge from 50 ns before the opening to the reading, the worst is 0.014, 0.008, 0.015 and
   0.034 mV. Six to ten samples a corner exceed 0.9 mV (up to 10.8 mV), every one with an edge 3 to
   16 ns before its opening, within the transistors' blind window except three at ff_hot with the edge
   11 ns before it, where the transistor sweep has a point at 10 ns (in the window) and at 12 ns (clear). The first 500 on the extracted core at tt: worst 0.54 mV
-  (model 0.25 mV), worst clear sample 0.0057 mV (model 0.0034 mV), none beyond 0.9 mV.
-- PSRR spectra from 1 kHz to 100 MHz (`make psrr-spectra`, doc/psrr-spectra.md), model beside the
+  (model 0.25 mV), worst clear sample 0.0058 mV (model 0.0034 mV), none beyond 0.9 mV.
+- PSRR spectra from 1 kHz to 100 MHz (`make psrr-spectra` on commit 90b9f7e, doc/psrr-spectra.md), model beside the
   extracted core: within 1.3 dB from 100 kHz up except ss_cold at 100 kHz (4 dB); below 100 kHz within
   2.2 dB except ss_cold, where the model reads up to 7 dB high (its low-frequency supply gain is fitted
   at IN = 1.15 V, and the core's worst level there is 1.3 V).

@@ -33,7 +33,8 @@ The benches and corners are those of the sign-off configuration, signoff/sardriv
 
 IBIAS must be fed from a current source referred to VDD (the bench uses a PMOS mirror of 4/2 devices on
 its own rippled supply). The pin sits one NMOS diode drop above VSS, 0.58 V at ff_hot and 0.70 V at
-ss_cold (MB's Vgs and the PD switch MS1's Vds in the op bench on the schematic). Every current in the macro is a mirror of IBIAS: there is no self-biased
+ss_cold (MB's Vgs and the PD switch MS1's Vds in the op bench on the schematic, the run behind the sizing
+relations below). Every current in the macro is a mirror of IBIAS: there is no self-biased
 block and so no start-up circuit.
 
 PD is a CMOS input to an inverter chain, with no logic and no clock behind it. When PD rises, every
@@ -247,7 +248,7 @@ from the GDS by `make layout-png`. The cell measures 213.29 x 130.79 um.
 A 20 mV supply edge (the CPU's ripple, 1 ns edges) that falls just before the sampling gate opens
 leaves its recovery on Cs. The blind window is the largest lead of such an edge before the opening at
 which some acquisition still errs by more than 0.9 mV; an edge further ahead is safe. It is a recorded
-sweep, not a row: `make blind-window` on commit 3421b23, the blind bench on the extracted core at every
+sweep, not a row: `make blind-window` on commit 90b9f7e, the blind bench on the extracted core at every
 corner, duty-cycled acquisitions at 1.0, 1.15 and 1.3 V, both edge signs, leads from 1000 ns down to
 0.5 ns, integrated at reltol 1e-6 (doc/blind-window.md, with the whole table and its plot).
 
@@ -255,17 +256,17 @@ corner, duty-cycled acquisitions at 1.0, 1.15 and 1.3 V, both edge signs, leads 
 |---|---|---|---|
 | tt | 12 ns | falling edge, 1.15 V, -1.339 mV | 15 ns |
 | ss_cold | 15 ns | falling edge, 1.0 V, -0.905 mV (within 0.05 mV of the band) | 17 ns |
-| ss_hot | 17 ns | falling edge, 1.0 V, -0.912 mV (within 0.05 mV of the band) | 20 ns |
+| ss_hot | 17 ns | falling edge, 1.0 V, -0.911 mV (within 0.05 mV of the band) | 20 ns |
 | ff_hot | 10 ns | rising edge, 1.3 V, +2.810 mV | 12 ns |
 
 An edge 20 ns or more before the opening leaves at most 0.55 mV at every corner, and one 50 ns or more
-before it at most 0.021 mV; the worst, about 12 mV, comes with the edge 3 to 5 ns before the opening.
+before it at most 0.021 mV; the worst, 12.5 to 13.5 mV, comes with the edge 3 to 5 ns before the opening.
 The sweep does not say what happens between two swept leads, and the error rings with the lead (it
 changes sign between 12 and 15 ns at tt), so 20 ns is the safe figure at every corner.
 
 ## Long SAR record
 
-The model carries what is too long for the transistors: `make sar-record` on commit 1813b5e runs 5000
+The model carries what is too long for the transistors: `make sar-record` on commit 90b9f7e runs 5000
 duty-cycled acquisitions at every corner on the behavioural model (cards from commit 1986f03), each as the
 SAR uses the macro (PD falls, 1 us later a 250 ns track onto Cs holding the previous sample, the gate
 opens, PD rises 50 ns later), at levels drawn uniformly from 1.0 to 1.3 V and sleeps from 0.5 to 1.5 us,
@@ -286,8 +287,8 @@ the blind window that the transistor sweep found at tt, ss_cold and ss_hot, and 
 11 ns, between the sweep's 10 ns (the window there) and 12 ns (inside the band on the core). The 2 to 11
 acquisitions a corner between 0.3 and 0.9 mV also had an edge within 50 ns of the opening; the clear
 ones stay below 0.034 mV. The first 500 acquisitions of the same sequence run on the extracted core at tt as a
-cross-check: worst clear error 0.0057 mV on the core against 0.0034 mV on the model, worst overall
-0.54 mV against 0.25 mV (an edge 16 ns before the opening), none beyond 0.9 mV on either.
+cross-check: worst clear error 0.0058 mV on the core against 0.0034 mV on the model, worst overall
+0.54 mV (an edge 18 ns before the opening) against 0.25 mV, none beyond 0.9 mV on either.
 
 ## Behavioural model
 
@@ -306,7 +307,7 @@ run on commit 1813b5e:
 | ss_hot | 70.1 | 64.9 | 7.3 % | 47.0 / 48.3 | 0.142 / 0.135 |
 | ff_hot | 61.9 | 61.4 | 0.8 % | 48.4 / 48.9 | 0.098 / 0.104 |
 
-The PSRR spectra from 1 kHz to 100 MHz (`make psrr-spectra`, doc/psrr-spectra.md) agree within 1.3 dB
+The PSRR spectra from 1 kHz to 100 MHz (`make psrr-spectra` on commit 90b9f7e, doc/psrr-spectra.md) agree within 1.3 dB
 from 100 kHz up at every corner, except ss_cold at 100 kHz (4 dB). Below 100 kHz they agree within
 2.2 dB except at ss_cold, where the model reads up to 7 dB high: its low-frequency supply gain is fitted
 at IN = 1.15 V and the core's worst level there is 1.3 V.

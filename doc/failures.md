@@ -416,3 +416,11 @@ measurement. Fix: the window check and the final value are one function, meas.wa
 meas.settle, meas.wake and the plots call, and the benches' window, final span and band are one
 constant (meas.settle.BENCH) that the model bench and the plots import; tests/test_meas.py checks it
 against the command lines in signoff/sardriverbuffer.toml and signoff/sardriverbuffer_crossings.toml.
+
+## The long records always named their commit as changed
+
+doc/sar-record.md and doc/psrr-spectra.md said "on commit ... with uncommitted changes" even when made
+on a clean checkout. Cause: the rules redirected records/report.py's output into the page itself, so
+the shell emptied the page, a tracked file, before the report asked git whether the tree was clean.
+Fix: the page is written under build/records/ and moved into doc/ afterwards. The pages of commit
+90b9f7e were written the same way by hand from that commit's runs.

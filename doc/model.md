@@ -184,11 +184,11 @@ is gone by 1 us.
 
 The SAR record's first 500 acquisitions (records/sar.py through a scratch command bench `python3 -m
 records.sar --count 500 --card FILE`, the card from the model bench's run folder; the core's figures
-are sar_check's, doc/sar-record.md):
+are sar_check's in `make sar-record` on commit 90b9f7e, doc/sar-record.md):
 
 | corner | card | worst clear (mV) | median (mV) | worst (mV) |
 |---|---|---|---|---|
-| tt | extracted core (sar_check) | 0.0058 | about 0.0007 | 0.5411 |
+| tt | extracted core (sar_check) | 0.0058 | 0.0007 | 0.5445 |
 | tt | fc19b60 (s follows V1) | 0.1020 | | 0.7221 |
 | tt | this model (make model-cards, cba5027) | 0.0034 | 0.0009 | 0.2497 |
 | ss_cold | fc19b60, 5000 acquisitions | 0.2077 | 0.0046 | |
