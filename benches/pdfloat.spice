@@ -17,15 +17,13 @@ xdut vdd vss in out out pd ibias sardrv_core
 .ic v(xdut.xpair.n1)={start*vdd} v(xdut.xpair.t)={start*vdd}
 .ic v(xdut.xcomp.gz)={start*vdd} v(xdut.xcomp.v1r)={start*vdd}
 .ic v(xdut.xcomp.h)={start*vdd} v(xdut.xcomp.hd)={start*vdd} v(xdut.xcomp.st)={start*vdd} v(xdut.xbias.pbd)={start*vdd}
-.ic v(xdut.xclamp.dl)={start*vdd} v(xdut.xclamp.hx)={start*vdd} v(xdut.xclamp.hxb)={start*vdd}
-.ic v(xdut.xclamp.bk)={start*vdd} v(xdut.xclamp.bs)={start*vdd}
 
 .control
 set noaskquit
 alterparam start = 0
 reset
 tran 1n 2u
-let low = vector(21)
+let low = vector(16)
 let low[0] = v(xdut.nb)[length(time)-1]
 let low[1] = v(xdut.pb)[length(time)-1]
 let low[2] = v(xdut.pdx)[length(time)-1]
@@ -42,16 +40,11 @@ let low[12] = v(xdut.xcomp.h)[length(time)-1]
 let low[13] = v(xdut.xcomp.hd)[length(time)-1]
 let low[14] = v(xdut.xcomp.st)[length(time)-1]
 let low[15] = v(xdut.xbias.pbd)[length(time)-1]
-let low[16] = v(xdut.xclamp.dl)[length(time)-1]
-let low[17] = v(xdut.xclamp.hx)[length(time)-1]
-let low[18] = v(xdut.xclamp.hxb)[length(time)-1]
-let low[19] = v(xdut.xclamp.bk)[length(time)-1]
-let low[20] = v(xdut.xclamp.bs)[length(time)-1]
 set low_run = $curplot
 alterparam start = 1
 reset
 tran 1n 2u
-let high = vector(21)
+let high = vector(16)
 let high[0] = v(xdut.nb)[length(time)-1]
 let high[1] = v(xdut.pb)[length(time)-1]
 let high[2] = v(xdut.pdx)[length(time)-1]
@@ -68,11 +61,6 @@ let high[12] = v(xdut.xcomp.h)[length(time)-1]
 let high[13] = v(xdut.xcomp.hd)[length(time)-1]
 let high[14] = v(xdut.xcomp.st)[length(time)-1]
 let high[15] = v(xdut.xbias.pbd)[length(time)-1]
-let high[16] = v(xdut.xclamp.dl)[length(time)-1]
-let high[17] = v(xdut.xclamp.hx)[length(time)-1]
-let high[18] = v(xdut.xclamp.hxb)[length(time)-1]
-let high[19] = v(xdut.xclamp.bk)[length(time)-1]
-let high[20] = v(xdut.xclamp.bs)[length(time)-1]
 let apart = abs(high - {$low_run}.low)
 print apart
 let floating = mean(apart gt 0.01)*length(apart)

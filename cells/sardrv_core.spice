@@ -11,5 +11,5 @@ xbias VDD VSS IBIAS PD NB PB PDX PDXB sardrv_bias
 xpair VDD VSS INP INN V1 NB PDX PDXB sardrv_pair
 xstage2 VDD VSS V1 OUT NB sardrv_stage2
 xcomp VDD VSS V1 OUT NB PB PDX PDXB VZ sardrv_comp
-xclamp VDD VSS INP OUT V1 VZ PDX PDXB NB sardrv_clamp
+xclamp VDD VSS OUT V1 VZ PDX PDXB sardrv_clamp
 .ends

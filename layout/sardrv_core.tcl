@@ -40,22 +40,8 @@ set devices {
     MS11   n     1     0.15  1    "HD to VSS in PD"
     MS12   p     1     0.15  1    "ST to VDD in PD"
     MS8    p     0.42  4     1    "V1 to VDD in PD, weak"
-    MS9    p     0.42  2     1    "VZ to VDD in PD, weak; L = 2 settles Cc within 2 us at ss_cold"
-    MT1    nlvt  2     0.5   4    "OUT to INP in PD and until HX falls, low threshold, 8/0.5"
-    MT2    plvt  4     0.35  4    "OUT to INP in PD and until HX falls, low threshold, 16/0.35"
-    MZ1    n     4     0.15  1    "VZ to V1 while OUT is held, n side for V1 at ss_cold"
-    MZ2    p     4     0.15  1    "VZ to V1 while OUT is held, p side"
-    MD1    p     1     0.15  1    "DL to VDD as soon as PD rises"
-    MD2    n     2     1     1    "DL's discharge, 1.25 uA from NB"
-    MD3    n     2     2     1    "DL's MOS capacitor, about 35 fF"
-    MD4    n     1     0.5   1    "inverter on DL"
-    MD5    p     2     0.5   1    "inverter on DL"
-    MD6    n     1     0.5   1    "inverter on HXB"
-    MD7    p     2     0.5   1    "inverter on HXB"
-    MK1    n     8     1     1    "ends the NB kick as NB nears its level"
-    MK2    p     0.42  8     1    "weak pull-up of BK during the hold"
-    MK3    p     2     0.5   1    "supply of the NB kick, off in PD"
-    MK4    n     0.5   0.5   1    "NB kick, source follower, weak so that NB does not overshoot"
+    MS9    p     0.42  0.5   1    "VZ to VDD in PD; 0.42/0.5 charges Cc within 2 us at ss_cold"
+    MO     n     1     0.5   1    "OUT to VSS in PD, never to IN; L = 0.5 for leakage while awake"
     DUM    n     0.5   1     2    "pair dummies, M1's fingers with every terminal on VSS"
 }
 # Cc: cap_mim_m3_1, 36 x 36 um, top plate VZ, bottom plate OUT
@@ -90,14 +76,7 @@ set rows {
         {MLA2 MLA {HD VSS} HD VSS nf 1 gap -0.53}
         {MS10 MS10 {H VSS} PDX VSS}
         {MS11 MS11 {HD VSS} PDX VSS}
-        {MT1 MT1 {OUT INP} HX VSS}
-        {MZ1 MZ1 {VZ V1} HX VSS}
-        {MD2 MD2 {DL VSS} NB VSS}
-        {MD3 MD3 {VSS} DL VSS}
-        {MD4 MD4 {HXB VSS} DL VSS}
-        {MD6 MD6 {HX VSS} HXB VSS}
-        {MK1 MK1 {BK VSS} NB VSS}
-        {MK4 MK4 {BS NB} BK VSS}
+        {MO MO {OUT VSS} PDX VSS}
     }
     {
         {DUML DUM {VSS} VSS VSS gap 0.3}
@@ -121,12 +100,6 @@ set rows {
         {MS4 MS4 {N1 VDD} PDXB VDD}
         {M34 M3 {N1 VDD V1 VDD} N1 VDD nf 92}
         {MS5 MS5 {T VDD} PDXB VDD}
-        {MZ2 MZ2 {VZ V1} HXB VDD}
-        {MD1 MD1 {DL VDD} PDXB VDD}
-        {MD5 MD5 {HXB VDD} DL VDD}
-        {MD7 MD7 {HX VDD} HXB VDD}
-        {MK2 MK2 {BK VDD} HXB VDD}
-        {MK3 MK3 {BS VDD} PDX VDD}
     }
     {
         {M6A M6 {OUT VDD} V1 VDD nf 32}
@@ -134,7 +107,6 @@ set rows {
         {M6B M6 {OUT VDD} V1 VDD nf 32 gap -0.53}
         {MS8 MS8 {V1 VDD} PDXB VDD}
         {MS9 MS9 {VZ VDD} PDXB VDD}
-        {MT2 MT2 {OUT INP} HXB VDD}
         {MSA1 MSA {H ST} V1 ST nf 2 gap 2.5}
         {MSB1 MSB {HD ST} V1R ST nf 2 gap -0.53}
         {MSB2 MSB {HD ST} V1R ST nf 2 gap -0.53}
@@ -145,8 +117,8 @@ set rows {
 
 # Ports in the schematic's order, and the inner nets that benches probe, by their flattened names
 set ports {VDD VSS INP INN OUT PD IBIAS}
-set probes {V1 VZ NB PB PDX PDXB PBD V1R GZ H HD ST T N1 DL HX HXB BK BS}
-set probe_names {PBD xbias_pbd V1R xcomp_v1r GZ xcomp_gz H xcomp_h HD xcomp_hd ST xcomp_st T xpair_t N1 xpair_n1 DL xclamp_dl HX xclamp_hx HXB xclamp_hxb BK xclamp_bk BS xclamp_bs}
+set probes {V1 VZ NB PB PDX PDXB PBD V1R GZ H HD ST T N1}
+set probe_names {PBD xbias_pbd V1R xcomp_v1r GZ xcomp_gz H xcomp_h HD xcomp_hd ST xcomp_st T xpair_t N1 xpair_n1}
 
 # Grid and wires (um)
 set track_pitch 1.0

@@ -10,8 +10,8 @@ from meas.wave import MeasError, final_value, in_file, lone_edges, span
 def after_edge(t, out, vdd, v1r, st, t0, window, final_span, band, hold):
     t_end, final = final_value(t, out, t0, window, final_span)
     tw, error = span(t, out - final, t0, t_end)
-    # OUT is held at IN in PD and starts inside the band: the entry that counts follows its first exit,
-    # and OUT must then stay inside for hold seconds, so that a swing passing through the band is no entry
+    # OUT may start inside the band: the entry that counts follows its first exit, and OUT must then stay
+    # inside for hold seconds, so that a swing passing through the band is no entry
     out = np.abs(error) > band
     first = int(np.argmax(out)) if out.any() else 0
     inside = np.concatenate(([False], ~out[first:], [False])).astype(int)
