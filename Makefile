@@ -11,7 +11,7 @@ CELLS    := sardrv_bias sardrv_pair sardrv_stage2 sardrv_comp sardrv_clamp
 NETDIR   := build/netlist
 NETLISTS := $(CELLS:%=$(NETDIR)/%.spice)
 
-.PHONY: all netlist clean setup test acquire layout extract layout-png op-table plots datasheet sar-record psrr-spectra blind-window model model-cards
+.PHONY: all netlist clean setup test acquire layout extract layout-png op-table plots noise-plot datasheet sar-record psrr-spectra blind-window model model-cards
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -135,7 +135,7 @@ build/records/psrr/%.run:
 	mkdir -p $(@D)
 	signoff sim signoff/sardriverbuffer.toml psrr_spectra --corner $* --out build/records/psrr/$* > $@ 2>&1
 
-# the datasheet's plots: loop, step, PSRR and wake-up at every corner on the extracted core, into
+# the datasheet's plots: loop, step, PSRR, wake-up and noise at every corner on the extracted core, into
 # build/plots/spec/BENCH/CORNER; doc/plots.py draws tt and the worst corner of each into doc/*.png
 PLOTS := build/plots
 PLOT_CORNERS := tt,ss_cold,ss_hot,ff_hot
@@ -145,21 +145,24 @@ MODEL_PSRR := build/records/psrr/tt/spec/psrr_spectra/tt/psrr_model_1.15.txt
 
 plots: netlist extract
 	@test -s $(MODEL_PSRR) || { echo "plots: no $(MODEL_PSRR): run make psrr-spectra first" >&2; exit 1; }
-	signoff sim signoff/sardriverbuffer.toml loop step psrr wake --corner $(PLOT_CORNERS) --samples 0 -j 2 --out $(PLOTS)
+	signoff sim signoff/sardriverbuffer.toml loop step psrr wake noise --corner $(PLOT_CORNERS) --samples 0 -j 2 --out $(PLOTS)
 	python3 doc/plots.py $(PLOTS)/spec --commit $$(git rev-parse --short HEAD) --out doc --model-psrr $(MODEL_PSRR) --model-label "model (make psrr-spectra), tt, IN = 1.15 V"
 
-# the datasheet's generated tables, from a whole signoff run (RUN, made on RUN_COMMIT), the op bench on
-# the schematic and the offset bench without mismatch on the extracted core at every corner; only the
-# blocks between the markers in doc/datasheet.md are rewritten
+# the noise density plot alone (doc/noise.png), a few seconds
+noise-plot: netlist extract
+	signoff sim signoff/sardriverbuffer.toml noise --corner $(PLOT_CORNERS) --samples 0 -j 2 --out $(PLOTS)-noise
+	python3 doc/plots.py $(PLOTS)-noise/spec --commit $$(git rev-parse --short HEAD) --out doc --only noise
+
+# the datasheet's generated tables, from a whole signoff run (RUN, made on RUN_COMMIT) and the op bench
+# on the schematic at every corner; only the blocks between the markers in doc/datasheet.md are rewritten
 RUN ?= build/signoff/sardriverbuffer
 RUN_COMMIT ?= $(shell git rev-parse --short HEAD)
 DATASHEET := build/datasheet
 
 datasheet: netlist extract
 	signoff sim signoff/sardriverbuffer.toml op --corner $(PLOT_CORNERS) --samples 0 --schematic -j 2 --out $(DATASHEET)/op
-	signoff sim signoff/sardriverbuffer.toml offset --corner $(PLOT_CORNERS) --samples 0 -j 2 --out $(DATASHEET)/nominal
 	python3 doc/datasheet_tables.py --run $(RUN) --commit $(RUN_COMMIT) --op $(DATASHEET)/op/spec \
-	  --nominal $(DATASHEET)/nominal/spec --here $$(git rev-parse --short HEAD) doc/datasheet.md
+	  --here $$(git rev-parse --short HEAD) doc/datasheet.md
 
 # the blind window: the blind bench at every corner, one after the other, on the extracted core, then
 # doc/blind-window.md and its plot (generated; committed with this rule). A corner whose run fails is

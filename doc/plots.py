@@ -1,4 +1,4 @@
-"""The datasheet's plots, from the benches' output files of a signoff sim run (make plots)."""
+"""The datasheet's plots, from the benches' output files of a signoff sim run (make plots, make noise-plot)."""
 import argparse
 import io
 import os
@@ -221,6 +221,48 @@ def plot_wake(spec, commit, out):
     save(fig, os.path.join(out, "wake.png"))
 
 
+def cumulative_rms(f, density):
+    """The rms noise from the first frequency up to each one, by power-law pieces between the points."""
+    power = density ** 2
+    ratio = f[1:] / f[:-1]
+    slope = np.log(power[1:] / power[:-1]) / np.log(ratio)
+    flat = np.abs(slope + 1) < 1e-9
+    pieces = np.where(flat, power[:-1] * f[:-1] * np.log(ratio),
+                      power[:-1] * f[:-1] / np.where(flat, 1, slope + 1) * (ratio ** (slope + 1) - 1))
+    return np.sqrt(np.concatenate(([0.0], np.cumsum(pieces))))
+
+
+# output noise density at Cs and its integral from 1 kHz
+def plot_noise(spec, commit, out):
+    worst = worst_corner(spec, "noise", "run.log", "out_noise_uv", max)
+    fig, (density_axis, total_axis) = plt.subplots(2, 1, figsize=(7.5, 6.2), sharex=True)
+    for corner, style in (("tt", TYPICAL), (worst, WORST)):
+        wave = read(bench_file(spec, "noise", corner, "noise.txt"))
+        f, density = wave.x, np.abs(wave["onoise_spectrum"])
+        [total] = printed(os.path.join(spec, "noise", corner, "run.log"), "out_noise_uv")
+        density_axis.loglog(f, density * 1e9, color="tab:blue", label=corner, **style)
+        total_axis.semilogx(f, cumulative_rms(f, density) * 1e6, color="tab:blue",
+                            label=f"{corner}: {total:.0f} uV rms to 1 GHz", **style)
+    total_axis.axhline(300, color="tab:red", linewidth=0.8, label="limit: 300 uV rms")
+    total_axis.axhline(45.5, color="gray", linewidth=0.8, linestyle=":", label="kT/C of 2 pF at 27 C: 45.5 uV rms")
+    density_axis.set_ylabel("noise density at Cs (nV/sqrt(Hz))")
+    total_axis.set_ylabel("rms from 1 kHz (uV)")
+    total_axis.set_xlabel("frequency (Hz)")
+    total_axis.set_xlim(1e3, 1e9)
+    total_axis.set_ylim(0, 320)
+    for axis in (density_axis, total_axis):
+        axis.grid(True, which="both", linewidth=0.3)
+    density_axis.legend(fontsize=8, loc="lower left")
+    total_axis.legend(fontsize=8, loc="center left")
+    title(fig, "Output noise at Cs (.noise), IN = 1.15 V through 1 kohm, switch closed", worst, "integrated noise",
+          "noise", commit)
+    fig.tight_layout(rect=(0, 0, 1, 0.95))
+    save(fig, os.path.join(out, "noise.png"))
+
+
+PLOTS = ("loop", "step", "psrr", "wake", "noise")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", help="the run's spec folder, holding BENCH/CORNER/")
@@ -228,12 +270,22 @@ def main(argv=None):
     parser.add_argument("--out", default="doc")
     parser.add_argument("--model-psrr", help="a wrdata file of the model's v(out) and v(vdd), laid over the PSRR")
     parser.add_argument("--model-label", default="model, tt, IN = 1.15 V")
+    parser.add_argument("--only", default=",".join(PLOTS), help="plots to draw, with commas between them")
     args = parser.parse_args(argv)
+    chosen = args.only.split(",")
+    if not set(chosen) <= set(PLOTS):
+        parser.error(f"--only takes some of {', '.join(PLOTS)}")
     try:
-        plot_loop(args.spec, args.commit, args.out)
-        plot_step(args.spec, args.commit, args.out)
-        plot_psrr(args.spec, args.commit, args.out, args.model_psrr, args.model_label)
-        plot_wake(args.spec, args.commit, args.out)
+        if "loop" in chosen:
+            plot_loop(args.spec, args.commit, args.out)
+        if "step" in chosen:
+            plot_step(args.spec, args.commit, args.out)
+        if "psrr" in chosen:
+            plot_psrr(args.spec, args.commit, args.out, args.model_psrr, args.model_label)
+        if "wake" in chosen:
+            plot_wake(args.spec, args.commit, args.out)
+        if "noise" in chosen:
+            plot_noise(args.spec, args.commit, args.out)
     except MeasError as error:
         sys.exit(f"plots: {error}")
 
