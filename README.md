@@ -15,7 +15,7 @@ and every figure of the specification is judged on its extracted netlist.
 
 The [datasheet](doc/datasheet.md) gives the pins, the operating conditions, the electrical
 characteristics at every corner with their limits, the sizing relations, and the main curves (loop
-gain, step, PSRR, wake-up and the layout).
+gain, step, PSRR, wake-up, output noise and the layout).
 
 ```
                  VDD ─────┬───────────────┬─────────────────┬──────────────┐
@@ -97,6 +97,16 @@ transistor rows did not change between them; the later commit added the behaviou
 | Own: the model's settling, step bench | at most 250 ns | not run | 64.9 ns (ss_hot), model | met |
 | Own: the model's PSRR at 100 kHz | at least 36 dB | not run | 48.3 dB (ss_hot), model | met |
 | Own: the model's wake-up to 0.9 mV | at most 1 us | not run | 0.138 us (ss_cold), model | met |
+| Own: output noise on Cs, 1 kHz to 1 GHz (.noise estimate) | at most 300 uV rms | see run | see run | met in `signoff sim` (below) |
+| Own: static transfer, deviation from the best straight line | at most 0.9 mV | see run | see run | met in `signoff sim` (below) |
+
+The last two rows came after the runs above, and their cells wait for the next whole
+`signoff run signoff/sardriverbuffer.toml` on the extracted core, after the clamp's change (the hold
+gate from OUT to IN replaced), which fills them with the rest. Until then their figures are those of
+`signoff sim signoff/sardriverbuffer.toml noise transfer --corner tt,ss_cold,ss_hot,ff_hot --samples 0
+-j 2` on commit 9c16436 (extracted core), both met: noise 107 to 157 uV rms (worst ff_hot), deviation
+0.0087 to 0.055 mV (worst ss_cold); doc/datasheet.md gives them at each corner, with the noise
+densities, the gain error and the systematic offset at three levels.
 
 The extracted run's verdict is SIGNOFF PASS: every row met at every corner, and both planted faults of
 this configuration caught (Mzr's body on VSS by rz_gm6; the tail drawn at the least finger width by the
@@ -346,8 +356,9 @@ Other targets:
 | `make sar-record` | the long SAR record on the model at every corner (records/sar.py, 5000 acquisitions each) and its first 500 on the extracted core at tt; about 5 minutes under `make -j5` | doc/sar-record.md |
 | `make psrr-spectra` | PSRR from 1 kHz to 100 MHz, model and extracted core, every corner (records/psrr.py) | doc/psrr-spectra.md |
 | `make blind-window` | the blind bench at every corner on the extracted core, about 10 minutes on one thread | doc/blind-window.md and .png |
-| `make plots` | loop, step, psrr and wake at every corner through `signoff sim`, drawn by doc/plots.py with the model's PSRR from `make psrr-spectra` | doc/loop_gain.png, step.png, psrr.png, wake.png |
-| `make datasheet RUN=FOLDER RUN_COMMIT=C` | the datasheet's generated tables (doc/datasheet_tables.py) from the whole signoff run in FOLDER made on commit C, with the op bench on the schematic and the offset bench without mismatch at every corner | the marked blocks of doc/datasheet.md |
+| `make plots` | loop, step, psrr, wake and noise at every corner through `signoff sim`, drawn by doc/plots.py with the model's PSRR from `make psrr-spectra` | doc/loop_gain.png, step.png, psrr.png, wake.png, noise.png |
+| `make noise-plot` | the noise bench at every corner, drawn by doc/plots.py alone (seconds) | doc/noise.png |
+| `make datasheet RUN=FOLDER RUN_COMMIT=C` | the datasheet's generated tables (doc/datasheet_tables.py) from the whole signoff run in FOLDER made on commit C, with the op bench on the schematic at every corner | the marked blocks of doc/datasheet.md |
 
 The macro holds no logic and has no clock pin, so there is no OpenROAD flow, no Liberty and no timing.
 
@@ -368,7 +379,7 @@ The macro holds no logic and has no clock pin, so there is no OpenROAD flow, no 
     benches/*.spice            one deck a figure group (table below)
     benches/acquire_sequence.py  writes acquire_sequence.spice, the acquisition sequence's sources
     benches/blind_sequence.py  writes blind_sequence.spice, the blind-window sweep's sources
-    meas/                      settling, wake-up, PSRR, acquisition error and the region table from the decks' output
+    meas/                      settling, wake-up, PSRR, acquisition error, noise spots, static transfer and the region table from the decks' output
     model/sardriverbuffer.va   the behavioural model (Verilog-A, OpenVAF)
     model/bench.py             the model bench: parameters from block simulations of the core, the card, the comparison
     model/fit.py               the fits that turn those simulations into parameters
@@ -390,7 +401,7 @@ The macro holds no logic and has no clock pin, so there is no OpenROAD flow, no 
     doc/layout.png             the drawn core, and a close view of the input pair
     doc/datasheet.md           pins, conditions, electrical characteristics, sizing relations, curves
     doc/datasheet_tables.py    writes the datasheet's generated tables from a signoff run (make datasheet)
-    doc/plots.py               writes doc/loop_gain.png, step.png, psrr.png and wake.png (make plots)
+    doc/plots.py               writes doc/loop_gain.png, step.png, psrr.png, wake.png and noise.png (make plots, make noise-plot)
 
 The five schematics were first placed by a throwaway script from the draft netlist; they have been
 edited as schematics since, and no script regenerates them.
@@ -413,6 +424,8 @@ edited as schematics since, and no script regenerates them.
 | model | settle_err_pct, model_settle_ns, settle_ns, model_psrr_100k_db, model_wake_us, parameters | command bench (model/bench.py): the model's parameters from simulations of the core, then the step deck on the core and on the model, the psrr and wake decks on the model (doc/model.md) |
 | sar_record, sar_check | sar_max_mv, sar_p99_mv, sar_p50_mv, sar_rms_mv, sar_clear_max_mv, sar_over_count (no row; `make sar-record`) | command benches (records/sar.py): references at seven levels in each ripple half, then 5000 duty-cycled acquisitions at random levels from 1.0 to 1.3 V with random sleeps, on the model (sar_record) or their first 500 on the core (sar_check); each sample against its level's and ripple half's reference (doc/sar-record.md). No row uses them |
 | psrr_spectra | model_psrr_*_db, core_psrr_*_db at 1 kHz to 100 MHz (no row; `make psrr-spectra`) | command bench (records/psrr.py): the psrr deck on the model and on the core, worst of three levels at each decade (doc/psrr-spectra.md). No row uses it |
+| noise | out_noise_uv, noise_1k_nv, noise_1m_nv, noise_10m_nv | .noise at Cs, switch closed, PD low, IN at 1.15 V through 1 kohm, on Sparse 1.3 (ngspice refuses .noise with KLU; meas.noise fails the run if its log names another solver); the kit's devices and the bench's resistors make noise. out_noise_uv is ngspice's integral from 1 kHz to 1 GHz, an estimate of the tracking noise (no periodic noise analysis); the densities in nV/sqrt(Hz), and noise.txt for the plot |
+| transfer | line_dev_mv, gain_error_pct, vos_1000_mv, vos_1150_mv, vos_1300_mv | DC sweep of IN from 1.0 to 1.3 V in 31 points, switch closed, PD low, VDD at its corner less half the ripple; meas.transfer fits OUT against IN by least squares: the largest deviation from that line, the slope's error and OUT - IN at 1.0, 1.15 and 1.3 V |
 | ripple_hold | track_shift_mv, held_shift_mv, pedestal_shift_mv, late_drift_mv, recover_100uv_ns, recover_10uv_ns (no row) | awake, IN held at each level, one rising and one falling ripple edge tracked for 2.5 us and then sampled: the buffer's supply shift at Cs and the gate's pedestal shift, apart (doc/slow-settling.md) |
 
 Step, wake, supply and ripple_hold place the ripple edges for ripple_hz = 100 kHz, the value of every locked corner.
@@ -420,11 +433,12 @@ Step, wake, supply and ripple_hold place the ripple edges for ripple_hz = 100 kH
 ## Open items
 
 signoff/pending is empty: every row, cell and fault of the specification is built, and the three
-configurations reach SIGNOFF PASS (runs named under Results). Known and left as they are:
+configurations reach SIGNOFF PASS (runs named under Results, made before the noise and transfer rows
+were added; those two rows are met in the `signoff sim` run named there). Known and left as they are:
 
-- No row judges the systematic offset: 1.23 mV at tt and 2.80 mV at ff_hot (extracted, the offset
-  bench without mismatch, doc/datasheet.md); systematic plus 3 sigma is 5.76 mV at tt, where the
-  mismatch samples run.
+- No row judges the systematic offset: 0.93 to 1.50 mV at tt and 2.39 to 3.19 mV at ff_hot over IN from
+  1.3 to 1.0 V (extracted, the transfer bench on commit 9c16436, doc/datasheet.md); systematic plus
+  3 sigma is 5.76 mV at tt and IN = 1.15 V, where the mismatch samples run.
 - At ff_hot the core's rising step ends on a plateau of 0.8 to 0.9 mV between 30 and 40 ns, just
   inside the band; the fall sets the settle figure there. MPR, the Ir source, is in triode at ff_hot
   (see "Operating points"), as the plan's review foresaw.
@@ -434,4 +448,5 @@ configurations reach SIGNOFF PASS (runs named under Results). Known and left as 
   third faster than the core's; at ss_cold below 100 kHz its PSRR reads up to 7 dB high (doc/model.md
   gives all three). The model carries the input offset but not the servo's own offset.
 - The long SAR record's cross-check on the transistors runs at tt only (its first 500 acquisitions).
-- Noise is not characterised (doc/datasheet.md, "Limits of these figures").
+- The noise figure is an estimate from .noise at IN = 1.15 V with the switch closed; the noise that the
+  gate's opening samples has not been simulated (doc/datasheet.md, "Noise").
