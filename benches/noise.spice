@@ -2,11 +2,11 @@
 .include fixture.spice
 .include ../cells/sardriverbuffer.spice
 
-* Noise sources in this deck: every kit device (the core, the SAR gate's two lvt devices and the IBIAS
-* mirror's two pfets; the MIM capacitors are noiseless) and the fixture's resistors, chiefly IN's 1 kohm
-* (the 1 ohm supply resistors and the 100 ohm clock and PD resistors add next to nothing).
-* Independent sources are noiseless, so the 10 uA reference behind the IBIAS mirror is ideal.
-* The operating point takes the ripple at its first (low) level: VDD is the corner's less half the ripple.
+* Every kit device makes noise here (the core, the SAR gate's two lvt devices and the IBIAS mirror's two
+* pfets; the MIM capacitors are noiseless), and so do the fixture's resistors, chiefly IN's 1 kohm (the
+* 1 ohm supply resistors and the 100 ohm clock and PD resistors add next to nothing). Independent
+* sources are noiseless, so the 10 uA reference behind the IBIAS mirror is ideal.
+* The operating point takes the ripple source at its low level, so VDD is the corner's less half the ripple.
 .param supply_start=1 supply_ramp=1n ripple_delay=1u
 
 vinsrc insrc 0 dc 1.15 ac 1
