@@ -68,7 +68,9 @@ test: netlist setup extract model
 	  signoff run $$config || exit 1; \
 	done
 
-# the drawn core: Magic writes build/layout/sardrv_core.mag, its device cells and the GDS
+# the drawn core: Magic writes build/layout/sardrv_core.mag, its device cells and the GDS; then the macro
+# round it: build/layout/sardriverbuffer.mag, .gds and its LEF abstract .lef (and the core's LEF, which the
+# macro's script reads)
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON_EXE ?= python3
 
@@ -78,6 +80,10 @@ layout:
 	  { tail -20 build/layout/magic.log >&2; exit 1; }
 	@grep -q '^sardrv_core: ' build/layout/magic.log || { tail -20 build/layout/magic.log >&2; exit 1; }
 	@test -s build/layout/sardrv_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sardriverbuffer.tcl > build/layout/macro.log 2>&1 || \
+	  { tail -20 build/layout/macro.log >&2; exit 1; }
+	@grep -q '^sardriverbuffer: ' build/layout/macro.log || { tail -20 build/layout/macro.log >&2; exit 1; }
+	@test -s build/layout/sardriverbuffer.gds && test -s build/layout/sardriverbuffer.lef
 
 # the netlist that the benches simulate: Magic's flat extraction with each device's fingers merged
 extract: layout
@@ -88,7 +94,7 @@ extract: layout
 	python3 layout/merge_fingers.py build/layout/sardrv_core_merged.spice build/extracted/sardrv_core.spice
 
 layout-png: layout
-	$(PYTHON_EXE) layout/png.py build/layout/sardrv_core.gds doc/layout.png
+	$(PYTHON_EXE) layout/png.py build/layout/sardriverbuffer.gds doc/layout.png
 
 # every transistor's region at the two extreme corners, IN = 1.0 and 1.3 V, on the schematic (the extracted
 # netlist has no device names): doc/operating-points.md (generated; committed with this rule)

@@ -1,4 +1,6 @@
-"""Draw doc/layout.png from the core's GDS: the whole cell above a close view of the input pair."""
+"""Draw doc/layout.png from a GDS: the whole cell (the macro, or the core alone) above a close view of the
+input pair. The core's instance boxes come from the places file that layout/sardrv_core.tcl writes, moved to
+where the core sits in the GDS's top cell; the top cell's own labels (the macro's pins) are named too."""
 
 import argparse
 import os
@@ -11,6 +13,7 @@ WIDTH = 1100
 WHOLE_HEIGHT = 640
 CLOSE_HEIGHT = 280
 NOTE_LAYER = (250, 0)
+HIDDEN = {(117, 4)}  # the macro's metal5 fill drop, which covers the whole cell
 
 
 def read_places(path):
@@ -27,7 +30,28 @@ def read_places(path):
     return places
 
 
-def render(gds, layers, places, names, text_size, height, box=None):
+def core_places(gds, places_path, core):
+    """The core's instance boxes in the top cell's coordinates, and the top cell's labels (name, point)."""
+    places = read_places(places_path)
+    layout = db.Layout()
+    layout.read(gds)
+    top = layout.top_cell()
+    if top.name != core:
+        uses = [inst for inst in top.each_inst() if inst.cell.name == core]
+        if len(uses) != 1:
+            sys.exit("png: %d instances of %s in %s" % (len(uses), core, top.name))
+        move = uses[0].dcplx_trans
+        places = {name: box.transformed(move) for name, box in places.items()}
+    labels = []
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                text = shape.dtext
+                labels.append((text.string, db.DPoint(text.x, text.y)))
+    return places, labels
+
+
+def render(gds, layers, places, names, text_size, height, box=None, labels=()):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -41,7 +65,17 @@ def render(gds, layers, places, names, text_size, height, box=None):
     for name in names:
         centre = places[name].center()
         top.shapes(notes).insert(db.DText(name, db.DTrans(centre.x, centre.y)))
+    for name, point in labels:
+        top.shapes(notes).insert(db.DText(name, db.DTrans(point.x, point.y)))
     view.load_layer_props(layers)
+    node = view.begin_layers()
+    while not node.at_end():
+        props = node.current()
+        if (props.source_layer, props.source_datatype) in HIDDEN:
+            hidden = props.dup()
+            hidden.visible = False
+            view.set_layer_properties(node, hidden)
+        node.next()
     note = lay.LayerPropertiesNode()
     note.source = "%d/%d@%d" % (NOTE_LAYER[0], NOTE_LAYER[1], index + 1)
     note.frame_color = 0x000000
@@ -59,7 +93,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--places", help="instance boxes (default: beside the GDS)")
+    parser.add_argument("--core", default="sardrv_core", help="the core's cell name")
+    parser.add_argument("--places", help="the core's instance boxes (default: CORE.places beside the GDS)")
     parser.add_argument("--layers", default=os.path.join(
         os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"),
         "libs.tech", "klayout", "tech", "sky130A.lyp"))
@@ -67,7 +102,8 @@ def main():
                         help="instances that the close view spans")
     args = parser.parse_args()
 
-    places = read_places(args.places or os.path.splitext(args.gds)[0] + ".places")
+    places, labels = core_places(
+        args.gds, args.places or os.path.join(os.path.dirname(args.gds), args.core + ".places"), args.core)
     pair = args.pair.split(",")
     missing = [name for name in pair if name not in places]
     if missing:
@@ -78,7 +114,7 @@ def main():
 
     # the whole cell names its larger devices; the close view names every piece of the pair
     large = [name for name, box in places.items() if box.width() > 8.0 and box.height() > 6.0]
-    whole = render(args.gds, args.layers, places, large, 2.0, WHOLE_HEIGHT)
+    whole = render(args.gds, args.layers, places, large, 2.0, WHOLE_HEIGHT, labels=labels)
     close = render(args.gds, args.layers, places, pair, 1.2, CLOSE_HEIGHT, span.enlarged(1.0, 1.0))
 
     image = lay.PixelBuffer(WIDTH, WHOLE_HEIGHT + CLOSE_HEIGHT + 10)
