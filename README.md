@@ -35,7 +35,7 @@ gain, step, PSRR, wake-up and the layout).
                               85 to 145 ns after wake, VZ to V1 meanwhile; NB kick at wake
 ```
 
-The drawn core (doc/layout.png, written from the GDS by layout/png.py) has four device rows with a
+The drawn core (doc/layout.png, inside the drawn macro; written from the GDS by layout/png.py) has four device rows with a
 routing channel below, between and above them, metal4 spines joining a net's tracks across channels,
 and Cc beside Mz:
 
@@ -51,6 +51,64 @@ Every port and every probed inner net (V1, VZ, V1R, GZ, H, HD, ST, T, N1, NB, PB
 hold delay's and kick's DL, HX, HXB, BK, BS) is
 labelled on metal in the top cell. The cell is 213.29 x 130.79 um, 26,946 um^2 (signoff run of
 signoff/sardrv_core.toml on commit ccd4fcc: figure sardrv_core.area_um2).
+
+## The drawn macro
+
+sardriverbuffer is a Magic cell of its own round the drawn core (layout/sardriverbuffer.tcl, which
+`make layout` runs after the core's script). It is 214.0 x 132.5 um, 28,355 um^2 (figure
+sardriverbuffer.area_um2 of `signoff run signoff/sardriverbuffer_macro.toml` on commit e903353), with
+the core 2 um inside its left and bottom edges (2.1 um at the others: the size is rounded up to 0.5 um). doc/layout.png shows it, from `make layout-png` on the same commit.
+
+- The core uses metal1 to metal4 and no metal5, so the macro's wiring is all metal5 over it. Each port of
+  the core drops a via stack (via3 and via4 from one of its metal3 tracks, or via4 from a metal4 spine)
+  where the stack's metal4 pad clears the core's other metal4, and a metal5 wire runs from there to the
+  cell's edge. The script reads the core's size and ports from its labels and the ports' metal from
+  Magic's LEF of the core, and finds the wires by a breadth-first search on a 0.5 um grid, so a change
+  of the core moves the stacks and the pins rather than breaking the script.
+- INN is tied to OUT by a 1.6 um metal5 wire between two via stacks 2.8 um apart, one on INN's metal3
+  track and one on OUT's metal4 spine.
+- VDD and VSS are 3.0 um metal5 straps, each a few um from a via stack at the end of one of the core's
+  supply tracks to the left edge. SkyWater gives no current density rule for sky130; by the estimated
+  rule of thumb in open_pdks' sky130 layer table (2.3 mA/um on metal5, 1.5 mA/um on metal3 and metal4),
+  3.0 um of metal5 carries 6.9 mA, above the few mA at wake, and the core's 0.5 um metal3 tracks that
+  the stacks land on carry 0.75 mA each, 2.5 times the 0.3 mA active.
+- A metal5 blockage covers the whole cell: the LEF obstructs metal5 everywhere but at the pins, and the
+  GDS carries the kit's metal5 fill drop (117/4), so no metal5 fill lands over the core.
+
+Pins, every one on met5 at the cell's edge; rectangles in um from the cell's lower left corner, as the LEF
+gives them:
+
+| pin | side | LEF rectangle (x1 y1 x2 y2) | direction, use |
+|---|---|---|---|
+| VDD | left | 0.000 89.000 3.000 92.000 | inout, power |
+| VSS | left | 0.000 1.000 3.000 4.000 | inout, ground |
+| IN | bottom | 104.200 0.000 105.800 4.710 | input, analog |
+| OUT | left | 0.000 122.200 3.170 123.800 | output, analog |
+| PD | left | 0.000 19.700 2.310 21.300 | input, signal |
+| IBIAS | left | 0.000 23.200 13.300 24.800 | input, analog |
+
+The LEF abstract (Magic's `lef write -hide`: the pins, and obstructions over the rest on every layer) is
+build/layout/sardriverbuffer.lef. `make layout` writes it with the macro's .mag and .gds; like them it is
+built, not committed.
+
+signoff/sardriverbuffer_macro.toml (kind analog, tt, ss_cold and ff_hot) lists sardriverbuffer alone, with
+the wrapper and the core's netlist together as its LVS schematic. On commit e903353 it gives SIGNOFF PASS
+in about 1.5 minutes (`signoff run signoff/sardriverbuffer_macro.toml -j 2`):
+
+| check | result |
+|---|---|
+| drc | no violation |
+| lvs | 55 devices and 6 ports match |
+| pex | 2,073 fF of wiring (the core alone: 2,070 fF) |
+| lef | size 214 x 132.5 um, six pins, no metal outside a pin or an obstruction |
+| settle at tt, extracted macro (at most 250 ns) | 63.6 ns; the same deck on the extracted core at tt (`signoff sim signoff/sardriverbuffer.toml step --corner tt`, same commit): 63.5 ns |
+| planted fault: INN left open (tests/faults/macro_inn_open.patch) | caught by lvs |
+
+The settle row runs on signoff's own extraction of the macro, one instance a finger, which takes 78 s at
+tt. The models configurations keep listing sardrv_core alone, since a listed parent hides its child's
+layout; the core's extracted netlist that they simulate is the same with the macro's script in
+`make layout` (the lines of build/extracted/sardrv_core.spice compared, sorted, with those of commit
+f95d759's build).
 
 ## Results
 
@@ -135,7 +193,8 @@ SIGNOFF PASS on commit 1813b5e):
 | Acquisition error | at most 0.9 mV | 0.19 mV (sf_cold) | 0.19 mV (sf_cold) | met |
 
 signoff/sardrv_core.toml runs DRC, LVS and extraction on the drawn core at tt, ss_cold and ff_hot, with
-one row on the core alone (its loop's UGB): SIGNOFF PASS on commits ccd4fcc and 1813b5e, with the planted layout
+one row on the core alone (its loop's UGB): SIGNOFF PASS on commits ccd4fcc and 1813b5e, and on e903353
+with the macro's script in `make layout`, with the planted layout
 fault (Mz and Mzr drawn in one p-well) caught by LVS. The planted circuit fault (Mzr's body on VSS, in the
 schematic and the layout) is caught by the rz_gm6 row of signoff/sardriverbuffer.toml.
 
@@ -168,7 +227,8 @@ plan's review foresaw (R2), and Rz moves to the larger, safe side (Rz gm6 1.69 a
 | IBIAS | 10 uA in | reference current from the MCU | no path to VSS: the pin rises to its source's compliance |
 
 The drawn core, sardrv_core, has the ports VDD VSS INP INN OUT PD IBIAS; the macro sardriverbuffer
-(cells/sardriverbuffer.spice) ties INN to OUT.
+(cells/sardriverbuffer.spice) ties INN to OUT, in metal5 in its drawn cell. Where each pin sits on the
+macro's edge is under "The drawn macro".
 
 ## Wake-up
 
@@ -337,9 +397,9 @@ Other targets:
 
 | target | what it does | writes |
 |---|---|---|
-| `make layout` | draws the core in Magic (layout/sardrv_core.tcl) | build/layout/sardrv_core.mag and .gds |
+| `make layout` | draws the core in Magic (layout/sardrv_core.tcl), then the macro round it (layout/sardriverbuffer.tcl) | build/layout/sardrv_core.mag and .gds; sardriverbuffer.mag, .gds and .lef (the macro's LEF abstract); sardrv_core.lef (the core's, which the macro's script reads) |
 | `make extract` | Magic's extraction, fingers merged (layout/merge_fingers.py) | build/extracted/sardrv_core.spice |
-| `make layout-png` | the layout picture from the GDS (KLayout's Python module) | doc/layout.png |
+| `make layout-png` | the layout picture from the macro's GDS (KLayout's Python module) | doc/layout.png |
 | `make op-table` | the op bench on the schematic at ss_cold and ff_hot | doc/operating-points.md |
 | `make model` | compiles the Verilog-A model with OpenVAF | build/model/sardriverbuffer.osdi |
 | `make model-cards` | the model bench at every corner on the extracted core | model/cards/CORNER.spice |
@@ -361,6 +421,7 @@ The macro holds no logic and has no clock pin, so there is no OpenROAD flow, no 
     cells/sardrv_core.spice    sardrv_core, the five leaves composed (the LVS schematic, no wire loads)
     cells/sardriverbuffer.spice  the macro: sardrv_core with INN tied to OUT
     layout/sardrv_core.tcl     the whole core in Magic, from the kit's generators, with straight wires
+    layout/sardriverbuffer.tcl  the macro round the core: INN tied to OUT, supply straps, pins on metal5, LEF
     layout/extract.tcl         Magic's extraction for simulation (flat, capacitance only, fingers merged)
     layout/merge_fingers.py    writes each merged device as one multi-finger instance
     layout/png.py              doc/layout.png from the GDS
@@ -378,7 +439,9 @@ The macro holds no logic and has no clock pin, so there is no OpenROAD flow, no 
     records/psrr.py            PSRR spectra of the model and the core (command bench psrr_spectra)
     records/report.py          writes doc/sar-record.md and doc/psrr-spectra.md from those runs
     tests/                     pytest cases for meas/, the broken input files, and the planted faults
-    signoff/                   the locked limits, the three configurations, and the pending list
+    signoff/                   the locked limits, the four configurations, and the pending list
+    signoff/sardriverbuffer_macro.toml  the drawn macro: drc, lvs, pex, lef, settling at tt, its fault
+    tests/faults/macro_inn_open.patch   planted fault: the macro leaves INN open
     doc/design_review.rst      every review finding, its fix and the test or run that covers it
     doc/failures.md            design failures met, with cause and fix
     doc/operating-points.md    every transistor's bias and region (generated by make op-table)
@@ -387,7 +450,7 @@ The macro holds no logic and has no clock pin, so there is no OpenROAD flow, no 
     doc/model.md               the model's equations, extraction, parameters, comparison and attempts
     doc/sar-record.md          the long SAR record on the model (generated by make sar-record)
     doc/psrr-spectra.md        PSRR spectra, model beside core (generated by make psrr-spectra)
-    doc/layout.png             the drawn core, and a close view of the input pair
+    doc/layout.png             the drawn macro round the core, and a close view of the input pair
     doc/datasheet.md           pins, conditions, electrical characteristics, sizing relations, curves
     doc/datasheet_tables.py    writes the datasheet's generated tables from a signoff run (make datasheet)
     doc/plots.py               writes doc/loop_gain.png, step.png, psrr.png and wake.png (make plots)
@@ -419,8 +482,8 @@ Step, wake, supply and ripple_hold place the ripple edges for ripple_hz = 100 kH
 
 ## Open items
 
-signoff/pending is empty: every row, cell and fault of the specification is built, and the three
-configurations reach SIGNOFF PASS (runs named under Results). Known and left as they are:
+signoff/pending is empty: every row, cell and fault of the specification is built, and the four
+configurations reach SIGNOFF PASS (runs named under Results and "The drawn macro"). Known and left as they are:
 
 - No row judges the systematic offset: 1.23 mV at tt and 2.80 mV at ff_hot (extracted, the offset
   bench without mismatch, doc/datasheet.md); systematic plus 3 sigma is 5.76 mV at tt, where the

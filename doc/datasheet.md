@@ -237,11 +237,14 @@ the bias kick and the servo's start.
 
 ### Layout
 
-![The drawn core and a close view of the input pair](layout.png)
+![The drawn macro round the core, and a close view of the input pair](layout.png)
 
 The core is drawn whole in Magic from the kit's device generators (layout/sardrv_core.tcl): four device
-rows with routing channels, the input pair in common centroid, and Cc beside Mz. The picture is written
-from the GDS by `make layout-png`. The cell measures 213.29 x 130.79 um.
+rows with routing channels, the input pair in common centroid, and Cc beside Mz. The core cell measures
+213.29 x 130.79 um. The macro (layout/sardriverbuffer.tcl) places it 2 um inside a 214.0 x 132.5 um cell
+and joins it to six pins on metal5 at the cell's edge, INN tied to OUT in metal5; the README's "The drawn
+macro" gives the pins' places and the macro's LEF. The picture is written from the macro's GDS by
+`make layout-png` (commit e903353).
 
 ## Blind window
 

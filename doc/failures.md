@@ -424,3 +424,22 @@ on a clean checkout. Cause: the rules redirected records/report.py's output into
 the shell emptied the page, a tracked file, before the report asked git whether the tree was clean.
 Fix: the page is written under build/records/ and moved into doc/ afterwards. The pages of commit
 90b9f7e were written the same way by hand from that commit's runs.
+
+## The macro's via stacks at the core's port labels would not survive the core's next change
+
+The first plan for the macro put a via4 stack on each port label of the core (the labels sit at the tops
+of the ports' metal4 spines) and ran metal5 from there. With the OUT-to-IN hold gate taken out of a copy
+of the core (layout/sardrv_core.tcl with MT1, MT2, MZ1 and MZ2 removed and one device added, not kept),
+INP's and INN's labels landed 2 um apart on one column: two metal5 pads, 1.6 um wide at 1.6 um spacing,
+do not fit there. Cause: a label marks one point of a port,
+not where the port has room. Fix: the macro's script reads each port's metal3 and metal4 from Magic's
+LEF of the core, tries a stack every 0.25 um along every track and spine of the port where its metal4 pad
+clears the core's other metal4, and searches for the metal5 wire from all of them at once.
+
+## Two via stacks of one wire crowded each other
+
+On the same modified copy, Magic's rules in signoff's DRC found metal4 at 0.25 um and via4 at 0.25 um
+between INN's stack and OUT's stack at the two ends of their 1.4 um tie. Cause: the search checked each
+candidate stack against the stacks already drawn, but the two ends of one wire were chosen together.
+Fix: a wire whose two stacks come closer than via4's spacing (0.42 um between pads) is searched again
+without that end; DRC passed on both modified copies.
