@@ -81,3 +81,26 @@ C {devices/lab_pin.sym} 220 470 0 0 {name=l11 sig_type=std_logic lab=PDX}
 N 280 470 380 470 {lab=VSS}
 C {devices/lab_pin.sym} 380 470 0 1 {name=l12 sig_type=std_logic lab=VSS}
 T {OUT to VSS in PD, never to IN (W2, W3); VSS, not VDD: the SAR's gate then holds Cs with its NMOS at Vgs = 0 (about 2 nA at ff_hot), where at VDD its low-threshold PMOS leaks 1.2 uA; 1/0.5 sinks M6's last current while V1 rises; L = 0.5 for leakage while awake} 450 462 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 630 0 0 {name=MZC
+W=8
+L=0.15
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 280 600 280 580 {lab=VZ}
+C {devices/lab_pin.sym} 280 580 0 1 {name=l13 sig_type=std_logic lab=VZ}
+N 280 660 280 680 {lab=V1}
+C {devices/lab_pin.sym} 280 680 0 1 {name=l14 sig_type=std_logic lab=V1}
+N 240 630 220 630 {lab=VZ}
+C {devices/lab_pin.sym} 220 630 0 0 {name=l15 sig_type=std_logic lab=VZ}
+N 280 630 380 630 {lab=VSS}
+C {devices/lab_pin.sym} 380 630 0 1 {name=l16 sig_type=std_logic lab=VSS}
+T {VZ to V1 when VZ rises a threshold above it: at wake OUT rises from VSS faster than Mz (weak inversion, about 100 uA at most) carries Cc's current, and VZ would follow OUT 1.1 to 1.4 V above VDD (MS9's drain junction forward-biased); off while awake (|VZ - V1| is tens of mV), so Rz is Mz alone; lvt 8/0.15 keeps VZ within 0.15 V of VDD at ff_hot, where the body effect at V1 = 1.4 V is largest} 450 622 0 0 0.25 0.25 {}

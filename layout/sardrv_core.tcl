@@ -42,6 +42,7 @@ set devices {
     MS8    p     0.42  4     1    "V1 to VDD in PD, weak"
     MS9    p     0.42  0.5   1    "VZ to VDD in PD; 0.42/0.5 charges Cc within 2 us at ss_cold"
     MO     n     1     0.5   1    "OUT to VSS in PD, never to IN; L = 0.5 for leakage while awake"
+    MZC    nlvt  4     0.15  2    "VZ to V1 when VZ rises a threshold above it (wake), so VZ stays within 0.15 V of VDD"
     DUM    n     0.5   1     2    "pair dummies, M1's fingers with every terminal on VSS"
 }
 # Cc: cap_mim_m3_1, 36 x 36 um, top plate VZ, bottom plate OUT
@@ -77,6 +78,7 @@ set rows {
         {MS10 MS10 {H VSS} PDX VSS}
         {MS11 MS11 {HD VSS} PDX VSS}
         {MO MO {OUT VSS} PDX VSS}
+        {MZC MZC {VZ V1} VZ VSS}
     }
     {
         {DUML DUM {VSS} VSS VSS gap 0.3}
