@@ -213,17 +213,44 @@ no row were read from the same run's bench logs.
      - Second review: on wake OUT falls to 43 mV at 80 ns (tt): V1 and VZ, held at VDD, fall 0.8
        V and Cc carries that onto OUT.
      - Minor
-     - The output hold gate MT1/MT2 (now 8/0.5 and 16/0.35) stays closed until HX falls, 85 to
-       145 ns after PD falls, from a delay (MD1 to MD7) that NB discharges, and MZ1/MZ2 tie VZ to
-       V1 meanwhile, so that Cc's charge moves while OUT is held at IN; a source-follower kick
-       (MK1 to MK4) brings NB up in 11 to 30 ns; CH is 26 x 26 um so that the servo's start moves
-       OUT by at most 0.56 mV. OUT's largest excursion after PD falls is 0.20 to 0.22 V at tt,
-       0.20 to 0.24 V at ss_cold, 0.19 to 0.21 V at ss_hot, 0.24 to 0.27 V at ff_hot, and the
-       wake-up 0.117, 0.155, 0.142 and 0.098 us [E]. Before (extracted, signoff run on commit
-       6dd4c93): 0.97 to 1.01, 1.01 to 1.23, 0.87 and 0.77 V; 0.279, 0.313, 0.290 and 0.225 us.
-       OUT is held only as well as IN's source holds IN (the bench's 1 kohm): a hold gate twice
-       as wide moved the excursion by 15 % and made the wake-up 15 ns longer.
+     - First answered by an output hold (MT1/MT2 tying OUT to IN until 85 to 145 ns after PD fell,
+       MZ1/MZ2 tying VZ to V1 meanwhile, and an NB kick), which moved OUT by 0.19 to 0.27 V and woke
+       in 0.098 to 0.155 us [E on ccd4fcc]; W2 and W3 showed that the hold fed the wake from IN, and it is
+       gone. OUT now starts from VSS, so its excursion after PD falls is IN itself (1.0 to 1.3 V), and
+       the wake-up is 0.216 to 0.225 us [F]. A SAR gate closed early sees OUT rising from VSS; the
+       acquire rows, whose gate closes 1 us after PD falls, are met [F]. Before (extracted, signoff run
+       on commit 6dd4c93): 0.97 to 1.01, 1.01 to 1.23, 0.87 and 0.77 V; 0.279, 0.313, 0.290 and 0.225 us.
      - wake bench (out_excursion_v) and row wake at every corner
+   * - W2
+     - Third review: the hold gate ties OUT to IN until 85 to 145 ns after PD falls, so M7's sink and
+       Cc's charge are fed from IN: 116 to 149 uA and 5.4 to 8.9 pC (1 kohm source); with 10 kohm and
+       100 pF at IN, IN droops 45 to 61 mV and the wake-up takes 1.83 to 1.86 us.
+     - Serious
+     - The hold, its delay and the NB kick are gone. In power-down OUT is pulled to VSS by MO (nfet
+       1/0.5), V1 and VZ to VDD, and nothing in the macro but M2's gate connects to IN; when PD falls
+       every switch opens at once and the loop slews OUT up from VSS. MZC, an lvt NMOS diode from VZ
+       to V1, carries Cc's current past Mz while OUT rises, so VZ stays within 0.14 V of VDD. VSS and
+       not VDD, because at VDD the SAR gate's lvt PMOS leaked Cs by 381 mV in 500 ns at ff_hot; a
+       level inside the range would draw current in power-down or float (doc/failures.md has the
+       attempts). On the source bench IN moves 0.57 to 0.59 mV (0.059 to 0.061 pC, at most 5.2 uA) over
+       PD's fall and the 2 us after it, and the wake-up on that source is 0.221 to 0.232 us [F]; 1 kohm
+       wake-up 0.216 to 0.225 us [F]. Before, the same bench on the extracted core of f95d759: IN fell
+       50 to 86 mV (5.3 to 9.2 pC, up to 234 uA) and OUT still followed IN's recovery 2.2 us after PD
+       fell.
+     - source bench: rows source_in_fall and source_wake at every corner; row wake; row nodes_floating;
+       the crossings once outside CI (source, wake, pdfloat)
+   * - W3
+     - Third review: at PD's rise NB is cut within about 20 ns while M6 still conducts, then MS9 pulls
+       VZ to VDD over 1 to 2 us, and M6's current and Cc's charge leave through OUT and the hold gate
+       into IN: +45 mV at tt (+61 mV at ff_hot, +30 mV at ss_cold and +1.1 mV still after 1 us),
+       4.3 to 5.0 pC.
+     - Serious
+     - The same change: M6's last current and Cc's charge go to VSS through MO. Keeping the hold for
+       power-down only and opening it at PD's fall fixed W2 but left 19 to 33 mV at PD's rise, because
+       V1 must reach VDD to turn M6 off and VZ must follow it (Mz's body is V1), so Cc's charge changes by
+       about 2.2 pC at every PD entry. Now IN moves 0.32 to 0.42 mV (0.052 to 0.053 pC) over PD's rise
+       and the 2 us after it [F]. Before (the same bench, f95d759): 25 to 51 mV, 4.4 to 7.8 pC.
+     - source bench: row source_in_rise at every corner; acquire rows (Cs read across each PD rise)
    * - T1
      - Second review's note: the ss_hot samples of the acquire bench read 0.04 to 0.22 mV below
        their reference after a level change (schematic, commit 7265cc5): a slow component?

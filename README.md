@@ -31,8 +31,8 @@ gain, step, PSRR, wake-up, output noise and the layout).
                           │        │ replica M6R/M7RA/M7RB, servo   │
                           │        │ MSA/MSB, MLA/MLB, CH → GZ, Mzr │
                           │        └────────────────────────────────┘
-                          └── sardrv_clamp: in PD, V1 and VZ to VDD (slowly), OUT to IN until
-                              85 to 145 ns after wake, VZ to V1 meanwhile; NB kick at wake
+                          └── sardrv_clamp: in PD, V1 and VZ to VDD, OUT to VSS (never to IN);
+                              MZC keeps VZ within a threshold of V1 as OUT rises at wake
 ```
 
 The drawn core (doc/layout.png, inside the drawn macro; written from the GDS by layout/png.py) has four device rows with a
@@ -41,14 +41,13 @@ and Cc beside Mz:
 
 | row (bottom to top) | devices |
 |---|---|
-| 1, NMOS | PD buffer (MI1, MI3), PD switches, NB diode MB and MBN, tail M5, sink M7, replica sink M7RA/M7RB, servo mirror MLA/MLB in halves (A B B A), H and HD switches, the hold gate's n side MT1, MZ1, the hold delay MD2, MD3, MD4, MD6, the NB kick MK1, MK4 |
+| 1, NMOS | PD buffer (MI1, MI3), PD switches, NB diode MB and MBN, tail M5, sink M7, replica sink M7RA/M7RB, servo mirror MLA/MLB in halves (A B B A), H and HD switches, OUT's pull-down MO, the wake clamp MZC |
 | 2, NMOS | dummies, input pair M1/M2 in halves (A B B A) between the dummies, Mzr and Mz each in its own isolated p-well (deep n-well with its ring on VDD) |
-| 3, PMOS | PD buffer (MI2, MI4), PB diode MBP, Ir source MPR, servo tail MST, PD switches, mirror M3/M4 as one interdigitated device (drains N1, V1, N1, ...), MZ2, the hold delay MD1, MD5, MD7, the NB kick MK2, MK3 |
-| 4, PMOS | M6 in two halves with the replica M6R between them, V1 and VZ pull-ups, the hold gate's p side MT2, servo pair MSA/MSB in halves (A B B A), CH (26 x 26 um MIM) |
+| 3, PMOS | PD buffer (MI2, MI4), PB diode MBP, Ir source MPR, servo tail MST, PD switches, mirror M3/M4 as one interdigitated device (drains N1, V1, N1, ...) |
+| 4, PMOS | M6 in two halves with the replica M6R between them, V1 and VZ pull-ups, servo pair MSA/MSB in halves (A B B A), CH (26 x 26 um MIM) |
 | beside rows 2 to 4 | Cc, 36 x 36 um MIM, top plate VZ, bottom plate OUT, above Mz |
 
-Every port and every probed inner net (V1, VZ, V1R, GZ, H, HD, ST, T, N1, NB, PB, PDX, PDXB, PBD, and the
-hold delay's and kick's DL, HX, HXB, BK, BS) is
+Every port and every probed inner net (V1, VZ, V1R, GZ, H, HD, ST, T, N1, NB, PB, PDX, PDXB, PBD) is
 labelled on metal in the top cell. The cell is 213.29 x 130.79 um, 26,946 um^2 (signoff run of
 signoff/sardrv_core.toml on commit ccd4fcc: figure sardrv_core.area_um2).
 
@@ -229,10 +228,10 @@ plan's review foresaw (R2), and Rz moves to the larger, safe side (Rz gm6 1.69 a
 
 | pin | range | function | with PD high |
 |---|---|---|---|
-| VDD | 1.62 to 1.98 V | supply | no branch conducts; 31.6 nA at ff_hot (results above) |
+| VDD | 1.62 to 1.98 V | supply | no branch conducts; 66 nA at ff_hot (results above) |
 | VSS | 0 V | ground and substrate | |
-| IN | 1.0 to 1.3 V | non-inverting input, a MOS gate | tied to OUT by the clamp gate |
-| OUT | follows IN | drives the SAR's gate and Cs | held at IN |
+| IN | 1.0 to 1.3 V | non-inverting input: M2's gate and nothing else, awake or not | draws no DC; over PD's fall it takes at most 0.061 pC and over PD's rise 0.053 pC (0.59 and 0.42 mV on 100 pF behind 10 kohm) |
+| OUT | follows IN | drives the SAR's gate and Cs | held at VSS by MO; slews to IN in about 0.2 us when PD falls |
 | PD | 0 or VDD | high = power down | |
 | IBIAS | 10 uA in | reference current from the MCU | no path to VSS: the pin rises to its source's compliance |
 
@@ -242,48 +241,47 @@ macro's edge is under "The drawn macro".
 
 ## Wake-up
 
-When PD falls, the bias, the first stage and the servo start from their power-down levels, and Cc's
-inner plate has to come down from VDD to V1, about 0.75 V. Three parts of sardrv_clamp and the servo's
-CH shape the wake-up.
+In power-down OUT sits at VSS, V1 and VZ at VDD, and the bias, the first stage and the servo are off.
+When PD falls, every switch of sardrv_clamp opens at once. NB comes up on IBIAS alone. With M1's gate
+(OUT) at VSS, M2 takes the whole tail, V1 falls, M6 turns on, and the loop slews OUT up to IN, so OUT's
+excursion after PD falls is IN itself (1.0 to 1.3 V). Cc's inner plate comes down from VDD to V1 on
+the way.
 
-- The output hold gate (MT1/MT2) stays closed until HX falls, 85 to 145 ns after PD (ff_hot to
-  ss_cold), and MZ1/MZ2 tie VZ to V1 until then. Cc's charge moves while OUT is held at IN, and the loop
-  reaches its operating point before it has to hold OUT alone. HX comes from DL, which MD1 pulls to VDD
-  as soon as PD rises and MD2 discharges with 1.25 uA from NB after PD falls, so the delay starts with
-  the bias, and the gate closes within a few ns of PD rising.
-- A kick (MK1 to MK4) charges NB's 3 pF of mirror gates through a source follower until NB is within a
-  few mV of its level: NB reaches 90 % in 11 to 30 ns instead of about 110 ns on IBIAS alone. MK2 pulls
-  BK up only while the hold gate is closed, so nothing conducts once awake, and MK3 cuts the kick in PD.
-- The servo starts with V1R about 50 mV high and pulls it down as H rises, and Mz's gate charge then
-  moves OUT. CH at 26 x 26 um slows that move to at most 0.56 mV (2.4 mV with 13 x 13 um at ss_cold).
+Mz, in weak inversion, carries at most about 100 uA, less than Cc's current while OUT rises from VSS.
+MZC, a low-threshold NMOS diode from VZ to V1, takes the rest once VZ is a threshold above V1. Without
+it VZ followed OUT up to 1.4 V above VDD and forward-biased MS9's drain junction (doc/failures.md); with
+it VZ stays within 0.14 V of VDD and OUT overshoots IN by at most 55 mV (the wake deck with VZ probed,
+schematic, a one-off run not kept). While awake MZC carries nothing, because VZ - V1 is tens of mV, so
+Rz is Mz alone.
 
-The delays, NB's rise times and the servo's moves in this list come from exploratory runs of the wake
-bench on the extracted core while these parts were sized (`signoff sim`, commits 0b79a94 to 03429ad),
-which were not kept; the table below is from the named runs.
+The servo starts from H at VSS, with V1R above its level, and pulls V1R down as H rises. CH, 26 x 26 um, slows the
+move that Mz's gate charge then makes on OUT, and the servo trims Rz for some hundreds of ns after PD
+falls. No row judges that directly; the acquire rows, whose first sample follows each wake, are met.
 
-The hold works through IN's source: OUT is held only as well as IN is. With the bench's 1 kohm source,
-Cc's charge and M7's current still move OUT by 0.19 to 0.27 V. Two trades set the sizes. A hold gate
-twice as wide moved OUT by 0.17 to 0.18 V at tt and 0.17 to 0.19 V at ss_cold, against 0.20 to 0.22 V
-and 0.20 to 0.24 V, but made the wake-up 15 ns longer, because the loop sees the gate and IN's source as
-its load until the gate opens (wake deck on the extracted core of commit 03429ad with the gate's widths
-doubled, run with the sign-off's ngspice start-up file). A kick four times stronger (MK4 at 2/0.5, commit
-c7dfc27) woke in 0.072 to 0.137 us but let NB overshoot by up to 58 mV at ff_hot, and M7 then pulled
-OUT by up to 0.45 V.
+Nothing but M2's gate touches IN. The source bench drives IN through 10 kohm with 100 pF to VSS, an MCU
+pin's anti-alias filter, with its source steady: IN moves at most 0.59 mV from its source over PD's fall
+and the 2 us after it, and 0.42 mV over PD's rise. That is 0.05 to 0.06 pC, the charge of M2's channel
+and of its overlap with V1 and the tail node. Before, the hold gate tied OUT to IN in power-down and for
+85 to 145 ns after PD fell, and IN's source carried M7's current and Cc's charge (W2 and W3 in
+doc/design_review.rst).
 
-With the larger CH the servo itself settles more slowly: it trims Rz for about 500 ns after PD falls
-(an exploratory wake run on the extracted core, not kept). No row judges that directly; the acquire
-rows, whose first sample follows each wake, are met.
+| corner | wake_us, 1 kohm | wake_us on the filter | IN after PD falls (mV, pC) | IN after PD rises (mV, pC) | before: IN after the fall, after the rise (mV), wake on the filter (us) |
+|---|---|---|---|---|---|
+| tt | 0.216 | 0.225 | 0.58, 0.060 | 0.39, 0.052 | 63 to 69, 29, 2.23 |
+| ss_cold | 0.225 | 0.232 | 0.59, 0.061 | 0.32, 0.052 | 50 to 86, 25, 2.26 |
+| ss_hot | 0.221 | 0.227 | 0.59, 0.061 | 0.36, 0.053 | 51 to 68, 49 to 51, 2.23 |
+| ff_hot | 0.218 | 0.221 | 0.58, 0.059 | 0.42, 0.052 | 51 to 52, 33 to 34, 2.20 |
 
-| corner | wake_us before | wake_us now | out_excursion_v before | out_excursion_v now |
-|---|---|---|---|---|
-| tt | 0.279 | 0.117 | 0.97 to 1.01 | 0.20 to 0.22 |
-| ss_cold | 0.313 | 0.155 | 1.01 to 1.23 | 0.20 to 0.24 |
-| ss_hot | 0.290 | 0.142 | 0.87 | 0.19 to 0.21 |
-| ff_hot | 0.225 | 0.098 | 0.77 | 0.24 to 0.27 |
+The new columns are from the signoff run named under Results, on the extracted core; each is the worst
+of the three input levels (1.0, 1.15 and 1.3 V). "Before" is the same source bench on the extracted core
+of commit f95d759 (`signoff sim`, not a signoff run); its wake figure is the last exit from 0.9 mV within
+the bench's 2.4 us window, while OUT still followed IN's recovery. At the crossings of
+signoff/sardriverbuffer_crossings.toml the same three benches (source, wake, pdfloat), run once outside
+CI through `signoff sim` on commit dbefe74, read IN within 0.60 mV over either edge, wake-ups of 0.21 to
+0.28 us and no floating node.
 
-Both columns are from the wake bench on the extracted core: "before" from `signoff sim` on commit
-6dd4c93, "now" from the signoff run on commit ccd4fcc named under Results. The range is over the two
-falling edges of PD (IN = 1.0 and 1.3 V).
+The wake-up is longer than with the hold (0.098 to 0.155 us before) because OUT now slews from VSS and
+NB rises on IBIAS alone; the acquire bench closes the SAR's gate 1 us after PD falls.
 
 ## Power-down
 
@@ -300,21 +298,32 @@ and at VDD, no node ends more than 10 mV apart after 2 us.
 | N1 (mirror) | MS4 | VDD |
 | T (tail) | MS5, weak (0.42/4) | VDD |
 | V1 | MS8, weak (0.42/4) | VDD |
-| VZ | MS9, weak (0.42/2), and MZ1/MZ2 to V1 | VDD |
+| VZ | MS9 (0.42/0.5), and Mz to V1 | VDD |
 | GZ | MS6 | VDD |
 | V1R | MS7 | VDD |
 | H, HD (servo) | MS10, MS11 | VSS |
 | ST (servo tail) | MS12 | VDD |
-| OUT | MT1/MT2, the hold gate, until HX falls after wake | IN |
-| DL (hold delay) | MD1 | VDD |
-| HXB, HX | the inverters MD4 to MD7 | VSS, VDD |
-| BK, BS (NB kick) | MK2, and MK4 to NB | VDD, VSS |
+| OUT | MO (nfet_01v8 1/0.5) | VSS |
 
-The V1, VZ and tail pull-ups are weak on purpose: V1 rises over about a microsecond, so Cc does not kick
-OUT on PD entry (the acquire bench reads Cs 2 ns before and 500 ns after each PD rise: at most 1.2 uV,
-extracted, in the signoff run on commit ccd4fcc). MS9 is shorter than the other two so that Cc, 2.6 pF,
-still reaches VDD within 2 us at ss_cold. PB is held low rather than high so that at wake it rises to
-its level within about 10 ns, and ST is held high so that at wake it only falls (see doc/failures.md).
+OUT goes to VSS rather than VDD because of the SAR's gate. The SAR samples, opens its gate and converts
+while the buffer sleeps, and the gate's low-threshold devices sit next to Cs: with OUT at VDD its PMOS
+(at Vsg = 0) leaked 1.2 uA into Cs at ff_hot, while at VSS its NMOS leaks about 2 nA. Once OUT is down
+Cs therefore falls about 1.1 mV/us at ff_hot through the fixture's gate; the acquire bench reads Cs
+2 ns before and 500 ns after each PD rise, 0.26 mV at ff_hot and at most 0.011 mV at the other corners.
+M6's off current now flows to VSS through MO, so the power-down current at ff_hot is 66 nA (31.6 nA
+with OUT held at IN).
+
+V1's pull-up is weak on purpose: V1, and VZ with it through Mz, rise over about a microsecond, so that Cc
+never lifts OUT while MO takes it down. MS9 is stronger than before (0.42/0.5) so that Cc, now charged
+across the whole supply, still reaches VDD within 2 us at ss_cold. PB is held low rather than high so
+that at wake it rises to its level within about 10 ns, and ST is held high so that at wake it only falls
+(see doc/failures.md).
+
+The clamp's devices are driven by PDX and PDXB alone, so with PD low they are off whether or not IBIAS
+flows. With IBIAS absent and PD low, NB stays at VSS and no branch conducts (VDD draws 0.02 to 2.7 nA);
+OUT is then held by nothing but leakage and drifts (after 20 us at IN = 1.15 V: 1.19 V at tt, 1.15 V at
+ss_cold, 1.96 V at ff_hot), and IN still sees only M2's gate. These figures are from a one-off run on the
+schematic (IBIAS left open, PD low from the start), not kept.
 
 ## The nulling resistor
 
@@ -348,7 +357,8 @@ were not kept; the "after" figures are from the runs named under Results.
 | M6 about 60 um at Vov 0.1 V, I6 165 uA | 384/0.18 at 120 uA, weak inversion | Vsg6 below 1.0 V at ss_cold for the V1 window at IN = 1.3 V |
 | tail 60 uA, pair W L 30 um^2 | tail 130 uA, pair 24/1 in 0.5 um fingers | a lower tail node at IN = 1.3 V on 1.62 V: M1's margin at the sf_cold crossing was -9 mV |
 | lvt mirror, W L 20 um^2 at Vov 0.2 V | standard pfet_01v8 368/0.22 | Vsg3 tracks Vsg6 over process and temperature, so M1 and M2 see equal Vds: PSRR 46 dB at ss_cold |
-| PD switches at minimum size | V1, VZ, tail pull-ups weak; PD buffer at L = 0.5 | no kick on PD entry; the 0.15 um inverter leaked 97 nA at ff_hot |
+| PD switches at minimum size | V1 and tail pull-ups weak; PD buffer at L = 0.5 | V1 and VZ rise slowly on PD entry, so Cc does not lift OUT; the 0.15 um inverter leaked 97 nA at ff_hot |
+| OUT held in PD from a level inside the macro, or a rail with the wake paying for the slew | VSS, through MO; MZC, a diode from VZ to V1, for the wake from VSS | a level inside the range draws current in PD or floats; at VDD the SAR gate's low-threshold PMOS leaked Cs (381 mV in 500 ns at ff_hot), at VSS its NMOS leaks about 2 nA |
 | the plan's floorplan, blocks in one row | four device rows with channels; Cc beside Mz | one cell for the whole core, matched pieces kept in one row each |
 
 ## What the macro does not have
@@ -428,7 +438,7 @@ The macro holds no logic and has no clock pin, so there is no OpenROAD flow, no 
     cells/sardrv_pair.sch      NMOS pair, PMOS mirror, tail, PD switches
     cells/sardrv_stage2.sch    M6 (common-source PMOS) and M7 (sink)
     cells/sardrv_comp.sch      Cc, Mz, Mzr, the replica M6R/M7RA/M7RB, its servo and CH, PD switches
-    cells/sardrv_clamp.sch     V1 and VZ pull-ups and the OUT-to-IN gate for PD
+    cells/sardrv_clamp.sch     V1 and VZ pull-ups and OUT's pull-down for PD, and MZC for the wake-up
     cells/sardrv_core.spice    sardrv_core, the five leaves composed (the LVS schematic, no wire loads)
     cells/sardriverbuffer.spice  the macro: sardrv_core with INN tied to OUT
     layout/sardrv_core.tcl     the whole core in Magic, from the kit's generators, with straight wires
@@ -477,6 +487,7 @@ edited as schematics since, and no script regenerates them.
 | offset | vos_mv | OUT - IN at 1.15 V, one value a mismatch sample |
 | wake | wake_us, v1r_over_vdd_v, st_min_v, out_excursion_v, err_after_entry_mv | PD falls after 2.5 and 3 us of sleep, IN at 1.0 and 1.3 V, switch open |
 | supply | iq_ua, ipd_na | pin currents averaged over whole ripple periods, active and in PD |
+| source | in_fall_dev_mv, in_rise_dev_mv, in_fall_charge_pc, in_rise_charge_pc, in_fall_peak_ua, in_rise_peak_ua, wake_us | IN through 10 kohm with 100 pF to VSS (an MCU pin's filter), its source steady at 1.0, 1.15 and 1.3 V, one run a level; PD falls after 2.5 us of sleep and rises after 5 us awake, with no ripple edge from 2.5 to 4.9 us nor from 7.5 to 9.5 us; IN's largest deviation from its source, the largest charge into the pin counted from the edge, and the pin's peak current, over each edge and the 2 us after it (2.4 us for the fall); the wake-up on that source, by meas.settle as the wake bench's |
 | acquire | err_mv, err_track_mv, err_pd_mv | power-up ramp, then three levels, each a long-track reference and six duty-cycled acquisitions; three track windows hold a ripple edge 200, 100 and 50 ns before the gate opens; Cs is also read across each PD rise |
 | comp | rz_gm6, rz_ohm, gm6_ms, window margins, servo_offset_mv | Rz from a DC test current through Mz, gm6 from a schematic copy of stage 2 at the macro's own V1, OUT and NB; in a mismatch sample the copy's M6 draws its own mismatch, so the sample's gm6 is the copy's at the macro's bias, not the macro's M6 itself; the part of the Rz gm6 spread that this adds was not measured |
 | pdfloat | nodes_floating | every internal node after 2 us of PD from two starts |
@@ -491,7 +502,7 @@ edited as schematics since, and no script regenerates them.
 | transfer | line_dev_mv, gain_error_pct, vos_1000_mv, vos_1150_mv, vos_1300_mv | DC sweep of IN from 1.0 to 1.3 V in 31 points, switch closed, PD low, VDD at its corner less half the ripple; meas.transfer fits OUT against IN by least squares: the largest deviation from that line, the slope's error and OUT - IN at 1.0, 1.15 and 1.3 V |
 | ripple_hold | track_shift_mv, held_shift_mv, pedestal_shift_mv, late_drift_mv, recover_100uv_ns, recover_10uv_ns (no row) | awake, IN held at each level, one rising and one falling ripple edge tracked for 2.5 us and then sampled: the buffer's supply shift at Cs and the gate's pedestal shift, apart (doc/slow-settling.md) |
 
-Step, wake, supply and ripple_hold place the ripple edges for ripple_hz = 100 kHz, the value of every locked corner.
+Step, wake, source, supply and ripple_hold place the ripple edges for ripple_hz = 100 kHz, the value of every locked corner.
 
 ## Open items
 

@@ -26,8 +26,8 @@ The benches and corners are those of the sign-off configuration, signoff/sardriv
 |---|---|---|---|---|
 | VDD | supply | 1.62 to 1.98 V | supply of every branch | no branch conducts |
 | VSS | supply | 0 V | ground and substrate | |
-| IN | analog input | 1.0 to 1.3 V | non-inverting input (a MOS gate) | tied to OUT through the hold gate |
-| OUT | analog output | follows IN | drives the SAR's transmission gate and Cs | held at IN through the hold gate |
+| IN | analog input | 1.0 to 1.3 V | non-inverting input: M2's gate and nothing else | no DC; over PD's fall at most 0.061 pC, over PD's rise at most 0.053 pC |
+| OUT | analog output | follows IN | drives the SAR's transmission gate and Cs | held at VSS by MO (nfet 1/0.5) |
 | PD | digital input | 0 or VDD | high: power down; low: active | |
 | IBIAS | current input | 10 uA into the pin | bias reference, sunk by an NMOS diode | no path to VSS: the pin rises to its source's compliance |
 
@@ -38,8 +38,15 @@ relations below). Every current in the macro is a mirror of IBIAS: there is no s
 block and so no start-up circuit.
 
 PD is a CMOS input to an inverter chain, with no logic and no clock behind it. When PD rises, every
-branch is cut and every internal node is held by a switch. OUT is then held at IN through a CMOS gate,
-so IN's source carries OUT's load in power-down and during the first 85 to 145 ns after PD falls.
+branch is cut and every internal node is held by a switch; OUT is pulled to VSS. When PD falls, every
+switch opens at once and OUT slews up from VSS to IN. IN is a MOS gate at every moment: with IN driven
+through 10 kohm with 100 pF to VSS (an MCU pin's anti-alias filter), it moves at most 0.59 mV from its
+source over PD's fall and the 2 us after it, and 0.42 mV over PD's rise (the source bench, every corner
+and input level, in the signoff run named below). OUT sits at VSS rather than VDD because of the SAR's
+gate: there its low-threshold NMOS, at Vgs = 0 next to Cs, leaks about 2 nA at ff_hot, so a sample held
+on Cs falls about 1.1 mV/us at ff_hot once OUT is down (0.26 mV 500 ns after PD rises in the acquire
+bench); with OUT at VDD the gate's PMOS leaked 1.2 uA. With PD low and IBIAS absent no branch conducts,
+the clamp stays off, and OUT is held only by leakage.
 
 ## Operating conditions
 
@@ -284,10 +291,9 @@ decade. The dotted curve is the behavioural model's at tt, IN = 1.15 V, from `ma
 
 PD falls after 2.5 us and 3 us of sleep, with IN at 1.0 V and then 1.3 V and the switch open. The top
 panels show PD and OUT, the middle ones OUT's error with the 0.9 mV band, and the bottom ones the
-replica's gate node V1R and the servo's tail node ST against VDD. OUT moves by about 0.2 V while the
-bias and the loop start, because the hold gate holds OUT only as well as IN's 1 kohm source does. It
-then settles within the band and stays there. The README's "Wake-up" section explains the hold gate,
-the bias kick and the servo's start.
+replica's gate node V1R and the servo's tail node ST against VDD. OUT starts from VSS, where the clamp
+holds it in power-down, and the loop slews it up to IN once the bias has started. It then settles within
+the band and stays there. The README's "Wake-up" section explains the start, MZC and the servo.
 
 ### Output noise
 

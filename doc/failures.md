@@ -443,3 +443,53 @@ between INN's stack and OUT's stack at the two ends of their 1.4 um tie. Cause: 
 candidate stack against the stacks already drawn, but the two ends of one wire were chosen together.
 Fix: a wire whose two stacks come closer than via4's spacing (0.42 um between pads) is searched again
 without that end; DRC passed on both modified copies.
+
+## The output hold fed the wake-up from IN and pushed charge back at PD entry (W2, W3)
+
+The hold gate MT1/MT2 tied OUT to IN in power-down and for 85 to 145 ns after PD fell. On the source
+bench (IN through 10 kohm with 100 pF to VSS, steady; `signoff sim signoff/sardriverbuffer.toml source`
+on the extracted core of commit f95d759 with the bench of commit 5be850a), IN fell 50 to 86 mV after PD
+fell (5.3 to 9.2 pC, up to 234 uA) and rose 25 to 51 mV after PD rose (4.4 to 7.8 pC), and OUT was
+still moving with IN's recovery at the end of the bench's 2.4 us window. Cause: at wake M7 sank, and
+Cc's charge moved, through the hold gate; at PD entry NB was cut first, M6 drove OUT until V1 reached
+VDD, and VZ's rise to VDD pushed Cc's charge through OUT, all into IN's source. Fix: OUT goes to VSS in
+power-down (MO) and nothing else in the macro connects to IN; the entries below are the attempts on the
+way. After the fix, on the same bench (extracted, commit 5be850a with MZC): IN within 0.31 to 0.59 mV of
+its source over both edges, 0.05 to 0.06 pC, at every corner.
+
+## Releasing the hold at PD's fall fixed the wake-up but not PD entry
+
+Attempt: the hold gate kept for power-down only and opened the moment PD falls (no delay, no VZ-to-V1
+gate, no NB kick). IN then moved 0.27 to 0.37 mV after PD fell, but still 19 to 33 mV (3.3 to 5.2 pC)
+after PD rose, at every corner (schematic, exploratory runs, not kept). Cause: to turn M6 off V1 must
+reach VDD, and VZ must follow it within a diode drop because Mz's body is V1, so Cc's charge changes by
+about Cc (VDD - V1) = 2.2 pC at every PD entry. While OUT is tied to IN that charge comes from IN. Fix:
+OUT must not be tied to IN at all.
+
+## OUT parked at VDD made the SAR's gate leak the held sample
+
+Attempt: OUT pulled to VDD in power-down by a PMOS (1/0.5). IN stayed within 0.42 mV over both edges,
+but the acquire bench, which reads Cs across each PD rise, read 4.5 mV at tt, 8.4 mV at ss_hot and
+381 mV at ff_hot (schematic, exploratory). Cause: with OUT at VDD the fixture gate's low-threshold PMOS
+(20/0.35) sits at Vsg = 0 next to Cs and leaks into it, 1.2 uA at ff_hot. At VSS it is the gate's NMOS
+that sits at Vgs = 0, and it leaks about 2 nA (Cs falls 1.1 mV/us at ff_hot once OUT is down). Fix:
+OUT to VSS, through MO (nfet_01v8 1/0.5, gate PDX).
+
+## VZ ended 33 mV short of VDD after 2 us of power-down
+
+With OUT at VSS, MS9 (then 0.42/2) has to charge Cc across the whole supply from the pdfloat bench's
+start at VSS; VZ ended 33 mV from its value after the start at VDD at ss_cold and ss_hot, and
+nodes_floating read 1 (schematic, exploratory). Making both pull-ups fast (1/0.15) fixed that, but V1
+then dragged VZ up through Mz so fast that Cc lifted OUT before MO held it, and OUT reached VSS sooner,
+where the gate's NMOS leaks: the acquire bench's reading across PD's rise grew to 0.43 mV at ff_hot.
+Fix: MS9 0.42/0.5 and MS8 kept weak (0.42/4): nodes_floating 0 and 0.26 mV at ff_hot.
+
+## VZ rose 1.1 to 1.4 V above VDD at wake
+
+With OUT starting from VSS, M6 turns fully on as V1 falls, and OUT rises faster than Mz, in weak
+inversion and saturated near 100 uA, can carry Cc's current: VZ followed OUT up to VDD + 1.38 V at
+ss_cold and VDD + 1.32 V at ff_hot, forward-biasing MS9's drain junction, and OUT overshot IN by
+0.2 to 0.5 V (the wake deck with VZ, GZ and the tail node probed, schematic, exploratory). Fix: MZC, a
+low-threshold NMOS diode from VZ to V1 that conducts only when VZ is a threshold above V1: VZ - VDD
+at most 0.14 V at every corner and OUT's overshoot under 50 mV. A standard-threshold 4/0.15 still left
+0.32 V at ff_hot, where V1 sits at 1.4 V and the body effect raises the diode's threshold.
