@@ -54,9 +54,10 @@ signoff/sardrv_core.toml on commit ccd4fcc: figure sardrv_core.area_um2).
 ## The drawn macro
 
 sardriverbuffer is a Magic cell of its own round the drawn core (layout/sardriverbuffer.tcl, which
-`make layout` runs after the core's script). It is 214.0 x 132.5 um, 28,355 um^2 (figure
-sardriverbuffer.area_um2 of `signoff run signoff/sardriverbuffer_macro.toml` on commit e903353), with
-the core 2 um inside its left and bottom edges (2.1 um at the others: the size is rounded up to 0.5 um). doc/layout.png shows it, from `make layout-png` on the same commit.
+`make layout` runs after the core's script). It is 214.0 x 118.5 um, 25,359 um^2 (figure
+sardriverbuffer.area_um2 of `signoff run signoff/sardriverbuffer_macro.toml` on commit 9283e9a), with
+the core 2 um inside its left and bottom edges (the size is rounded up to 0.5 um). doc/layout.png shows
+it, from `make layout-png` on commit 737a070 (the same layout).
 
 - The core uses metal1 to metal4 and no metal5, so the macro's wiring is all metal5 over it. Each port of
   the core drops a via stack (via3 and via4 from one of its metal3 tracks, or via4 from a metal4 spine)
@@ -79,35 +80,33 @@ gives them:
 
 | pin | side | LEF rectangle (x1 y1 x2 y2) | direction, use |
 |---|---|---|---|
-| VDD | left | 0.000 89.000 3.000 92.000 | inout, power |
+| VDD | left | 0.000 77.000 3.000 80.000 | inout, power |
 | VSS | left | 0.000 1.000 3.000 4.000 | inout, ground |
-| IN | bottom | 104.200 0.000 105.800 4.710 | input, analog |
-| OUT | left | 0.000 122.200 3.170 123.800 | output, analog |
-| PD | left | 0.000 19.700 2.310 21.300 | input, signal |
-| IBIAS | left | 0.000 23.200 13.300 24.800 | input, analog |
+| IN | left | 0.000 52.700 40.390 54.300 | input, analog |
+| OUT | left | 0.000 109.200 3.170 110.800 | output, analog |
+| PD | left | 0.000 18.700 2.310 20.300 | input, signal |
+| IBIAS | left | 0.000 22.200 13.300 23.800 | input, analog |
 
 The LEF abstract (Magic's `lef write -hide`: the pins, and obstructions over the rest on every layer) is
 build/layout/sardriverbuffer.lef. `make layout` writes it with the macro's .mag and .gds; like them it is
 built, not committed.
 
 signoff/sardriverbuffer_macro.toml (kind analog, tt, ss_cold and ff_hot) lists sardriverbuffer alone, with
-the wrapper and the core's netlist together as its LVS schematic. On commit e903353 it gives SIGNOFF PASS
-in about 1.5 minutes (`signoff run signoff/sardriverbuffer_macro.toml -j 2`):
+the wrapper and the core's netlist together as its LVS schematic. On commit 9283e9a it gives SIGNOFF PASS
+in about 1.5 minutes (`signoff run signoff/sardriverbuffer_macro.toml -j 3`):
 
 | check | result |
 |---|---|
 | drc | no violation |
-| lvs | 55 devices and 6 ports match |
-| pex | 2,073 fF of wiring (the core alone: 2,070 fF) |
-| lef | size 214 x 132.5 um, six pins, no metal outside a pin or an obstruction |
-| settle at tt, extracted macro (at most 250 ns) | 63.6 ns; the same deck on the extracted core at tt (`signoff sim signoff/sardriverbuffer.toml step --corner tt`, same commit): 63.5 ns |
+| lvs | 48 devices and 6 ports match |
+| pex | 1,825 fF of wiring (the core alone, signoff/sardrv_core.toml on the same commit: 1,821 fF) |
+| lef | size 214 x 118.5 um, six pins, no metal outside a pin or an obstruction |
+| settle at tt, extracted macro (at most 250 ns) | 63.3 ns; the same deck on the extracted core at tt (`signoff sim signoff/sardriverbuffer.toml step --corner tt`, same commit): 63.2 ns |
 | planted fault: INN left open (tests/faults/macro_inn_open.patch) | caught by lvs |
 
-The settle row runs on signoff's own extraction of the macro, one instance a finger, which takes 78 s at
-tt. The models configurations keep listing sardrv_core alone, since a listed parent hides its child's
-layout; the core's extracted netlist that they simulate is the same with the macro's script in
-`make layout` (the lines of build/extracted/sardrv_core.spice compared, sorted, with those of commit
-f95d759's build).
+The settle row runs on signoff's own extraction of the macro, one instance a finger, which takes about
+80 s at tt. The models configurations keep listing sardrv_core alone, since a listed parent hides its
+child's layout; the macro's script places the core's cell and does not change it.
 
 ## Results
 
