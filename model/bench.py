@@ -25,7 +25,11 @@ CARD = "sardrv_model.spice"
 
 BOLTZMANN_Q = 8.617333e-5       # V/K, k/q
 SERVO_N = 1.3                   # the servo pair's slope factor, n_s of sardriverbuffer.va
-SERVO_AFTER = 100e-9            # s, from the hold's release to the servo fit's window (the output settled)
+GZ_BELOW = 0.3                  # V, GZ below its level where MPR's current alone is read (Mzr off)
+K_MPR = 0.01                    # MPR's output conductance over i_r / (n_z ut), k_mpr of sardriverbuffer.va
+G_W = 1e-7                      # S, the conditioning conductance on D, g_w of sardriverbuffer.va
+NB_RISE = 0.9                   # the share of NB's rise at which the model's start is matched to the core's
+SERVO_AFTER = 100e-9            # s, from OUT's settling after PD's fall to the servo fit's window (V1R on its plateau)
 
 
 def temperature(header):
@@ -217,6 +221,8 @@ vfo nfo 0 {level}
 rfo nfo outc 1e12
 vf1 nf1 0 0
 rf1 nf1 xdut.v1 1e12
+vfg nfg 0 0
+rfg nfg {gz} 1e12
 .control
 set noaskquit
 set wr_singlescale
@@ -235,12 +241,16 @@ echo "@mark vdd $&vddq"
 echo "@mark vibias $&vib"
 echo "@mark ibias $&iib"
 let v1lo = v1op - 0.4
+let gzlo = gzq - {gz_below}
+let gzhi = gzq + 0.1
 let olo = out0 - 0.02
 let ohi = out0 + 0.02
 set v1op = $&v1op
 set out0 = $&out0
 set vddq = $&vddq
 set v1lo = $&v1lo
+set gzlo = $&gzlo
+set gzhi = $&gzhi
 set olo = $&olo
 set ohi = $&ohi
 alter iref dc = 12u
@@ -249,7 +259,13 @@ let vib2 = v(ibias)
 let iib2 = i(vmeter_ibias)
 echo "@mark vibias2 $&vib2"
 echo "@mark ibias2 $&iib2"
+dc iref 0.05u 12u 0.05u
+wrdata ibias_dc.txt v(ibias) i(vmeter_ibias)
 alter iref dc = 10u
+alter rfg = 1m
+dc vfg $gzlo $gzhi 5m
+wrdata gz_dc.txt i(vfg)
+alter rfg = 1e12
 alter rfb = 1e12
 alter rinn = 1m
 alter vinn dc = $out0
@@ -301,8 +317,8 @@ wrdata ac_follower.txt v(in) v(out) v(xdut.v1) v(xdut.vz) i(vmeter_out) v(xdut.n
 .end
 """
 
-WAKE = """* Power-down and wake-up of the core, IN = {level} V, switch open: PD high from the start, a 10 uA test
-* current into OUT in PD (the hold's resistance), PD falls at {t_fall} s; no ripple edge in the run
+WAKE = """* Power-down and wake-up of the core, IN = {level} V, switch open: PD high from the start, test currents in
+* PD (10 uA into OUT: MO's resistance; 1 uA out of VZ: MS9's), PD falls at {t_fall} s; no ripple edge in the run
 {includes}
 .param supply_start=1 supply_ramp=1n ripple_delay=5u
 vinsrc insrc 0 {level}
@@ -311,20 +327,21 @@ vphisrc phisrc 0 0
 vphibsrc phibsrc 0 {{vdd}}
 xdut vdd vss in out out pd ibias sardrv_core
 itest 0 out pwl(0 0 0.8u 0 0.801u 10u 1.2u 10u 1.201u 0)
+itestz xdut.vz 0 pwl(0 0 1.2u 0 1.201u 1u 1.45u 1u 1.451u 0)
 .control
 set noaskquit
 set wr_singlescale
 set wr_vecnames
-save pd out in vdd {nb} {hx} xdut.v1 {v1r} {h} vmeter_vdd#branch vmeter_ibias#branch
+save pd out in vdd {nb} xdut.v1 xdut.vz {v1r} {h} vmeter_vdd#branch vmeter_ibias#branch
 tran 0.1n {t_stop}
 let nb = v({nb})
-let hx = v({hx})
+let vz = v(xdut.vz)
 let v1 = v(xdut.v1)
 let v1r = v({v1r})
 let h = v({h})
 let ivdd = i(vmeter_vdd)
 let iibias = i(vmeter_ibias)
-wrdata wake_t.txt v(pd) v(out) v(in) v(vdd) nb hx v1 v1r h ivdd iibias
+wrdata wake_t.txt v(pd) v(out) v(in) v(vdd) nb vz v1 v1r h ivdd iibias
 .endc
 .end
 """
@@ -387,7 +404,8 @@ def extract(workdir, header, netlist):
     core = transistor_includes(header, netlist, macro=False)
     gz_net = core_net(netlist_text, "xcomp", "gz")
     log = ngspice(workdir, "dc", DC.format(includes=core, level=LEVEL, in_lo=LEVEL - 0.4, in_hi=LEVEL + 0.4,
-                                           gz=gz_net), ["stage1.txt", "stage2.txt", "stage2_out.txt"])
+                                           gz=gz_net, gz_below=GZ_BELOW),
+                 ["stage1.txt", "stage2.txt", "stage2_out.txt", "ibias_dc.txt", "gz_dc.txt"])
     op = marks(log, "dc.sp")
     v1op, out0, vddq, vib, iib, vib2, iib2, gzq = need(op, ["v1", "out", "vdd", "vibias", "ibias", "vibias2",
                                                             "ibias2", "gz"], "dc.sp")
@@ -402,6 +420,9 @@ def extract(workdir, header, netlist):
     p["ibias0"], p["vibias"] = iib, vib
     p["vt_ibias"] = (vib2 - vib) / math.log(iib2 / iib)
     p["r_nb"] = (vib2 - vib) / (iib2 - iib)   # MB's diode, through the closed PD switch MS1
+    ut = BOLTZMANN_Q * (temperature(header) + 273.15)
+    sweep = read(workdir / "ibias_dc.txt")
+    p["ic_b"], p["n_b"], info["bias_rms"] = fit.bias_diode(sweep["v(ibias)"], sweep["i(vmeter_ibias)"], iib, ut)
     s1 = read(workdir / "stage1.txt")
     vd = s1.x - LEVEL                         # IN - INN + vos: INN is held at OUT's operating point
     p["gm1"], p["itail"] = fit.stage1(vd, -s1["i(vf1)"])
@@ -432,39 +453,47 @@ def extract(workdir, header, netlist):
         vgb.append(np.full(len(w.x), step))
         i_zv.append(-w["i(vzb)"])        # the meter's current flows into VZ: the current from VZ to V1 is its opposite
     p["ic_z"], p["n_z"], info["mz_rms"] = fit.mz_shape(np.concatenate(vgb), np.concatenate(vzb),
-                                                        np.concatenate(i_zv), gzq - v1op,
-                                                        BOLTZMANN_Q * (temperature(header) + 273.15))
+                                                        np.concatenate(i_zv), gzq - v1op, ut)
     w = read(workdir / "mz_ac.txt")
     p["cgz1"] = fit.capacitance(w.x, w["i(vv1)"]) + wires["v1"]
     p["cgzz"] = fit.capacitance(w.x, w["i(evz)"]) + wires["vz"]
+    # GZ's DC curve: MPR's current against the diode Mzr, the servo holding V1R; its slope at the level is
+    # GZ's conductance in the node and loop fits
+    w = read(workdir / "gz_dc.txt")
+    gz_dc, info["gz_rms"] = fit.gz_curve(w.x - gzq, w["i(vfg)"], GZ_BELOW, p["n_z"], ut, K_MPR)
+    p.update(gz_dc)
+    p["g_gz"] = fit.gz_conductance(p["i_r"], p["ic_r"], p["n_z"], ut, K_MPR)
 
-    # power-down, hold and wake-up
+    # power-down and wake-up
     t_fall = 1.5e-6
     log = ngspice(workdir, "wake_t", WAKE.format(includes=core, level=LEVEL, t_fall=t_fall,
-                                                 t_fall_end=t_fall + 1e-9, t_stop=3.5e-6,
-                                                 nb="xdut.nb", hx=core_net(netlist_text, "xclamp", "hx"),
+                                                 t_fall_end=t_fall + 1e-9, t_stop=3.5e-6, nb="xdut.nb",
                                                  v1r=core_net(netlist_text, "xcomp", "v1r"),
                                                  h=core_net(netlist_text, "xcomp", "h")), ["wake_t.txt"])
     w = read(workdir / "wake_t.txt")
     t = w.x
-    dv = w["v(out)"] - w["v(in)"]
-    p["r_hold"] = (mean(t, dv, 1.1e-6, 1.2e-6) - mean(t, dv, 0.6e-6, 0.7e-6)) / 10e-6
-    if p["r_hold"] <= 0:
-        raise BenchError(f"wake_t.sp: the hold's resistance {p['r_hold']:g} ohm is not positive")
+    p["r_mo"] = (mean(t, w["v(out)"], 1.1e-6, 1.2e-6) - mean(t, w["v(out)"], 0.6e-6, 0.7e-6)) / 10e-6
+    p["r_vz"] = (mean(t, w["vz"], 0.6e-6, 0.7e-6) - mean(t, w["vz"], 1.35e-6, 1.45e-6)) / 1e-6
+    for name, what in (("r_mo", "MO"), ("r_vz", "MS9")):
+        if p[name] <= 0:
+            raise BenchError(f"wake_t.sp: {what}'s resistance {p[name]:g} ohm is not positive")
     p["ipd"] = mean(t, w["ivdd"] + w["iibias"], 0.4e-6, 0.79e-6)
     p["iq"] = mean(t, w["ivdd"], 3.0e-6, 3.5e-6)
     t_edge = fit.crossing(t, w["v(pd)"], vddq / 2, 1.0e-6, "fall")
     nb = w["nb"]
     nb_final = mean(t, nb, 3.0e-6, 3.5e-6)
     nb_start = float(np.interp(t_edge, t, nb))
-    p["tau_wake"] = fit.crossing(t, nb, nb_start + 0.632 * (nb_final - nb_start), t_edge, "rise") - t_edge
-    p["t_hold"] = fit.crossing(t, w["hx"], vddq / 2, t_edge, "fall") - t_edge
-    info["wake_t_us"] = settle_time(t, w["v(out)"], t_edge, **SETTLE) * 1e6
+    # NB's rise from VSS on the reference: c_w such that the model's NB (vibias - D) reaches NB_RISE of its
+    # level when the core's NB does
+    info["nb_rise"] = fit.crossing(t, nb, nb_start + NB_RISE * (nb_final - nb_start), t_edge, "rise") - t_edge
+    p["c_w"] = info["nb_rise"] / fit.bias_start(NB_RISE, p["ibias0"], p["vibias"], p["ic_b"], p["n_b"], ut, G_W)
+    wake_t = settle_time(t, w["v(out)"], t_edge, **SETTLE)
+    info["wake_t_us"] = wake_t * 1e6
     # the servo from the same wake-up: H starts from 0, V1R stands on its plateau until H reaches M7RB's
-    # threshold; the fit begins once the hold has let go and the output has settled
-    v_s = 2 * SERVO_N * BOLTZMANN_Q * (temperature(header) + 273.15)
+    # threshold; the fit begins once OUT has slewed up from VSS and settled, and V1R has reached its plateau
+    v_s = 2 * SERVO_N * ut
     servo, info["servo_rms"], info["servo_plateau"] = fit.servo_wake(t, w["h"], w["v1r"] - w["v1"],
-                                              t_edge + p["t_hold"] + SERVO_AFTER, v_s)
+                                                                     t_edge + wake_t + SERVO_AFTER, v_s)
     p.update(servo)
 
     # Rz and the node capacitances from the broken loop
@@ -480,7 +509,7 @@ def extract(workdir, header, netlist):
         loads.append(w[f"v({gz_net})"])
     follower = read(workdir / "ac_follower.txt")
     gz = fit.gz_node(follower.x, follower["v(xdut.v1)"], follower["v(xdut.vz)"], follower[f"v({gz_net})"],
-                     p["cgz1"], p["cgzz"])
+                     p["cgz1"], p["cgzz"], g_gz=p["g_gz"])
     info["tau_s_ac"] = gz.pop("tau_s")
     p.update(gz)
     # the model's own small-signal servo lag, from the wake's fit, stands in the node and loop fits
@@ -522,8 +551,9 @@ def extract(workdir, header, netlist):
 
 
 ORDER = ["gm1", "itail", "n_pair", "g1", "c1", "tau_m", "vos", "cc", "rz_gm6", "cgd6", "ic_z", "n_z", "cgz1", "cgzz",
-         "c_gz", "g_gz", "vgz_dd", "k_gz", "sr_s", "h_q", "dv1r0", "m_r", "h_b", "gm6", "i7", "ic6", "vsg6", "g2", "c2",
-         "vout_q", "r_nb", "c_nb", "cgd7", "gm7", "cgd5", "k_t", "g_nb1", "kdd", "vdd_q", "tau_wake", "t_hold", "r_hold", "iq", "ipd", "ibias0", "vibias", "vt_ibias"]
+         "c_gz", "vgz_dd", "k_gz", "i_r", "ic_r", "sr_s", "h_q", "dv1r0", "m_r", "h_b", "gm6", "i7", "ic6", "vsg6", "g2",
+         "c2", "vout_q", "r_nb", "c_nb", "cgd7", "gm7", "cgd5", "k_t", "g_nb1", "kdd", "vdd_q", "c_w", "ic_b", "n_b",
+         "r_mo", "r_vz", "iq", "ipd", "ibias0", "vibias", "vt_ibias"]
 
 
 def card_text(p, corner):
@@ -582,6 +612,10 @@ def main():
     print(f"# loop fit's rms residual: {info['loop_rms']:.3g}")
     print(f"# psrr at 100 kHz, worst of three levels: core {info['psrr_100k_t']:.4g} dB; model {psrr_m:.4g} dB")
     print(f"# wake at IN {LEVEL} V from a long PD: core {info['wake_t_us']:.4g} us")
+    print(f"# GZ: MPR's i_r {p['i_r'] * 1e6:.4g} uA, Mzr's ic_r {p['ic_r']:.4g} (fit rms {info['gz_rms'] * 1e9:.3g} nA): "
+          f"{p['g_gz'] * 1e6:.4g} uS at its level")
+    print(f"# bias: MB's ic_b {p['ic_b']:.4g}, n_b {p['n_b']:.4g} (fit rms {info['bias_rms']:.3g} in log i); "
+          f"NB's rise to {NB_RISE:.0%} of its level {info['nb_rise'] * 1e9:.4g} ns, c_w {p['c_w'] * 1e12:.4g} pF")
     print(f"# servo: sr_s {p['sr_s'] * 1e-6:.4g} V/us, h_q {p['h_q']:.4g} V, dv1r0 {p['dv1r0'] * 1e3:.4g} mV, "
           f"m_r {p['m_r'] * 1e3:.4g} mV, h_b {p['h_b'] * 1e3:.4g} mV, fit rms {info['servo_rms'] * 1e3:.3g} mV; "
           f"lag: core (AC) {info['tau_s_ac'] * 1e9:.4g} ns, model {p['tau_s'] * 1e9:.4g} ns")
@@ -602,8 +636,7 @@ def main():
         "c1_pf": p["c1"] * 1e12,
         "c2_pf": p["c2"] * 1e12,
         "gm7_ms": p["gm7"] * 1e3,
-        "tau_wake_ns": p["tau_wake"] * 1e9,
-        "t_hold_ns": p["t_hold"] * 1e9,
+        "nb_rise_ns": info["nb_rise"] * 1e9,
     }
     print("\n".join(f"{name} = {value:.6g}" for name, value in figures.items()))
     return 0

@@ -263,11 +263,66 @@ def mz_shape(vgb, vzb, i_zv, vgb_q, ut, least=1e-9):
     return float(np.logaddexp(0, xq / 2) ** 2), float(x[2]), float(np.sqrt(np.mean(r ** 2)))
 
 
-def gz_node(f, v1, vz, v_gz, cgz1, cgzz, low=1e5, band=(1e6, 1e8)):
+def diode_current(v, is_b, vt0, n_b, ut):
+    """A diode-connected MOS in the EKV interpolation, saturated: is_b F((v - vt0) / (n_b ut)),
+    F(x) = ln(1 + e^(x/2))^2."""
+    return is_b * np.logaddexp(0, (np.asarray(v) - vt0) / (2 * n_b * ut)) ** 2
+
+
+def bias_diode(v, i, i_q, ut, least=0.1e-6, share=0.6):
+    """MB's inversion coefficient at the reference current i_q and its slope factor, from a sweep of the
+    reference (v, i: the pin's voltage and current): the EKV diode (diode_current) that fits log i best
+    between least and share of i_q, from weak inversion up to where the PD switch MS1's drop begins to show.
+    Returns (ic_b = i_q / is_b, n_b, rms of the log residual)."""
+    v, i = np.asarray(v, float), np.asarray(i, float)
+    _finite("bias diode", v, i)
+    use = (i > least) & (i < share * i_q)
+    if np.count_nonzero(use) < 10 or np.ptp(np.log(i[use])) < math.log(10):
+        raise MeasError(f"bias diode: fewer than 10 points, or less than a factor of 10 in current, between "
+                        f"{least:g} and {share * i_q:g} A")
+    if np.any(np.diff(v[use][np.argsort(i[use])]) <= 0):
+        raise MeasError("bias diode: the pin's voltage does not rise with its current")
+    g, c = v[use], i[use]
+
+    def residual(x):
+        return np.log(diode_current(g, math.exp(x[0]), x[1], x[2], ut) + 1e-30) - np.log(c)
+
+    best = None
+    for vt0 in np.linspace(g.min(), g.max() + 0.2, 5):
+        x, r = _levenberg(residual, np.array([math.log(i_q), vt0, 1.3]))
+        if best is None or np.sum(r ** 2) < np.sum(best[1] ** 2):
+            best = (x, r)
+    x, r = best
+    if not 1 <= x[2] <= 3:
+        raise MeasError(f"bias diode: slope factor {x[2]:g} out of range")
+    return float(i_q / math.exp(x[0])), float(x[2]), float(np.sqrt(np.mean(r ** 2)))
+
+
+def bias_awake(w, vibias, ic_b, n_b, ut):
+    """The model's awake fraction a at NB's level w: MB's current over its operating value,
+    F(xb0 + (w - vibias) / (n_b ut)) / ic_b, F(xb0) = ic_b."""
+    xb0 = 2 * math.log(math.exp(math.sqrt(ic_b)) - 1)
+    return np.logaddexp(0, (xb0 + (np.asarray(w) - vibias) / (n_b * ut)) / 2) ** 2 / ic_b
+
+
+def bias_start(fraction, ibias0, vibias, ic_b, n_b, ut, g_w=0.0, points=4001):
+    """The model's bias start per farad of c_w: the time for NB's level W to rise from VSS to fraction of
+    vibias under c_w dW/dt = ibias0 (1 - a(W)) + g_w (vibias - W), the integral of c_w dW over that
+    current (s/F); g_w is the model's conditioning conductance on W."""
+    if not 0 < fraction < 1:
+        raise MeasError(f"bias start: fraction {fraction:g} is not between 0 and 1")
+    w = np.linspace(0, fraction * vibias, points)
+    a = bias_awake(w, vibias, ic_b, n_b, ut)
+    if np.any(a >= 1):
+        raise MeasError("bias start: MB carries ibias0 below the level")
+    return float(np.trapezoid(1 / (ibias0 * (1 - a) + g_w * (vibias - w)), w))
+
+
+def gz_node(f, v1, vz, v_gz, cgz1, cgzz, low=1e5, band=(1e6, 1e8), g_gz=None):
     """GZ's servo and node from an AC run of the core (the follower): below low, GZ follows V1 as
     k_gz / (1 + s tau_s) (the servo's lag); over band, its node equation, VDD at AC ground,
       g_gz (v_gz - k_gz v1 / (1 + s tau_s)) + s c_gz v_gz = -s cgz1 (v_gz - v1) - s cgzz (v_gz - vz),
-    gives g_gz and c_gz. Returns a dict of k_gz, tau_s, g_gz, c_gz."""
+    gives g_gz and c_gz, or c_gz alone where g_gz is given. Returns a dict of k_gz, tau_s, g_gz, c_gz."""
     f, v1, vz, v_gz = (np.asarray(x) for x in (f, v1, vz, v_gz))
     _finite("GZ node", f, np.abs(v1), np.abs(vz), np.abs(v_gz))
     lo = f <= low
@@ -283,10 +338,73 @@ def gz_node(f, v1, vz, v_gz, cgz1, cgzz, low=1e5, band=(1e6, 1e8)):
         raise MeasError(f"GZ node: fewer than 5 frequencies in {band[0]:g} to {band[1]:g} Hz")
     s = 2j * np.pi * f[sel]
     rhs = -s * cgz1 * (v_gz[sel] - v1[sel]) - s * cgzz * (v_gz[sel] - vz[sel])
-    g_gz, c_gz = _weighted_lstsq([v_gz[sel] - k_gz * v1[sel] / (1 + s * tau_s), s * v_gz[sel]], rhs)
+    held = v_gz[sel] - k_gz * v1[sel] / (1 + s * tau_s)
+    if g_gz is None:
+        g_gz, c_gz = _weighted_lstsq([held, s * v_gz[sel]], rhs)
+    else:
+        c_gz, = _weighted_lstsq([s * v_gz[sel]], rhs - g_gz * held)
     if not g_gz > 0:
         raise MeasError(f"GZ node: conductance {g_gz:g} S is not positive")
     return {"k_gz": min(k_gz, 1.0), "tau_s": tau_s, "g_gz": float(g_gz), "c_gz": max(float(c_gz), 0.0)}
+
+
+def gz_current(dgz, i_r, ic_r, n_z, ut, k_mpr):
+    """The model's current from GZ towards VDD at dgz above GZ's level: Mzr's EKV diode, i_r at the level
+    (F(xr0) = ic_r, F(x) = ln(1 + e^(x/2))^2), against MPR's current i_r and its output conductance
+    k_mpr i_r / (n_z ut)."""
+    xr0 = 2 * math.log(math.exp(math.sqrt(ic_r)) - 1)
+    dgz = np.asarray(dgz, float)
+    return i_r * (np.logaddexp(0, (xr0 + dgz / (n_z * ut)) / 2) ** 2 / ic_r - 1 + k_mpr * dgz / (n_z * ut))
+
+
+def gz_conductance(i_r, ic_r, n_z, ut, k_mpr):
+    """The slope of gz_current at GZ's level: i_r ((1 - e^-L) / L + k_mpr) / (n_z ut), L = sqrt(ic_r)."""
+    lr = math.sqrt(ic_r)
+    return i_r * ((1 - math.exp(-lr)) / lr + k_mpr) / (n_z * ut)
+
+
+def gz_curve(dgz, i_out, below, n_z, ut, k_mpr, above=0.05):
+    """GZ's DC curve, MPR's current against the diode Mzr, from a sweep of GZ forced about its level (dgz,
+    GZ less its level; i_out, the current that leaves GZ into the forcing source; the servo holds V1R):
+    i_r, MPR's current, where GZ sits below its level by below (Mzr off), and ic_r, Mzr's inversion
+    coefficient at i_r, that fits the curve best up to above its level (least squares of the current).
+    Returns ({"i_r", "ic_r"}, rms of the residual in A)."""
+    dgz, i_out = np.asarray(dgz, float), np.asarray(i_out, float)
+    _finite("GZ sweep", dgz, i_out)
+    if dgz.min() > -below + 1e-3 or dgz.max() < above - 1e-3:
+        raise MeasError(f"GZ sweep: {dgz.min():g} to {dgz.max():g} V about the level does not reach "
+                        f"{-below:g} and {above:g} V")
+    order = np.argsort(dgz)
+    dgz, i_out = dgz[order], i_out[order]
+    if np.any(np.diff(i_out) > 1e-9):
+        raise MeasError("GZ sweep: the current out of GZ does not fall as GZ rises (sign of the meter)")
+    i_low = float(np.interp(-below, dgz, i_out))
+    at_level = float(np.interp(0, dgz, i_out))
+    if not i_low > 0 or abs(at_level) > 0.1 * i_low:
+        raise MeasError(f"GZ sweep: {i_low:g} A out of GZ {below:g} V below its level, {at_level:g} A at it")
+    use = (dgz >= -below) & (dgz <= above)
+    grid = np.exp(np.linspace(math.log(1e-3), math.log(1e3), 1201))
+
+    def solve(ic_r):
+        # i_out(-below) = -gz_current(-below): i_r from ic_r
+        i_r = i_low / -float(gz_current(-below, 1.0, ic_r, n_z, ut, k_mpr))
+        return i_r, float(np.sum((-gz_current(dgz[use], i_r, ic_r, n_z, ut, k_mpr) - i_out[use]) ** 2))
+
+    errors = [solve(ic)[1] for ic in grid]
+    best = int(np.argmin(errors))
+    if best in (0, len(grid) - 1):
+        raise MeasError(f"GZ sweep: the best inversion coefficient lies at the grid's end ({grid[best]:g})")
+    lo, hi = math.log(grid[best - 1]), math.log(grid[best + 1])    # golden section between the neighbours
+    k = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        x1, x2 = hi - k * (hi - lo), lo + k * (hi - lo)
+        if solve(math.exp(x1))[1] < solve(math.exp(x2))[1]:
+            hi = x2
+        else:
+            lo = x1
+    ic_r = math.exp((lo + hi) / 2)
+    i_r, error = solve(ic_r)
+    return {"i_r": i_r, "ic_r": ic_r}, math.sqrt(error / np.count_nonzero(use))
 
 
 def replica_offset(h, h_q, dv1r0, m_r, h_b):

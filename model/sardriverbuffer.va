@@ -7,7 +7,8 @@
 //            (referred to VDD, as the PMOS mirror's drain and M6's gate are); slew itail / cc
 //   zero     Mz (Rz) from V1 to VZ in the EKV interpolation, body at V1, gate GZ: conductance gm6 / rz_gm6 at the
 //            operating point, and little once V1's rise takes its gate drive away; Cc from VZ to OUT; cgd6 V1 to OUT
-//   GZ       Mz's gate capacitance to V1 and VZ; g_gz holds GZ at VDD - vgz_dd plus k_gz of V1R's change
+//   GZ       Mz's gate capacitance to V1 and VZ; MPR's current i_r against the diode Mzr (EKV, ic_r at
+//            i_r) holds GZ at VDD - vgz_dd plus k_gz of V1R's change: no more than i_r pulls GZ up
 //   servo    V1R is M6R's diode on the replica's current, of which M7RB's share grows exponentially with the
 //            servo's output H: V1R = VDD - vsg6 - m_r ln(r0 + (1 - r0) exp((H - h_q) / h_b)), r0 = exp(-dv1r0 / m_r)
 //            (dv1r0 above V1 while H is low, M7RA alone); H integrates V1R - V1 at a rate bounded by the
@@ -22,11 +23,16 @@
 //            into V1 gathers NB's other paths (replica sink, Ir, servo tail: Mz's gate)
 //   supply   M6's source is VDD: a change of VDD reaches OUT through gm6 and is corrected by the loop;
 //            kdd refers part of g1 to VDD's change (the pair's and mirror's unbalanced gds)
-//   PD       a = awake fraction, da/dt = (a_target - a) / tau_wake, a_target = 1 - tanh step of V(PD) at
-//            VDD/2; the stage currents, iq and the IBIAS sink scale with a; the output hold (OUT to IN
-//            through r_hold, VZ to V1 through r_hz) lasts t_hold after PD falls (timer state h), V1 is
-//            pulled to VDD in PD; the
-//            servo starts from H = 0 at each wake, as the core's does
+//   PD       the PD switches (PDX, PDXB) follow a_target = 1 - tanh step of V(PD) at VDD/2 within tau_off
+//            (state A); closed (sw = 1 - A), MO pulls OUT to VSS through r_mo and MS9 VZ to VDD through
+//            r_vz, and V1 is pulled to VDD (MS8); they open at once when PD falls, and the loop slews OUT
+//            up from VSS
+//   bias     a = A i_b / ibias0, MB's current, which every mirror copies: i_b = ibias0 F(xb) / ic_b,
+//            F(x) = ln(1 + e^(x/2))^2, xb = xb0 - D / (n_b ut), F(xb0) = ic_b; D is NB's distance below
+//            its level, vibias in PD (NB at VSS); as PD falls the reference alone charges NB,
+//            c_w dD/dt = -(ibias0 - i_b), so the stage currents start once NB nears MB's threshold; the
+//            stage currents, iq and the IBIAS sink scale with a; the servo starts from H = 0 at each
+//            wake, as the core's does
 //   supply current  VDD to VSS: a (iq - i7) + (1 - a) ipd, plus M6's current, which leaves through M7
 //            or the load, so that a meter at VDD reads what the transistors draw
 //   IBIAS    a diode-like sink, a ibias0 exp((V(IBIAS) - vibias) / vt_ibias), to VSS
@@ -47,8 +53,8 @@ module sardriverbuffer_va(VDD, VSS, IN, OUT, PD, IBIAS);
     electrical N1;      // the mirror's output current (1 V = 1 mA), a state: M3/M4's gate lags M1
     electrical NB;      // M7's and M5's gate: its change from the operating point
     electrical T;       // the pair's tail node: its change, following the input's common mode
-    electrical A;       // awake fraction a (1 V = awake), a state
-    electrical H;       // hold timer h (1 V = the output hold's release), a state
+    electrical D;       // NB's distance below its level as the bias starts (1 V = 1 V on NB; 0 awake), a state
+    electrical A;       // the PD switches' state (1 V = open, awake; 0 = closed), a state
 
     // stage 1: the NMOS pair with its PMOS mirror
     parameter real gm1 = 0.77e-3 from (0:inf);      // S, transconductance into V1
@@ -68,9 +74,10 @@ module sardriverbuffer_va(VDD, VSS, IN, OUT, PD, IBIAS);
     parameter real cgz1 = 0 from [0:inf);           // F, Mz's gate to V1 (and the body at V1)
     parameter real cgzz = 0 from [0:inf);           // F, Mz's gate to VZ
     parameter real c_gz = 0 from [0:inf);           // F, GZ's other capacitance (Mzr, MPR, wiring), to VDD
-    parameter real g_gz = 100e-6 from (0:inf);      // S, GZ's conductance to its level (MPR and the diode Mzr)
     parameter real vgz_dd = 0.3 from (-1:3);        // V, VDD - GZ at the operating point
     parameter real k_gz = 1 from [0:1];             // 1, GZ's share of V1R's change (Mzr's pull against MPR's)
+    parameter real i_r = 5e-6 from (0:inf);         // A, MPR's current into GZ: the most that pulls GZ up
+    parameter real ic_r = 1 from (0:inf);           // 1, Mzr's inversion coefficient at i_r
     // the servo: H sets M7RB's share of the replica's current, and so V1R (which GZ follows)
     parameter real sr_s = 1e6 from (0:inf);         // V/s, H's largest rate: the servo pair's tail current over CH
     parameter real h_q = 0.6 from (0:inf);          // V, H at the operating point (V1R = V1)
@@ -97,9 +104,11 @@ module sardriverbuffer_va(VDD, VSS, IN, OUT, PD, IBIAS);
     parameter real kdd = 1 from [-10:10];           // 1, share of g1 referred to VDD (1: all of it)
     parameter real vdd_q = 1.8 from (0:inf);        // V, VDD at the operating point (the rest of g1's reference)
     // power-down and wake-up
-    parameter real tau_wake = 20e-9 from (0:inf);   // s, time constant of the bias's start
-    parameter real t_hold = 100e-9 from (0:inf);    // s, release of the output hold after PD falls
-    parameter real r_hold = 500 from (0:inf);       // ohm, the hold gate from IN to OUT
+    parameter real c_w = 1.3e-12 from (0:inf);      // F, NB's capacitance as it rises from VSS (the mirrors' gates)
+    parameter real ic_b = 1 from (0:inf);           // 1, MB's inversion coefficient at ibias0
+    parameter real n_b = 1.35 from [1:3];           // 1, MB's slope factor
+    parameter real r_mo = 2e3 from (0:inf);         // ohm, MO's on-resistance, OUT to VSS in PD
+    parameter real r_vz = 10e3 from (0:inf);        // ohm, MS9's on-resistance, VZ to VDD in PD
     parameter real iq = 283e-6 from [0:inf);        // A, active supply current from VDD
     parameter real ipd = 30e-9 from [0:inf);        // A, supply current with PD high (VDD and IBIAS)
     // IBIAS pin
@@ -109,31 +118,41 @@ module sardriverbuffer_va(VDD, VSS, IN, OUT, PD, IBIAS);
 
     // model constants (the same at every corner)
     localparam real vpd_w = 0.05;   // V, width of PD's threshold
-    localparam real h_max = 2;      // the timer's end value: it crosses 1 at t_hold = tau_h ln 2
-    localparam real h_w = 0.05;     // width of the hold's release in h
-    localparam real tau_h_off = 2e-9; // s, the timer's reset when PD rises: the hold closes within ns
+    localparam real tau_off = 2e-9; // s, the PD switches: NB to VSS (MS2), H to 0 (MS10), OUT, VZ and V1
     localparam real g_pd = 6e-6;    // S, V1's pull-up to VDD in PD: MS8, 0.42/4, about 150 kohm
-    localparam real r_hz = 1e3;     // ohm, the hold's gate from V1 to VZ: MZ1/MZ2, 4/0.15 each, about 1 kohm
-                                    // (3 ns with Cc, far below t_hold)
     localparam real g_min = 1e-12;  // S, keeps the IBIAS pin defined in PD
-    localparam real g_off = 1e-9;   // S, across Mz: keeps VZ defined while Mz is off (a million times Mz's on-conductance)
+    localparam real k_mpr = 0.01;   // MPR's output conductance over i_r / (n_z ut): it keeps GZ defined where Mzr
+                                    // is off
+    localparam real g_w = 1e-7;     // S, keeps D defined where MB is off; none awake or in PD once settled,
+                                    // 0.6 % of ibias0 as NB starts from VSS
+    localparam real g_off = 1e-6;   // S, across Mz: keeps VZ defined while Mz is off, in the operating point's search
+                                    // too (a thousandth of Mz's conductance at the operating point)
     localparam real k_state = 1e-6; // A per V: scale of the state equations' currents
     localparam real n_s = 1.3;      // slope factor of the servo pair MSA/MSB (weak inversion): its range 2 n_s ut
     localparam real tau_sl = 100e-6; // s, H's leak towards h_q: the servo's finite gain (MSA's and MLB's output
                                      // resistance), some 3000; it keeps H defined in the operating point's search
 
-    real v_s, r0, e_r, v1r, vgb_q, ut, lz0, xz0, isz, xgz, lzs, lzd, x1, it, a, a_target, pd_on, h, hold, vd, i1, rz, x0, l0, s0, n6ut, is6, x6, l6, i6, v16;
+    real dgz, lr0, xr, lr, lb0, xb0, xb, lb, v_s, r0, e_r, v1r, vgb_q, ut, lz0, xz0, isz, xgz, lzs, lzd, x1, it, a, a_target, pd_on, sw, vd, i1, rz, x0, l0, s0, n6ut, is6, x6, l6, i6, v16;
 
     analog begin
-        // PD: a goes to 0 while PD is above VDD/2
+        // PD: a_target is 0 while PD is above VDD/2; the PD switches (PDX, PDXB) follow within tau_off, sw
+        // their closed fraction
         pd_on = 0.5 * (1 + tanh((V(PD, VSS) - 0.5 * V(VDD, VSS)) / vpd_w));
         a_target = 1 - pd_on;
-        a = V(A);
-        I(A) <+ k_state * (tau_wake * ddt(V(A)) + V(A) - a_target);
-        // hold timer: rises towards h_max while awake (crossing 1 at t_hold), falls to 0 within ns in PD
-        h = V(H);
-        I(H) <+ k_state * (ddt(V(H)) - a_target * (h_max - h) * ln(2) / t_hold + pd_on * h / tau_h_off);
-        hold = 0.5 * (1 - tanh((h - 1) / h_w));
+        I(A, VSS) <+ k_state * (tau_off * ddt(V(A, VSS)) + V(A, VSS) - a_target);
+        sw = 1 - V(A, VSS);
+        // the bias: NB's distance D below its level, MB's current i_b = a ibias0 in the EKV interpolation;
+        // NB to VSS in PD (D to vibias), charged by the reference ibias0 as PD falls. a carries A too (the
+        // pair's own PD switches stop stage 1), so that the operating point's search, which starts from
+        // A = 0, begins from the PD state
+        ut = `P_K * $temperature / `P_Q;
+        lb0 = sqrt(ic_b);
+        xb0 = 2 * ln(exp(lb0) - 1);
+        xb = (xb0 - V(D, VSS) / (n_b * ut)) / 2;
+        lb = max(xb, 0) + ln(1 + exp(-abs(xb)));    // ln(1 + e^xb), without overflow in the search
+        a = V(A, VSS) * lb * lb / ic_b;
+        I(D, VSS) <+ c_w * ddt(V(D, VSS)) + a_target * ibias0 * (1 - a) + g_w * (V(D, VSS) - pd_on * vibias)
+                     + pd_on * c_w * (V(D, VSS) - vibias) / tau_off;
 
         // stage 1
         vd = V(IN, VSS) + vos - V(OUT, VSS);
@@ -155,7 +174,6 @@ module sardriverbuffer_va(VDD, VSS, IN, OUT, PD, IBIAS);
         // is_z (F(xg) - F(xg - V(VZ,V1) / ut)), F(x) = ln(1 + e^(x/2))^2, xg = xq + (V(GZ,V1) - vgb_q) / (n_z ut);
         // at the operating point (V(VZ,V1) = 0, F(xq) = ic_z) its conductance is 1 / rz
         rz = rz_gm6 / gm6;
-        ut = `P_K * $temperature / `P_Q;
         lz0 = sqrt(ic_z);
         xz0 = 2 * ln(exp(lz0) - 1);
         isz = ut / (rz * lz0 * (1 - exp(-lz0)));
@@ -172,13 +190,19 @@ module sardriverbuffer_va(VDD, VSS, IN, OUT, PD, IBIAS);
         r0 = exp(-dv1r0 / m_r);
         e_r = -m_r * ln(r0 + (1 - r0) * limexp(V(S, VSS) / h_b));
         v1r = V(VDD, VSS) - a * (vsg6 - e_r);
-        I(S, VSS) <+ k_state * (ddt(V(S, VSS)) - a * sr_s * tanh((v1r - V(V1, VSS)) / v_s) + V(S, VSS) / tau_sl + pd_on * (V(S, VSS) + h_q) / tau_h_off);
-        // GZ: Mz's gate capacitance to V1 and VZ; held through g_gz (MPR from VDD, Mzr on V1R) at its
-        // level VDD - vgz_dd, moved by k_gz of V1R's change; pulled to VDD in PD (MS6)
+        I(S, VSS) <+ k_state * (ddt(V(S, VSS)) - a * sr_s * tanh((v1r - V(V1, VSS)) / v_s) + V(S, VSS) / tau_sl + pd_on * (V(S, VSS) + h_q) / tau_off);
+        // GZ: Mz's gate capacitance to V1 and VZ; held at its level VDD - vgz_dd, moved by k_gz of V1R's
+        // change, and at VDD in PD (MS6), by MPR's current i_r from VDD against the diode Mzr on V1R (EKV,
+        // Mz's slope factor, i_r at the level: F(xr0) = ic_r) and MPR's output conductance: little more
+        // than i_r pulls GZ up once V1's fall drags it down
         I(GZ, V1) <+ cgz1 * ddt(V(GZ, V1));
         I(GZ, VZ) <+ cgzz * ddt(V(GZ, VZ));
         I(GZ, VDD) <+ c_gz * ddt(V(GZ, VDD));
-        I(GZ, VDD) <+ g_gz * (V(GZ, VDD) + a * (vgz_dd - k_gz * e_r));
+        dgz = V(GZ, VDD) + a * (vgz_dd - k_gz * e_r);
+        lr0 = sqrt(ic_r);
+        xr = (2 * ln(exp(lr0) - 1) + dgz / (n_z * ut)) / 2;
+        lr = max(xr, 0) + ln(1 + exp(-abs(xr)));    // ln(1 + e^xr), without overflow in the search
+        I(GZ, VDD) <+ i_r * (lr * lr / ic_r - 1 + k_mpr * dgz / (n_z * ut));
         I(VZ, OUT) <+ cc * ddt(V(VZ, OUT));
         I(V1, OUT) <+ cgd6 * ddt(V(V1, OUT));
 
@@ -203,9 +227,9 @@ module sardriverbuffer_va(VDD, VSS, IN, OUT, PD, IBIAS);
         I(OUT, VSS) <+ a * gm7 * V(NB, VSS);
         I(VSS, V1) <+ a * g_nb1 * V(NB, VSS);
 
-        // the output hold: OUT tied to IN in PD and until t_hold after PD falls, and VZ to V1 (Cc holds V1 - IN)
-        I(IN, OUT) <+ hold * V(IN, OUT) / r_hold;
-        I(V1, VZ) <+ hold * V(V1, VZ) / r_hz;
+        // PD's switches: OUT to VSS (MO), VZ to VDD (MS9); they open as PD falls
+        I(OUT, VSS) <+ sw * V(OUT, VSS) / r_mo;
+        I(VDD, VZ) <+ sw * V(VDD, VZ) / r_vz;
 
         // supply: the quiescent current besides M6's, and the power-down current
         I(VDD, VSS) <+ a * (iq - i7) + (1 - a) * ipd;

@@ -292,3 +292,88 @@ def test_servo_lag_is_the_small_signal_of_the_wake_equations():
           - fit.replica_offset(q["h_q"] - 1e-6, q["h_q"], q["dv1r0"], q["m_r"], q["h_b"])) / 2e-6
     assert tau == pytest.approx(V_S / (q["sr_s"] * k), rel=1e-4)
     assert 30e-9 < tau < 80e-9
+
+
+UT_TT = 8.617333e-5 * 300.15
+BIAS = dict(is_b=14e-6, vt0=0.66, n_b=1.44)
+
+
+def bias_sweep(**kw):
+    q = dict(BIAS, **kw)
+    v = np.linspace(0.3, 0.8, 251)
+    return v, fit.diode_current(v, q["is_b"], q["vt0"], q["n_b"], UT_TT)
+
+
+def test_bias_diode_known_answer():
+    v, i = bias_sweep()
+    keep = (i > 0.05e-6) & (i < 12e-6)
+    v_q = float(np.interp(10e-6, i, v))
+    ic_b, n_b, rms = fit.bias_diode(v[keep], i[keep], 10e-6, UT_TT)
+    assert ic_b == pytest.approx(10e-6 / BIAS["is_b"], rel=1e-3)
+    assert n_b == pytest.approx(BIAS["n_b"], rel=1e-3) and rms < 1e-6
+    # the awake fraction is 1 at the pin's operating voltage and follows the diode's curve below it
+    assert fit.bias_awake(v_q, v_q, ic_b, n_b, UT_TT) == pytest.approx(1)
+    assert fit.bias_awake(v_q - 0.1, v_q, ic_b, n_b, UT_TT) == pytest.approx(
+        float(fit.diode_current(v_q - 0.1, **BIAS, ut=UT_TT)) / 10e-6, rel=1e-3)
+
+
+def test_bias_diode_short_or_reversed_fails():
+    v, i = bias_sweep()
+    with pytest.raises(MeasError):
+        fit.bias_diode(v[(i > 1e-6) & (i < 2e-6)], i[(i > 1e-6) & (i < 2e-6)], 10e-6, UT_TT)   # a factor of 2
+    with pytest.raises(MeasError):
+        fit.bias_diode(v[::-1], i, 10e-6, UT_TT)                 # the voltage falls as the current rises
+
+
+def test_bias_start_is_the_integral_of_the_charge():
+    # forward Euler of c_w dW/dt = ibias0 (1 - a(W)) + g_w (vibias - W) from W = 0, per farad of c_w
+    q = dict(ibias0=10e-6, vibias=0.629, ic_b=0.7, n_b=1.44, ut=UT_TT, g_w=1e-7)
+    dt, w, t = 5.0, 0.0, 0.0                                   # s/F: some 12000 steps
+    while w < 0.9 * q["vibias"]:
+        a = fit.bias_awake(w, q["vibias"], q["ic_b"], q["n_b"], q["ut"])
+        w += dt * (q["ibias0"] * (1 - a) + q["g_w"] * (q["vibias"] - w))
+        t += dt
+    assert fit.bias_start(0.9, **q) == pytest.approx(t, rel=2e-3)
+    # with the conditioning conductance off, a linear charge while MB is far from its threshold
+    assert fit.bias_start(0.3, **dict(q, g_w=0.0)) == pytest.approx(0.3 * q["vibias"] / q["ibias0"], rel=0.01)
+    with pytest.raises(MeasError):
+        fit.bias_start(1.0, **q)
+
+
+GZ_DC = dict(i_r=4.8e-6, ic_r=0.4, n_z=1.36, k_mpr=0.01)
+
+
+def gz_sweep(**kw):
+    q = dict(GZ_DC, **kw)
+    d = np.linspace(-0.3, 0.1, 81)
+    return d, -fit.gz_current(d, q["i_r"], q["ic_r"], q["n_z"], UT_TT, q["k_mpr"])   # out of GZ
+
+
+def test_gz_curve_known_answer_and_sign():
+    d, i_out = gz_sweep()
+    found, rms = fit.gz_curve(d, i_out, 0.3, GZ_DC["n_z"], UT_TT, GZ_DC["k_mpr"])
+    assert found["i_r"] == pytest.approx(GZ_DC["i_r"], rel=1e-3)
+    assert found["ic_r"] == pytest.approx(GZ_DC["ic_r"], rel=0.01) and rms < 1e-9
+    # a diode in stronger inversion: the same pull-up, a softer pull-down
+    d, i_out = gz_sweep(ic_r=4.0)
+    assert fit.gz_curve(d, i_out, 0.3, GZ_DC["n_z"], UT_TT, GZ_DC["k_mpr"])[0]["ic_r"] == pytest.approx(4.0, rel=0.01)
+    with pytest.raises(MeasError):
+        fit.gz_curve(d, -i_out, 0.3, GZ_DC["n_z"], UT_TT, GZ_DC["k_mpr"])        # the meter's sign swapped
+    with pytest.raises(MeasError):
+        fit.gz_curve(d[d > -0.1], i_out[d > -0.1], 0.3, GZ_DC["n_z"], UT_TT, GZ_DC["k_mpr"])   # stops short
+
+
+def test_gz_conductance_and_bound():
+    q = GZ_DC
+    slope = (fit.gz_current(1e-5, q["i_r"], q["ic_r"], q["n_z"], UT_TT, q["k_mpr"])
+             - fit.gz_current(-1e-5, q["i_r"], q["ic_r"], q["n_z"], UT_TT, q["k_mpr"])) / 2e-5
+    assert fit.gz_conductance(q["i_r"], q["ic_r"], q["n_z"], UT_TT, q["k_mpr"]) == pytest.approx(slope, rel=1e-4)
+    # far below its level MPR alone pulls GZ up, with its output conductance
+    far = fit.gz_current(-1.0, q["i_r"], q["ic_r"], q["n_z"], UT_TT, q["k_mpr"])
+    assert far == pytest.approx(-q["i_r"] * (1 + q["k_mpr"] / (q["n_z"] * UT_TT)), rel=1e-3)
+
+
+def test_gz_node_with_its_conductance_given():
+    v1, vz, v_gz = gz_run(GZ)
+    found = fit.gz_node(F, v1, vz, v_gz, GZ["cgz1"], GZ["cgzz"], low=1e4, g_gz=GZ["g_gz"])
+    assert found["g_gz"] == GZ["g_gz"] and found["c_gz"] == pytest.approx(GZ["c_gz"], rel=0.02)
