@@ -29,6 +29,8 @@ GZ_BELOW = 0.3                  # V, GZ below its level where MPR's current alon
 K_MPR = 0.01                    # MPR's output conductance over i_r / (n_z ut), k_mpr of sardriverbuffer.va
 G_W = 1e-7                      # S, the conditioning conductance on D, g_w of sardriverbuffer.va
 NB_RISE = 0.9                   # the share of NB's rise at which the model's start is matched to the core's
+WAKE_WINDOW = 3.5e-6            # s, wake_t.sp's window after PD's fall (the end run at 5.5 us): long enough for a core
+                                # whose tail is starved, as the planted fault's, to settle within it
 SERVO_AFTER = 100e-9            # s, from OUT's settling after PD's fall to the servo fit's window (V1R on its plateau)
 
 
@@ -320,7 +322,7 @@ wrdata ac_follower.txt v(in) v(out) v(xdut.v1) v(xdut.vz) i(vmeter_out) v(xdut.n
 WAKE = """* Power-down and wake-up of the core, IN = {level} V, switch open: PD high from the start, test currents in
 * PD (10 uA into OUT: MO's resistance; 1 uA out of VZ: MS9's), PD falls at {t_fall} s; no ripple edge in the run
 {includes}
-.param supply_start=1 supply_ramp=1n ripple_delay=5u
+.param supply_start=1 supply_ramp=1n ripple_delay=10u
 vinsrc insrc 0 {level}
 vpdsrc pdsrc 0 pwl(0 {{vdd}} {t_fall} {{vdd}} {t_fall_end} 0)
 vphisrc phisrc 0 0
@@ -467,7 +469,7 @@ def extract(workdir, header, netlist):
     # power-down and wake-up
     t_fall = 1.5e-6
     log = ngspice(workdir, "wake_t", WAKE.format(includes=core, level=LEVEL, t_fall=t_fall,
-                                                 t_fall_end=t_fall + 1e-9, t_stop=3.5e-6, nb="xdut.nb",
+                                                 t_fall_end=t_fall + 1e-9, t_stop=5.5e-6, nb="xdut.nb",
                                                  v1r=core_net(netlist_text, "xcomp", "v1r"),
                                                  h=core_net(netlist_text, "xcomp", "h")), ["wake_t.txt"])
     w = read(workdir / "wake_t.txt")
@@ -478,16 +480,16 @@ def extract(workdir, header, netlist):
         if p[name] <= 0:
             raise BenchError(f"wake_t.sp: {what}'s resistance {p[name]:g} ohm is not positive")
     p["ipd"] = mean(t, w["ivdd"] + w["iibias"], 0.4e-6, 0.79e-6)
-    p["iq"] = mean(t, w["ivdd"], 3.0e-6, 3.5e-6)
+    p["iq"] = mean(t, w["ivdd"], 5.0e-6, 5.5e-6)
     t_edge = fit.crossing(t, w["v(pd)"], vddq / 2, 1.0e-6, "fall")
     nb = w["nb"]
-    nb_final = mean(t, nb, 3.0e-6, 3.5e-6)
+    nb_final = mean(t, nb, 5.0e-6, 5.5e-6)
     nb_start = float(np.interp(t_edge, t, nb))
     # NB's rise from VSS on the reference: c_w such that the model's NB (vibias - D) reaches NB_RISE of its
     # level when the core's NB does
     info["nb_rise"] = fit.crossing(t, nb, nb_start + NB_RISE * (nb_final - nb_start), t_edge, "rise") - t_edge
     p["c_w"] = info["nb_rise"] / fit.bias_start(NB_RISE, p["ibias0"], p["vibias"], p["ic_b"], p["n_b"], ut, G_W)
-    wake_t = settle_time(t, w["v(out)"], t_edge, **SETTLE)
+    wake_t = settle_time(t, w["v(out)"], t_edge, **dict(SETTLE, window=WAKE_WINDOW))
     info["wake_t_us"] = wake_t * 1e6
     # the servo from the same wake-up: H starts from 0, V1R stands on its plateau until H reaches M7RB's
     # threshold; the fit begins once OUT has slewed up from VSS and settled, and V1R has reached its plateau
@@ -595,14 +597,25 @@ def main():
         psrr_m = worst_psrr([workdir / f"m_psrr_{x}.txt" for x in ("low", "mid", "high")], 1e5)
         ngspice(workdir, "wake_m", wake_model_deck(model_includes(header, card)), ["m_wake.txt"])
         wave = read(workdir / "m_wake.txt")
-        wake_m = max(settle_time(wave.x, wave["v(out)"], t0, **SETTLE)
-                     for t0, _ in lone_edges(wave.x, wave["v(pd)"], "fall", SETTLE["window"]))
-        (workdir / CARD).write_text(card.read_text())
+        # a model that has not settled within the wake bench's window (a starved tail) has no wake figure:
+        # model_wake_us is left out, so its row reads not measured, the other figures stand, and no card
+        # is written
+        try:
+            wake_m = max(settle_time(wave.x, wave["v(out)"], t0, **SETTLE)
+                         for t0, _ in lone_edges(wave.x, wave["v(pd)"], "fall", SETTLE["window"]))
+            wake_error = None
+        except MeasError as error:
+            wake_m, wake_error = None, error
+        if wake_error is None:
+            (workdir / CARD).write_text(card.read_text())
     except (BenchError, MeasError, OSError) as error:
         print(f"model.bench: {error}", file=sys.stderr)
         return 1
 
-    print(f"# card: {workdir / CARD}")
+    if wake_error is None:
+        print(f"# card: {workdir / CARD}")
+    else:
+        print(f"# model's wake not measured, no card written: {wake_error}")
     print("# step, rise and fall edges (ns): transistors " + ", ".join(f"{x * 1e9:.4g}" for x in edges_t)
           + "; model " + ", ".join(f"{x * 1e9:.4g}" for x in edges_m))
     for state in ("closed", "open"):
@@ -626,7 +639,6 @@ def main():
         "model_settle_ns": settle_m * 1e9,
         "settle_ns": settle_t * 1e9,
         "model_psrr_100k_db": psrr_m,
-        "model_wake_us": wake_m * 1e6,
         "gm1_ms": p["gm1"] * 1e3,
         "itail_ua": p["itail"] * 1e6,
         "cc_pf": p["cc"] * 1e12,
@@ -638,6 +650,8 @@ def main():
         "gm7_ms": p["gm7"] * 1e3,
         "nb_rise_ns": info["nb_rise"] * 1e9,
     }
+    if wake_m is not None:
+        figures["model_wake_us"] = wake_m * 1e6
     print("\n".join(f"{name} = {value:.6g}" for name, value in figures.items()))
     return 0
 
