@@ -32,6 +32,8 @@ NB_RISE = 0.9                   # the share of NB's rise at which the model's st
 WAKE_WINDOW = 3.5e-6            # s, wake_t.sp's window after PD's fall (the end run at 5.5 us): long enough for a core
                                 # whose tail is starved, as the planted fault's, to settle within it
 SERVO_AFTER = 100e-9            # s, from OUT's settling after PD's fall to the servo fit's window (V1R on its plateau)
+SERVO_LATEST = 0.75             # H's share of its rise by which the servo fit's window begins at the latest: a core
+                                # that settles after its servo has risen (a starved tail) still leaves H's last rise
 
 
 def temperature(header):
@@ -492,10 +494,12 @@ def extract(workdir, header, netlist):
     wake_t = settle_time(t, w["v(out)"], t_edge, **dict(SETTLE, window=WAKE_WINDOW))
     info["wake_t_us"] = wake_t * 1e6
     # the servo from the same wake-up: H starts from 0, V1R stands on its plateau until H reaches M7RB's
-    # threshold; the fit begins once OUT has slewed up from VSS and settled, and V1R has reached its plateau
+    # threshold; the fit begins once OUT has slewed up from VSS and settled, and V1R has reached its plateau,
+    # or, on a core that settles late, once H has made SERVO_LATEST of its rise
     v_s = 2 * SERVO_N * ut
-    servo, info["servo_rms"], info["servo_plateau"] = fit.servo_wake(t, w["h"], w["v1r"] - w["v1"],
-                                                                     t_edge + wake_t + SERVO_AFTER, v_s)
+    h_final = mean(t, w["h"], 5.0e-6, 5.5e-6)
+    start = min(t_edge + wake_t + SERVO_AFTER, fit.crossing(t, w["h"], SERVO_LATEST * h_final, t_edge, "rise"))
+    servo, info["servo_rms"], info["servo_plateau"] = fit.servo_wake(t, w["h"], w["v1r"] - w["v1"], start, v_s)
     p.update(servo)
 
     # Rz and the node capacitances from the broken loop

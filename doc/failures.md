@@ -424,3 +424,50 @@ on a clean checkout. Cause: the rules redirected records/report.py's output into
 the shell emptied the page, a tracked file, before the report asked git whether the tree was clean.
 Fix: the page is written under build/records/ and moved into doc/ afterwards. The pages of commit
 90b9f7e were written the same way by hand from that commit's runs.
+
+## The model woke 90 ns early once the hold was gone
+
+With the output hold removed (commit 5be850a) and the model's tau_wake fitted to NB's 63 % rise (55 ns at
+tt), the model's wake read 0.137 us against the core's 0.228 us (model bench at tt, uncommitted tree on
+5be850a). Cause: NB now rises on the 10 uA reference alone, a ramp from VSS, and the mirrors carry almost
+nothing until NB nears MB's threshold some 100 ns after PD's fall; a first-order lag starts every stage
+current at once. Fix: NB's start as a state charged by ibias0 against MB's diode (EKV, fitted to a sweep of
+the reference), c_w matched to NB's 90 % point: 0.198 us.
+
+## The model's Mz stayed on at wake and OUT slewed at the Miller rate
+
+With the bias's start right, V1 fell when the core's did, but the model's OUT took 60 ns to rise where the
+core's rose in 10 ns and overshot (model bench at tt, uncommitted tree on 5be850a). Cause: in the core,
+V1's 0.8 V fall drags Mz's gate down through its 0.4 pF, and only MPR's 5 uA pulls it back, so Mz is cut
+off and Cc floats up with OUT (VZ near 3 V); the model's GZ was held by a linear 75 uS. Fix: GZ's pull-up
+bounded by MPR's current, Mzr's diode and MPR's current fitted to GZ's DC curve. Bounding it with the AC
+fit's 75 uS instead slowed the step's fall (settle_err_pct 30 % at tt, then 14.4 % at ss_cold): the
+attempts are in doc/model.md.
+
+## OpenVAF's limexp of a node voltage destabilised the model's operating point
+
+A term i_r (limexp(V(GZ, VDD) ...) - 1) made the model's operating point run away 35 ns into the step
+deck, even with i_r = 0, while the same term with exp() or left out did not (scratch decks at tt on the
+model bench's card). Cause: not established; the model's older limexp terms (Mz, M6, the servo) showed
+nothing like it. Fix: the new terms use exp() and ln(1 + e^x) written as
+max(x, 0) + ln(1 + e^-|x|), which cannot overflow.
+
+## The model's operating point failed without the hold's conditioning
+
+After the hold went, the model's operating point failed at ss_cold, ss_hot and ff_hot (singular matrix
+at the bias state, then at GZ, then "timestep too small" with OUT at 62 V), while tt converged (model
+bench, uncommitted trees on 5be850a). Cause: the hold had tied OUT to IN and VZ to V1 in the search's
+first iterations; without it VZ hangs on Mz alone, and the bias state started where MB carries nothing.
+Fix: the bias state is NB's distance below its level (0 awake, where the search starts), 1 uS across Mz
+(a thousandth of its conductance), and a state A for the PD switches that starts closed, so the search
+begins from the PD state.
+
+## The planted tail fault stopped the model bench at the wake
+
+On the patched core (7 uA of tail) the model bench stopped with "window too short" (scratch clone on
+afc23fa, model bench at tt), so model_psrr_100k was not measured: a crash, no catch. Cause: from VSS the
+faulty core takes 1.40 us to wake, beyond wake_t.sp's 1.4 us window, and a ripple edge at 5 us fell in a
+longer run; the faulty model does not settle within the wake bench's 1.4 us window either. Fix:
+wake_t.sp runs to 5.5 us with a 3.5 us window and its ripple at 10 us; a model with no wake figure prints
+none (model_wake reads not measured), writes no card, and the other figures stand: model_psrr_100k_db
+31.9, caught.

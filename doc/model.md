@@ -14,6 +14,11 @@ Nbuf vdd vss in out pd ibias sardrv_model
 
 with the .osdi loaded (signoff loads it in every run through `[spice] osdi`).
 
+The output hold that tied OUT to IN in power-down and for 85 to 145 ns after PD fell, with its gate from
+VZ to V1, is gone from the circuit (commit 5be850a) and from the model (commit 631e00a): in PD the model
+now pulls OUT to VSS (MO) and VZ and V1 to VDD, every switch opens as PD falls, and the loop slews OUT up
+from VSS; NB rises on the reference alone.
+
 ## Equations
 
 Voltages are from VSS unless two nodes are named; a is the awake fraction (1 awake, 0 in PD).
@@ -25,16 +30,16 @@ Voltages are from VSS unless two nodes are named; a is the awake fraction (1 awa
 | stage 1 | i1 = it x / (1 + \|x\|^n_pair)^(1/n_pair), x = gm1 vd / itail | the pair's DC curve, saturating at the tail current (slew it / cc) |
 | mirror | M2 sinks (it + i1) / 2 from V1; M4 returns (it - i1) / 2 through a first-order lag tau_m | M1, M3/M4 and N1's capacitance |
 | V1 | a g1 kdd (V(VDD,V1) - vsg6) from VDD, a g1 (1 - kdd) (vdd_q - vsg6 - V(V1)) from VSS, c1 to VDD | M4's and M2's output conductance, M6's gate |
-| zero | Mz from VZ to V1: i_z = is_z (F(xg) - F(xg - V(VZ,V1) / ut)), F(x) = ln(1 + e^(x/2))^2, xg = xq + (V(GZ,V1) - vgb_q) / (n_z ut), vgb_q = vsg6 - vgz_dd, F(xq) = ic_z, is_z such that its conductance at V(VZ,V1) = 0 is gm6 / rz_gm6; cc from VZ to OUT, cgd6 from V1 to OUT | Mz (body and one terminal at V1, tracking 1/gm6 at the operating point, and far from linear on a large swing: V1's rise takes its gate drive away), Cc, M6's gate-drain capacitance |
-| GZ | cgz1 from GZ to V1, cgzz from GZ to VZ, c_gz to VDD; g_gz (V(GZ) - V(VDD) + a (vgz_dd - k_gz e_r)) from GZ | Mz's gate capacitance; MPR from VDD and the diode Mzr on V1R, of which GZ follows the share k_gz; MS6 pulls GZ to VDD in PD |
+| zero | Mz from VZ to V1: i_z = is_z (F(xg) - F(xg - V(VZ,V1) / ut)), F(x) = ln(1 + e^(x/2))^2, xg = xq + (V(GZ,V1) - vgb_q) / (n_z ut), vgb_q = vsg6 - vgz_dd, F(xq) = ic_z, is_z such that its conductance at V(VZ,V1) = 0 is gm6 / rz_gm6; 1 uS across it; cc from VZ to OUT, cgd6 from V1 to OUT | Mz (body and one terminal at V1, tracking 1/gm6 at the operating point, and far from linear on a large swing: V1's rise takes its gate drive away), Cc, M6's gate-drain capacitance |
+| GZ | cgz1 from GZ to V1, cgzz from GZ to VZ, c_gz to VDD; from GZ to VDD i_r (F(xr) / ic_r - 1 + 0.01 d / (n_z ut)), xr = xr0 + d / (n_z ut), F(xr0) = ic_r, d = V(GZ) - V(VDD) + a (vgz_dd - k_gz e_r) | Mz's gate capacitance; MPR's current i_r from VDD against the diode Mzr on V1R, of which GZ follows the share k_gz: no more than i_r pulls GZ up when V1's fall drags it down, Mzr pulls it down without bound; MPR's output conductance; at VDD in PD (MS6) |
 | replica | e_r = -m_r ln(r0 + (1 - r0) e^((H - h_q) / h_b)), r0 = e^(-dv1r0 / m_r); V1R = V(VDD) - a (vsg6 - e_r) | M6R's diode on the replica's current: M7RA's fixed share r0, M7RB's exponential in the servo's output H; V1R stands dv1r0 above V1 while H is low; MS7 pulls V1R to VDD in PD |
 | servo | dH/dt = a sr_s tanh((V1R - V(V1)) / v_s) - (H - h_q) / 100 us, v_s = 2 n_s ut, n_s = 1.3; H falls to 0 within 2 ns in PD | MSA/MSB charging CH, the pair's current bounded by its tail (weak inversion); its finite gain; MS10 |
 | M6 | i6 = a (i7 / ic6) L(x)^2, L(x) = ln(1 + e^(x/2)), x = x0 + (V(VDD,V1) - vsg6) / n6ut; x0 and n6ut such that i6 = i7 and di6/dVsg = gm6 at the operating point | M6 in the EKV interpolation (weak inversion by design) |
 | M7 | a (i7 + g2 (V(OUT) - vout_q) + gm7 v_nb) from OUT, c2 at OUT | M7: the sink current is bounded near i7 (slew i7 / CL) |
 | NB | v_nb / r_nb + c_nb dv_nb/dt = cgd7 d(V(OUT) - v_nb)/dt + cgd5 d(v_t - v_nb)/dt, v_t = k_t (V(IN) + V(OUT)) / 2 | MB's diode, the mirror gates on NB, M7's and M5's gate-drain capacitances, the tail node following the input's common mode |
 | NB to V1 | a g_nb1 v_nb into V1 | NB's other paths to the dominant node: the replica's sink M7RA, Ir and the servo's tail from PB, which reach Mz's gate |
-| PD | tau_wake da/dt = a_target - a, a_target = 1 - (1 + tanh((V(PD) - V(VDD)/2) / 0.05 V)) / 2 | the bias's start |
-| hold | h rises towards 2 with (ln 2 / t_hold) (2 - h) while awake, falls to 0 within 2 ns in PD; OUT to IN through r_hold, VZ to V1 through 1 kohm, both times (1 - tanh((h - 1) / 0.05)) / 2 | the hold gate MT1/MT2 and MZ1/MZ2 (4/0.15 each, VZ to V1), released t_hold after PD falls (DL, HX) |
+| PD switches | 2 ns dA/dt = a_target - A, a_target = 1 - (1 + tanh((V(PD) - V(VDD)/2) / 0.05 V)) / 2; closed share sw = 1 - A: OUT to VSS through r_mo, VZ to VDD through r_vz, both times sw | the PD buffer (PDX, PDXB); MO (1/0.5), MS9 (0.42/0.5) |
+| bias start | a = A i_b / ibias0, i_b = ibias0 F(xb0 - D / (n_b ut)) / ic_b, F(xb0) = ic_b; c_w dD/dt = -a_target (ibias0 - i_b) - 0.1 uS D - (1 - a_target) (D - vibias) c_w / 2 ns | NB's distance D below its level: NB at VSS in PD (MS2), then charged by the reference alone until MB (EKV, ic_b at ibias0) takes it; every mirror copies MB's current; the pair's PD switches (the factor A) |
 | PD pull-up | (1 - a) 6 uS from VDD to V1 | MS8 (0.42/4, about 150 kohm) |
 | supply | a (iq - i7) + (1 - a) ipd from VDD to VSS, besides i6 | the quiescent current; M6's current leaves through M7 or the load |
 | IBIAS | a ibias0 exp((V(IBIAS) - vibias) / vt_ibias) + 1 pS V(IBIAS) to VSS | MB's diode through MS1 |
@@ -42,6 +47,11 @@ Voltages are from VSS unless two nodes are named; a is the awake fraction (1 awa
 The supply's feedthrough is structural: M6's gate drive is V(VDD,V1), so a change of VDD reaches OUT
 through gm6 unless V1 follows it, and the loop corrects what does reach it. The share kdd of g1 that
 is referred to VDD sets the low-frequency supply gain, g1 (1 - kdd) / gm1 volts at OUT per volt of VDD.
+
+The constants that only condition the simulator's search (0.1 uS on D, 1 uS across Mz, MPR's output
+conductance at 1 % of i_r / (n_z ut), A's start from 0, the PD state) carry no current at the operating
+point; ln(1 + e^x) is written without overflow (OpenVAF's limexp is not used in the new terms: see
+doc/failures.md).
 
 ## How each parameter is extracted
 
@@ -54,121 +64,160 @@ IN = 1.15 V, the offset bench's level.
 | cc | cc.sp: the core's MIM instance between VZ and OUT and the extracted wiring capacitance between them, alone, AC | imaginary current over w |
 | vos, vout_q, vdd_q, vsg6 | dc.sp: op, loop closed | OUT - IN, OUT, VDD, VDD - V1 |
 | ibias0, vibias, vt_ibias, r_nb | dc.sp: op at 10 and 12 uA of the fixture's reference | the pin's current and voltage; dV / d ln I; dV / dI |
+| ic_b, n_b | dc.sp: the fixture's reference swept 0.05 to 12 uA | the EKV diode that fits log I of the pin best from 0.1 uA to 0.6 ibias0 (Levenberg-Marquardt from five starts), ic_b = ibias0 / its specific current |
 | gm1, itail, n_pair | dc.sp: V1 and OUT held at the operating point, INN at OUT's level, IN swept 0.4 V each way | slope at vd = 0; half the span of the two ends; the sharpness that fits the curve best |
 | i7, gm6, g1, ic6 | dc.sp: V1 swept from 0.4 V below its level to VDD | OUT's current with M6 off; its slope; V1's current's slope; the EKV curve that fits log i6 best between i7/10 and 10 i7 |
 | g2 | dc.sp: OUT swept 20 mV each way | slope |
+| vgz_dd | dc.sp: op, loop closed | VDD - GZ |
+| i_r, ic_r | dc.sp: GZ forced from 0.3 V below its level to 0.1 V above, loop closed, the servo holding V1R | the current out of GZ 0.3 V below (MPR's, Mzr off) gives i_r; ic_r the least-squares fit of the curve up to 50 mV above; the slope at the level is GZ's conductance g_gz in the node and loop fits (94 to 120 uS) |
 | k_t | ac.sp: the follower, AC on IN | the tail node's gain at 1 kHz |
 | c_nb, cgd7, cgd5 | ac.sp: loop broken at INN (switch closed, open) and the follower | least squares of NB's node equation, r_nb known |
 | rz_gm6 | ac.sp, loop broken, switch closed | Re (V1 - VZ) / (j w cc (VZ - OUT)), median over 1 to 10 MHz, times gm6 |
-| vgz_dd | dc.sp: op, loop closed | VDD - GZ |
 | ic_z, n_z | mz.sp: the core's Mz instance alone, V1 at its operating point, V(VZ,V1) swept 0.3 V each way at ten V(GZ,V1) from 0.3 V below its operating point to 0.15 V above | the EKV curve that fits log i_z best (Levenberg-Marquardt from five starts of the threshold), ut = kT/q at the corner's .temp |
 | cgz1, cgzz | mz.sp: the same instance, AC on GZ at the operating point | imaginary current in V1's and VZ's sources over w, plus the extracted wiring capacitance between GZ and each net |
 | k_gz | ac.sp, the follower | GZ / V1 below 100 kHz: its magnitude (and the core's lag tau_s from Im(k_gz V1 / GZ) / w, printed beside the model's v_s / (sr_s k), k the slope of e_r at h_q) |
-| g_gz, c_gz | ac.sp, the follower | least squares of GZ's node equation over 1 to 100 MHz, with the core's lag |
-| h_q, dv1r0, m_r, h_b, sr_s | wake_t.sp (below): H, V1R and V1 from 100 ns after the hold's release to the end | V1R - V1 against H fits e_r (Levenberg-Marquardt from nine starts); H's rate fits sr_s tanh((V1R - V1) / v_s) (least squares); a window that begins past V1R's plateau is printed as such |
+| c_gz | ac.sp, the follower | least squares of GZ's node equation over 1 to 100 MHz, with the core's lag and g_gz from GZ's DC curve (0 where the fit is negative: ss_hot) |
+| h_q, dv1r0, m_r, h_b, sr_s | wake_t.sp (below): H, V1R and V1 from 100 ns after OUT has settled (within 0.9 mV, 3.5 us window) to the run's end | V1R - V1 against H fits e_r (Levenberg-Marquardt from nine starts); H's rate fits sr_s tanh((V1R - V1) / v_s) (least squares); a window that begins past V1R's plateau is printed as such |
 | c2, cgd6, gm7; c1, g_nb1 | ac.sp, all three runs | least squares of OUT's and V1's node equations, V1's with Mz's gate capacitances and GZ's measured voltage (start values) |
 | c1, c2, cgd6, tau_m | ac.sp, loop broken, switch closed and open | Levenberg-Marquardt on the log ratio of the model's loop gain (V1, VZ, OUT, NB and GZ, the servo with the model's own lag) to the core's, 0.1 to 60 MHz; the two switch states together make them unique |
 | kdd | the psrr bench's deck on the core, IN = 1.15 V | the supply gain at 1 kHz |
-| r_hold, ipd, iq, tau_wake, t_hold | wake_t.sp: PD high from the start, 10 uA into OUT in PD, PD falls at 1.5 us | (OUT - IN) / 10 uA; VDD and IBIAS current in PD; VDD current 1.5 us after; NB's 63 % rise after PD's 50 %; HX's fall through VDD/2 |
+| r_mo, r_vz, ipd, iq, c_w | wake_t.sp: PD high from the start, 10 uA into OUT from 0.8 to 1.2 us and 1 uA out of VZ from 1.2 to 1.45 us, PD falls at 1.5 us, run to 5.5 us, no ripple edge | OUT's rise over 10 uA; VZ's fall over 1 uA; VDD and IBIAS current in PD; VDD current 3.5 us after; c_w such that the model's NB (vibias - D, from VSS, the integral of c_w dD over its current) reaches 90 % of its level when the core's NB does (110 to 113 ns after PD's 50 %) |
 
 The bench then runs benches/step.spice (its sources, fixture and ripple timing, with the includes and,
 on the model, the instance replaced) on the core and on the model, measures both with meas.settle's
 step settings, and prints settle_err_pct = 100 |model - core| / core of the worse edge. It runs the psrr
 bench's deck and the wake bench's sources on the model (model_psrr_100k_db, model_wake_us), and prints a
 few parameters. Comparisons that are not figures go to the log as lines starting with '#'. Any failed
-simulation or measurement stops it with a non-zero exit, and the card is written only after every run
-has succeeded. A corner takes about 50 s.
+simulation or measurement stops it with a non-zero exit, except the model's wake: a model that has not
+settled within the wake bench's 1.4 us window (the planted tail fault) prints no model_wake_us, so that
+row reads not measured while the other figures stand. The card is written only after every run and
+measurement has succeeded. A corner takes about 35 s.
 
 ## Parameters at each corner
 
-From `make model-cards` on commit 1986f03, the cards in model/cards/ (model bench on the extracted core,
-`signoff sim signoff/sardriverbuffer.toml model --corner C`); SI units. The earlier runs of the same
-model and fits on commits cba5027 (tt, ss_cold) and a01d522 (ss_hot, ff_hot) gave the same values in
-every digit shown here (the cards differ only in ipd's sixth digit).
+From `make model-cards` on commit d69e4b3, the cards in model/cards/ (commit 4f66dd6; model bench on the
+extracted core, `signoff sim signoff/sardriverbuffer.toml model --corner C`); SI units.
 
 | parameter | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | gm1 | 0.000729642 | 0.000797576 | 0.000647192 | 0.000685945 |
 | itail | 0.000125052 | 0.000123551 | 0.000125616 | 0.000125061 |
 | n_pair | 3.4 | 3.48 | 3.46 | 3.3 |
-| g1 | 3.30212e-05 | 4.09785e-05 | 3.32936e-05 | 3.19804e-05 |
-| c1 | 7.13168e-13 | 8.43114e-13 | 7.15299e-13 | 9.49955e-13 |
-| tau_m | 9.05863e-10 | 7.46693e-10 | 9.93572e-10 | 1.04535e-09 |
+| g1 | 3.30211e-05 | 4.09785e-05 | 3.32936e-05 | 3.19804e-05 |
+| c1 | 6.94572e-13 | 7.19456e-13 | 8.25064e-13 | 7.44587e-13 |
+| tau_m | 9.11753e-10 | 7.78764e-10 | 1.0538e-09 | 9.6923e-10 |
 | vos | 0.00123 | 0.00027 | 0.00027 | 0.0028 |
-| cc | 2.72764e-12 | 3.04355e-12 | 3.04355e-12 | 2.42793e-12 |
-| rz_gm6 | 1.44089 | 1.60141 | 1.41789 | 1.62695 |
-| cgd6 | 1.14982e-13 | 1.22196e-13 | 1.04458e-13 | 1.08539e-13 |
+| cc | 2.72743e-12 | 3.04334e-12 | 3.04334e-12 | 2.42772e-12 |
+| rz_gm6 | 1.44033 | 1.6008 | 1.4178 | 1.62554 |
+| cgd6 | 1.16944e-13 | 1.25084e-13 | 1.16765e-13 | 1.01403e-13 |
 | ic_z | 0.344457 | 0.473785 | 0.29242 | 0.240421 |
 | n_z | 1.35646 | 1.38486 | 1.34356 | 1.34648 |
-| cgz1 | 3.7964e-13 | 3.89608e-13 | 3.73077e-13 | 3.71439e-13 |
-| cgzz | 3.1641e-13 | 3.33039e-13 | 3.06474e-13 | 3.02271e-13 |
-| c_gz | 2.02453e-13 | 5.09421e-14 | 2.42501e-13 | 1.10233e-14 |
-| g_gz | 7.48631e-05 | 7.23347e-05 | 7.00874e-05 | 7.27771e-05 |
+| cgz1 | 3.79359e-13 | 3.89327e-13 | 3.72796e-13 | 3.71158e-13 |
+| cgzz | 3.16871e-13 | 3.33499e-13 | 3.06935e-13 | 3.02731e-13 |
+| c_gz | 1.46717e-13 | 1.02e-13 | 0 | 2.6694e-13 |
 | vgz_dd | 0.18898 | 0.3199 | 0.1377 | 0.06611 |
-| k_gz | 0.974057 | 0.980275 | 0.951761 | 0.70454 |
-| sr_s | 1.81519e+06 | 1.64344e+06 | 1.75037e+06 | 2.21258e+06 |
-| h_q | 0.624547 | 0.708505 | 0.61113 | 0.518592 |
-| dv1r0 | 0.0501747 | 0.0601123 | 0.057104 | 0.0202103 |
-| m_r | 0.0388722 | 0.0258402 | 0.0516354 | 0.0526118 |
-| h_b | 0.0394286 | 0.0311577 | 0.0466849 | 0.0485219 |
-| gm6 | 0.00197308 | 0.00252039 | 0.00168895 | 0.00167084 |
+| k_gz | 0.974057 | 0.980275 | 0.95176 | 0.70454 |
+| i_r | 4.56918e-06 | 4.24957e-06 | 4.55295e-06 | 4.78468e-06 |
+| ic_r | 0.176811 | 0.282743 | 0.124122 | 0.0369811 |
+| sr_s | 1.80603e+06 | 1.65278e+06 | 1.74536e+06 | 2.16854e+06 |
+| h_q | 0.624551 | 0.708513 | 0.611137 | 0.518594 |
+| dv1r0 | 0.0501899 | 0.0601341 | 0.0571042 | 0.0202324 |
+| m_r | 0.0388744 | 0.0258554 | 0.0513558 | 0.0548369 |
+| h_b | 0.0394507 | 0.0311883 | 0.0466109 | 0.0488435 |
+| gm6 | 0.00197308 | 0.00252039 | 0.00168895 | 0.00167085 |
 | i7 | 0.000125913 | 0.00012623 | 0.000125666 | 0.00012586 |
 | ic6 | 0.0239027 | 0.0695193 | 0.0318977 | 0.0146357 |
 | vsg6 | 0.76885 | 0.968899 | 0.69003 | 0.57634 |
-| g2 | 0.000111738 | 0.000119648 | 8.80074e-05 | 0.00011952 |
-| c2 | 7.3878e-13 | 7.65964e-13 | 8.13032e-13 | 5.18812e-13 |
+| g2 | 0.000111739 | 0.000119648 | 8.80074e-05 | 0.00011952 |
+| c2 | 6.39366e-13 | 6.91265e-13 | 5.92999e-13 | 6.08717e-13 |
 | vout_q | 1.15123 | 1.15027 | 1.15027 | 1.1528 |
 | r_nb | 5148.87 | 7634.87 | 6266.17 | 5627.73 |
-| c_nb | 2.53221e-12 | 1.53653e-12 | 2.31127e-12 | 2.54502e-12 |
-| cgd7 | 6.65273e-14 | 3.80733e-14 | 6.03628e-14 | 7.00317e-14 |
-| gm7 | 0.00238971 | 0.00276152 | 0.00211399 | 0.00212868 |
-| cgd5 | 7.8063e-14 | 4.57535e-14 | 7.19635e-14 | 8.11529e-14 |
+| c_nb | 2.43661e-12 | 1.48183e-12 | 2.22108e-12 | 2.44708e-12 |
+| cgd7 | 6.41906e-14 | 3.6693e-14 | 5.81879e-14 | 6.76286e-14 |
+| gm7 | 0.00239639 | 0.00276598 | 0.00213068 | 0.00212852 |
+| cgd5 | 7.49965e-14 | 4.39278e-14 | 6.94124e-14 | 7.79473e-14 |
 | k_t | 0.826656 | 0.818054 | 0.823717 | 0.830672 |
-| g_nb1 | -0.000326158 | -0.000419542 | -0.000273525 | -0.000296954 |
-| kdd | 0.956238 | 0.963975 | 0.955831 | 0.941557 |
+| g_nb1 | -0.00033939 | -0.000430328 | -0.000301545 | -0.000283066 |
+| kdd | 0.956237 | 0.963975 | 0.955831 | 0.941557 |
 | vdd_q | 1.78972 | 1.60971 | 1.60972 | 1.96972 |
-| tau_wake | 9.7763e-09 | 1.66106e-08 | 1.45009e-08 | 7.1116e-09 |
-| t_hold | 1.05441e-07 | 1.45727e-07 | 1.23195e-07 | 8.40091e-08 |
-| r_hold | 488.27 | 541.474 | 595.955 | 371.773 |
-| iq | 0.000283378 | 0.000286479 | 0.000284209 | 0.000279883 |
-| ipd | 1.44157e-10 | 3.54171e-11 | 1.42222e-09 | 3.14336e-08 |
+| c_w | 1.90599e-12 | 1.74545e-12 | 1.95467e-12 | 2.02324e-12 |
+| ic_b | 0.47818 | 1.9837 | 0.416361 | 0.279019 |
+| n_b | 1.48414 | 1.44975 | 1.46576 | 1.48128 |
+| r_mo | 2220.34 | 2012.16 | 3464.85 | 2345.26 |
+| r_vz | 21078.1 | 27239.4 | 29854.4 | 17252.5 |
+| iq | 0.000283378 | 0.000286479 | 0.000284208 | 0.000279836 |
+| ipd | 2.05503e-10 | 2.96997e-11 | 1.87414e-09 | 6.56234e-08 |
 | ibias0 | 9.96974e-06 | 9.92309e-06 | 9.9472e-06 | 1.0008e-05 |
 | vibias | 0.629152 | 0.69769 | 0.61553 | 0.580592 |
 | vt_ibias | 0.0562917 | 0.0830745 | 0.0683421 | 0.0617625 |
 
 ## The model against the extracted core
 
-Same runs (`make model-cards` on 1986f03, extracted core; the model bench in the signoff run of
-signoff/sardriverbuffer.toml on commit 1813b5e printed the same settle_err_pct, settling, PSRR and
-wake figures). Settling is the step bench's (0.3 V at
-Cs to 0.9 mV, from the input edge's 50 %), rise and fall edge; the figure is the worse edge of each.
+`signoff sim signoff/sardriverbuffer.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 3` and
+`signoff sim signoff/sardriverbuffer.toml wake --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2`, both on
+commit 4f66dd6, extracted core; the model bench in `make model-cards` on d69e4b3 printed the same figures.
+Settling is the step bench's (0.3 V at Cs to 0.9 mV, from the input edge's 50 %), rise and fall edge;
+the figure is the worse edge of each. Wake is PD's fall to 0.9 mV of OUT's final value on the wake bench's
+sources, the worse of IN = 1.0 and 1.3 V.
 
-| corner | core settle_ns (rise, fall) | model model_settle_ns (rise, fall) | settle_err_pct | loop, switch closed: core / model | psrr_100k, worst level: core / model | model_wake_us |
+| corner | core settle_ns (rise, fall) | model model_settle_ns (rise, fall) | settle_err_pct | loop, switch closed: core / model | psrr_100k, worst level: core / model | wake: core wake_us / model model_wake_us |
 |---|---|---|---|---|---|---|
-| tt | 63.47 (41.85, 63.47) | 59.63 (46.12, 59.63) | 6.1 | 32.5 MHz 66.0 deg / 31.3 MHz 68.2 deg | 49.4 / 50.0 dB | 0.116 |
-| ss_cold | 61.12 (38.34, 61.12) | 62.65 (43.30, 62.65) | 2.5 | 32.8 MHz 71.9 deg / 32.0 MHz 73.3 deg | 46.1 / 50.1 dB | 0.138 |
-| ss_hot | 70.06 (48.34, 70.06) | 64.91 (52.84, 64.91) | 7.3 | 26.0 MHz 67.4 deg / 25.1 MHz 69.0 deg | 47.0 / 48.3 dB | 0.135 |
-| ff_hot | 61.89 (32.25, 61.89) | 61.40 (48.37, 61.40) | 0.8 | 33.1 MHz 65.0 deg / 32.0 MHz 67.2 deg | 48.4 / 48.9 dB | 0.104 |
+| tt | 63.24 (40.85, 63.24) | 64.59 (44.52, 64.59) | 2.1 | 32.7 MHz 66.6 deg / 31.2 MHz 68.8 deg | 49.5 / 50.0 dB | 0.228 / 0.210 |
+| ss_cold | 61.04 (37.84, 61.04) | 66.39 (41.69, 66.39) | 8.8 | 33.3 MHz 72.2 deg / 31.9 MHz 73.8 deg | 46.2 / 50.1 dB | 0.236 / 0.238 |
+| ss_hot | 69.73 (47.37, 69.73) | 68.62 (51.04, 68.62) | 1.6 | 25.7 MHz 68.2 deg / 24.8 MHz 69.2 deg | 47.1 / 48.3 dB | 0.230 / 0.205 |
+| ff_hot | 61.37 (31.88, 61.37) | 64.95 (46.10, 64.95) | 5.8 | 34.1 MHz 64.9 deg / 32.3 MHz 67.9 deg | 48.5 / 48.9 dB | 0.242 / 0.208 |
 
-The wake bench on the core gives 0.117, 0.155, 0.142 and 0.098 us (README, Results). The core's PSRR
-column is the psrr bench's deck run by the model bench on the core.
+Rows: model_settle (at most 15 %), model_settle_time (at most 250 ns), model_psrr_100k (at least 36 dB)
+and model_wake (at most 1 us) are met at every corner. The core's PSRR column is the psrr bench's deck run
+by the model bench on the core.
 
-The figure is the worse edge, which is the fall at every corner, and there the model is within 8 %.
-The model's rising edge settles later than the core's: by 4 to 5 ns at tt, ss_cold and ss_hot, and by
-16 ns at ff_hot (48.3 against 32.3 ns), where the core's rise ends on a plateau of 0.8 to 0.9 mV
-between 30 and 40 ns, just inside the 0.9 mV band: the same deck run by ngspice without signoff's
-.spiceinit (ngbehavior=hsa) reads 29.4 ns. The model's wake follows the core's within 6 ns at tt,
-ss_hot and ff_hot and is 17 ns early at ss_cold; the servo's wake (H from 0, V1R on its plateau until
-H reaches M7RB's threshold) is in section "The servo's wake" below.
+The worse edge is the fall at every corner, and there the model is within 9 %. The model's rising edge
+settles later than the core's by 4 ns at tt, ss_cold and ss_hot and by 14 ns at ff_hot, where the core's
+rise ends on a plateau just inside the 0.9 mV band (as before the hold's removal).
 
-doc/model_step.png (the step at ff_hot) and doc/model_wake.png (the wake bench at ff_hot, the core from
-`signoff sim signoff/sardriverbuffer.toml wake --corner ff_hot` on commit cba5027, the same core) come from `python3 -m
-model.plot build/model-cards/ff_hot/spec/model/ff_hot build/w/wake_ff/spec/wake/ff_hot --corner ff_hot`.
+The wake now has two phases on the core. For some 110 ns NB rises from VSS on the 10 uA reference
+(about 1.3 pF at first, more as the mirrors turn on), the tail node comes down from VDD, and OUT stays
+within 70 mV of VSS; then V1 falls by 0.8 V in 20 ns, OUT slews up past IN (by 0.3 to 0.5 V) and Cc,
+with Mz cut off (its gate dragged down with V1 and pulled back only by MPR's 5 uA), lifts VZ to about
+3 V; VZ then comes down through Mz in saturation, carrying OUT 40 to 130 mV below its level, until
+about 220 ns, when OUT enters the band. The model reproduces both phases: its bias starts when the core's
+does (c_w is fitted to NB's 90 % point), and its GZ and Mz cut Cc off the same way; it lacks the core's
+overshoot and ringing (at ff_hot 1.45 V at 120 ns, ringing near 100 MHz for 40 ns), and its low plateau is
+shorter, so its wake is 8 to 14 % early at tt, ss_hot and ff_hot and 1 % late at ss_cold.
+
+doc/model_step.png (the step at ff_hot) and doc/model_wake.png (the wake bench at ff_hot: OUT and its
+error against the final value, IN = 1.0 and 1.3 V) come from `python3 -m model.plot
+/tmp/model_run/spec/model/ff_hot WAKE/spec/wake/ff_hot --corner ff_hot`, /tmp/model_run and WAKE the
+--out folders of the two runs above on commit 4f66dd6: the extracted core and the model.
 
 ![step](model_step.png)
 ![wake](model_wake.png)
 
+## Attempts after the hold's removal
+
+Each attempt changed the model, not the circuit: the model bench at the corners shown, on the extracted
+core of commit 5be850a (uncommitted trees on it, until the final one).
+
+| attempt | what changed | settle_err_pct tt / ss_cold / ss_hot / ff_hot | model_wake_us tt / ss_cold / ss_hot / ff_hot (core 0.228 / 0.236 / 0.230 / 0.242) |
+|---|---|---|---|
+| 6a | OUT to VSS and VZ to VDD in PD, the hold removed; a first-order tau_wake from NB's 63 % (55 ns at tt) | 6.9 / | 0.137 / |
+| 6b | NB's start as a state charged by ibias0 against MB's EKV diode (c_w at NB's 90 %) | 5.8 / | 0.198 / : V1 fell when the core's did, but Mz stayed on (GZ held by g_gz, linear) and OUT slewed at the Miller rate |
+| 6c | GZ pulled up by at most g_gz n_z ut (2.6 uA), exponential down | 30.3 / (model_settle missed) | 0.274 / |
+| 6c' | the same with MPR's current from GZ's DC sweep (4.7 uA at tt) | 11.1 / / 8.7 / | 0.226 / / 0.227 / |
+| 6d | Mzr as an EKV diode against MPR's i_r from the sweep (4.2 to 4.8 uA), its ic_r set so that the small-signal conductance is still the AC fit's g_gz (75 to 79 uS) | 7.4 / 14.4 / 5.6 / 9.7 | 0.218 / 0.243 / 0.220 / 0.217 |
+| 6 | Mzr's curve fitted to GZ's DC sweep too (ic_r; 94 to 120 uS at the level), c_gz refitted with it | 2.1 / 8.8 / 1.6 / 5.8 | 0.210 / 0.238 / 0.205 / 0.208 |
+
+Attempt 6d left 0.6 % to the limit at ss_cold: the AC fit's g_gz is the conductance seen through V1R's
+own node at 1 to 100 MHz, while GZ's recovery after V1's kick follows the DC curve, which is a third
+steeper at the level. Between 6c and 6, the operating point failed at ss_cold, ss_hot and ff_hot until
+the search was conditioned (doc/failures.md).
+
 ## The servo's wake
+
+This section and the two below are from the core with the output hold and the model before commit
+631e00a; the SAR record's cross-check has not been run again on this model. On the core of 5be850a the
+servo's plateau is the same (V1R 50 mV above V1 at tt until H reaches M7RB's threshold some 0.5 us after
+PD's fall, wake_t.sp), and the servo's fit now begins 100 ns after OUT has settled.
 
 The core's servo wakes in two phases (wake bench at tt, extracted, inner nets saved): within 50 ns of
 PD's fall V1R drops from VDD onto a plateau 40 mV above V1 (M7RA alone carries the replica's sink), while
@@ -273,6 +322,14 @@ With the servo's H (commit cba5027 and the bench of a01d522, the patch applied i
 model netlist extract`, the model bench at tt) it reads itail_ua 6.7, gm1_ms 0.071, model_psrr_100k_db
 31.7, model_settle_ns 256 (the core 289) and settle_err_pct 11.6: still caught. The faulty core settles
 so late after the hold that the servo's window begins past V1R's plateau; the bench prints so.
+
+After the hold's removal (commit 4f66dd6, the patch applied in a scratch clone, `make model netlist
+extract`, `signoff sim signoff/sardriverbuffer.toml model --corner tt`) it reads itail_ua 6.7, gm1_ms
+0.071, model_psrr_100k_db 31.9 (the core 31.3), model_settle_ns 245 (the core 289) and settle_err_pct
+15.2: caught by model_psrr_100k. The faulty core's wake takes 1.40 us at IN = 1.15 V (wake_t.sp, 3.5 us
+window), and the faulty model does not settle within the wake bench's 1.4 us window, so model_wake reads
+not measured there and no card is written. The other rows were not rerun on the faulty core, and
+`signoff run signoff/sardriverbuffer.toml --only faults` is reported in the section's last line.
 
 The fault's entry in signoff/sardriverbuffer.toml names model_psrr_100k, which it misses at every corner
 run by 3.5 dB or more. The model followed the faulty core too: its settling stayed within 6 to 17 % of
