@@ -17,7 +17,8 @@ with the .osdi loaded (signoff loads it in every run through `[spice] osdi`).
 The output hold that tied OUT to IN in power-down and for 85 to 145 ns after PD fell, with its gate from
 VZ to V1, is gone from the circuit (commit 5be850a) and from the model (commit 631e00a): in PD the model
 now pulls OUT to VSS (MO) and VZ and V1 to VDD, every switch opens as PD falls, and the loop slews OUT up
-from VSS; NB rises on the reference alone.
+from VSS; NB rises on the reference alone. The core's MZC (a diode from VZ to V1, commit dbefe74, which
+keeps VZ within a threshold of V1 at wake) has no element in the model.
 
 ## Equations
 
@@ -95,8 +96,10 @@ measurement has succeeded. A corner takes about 35 s.
 
 ## Parameters at each corner
 
-From `make model-cards` on commit d69e4b3, the cards in model/cards/ (commit 4f66dd6; model bench on the
-extracted core, `signoff sim signoff/sardriverbuffer.toml model --corner C`); SI units.
+From `make model-cards` on commit 5ad5c3c, the cards in model/cards/ (commit cb1baba; model bench on the
+extracted core with MO and MZC, `signoff sim signoff/sardriverbuffer.toml model --corner C`); SI units.
+The cards of commit 4f66dd6, fitted on the core before MZC (commit 5be850a), gave settle_err_pct 2.1 /
+8.8 / 1.6 / 5.8 and model_wake_us 0.210 / 0.238 / 0.205 / 0.208 (the attempts below).
 
 | parameter | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -104,91 +107,94 @@ extracted core, `signoff sim signoff/sardriverbuffer.toml model --corner C`); SI
 | itail | 0.000125052 | 0.000123551 | 0.000125616 | 0.000125061 |
 | n_pair | 3.4 | 3.48 | 3.46 | 3.3 |
 | g1 | 3.30211e-05 | 4.09785e-05 | 3.32936e-05 | 3.19804e-05 |
-| c1 | 6.94572e-13 | 7.19456e-13 | 8.25064e-13 | 7.44587e-13 |
-| tau_m | 9.11753e-10 | 7.78764e-10 | 1.0538e-09 | 9.6923e-10 |
+| c1 | 8.08096e-13 | 7.31036e-13 | 8.36247e-13 | 9.03999e-13 |
+| tau_m | 9.61878e-10 | 7.79129e-10 | 1.05492e-09 | 1.04978e-09 |
 | vos | 0.00123 | 0.00027 | 0.00027 | 0.0028 |
-| cc | 2.72743e-12 | 3.04334e-12 | 3.04334e-12 | 2.42772e-12 |
-| rz_gm6 | 1.44033 | 1.6008 | 1.4178 | 1.62554 |
-| cgd6 | 1.16944e-13 | 1.25084e-13 | 1.16765e-13 | 1.01403e-13 |
+| cc | 2.7287e-12 | 3.0446e-12 | 3.0446e-12 | 2.42898e-12 |
+| rz_gm6 | 1.44098 | 1.60115 | 1.41816 | 1.62659 |
+| cgd6 | 1.26133e-13 | 1.26129e-13 | 1.17963e-13 | 1.11894e-13 |
 | ic_z | 0.344457 | 0.473785 | 0.29242 | 0.240421 |
 | n_z | 1.35646 | 1.38486 | 1.34356 | 1.34648 |
-| cgz1 | 3.79359e-13 | 3.89327e-13 | 3.72796e-13 | 3.71158e-13 |
-| cgzz | 3.16871e-13 | 3.33499e-13 | 3.06935e-13 | 3.02731e-13 |
-| c_gz | 1.46717e-13 | 1.02e-13 | 0 | 2.6694e-13 |
+| cgz1 | 3.79639e-13 | 3.89607e-13 | 3.73076e-13 | 3.71438e-13 |
+| cgzz | 3.17469e-13 | 3.34098e-13 | 3.07533e-13 | 3.0333e-13 |
+| c_gz | 0 | 1.00593e-13 | 0 | 0 |
 | vgz_dd | 0.18898 | 0.3199 | 0.1377 | 0.06611 |
-| k_gz | 0.974057 | 0.980275 | 0.95176 | 0.70454 |
+| k_gz | 0.974057 | 0.980275 | 0.951761 | 0.70454 |
 | i_r | 4.56918e-06 | 4.24957e-06 | 4.55295e-06 | 4.78468e-06 |
 | ic_r | 0.176811 | 0.282743 | 0.124122 | 0.0369811 |
-| sr_s | 1.80603e+06 | 1.65278e+06 | 1.74536e+06 | 2.16854e+06 |
+| sr_s | 1.80882e+06 | 1.65976e+06 | 1.74762e+06 | 2.17456e+06 |
 | h_q | 0.624551 | 0.708513 | 0.611137 | 0.518594 |
-| dv1r0 | 0.0501899 | 0.0601341 | 0.0571042 | 0.0202324 |
-| m_r | 0.0388744 | 0.0258554 | 0.0513558 | 0.0548369 |
-| h_b | 0.0394507 | 0.0311883 | 0.0466109 | 0.0488435 |
+| dv1r0 | 0.0501899 | 0.0601335 | 0.0571084 | 0.0202286 |
+| m_r | 0.0388765 | 0.025854 | 0.0514275 | 0.054413 |
+| h_b | 0.0394527 | 0.031188 | 0.0466381 | 0.0487825 |
 | gm6 | 0.00197308 | 0.00252039 | 0.00168895 | 0.00167085 |
 | i7 | 0.000125913 | 0.00012623 | 0.000125666 | 0.00012586 |
 | ic6 | 0.0239027 | 0.0695193 | 0.0318977 | 0.0146357 |
 | vsg6 | 0.76885 | 0.968899 | 0.69003 | 0.57634 |
 | g2 | 0.000111739 | 0.000119648 | 8.80074e-05 | 0.00011952 |
-| c2 | 6.39366e-13 | 6.91265e-13 | 5.92999e-13 | 6.08717e-13 |
+| c2 | 5.20744e-13 | 6.89271e-13 | 5.90962e-13 | 4.53595e-13 |
 | vout_q | 1.15123 | 1.15027 | 1.15027 | 1.1528 |
 | r_nb | 5148.87 | 7634.87 | 6266.17 | 5627.73 |
-| c_nb | 2.43661e-12 | 1.48183e-12 | 2.22108e-12 | 2.44708e-12 |
-| cgd7 | 6.41906e-14 | 3.6693e-14 | 5.81879e-14 | 6.76286e-14 |
-| gm7 | 0.00239639 | 0.00276598 | 0.00213068 | 0.00212852 |
-| cgd5 | 7.49965e-14 | 4.39278e-14 | 6.94124e-14 | 7.79473e-14 |
+| c_nb | 2.43639e-12 | 1.482e-12 | 2.22135e-12 | 2.4465e-12 |
+| cgd7 | 6.41975e-14 | 3.66924e-14 | 5.81871e-14 | 6.7641e-14 |
+| gm7 | 0.00240311 | 0.00276613 | 0.00213107 | 0.00213526 |
+| cgd5 | 7.5052e-14 | 4.39268e-14 | 6.94171e-14 | 7.80522e-14 |
 | k_t | 0.826656 | 0.818054 | 0.823717 | 0.830672 |
-| g_nb1 | -0.00033939 | -0.000430328 | -0.000301545 | -0.000283066 |
+| g_nb1 | -0.000354805 | -0.000429036 | -0.0003006 | -0.000304134 |
 | kdd | 0.956237 | 0.963975 | 0.955831 | 0.941557 |
 | vdd_q | 1.78972 | 1.60971 | 1.60972 | 1.96972 |
-| c_w | 1.90599e-12 | 1.74545e-12 | 1.95467e-12 | 2.02324e-12 |
+| c_w | 1.90641e-12 | 1.74584e-12 | 1.95519e-12 | 2.02428e-12 |
 | ic_b | 0.47818 | 1.9837 | 0.416361 | 0.279019 |
 | n_b | 1.48414 | 1.44975 | 1.46576 | 1.48128 |
-| r_mo | 2220.34 | 2012.16 | 3464.85 | 2345.26 |
-| r_vz | 21078.1 | 27239.4 | 29854.4 | 17252.5 |
+| r_mo | 2220.33 | 2012.13 | 3464.79 | 2345.25 |
+| r_vz | 21074 | 27219.4 | 29839 | 17252.3 |
 | iq | 0.000283378 | 0.000286479 | 0.000284208 | 0.000279836 |
-| ipd | 2.05503e-10 | 2.96997e-11 | 1.87414e-09 | 6.56234e-08 |
+| ipd | 2.09124e-10 | 3.29193e-11 | 1.89225e-09 | 6.56426e-08 |
 | ibias0 | 9.96974e-06 | 9.92309e-06 | 9.9472e-06 | 1.0008e-05 |
 | vibias | 0.629152 | 0.69769 | 0.61553 | 0.580592 |
 | vt_ibias | 0.0562917 | 0.0830745 | 0.0683421 | 0.0617625 |
 
 ## The model against the extracted core
 
-`signoff sim signoff/sardriverbuffer.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 3` and
-`signoff sim signoff/sardriverbuffer.toml wake --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2`, both on
-commit 4f66dd6, extracted core; the model bench in `make model-cards` on d69e4b3 printed the same figures.
-Settling is the step bench's (0.3 V at Cs to 0.9 mV, from the input edge's 50 %), rise and fall edge;
-the figure is the worse edge of each. Wake is PD's fall to 0.9 mV of OUT's final value on the wake bench's
-sources, the worse of IN = 1.0 and 1.3 V.
+`make model-cards` on commit 5ad5c3c (the core with MO and MZC, extracted; the model bench prints the
+core's and the model's step, loop and PSRR figures side by side) and `signoff sim
+signoff/sardriverbuffer.toml wake --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2` on commit 4b07998
+(the same circuit and cards), extracted core. Settling is the step bench's (0.3 V at Cs to 0.9 mV, from
+the input edge's 50 %), rise and fall edge; the figure is the worse edge of each. Wake is PD's fall to
+0.9 mV of OUT's final value on the wake bench's sources, the worse of IN = 1.0 and 1.3 V.
 
 | corner | core settle_ns (rise, fall) | model model_settle_ns (rise, fall) | settle_err_pct | loop, switch closed: core / model | psrr_100k, worst level: core / model | wake: core wake_us / model model_wake_us |
 |---|---|---|---|---|---|---|
-| tt | 63.24 (40.85, 63.24) | 64.59 (44.52, 64.59) | 2.1 | 32.7 MHz 66.6 deg / 31.2 MHz 68.8 deg | 49.5 / 50.0 dB | 0.228 / 0.210 |
-| ss_cold | 61.04 (37.84, 61.04) | 66.39 (41.69, 66.39) | 8.8 | 33.3 MHz 72.2 deg / 31.9 MHz 73.8 deg | 46.2 / 50.1 dB | 0.236 / 0.238 |
-| ss_hot | 69.73 (47.37, 69.73) | 68.62 (51.04, 68.62) | 1.6 | 25.7 MHz 68.2 deg / 24.8 MHz 69.2 deg | 47.1 / 48.3 dB | 0.230 / 0.205 |
-| ff_hot | 61.37 (31.88, 61.37) | 64.95 (46.10, 64.95) | 5.8 | 34.1 MHz 64.9 deg / 32.3 MHz 67.9 deg | 48.5 / 48.9 dB | 0.242 / 0.208 |
+| tt | 63.22 (40.95, 63.22) | 62.45 (44.66, 62.45) | 1.2 | 32.1 MHz 66.9 deg / 30.9 MHz 68.7 deg | 49.4 / 49.9 dB | 0.216 / 0.215 |
+| ss_cold | 60.99 (37.91, 60.99) | 66.25 (41.70, 66.25) | 8.6 | 33.2 MHz 72.1 deg / 31.9 MHz 73.7 deg | 46.1 / 50.1 dB | 0.225 / 0.238 |
+| ss_hot | 69.72 (47.43, 69.72) | 68.56 (51.05, 68.56) | 1.7 | 25.6 MHz 68.1 deg / 24.7 MHz 69.2 deg | 47.1 / 48.3 dB | 0.221 / 0.205 |
+| ff_hot | 61.40 (32.02, 61.40) | 62.23 (46.79, 62.23) | 1.4 | 33.2 MHz 65.5 deg / 31.8 MHz 67.8 deg | 48.4 / 48.9 dB | 0.218 / 0.212 |
 
 Rows: model_settle (at most 15 %), model_settle_time (at most 250 ns), model_psrr_100k (at least 36 dB)
 and model_wake (at most 1 us) are met at every corner. The core's PSRR column is the psrr bench's deck run
 by the model bench on the core.
 
 The worse edge is the fall at every corner, and there the model is within 9 %. The model's rising edge
-settles later than the core's by 4 ns at tt, ss_cold and ss_hot and by 14 ns at ff_hot, where the core's
+settles later than the core's by 4 ns at tt, ss_cold and ss_hot and by 15 ns at ff_hot, where the core's
 rise ends on a plateau just inside the 0.9 mV band (as before the hold's removal).
 
-The wake now has two phases on the core. For some 110 ns NB rises from VSS on the 10 uA reference
-(about 1.3 pF at first, more as the mirrors turn on), the tail node comes down from VDD, and OUT stays
-within 70 mV of VSS; then V1 falls by 0.8 V in 20 ns, OUT slews up past IN (by 0.3 to 0.5 V) and Cc,
-with Mz cut off (its gate dragged down with V1 and pulled back only by MPR's 5 uA), lifts VZ to about
-3 V; VZ then comes down through Mz in saturation, carrying OUT 40 to 130 mV below its level, until
-about 220 ns, when OUT enters the band. The model reproduces both phases: its bias starts when the core's
-does (c_w is fitted to NB's 90 % point), and its GZ and Mz cut Cc off the same way; it lacks the core's
-overshoot and ringing (at ff_hot 1.45 V at 120 ns, ringing near 100 MHz for 40 ns), and its low plateau is
-shorter, so its wake is 8 to 14 % early at tt, ss_hot and ff_hot and 1 % late at ss_cold.
+The wake has two phases on the core. For some 110 ns NB rises from VSS on the 10 uA reference (about
+1.3 pF at first, more as the mirrors turn on), the tail node comes down from VDD, and OUT stays within
+70 mV of VSS; then V1 falls by 0.8 V in 20 ns and OUT slews up past IN while Mz is cut off (its gate
+dragged down with V1 and pulled back only by MPR's 5 uA). In the core MZC, the diode from VZ to V1,
+holds VZ within 0.05 V of VDD at tt and ss_cold and 0.13 V at ff_hot (wake_t.sp's VZ, model bench), so
+OUT's overshoot is small; then OUT settles on the loop, and enters the band 216 to 225 ns after PD's
+fall. The model has no element for MZC (its cards were fitted on the core with it, and its VZ was not
+saved in the model's wake run); its bias starts when the core's does (c_w is fitted to NB's 90 % point),
+and its GZ and Mz cut Cc off the same way. It lacks the core's ringing after the slew (a few cycles near 100 MHz
+at ff_hot, doc/model_wake.png), and its wake is within 1 % of the core's at tt, 3 and 7 %
+early at ff_hot and ss_hot, and 6 % late at ss_cold.
 
 doc/model_step.png (the step at ff_hot) and doc/model_wake.png (the wake bench at ff_hot: OUT and its
 error against the final value, IN = 1.0 and 1.3 V) come from `python3 -m model.plot
-/tmp/model_run/spec/model/ff_hot WAKE/spec/wake/ff_hot --corner ff_hot`, /tmp/model_run and WAKE the
---out folders of the two runs above on commit 4f66dd6: the extracted core and the model.
+build/model-cards/ff_hot/spec/model/ff_hot build/w/spec/wake/ff_hot --corner ff_hot`, the model bench
+of `make model-cards` on 5ad5c3c and the wake run above (the `--out build/w`): the extracted core and
+the model.
 
 ![step](model_step.png)
 ![wake](model_wake.png)
