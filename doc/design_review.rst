@@ -4,24 +4,26 @@ Design review
 One table for every finding that the plan's reviews raised and for the cases worked through on the
 servo: R1 to R13 from the first review of the plan, P1 to P4 from its second review, V1 to V3 from the
 cases worked through on the servo when it was added, S1 to S4 and W1 from the second review of the servo
-and the first circuit, and T1 for the slow component that the same round asked to find. The first review
-gave no severities; those of R1 to R13, P1 to P4 and V1 to V3, and of T1, were assigned here. S1 to S4
-and W1 carry the review's own.
+and the first circuit, T1 for the slow component that the same round asked to find, and W2 and W3 from
+the third review, of the drawn and extracted macro at commit f95d759. The first review gave no
+severities; those of R1 to R13, P1 to P4 and V1 to V3, and of T1, were assigned here. S1 to S4, W1, W2
+and W3 carry the review's own. P1 to P4 are this table's names for the second plan review's findings.
 
-The figures come from these runs:
+The figures come from these runs, all on the present circuit (OUT pulled to VSS in power-down, MZC)
+unless a row names another commit:
 
-- [E] ``signoff run signoff/sardriverbuffer.toml`` on commit ccd4fcc, every bench on the extracted core
-  (Magic, capacitance only; ``make extract``).
+- [E] ``signoff run signoff/sardriverbuffer.toml`` on commit 0db1d40, every bench on the extracted core
+  (Magic, capacitance only; ``make extract``), with the model bench: SIGNOFF PASS. [F] in W1 to W3 is
+  the same run.
 - [X] ``signoff run signoff/sardriverbuffer_crossings.toml`` on the same commit, extracted.
-- [S] ``signoff sim signoff/sardriverbuffer.toml`` with every bench and ``--schematic``, same commit.
-- doc/operating-points.md: ``make op-table`` (schematic), same commit.
-- [B] ``make blind-window`` on commit 90b9f7e: the blind bench through ``signoff sim`` at each of the
-  four corners, on the extracted core (doc/blind-window.md).
-- [M] ``signoff run signoff/sardriverbuffer.toml`` on commit 1813b5e: the same benches on the same
-  extracted core (the circuit and layout have not changed since ccd4fcc, and every transistor figure
-  above reads the same to the digits shown), with the model bench: SIGNOFF PASS.
-- [R] ``make sar-record`` on commit 90b9f7e with the model cards of commit 1986f03 (doc/sar-record.md): 5000 duty-cycled
-  acquisitions a corner on the behavioural model, the first 500 also on the extracted core at tt.
+- [S] ``signoff sim signoff/sardriverbuffer.toml`` with every transistor bench and ``--schematic``,
+  same commit.
+- doc/operating-points.md: ``make op-table`` (schematic), commit dbefe74 (the same circuit).
+- [B] ``make blind-window`` on commit 8f95976 (the same circuit): the blind bench through ``signoff
+  sim`` at each of the four corners, on the extracted core (doc/blind-window.md).
+- [R] ``make -j5 sar-record`` on commit 0db1d40 with the model cards of commit 5ad5c3c
+  (doc/sar-record.md): 5000 duty-cycled acquisitions a corner on the behavioural model, the first 500
+  also on the extracted core at tt.
 
 "Before" figures are those the review wrote. Where a row is named, the run judged it; figures that name
 no row were read from the same run's bench logs.
@@ -51,7 +53,7 @@ no row were read from the same run's bench logs.
        room.
      - High
      - Mz and Mzr in weak inversion; where MPR leaves saturation (ff_hot: Vds 0.06 V,
-       doc/operating-points.md) GZ rises towards VDD and Rz moves to the larger, safe side. Rz gm6 1.40 to 1.69 over the corners [E], 1.34 to 2.69 over the crossings [X].
+       doc/operating-points.md) GZ rises towards VDD and Rz moves to the larger, safe side. Rz gm6 1.40 to 1.68 over the corners [E], 1.34 to 2.69 over the crossings [X].
      - rows rz_gm6 and cross_rz_gm6 (comp bench); the op bench's region table
    * - R3
      - One shared p-well for Mz and Mzr joins V1 to V1R.
@@ -64,42 +66,44 @@ no row were read from the same run's bench logs.
      - M6 leaves saturation at OUT = 1.3 V on the low supply.
      - Medium
      - M6's Vsd 0.309 V against Vdsat 0.058 V at ss_cold, IN = 1.3 V (doc/operating-points.md,
-       schematic); pm at least 63.5 deg [E].
+       schematic); pm at least 64.1 deg [E].
      - loop and comp benches at IN = 1.3 V with VDD at the corner less half the ripple; op bench
    * - R5
      - UGB at ss_hot sits on the 20 MHz row.
      - Medium
-     - Tail at 130 uA. UGB 25.8 MHz at ss_hot [E], 27.4 MHz at the worst crossing [X].
+     - Tail at 130 uA. UGB 25.5 MHz at ss_hot [E], 27.5 MHz at the worst crossing [X].
      - rows ugb and cross_ugb
    * - R6
      - The output-pole budget used the wrong load.
      - High
-     - gm6 about 2 mS (384/0.18 at 120 uA). pm 63.5 deg worst (ff_hot) and pm_open 76.6 deg [E]; 62.3 deg at ss_hot_fast_passives [X]; 62.1 deg in the worst of 30 mismatch samples at tt [E].
+     - gm6 about 2 mS (384/0.18 at 120 uA). pm 64.1 deg worst (ff_hot) and pm_open 77.3 deg [E]; 62.8 deg at ss_hot_fast_passives [X]; 62.8 deg in the worst of 30 mismatch samples at tt [E].
      - rows pm, pm_open, pm_mismatch, cross_pm, cross_pm_open
    * - R7
      - The offset split and the mirror pole cannot both hold.
      - Medium
-     - Pair 24/1 and mirror 368/0.22: offset sigma 1.51 mV over 50 fixed-seed samples at tt [E];
+     - Pair 24/1 and mirror 368/0.22: offset sigma 1.69 mV over 50 fixed-seed samples at tt [E];
        pm as above.
      - rows offset_sigma and pm
    * - R8
      - A ripple edge inside the step or wake window makes the figure follow the edge.
      - Medium
      - Step and wake place the ripple's edges outside their windows; acquire puts edges 200, 100
-       and 50 ns before three gate openings. Acquire 0.024 mV worst [E]. The blind window near
+       and 50 ns before three gate openings. Acquire 0.26 mV worst (ff_hot, set by the read 500 ns after
+       PD's rise, P2) [E]. The blind window near
        the sampling edge is a recorded sweep: edges 1000 down to 0.5 ns before the opening, both
        signs, at 1.0, 1.15 and 1.3 V. It is 12 ns at tt, 15 ns at ss_cold, 17 ns at ss_hot and
-       10 ns at ff_hot [B]; from 20 ns on every sample at every corner is within 0.55 mV. The
+       10 ns at ff_hot [B]; from 20 ns on every sample at every corner is within 0.50 mV. The
        model bench compares the model with the core on the step bench's sources, so no edge falls
-       in the compared window and model_settle compares settling: 6.1, 2.5, 7.3 and 0.8 % at tt,
-       ss_cold, ss_hot and ff_hot [M].
+       in the compared window and model_settle compares settling: 1.2, 8.6, 1.7 and 1.4 % at tt,
+       ss_cold, ss_hot and ff_hot [E].
      - step, wake and acquire benches; blind bench (``make blind-window``, doc/blind-window.md);
        model bench (row model_settle)
    * - R9
      - VZ and V1R float in power-down.
      - Medium
-     - Every inner node has a named PD switch (README, power-down table); MS9 is 0.42/2 so that
-       Cc reaches VDD within 2 us at ss_cold. 0 nodes floating at every corner [E].
+     - Every inner node has a named PD switch (README, power-down table), OUT too (MO); MS9 is
+       0.42/0.5 so that Cc, charged across the whole supply with OUT at VSS, reaches VDD within
+       2 us at ss_cold. 0 nodes floating at every corner [E].
      - row nodes_floating (pdfloat bench)
    * - R10
      - The acquisition error counted the gate's pedestal.
@@ -115,7 +119,7 @@ no row were read from the same run's bench logs.
      - The supply bench counted the reference's current as the macro's.
      - Low
      - The supply bench meters the macro's own VDD and IBIAS pins; the reference has its own
-       supply. ipd 31.6 nA at ff_hot [E].
+       supply. ipd 66.3 nA at ff_hot [E] (31.6 nA with the hold, commit ccd4fcc).
      - stretch row ipd (supply bench)
    * - R12
      - Standard devices in the SAR's gate barely conduct at 1.0 V.
@@ -126,14 +130,16 @@ no row were read from the same run's bench logs.
    * - R13
      - The acquisition budget had no ripple term.
      - Medium
-     - Acquire carries edges 200, 100 and 50 ns before gate openings: 0.024 mV worst [E], 0.188 mV at sf_cold [X]. Closer edges are the blind window, recorded by
+     - Acquire carries edges 200, 100 and 50 ns before gate openings: its track errors are at most
+       0.024 mV over the corners (ss_cold) [E] and 0.188 mV over the crossings (sf_cold) [X]; the
+       row's worst, 0.26 mV [E] and 0.75 mV at fs_hot [X], is the read after PD's rise (P2). Closer edges are the blind window, recorded by
        ``make blind-window`` [B]: 17 ns at the worst corner (ss_hot, a falling edge at 1.0 V,
-       -0.911 mV, within the integration's 0.05 mV of the band), 10 to 15 ns at the others. An
+       -0.918 mV, within the integration's 0.05 mV of the band), 10 to 15 ns at the others. An
        edge 50 ns or more before the opening moves the sample by at most 0.021 mV at any corner,
        and one 200 to 1000 ns before it (in the wake-up) by at most 0.004 mV [B]. Over 5000
        acquisitions a corner at random levels and ripple phases on the model, every sample beyond
        0.9 mV had an edge 3 to 16 ns before its opening; with no edge from 50 ns before the opening
-       to the reading, the worst error is 0.014, 0.008, 0.015 and 0.034 mV at tt, ss_cold, ss_hot and ff_hot [R].
+       to the reading, the worst error is 0.0067, 0.0057, 0.010 and 0.017 mV at tt, ss_cold, ss_hot and ff_hot [R].
      - rows acquire, acquire_tt, cross_acquire; blind bench (doc/blind-window.md); ``make
        sar-record`` (doc/sar-record.md)
    * - P1
@@ -141,21 +147,26 @@ no row were read from the same run's bench logs.
        an extracted layout were judged on estimated wire loads.
      - High
      - The whole sardrv_core is drawn (layout/sardrv_core.tcl) and every bench runs on its
-       extraction: every locked row is met at every corner [M] and at the crossings [X]. DRC and
+       extraction: every locked row is met at every corner [E] and at the crossings [X]. DRC and
        LVS pass.
      - signoff/sardrv_core.toml (drc, lvs, pex); every row of the two other configurations
    * - P2
      - Second plan review: entering power-down, the V1 and VZ pull-ups kick OUT through Cc while
        the sample sits on Cs.
      - Low
-     - V1 and the tail node are pulled up by 0.42/4 devices, VZ by 0.42/2 (R9). The acquire bench
-       reads Cs 2 ns before and 500 ns after every PD rise: at most 1.2 uV [E].
+     - V1 and the tail node are pulled up by 0.42/4 devices, VZ by 0.42/0.5 (R9), and OUT is
+       pulled to VSS by MO, so no kick reaches Cs through the pull-ups. The acquire bench reads Cs
+       2 ns before and 500 ns after every PD rise: with the hold (OUT at IN) it read at most 1.2 uV
+       (commit ccd4fcc); with OUT at VSS the SAR's open gate leaks the sample, 0.26 mV at ff_hot
+       (its NMOS at Vgs = 0) [E] and 0.75 mV at the fs_hot crossing at IN = 1.3 V, where the
+       dependence on VDD and level points at its low-threshold PMOS at Vsg = Cs - VDD [X]. Met,
+       and written in the README's open items: a longer hold at those corners loses more.
      - acquire (err_pd_mv)
    * - P3
      - Second plan review: Mz loses overdrive at the fs and sf crossings, which the locked
        corners do not reach; Rz gm6 reached 3.01 and 0.97 in the plan's circuit.
      - High
-     - A servo holds V1R at V1. Rz gm6 1.34 to 2.69 over the crossings [X]; 1.20 in the worst of 50 mismatch samples at sf_hot [X].
+     - A servo holds V1R at V1. Rz gm6 1.34 to 2.69 over the crossings [X]; 1.17 in the worst of 50 mismatch samples at sf_hot [X].
      - rows cross_rz_gm6, cross_rz_gm6_mismatch, cross_pm, cross_ugb
    * - P4
      - Second plan review: VZ lies inside sardrv_comp, so the clamp cannot hold Cc's inner plate
@@ -166,7 +177,7 @@ no row were read from the same run's bench logs.
    * - V1
      - Servo review: the servo is a feedback amplifier and could ring.
      - High
-     - A 100 nA step into H, both edges, every input level: V1R's overshoot at most 0.58 % (ff_hot) [E]. This is S3's row.
+     - A 100 nA step into H, both edges, every input level: V1R's overshoot at most 0.57 % (ff_hot) [E]. This is S3's row.
      - row servo_overshoot (servo bench)
    * - V2
      - Servo review: its pair's inputs must stay in range (V1 from 0.6 V to 1.4 V over the
@@ -178,13 +189,13 @@ no row were read from the same run's bench logs.
    * - V3
      - Servo review: in power-down the servo's nodes float and its low-threshold pair leaks.
      - Medium
-     - H and HD go to VSS, ST to VDD; 0 nodes floating [E]; ipd 31.6 nA at ff_hot [E].
+     - H and HD go to VSS, ST to VDD; 0 nodes floating [E]; ipd 66.3 nA at ff_hot [E].
      - rows nodes_floating and ipd
    * - S1
      - Second review: the servo's offset (sigma about 5.1 mV) moves Rz gm6 to 1.02 at tt and 1.00
        at sf_hot in single samples.
      - Serious
-     - Servo pair 32/2 (pfet_01v8_lvt, in halves, common-centroid) and mirror 8/4, with a MIM at H as the servo's dominant pole (13 x 13 um, then 26 x 26 um for W1); Mz 216 um. Servo offset sigma 2.14 mV at tt (50 samples) [E], 1.91 mV [S]; Rz gm6 at least 1.25 at tt and 1.20 at sf_hot over 50 samples each [E, X]. Before:
+     - Servo pair 32/2 (pfet_01v8_lvt, in halves, common-centroid) and mirror 8/4, with a MIM at H as the servo's dominant pole (13 x 13 um, then 26 x 26 um for W1); Mz 216 um. Servo offset sigma 1.97 mV at tt (50 samples) [E], 1.91 mV [S]; Rz gm6 at least 1.20 at tt and 1.17 at sf_hot over 50 samples each [E, X]. Before:
        5.1 mV, 1.02 and 1.00.
      - rows servo_offset_sigma, rz_gm6_mismatch, cross_rz_gm6_mismatch
    * - S2
@@ -194,20 +205,20 @@ no row were read from the same run's bench logs.
      - ST held at VDD in PD, so that at wake it only falls; the replica's sink split into a fixed
        part on NB (M7RA) and the servo's part (M7RB), so that V1R comes down with V1 as soon as NB
        rises; PB held at VSS in PD with its diode opened by MSP, so that PB is up within about 10 ns.
-       Largest V1R - VDD 0.045 V (ff_hot), lowest ST 1.16 V (ss_cold) [E]; OUT's largest error after its first entry into 0.9 mV is at most 0.897 mV at every corner [E]: once in the band, OUT stays in. Before: +0.45 V,
+       Largest V1R - VDD 0.036 V (ff_hot), lowest ST 0.99 V (ss_cold) [E]; OUT's largest error after its first entry into 0.9 mV is at most 0.897 mV at every corner [E]: once in the band, OUT stays in. Before: +0.45 V,
        -0.50 V, 350 mV.
      - rows wake_v1r_over_vdd, wake_st_min; wake bench (err_after_entry_mv)
    * - S3
      - Second review: the servo's stability was a one-off run that left out ss_hot.
      - Minor
      - The servo bench injects a 100 nA step at H by its hierarchical name and reads V1R's
-       overshoot: at most 0.58 % (ff_hot) [E] and 0.39 % [S]; with the 13 x 13 um CH it was 2.5 % at ss_hot (signoff run on commit 6dd4c93, extracted).
+       overshoot: at most 0.57 % (ff_hot) [E] and 0.39 % [S]; with the 13 x 13 um CH it was 2.5 % at ss_hot (signoff run on commit 6dd4c93, extracted).
      - row servo_overshoot at every corner
    * - S4
      - Second review: M1's window margin is -9 mV at the sf_cold crossing, IN = 1.3 V.
      - Minor
      - Mirror M3/M4 a standard pfet_01v8 368/0.22 so that Vsg3 tracks Vsg6, pair 24/1 in 0.5 um
-       fingers, tail 130 uA. M1's margin 0.037 V and M2's 0.042 V at sf_cold [X]; step 57.9 ns and acquire 0.19 mV at sf_cold [X]. Before: -9 mV.
+       fingers, tail 130 uA. M1's margin 0.037 V and M2's 0.042 V at sf_cold [X]; step 57.7 ns and acquire 0.19 mV at sf_cold [X]. Before: -9 mV.
      - rows cross_window_tail, cross_window_m1, cross_window_m2, cross_settle, cross_acquire
    * - W1
      - Second review: on wake OUT falls to 43 mV at 80 ns (tt): V1 and VZ, held at VDD, fall 0.8

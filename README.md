@@ -48,14 +48,14 @@ and Cc beside Mz:
 | beside rows 2 to 4 | Cc, 36 x 36 um MIM, top plate VZ, bottom plate OUT, above Mz |
 
 Every port and every probed inner net (V1, VZ, V1R, GZ, H, HD, ST, T, N1, NB, PB, PDX, PDXB, PBD) is
-labelled on metal in the top cell. The cell is 213.29 x 130.79 um, 26,946 um^2 (signoff run of
-signoff/sardrv_core.toml on commit ccd4fcc: figure sardrv_core.area_um2).
+labelled on metal in the top cell. The cell is 213.29 x 116.79 um, 24,008 um^2 (signoff run of
+signoff/sardrv_core.toml on commit 0db1d40: figure sardrv_core.area_um2).
 
 ## The drawn macro
 
 sardriverbuffer is a Magic cell of its own round the drawn core (layout/sardriverbuffer.tcl, which
 `make layout` runs after the core's script). It is 214.0 x 118.5 um, 25,359 um^2 (figure
-sardriverbuffer.area_um2 of `signoff run signoff/sardriverbuffer_macro.toml` on commit 9283e9a), with
+sardriverbuffer.area_um2 of `signoff run signoff/sardriverbuffer_macro.toml` on commit 0db1d40), with
 the core 2 um inside its left and bottom edges (the size is rounded up to 0.5 um). doc/layout.png shows
 it, from `make layout-png` on commit 737a070 (the same layout).
 
@@ -92,13 +92,13 @@ build/layout/sardriverbuffer.lef. `make layout` writes it with the macro's .mag 
 built, not committed.
 
 signoff/sardriverbuffer_macro.toml (kind analog, tt, ss_cold and ff_hot) lists sardriverbuffer alone, with
-the wrapper and the core's netlist together as its LVS schematic. On commit 9283e9a it gives SIGNOFF PASS
-in about 1.5 minutes (`signoff run signoff/sardriverbuffer_macro.toml -j 3`):
+the wrapper and the core's netlist together as its LVS schematic. On commit 0db1d40 it gives SIGNOFF PASS
+in about two minutes (`signoff run signoff/sardriverbuffer_macro.toml`, as in CI):
 
 | check | result |
 |---|---|
 | drc | no violation |
-| lvs | 48 devices and 6 ports match |
+| lvs | 42 devices and 6 ports match |
 | pex | 1,825 fF of wiring (the core alone, signoff/sardrv_core.toml on the same commit: 1,821 fF) |
 | lef | size 214 x 118.5 um, six pins, no metal outside a pin or an obstruction |
 | settle at tt, extracted macro (at most 250 ns) | 63.3 ns; the same deck on the extracted core at tt (`signoff sim signoff/sardriverbuffer.toml step --corner tt`, same commit): 63.2 ns |
@@ -110,101 +110,105 @@ child's layout; the macro's script places the core's cell and does not change it
 
 ## Results
 
-Runs on two commits, 2026-12-25, give every figure below. The circuit, the layout and the benches of the
-transistor rows did not change between them; the later commit added the behavioural model's records.
+Every figure below comes from runs on commit 0db1d40, 2026-12-25 (the circuit and layout of commit
+dbefe74, with OUT pulled to VSS in power-down and MZC; the later commits changed the model's cards and
+the documents only):
 
-- extracted: `signoff run signoff/sardriverbuffer.toml` on commit 1813b5e, every bench on the core
-  extracted from the drawn layout (Magic, capacitance only, `make extract`), the kit's device models,
-  and the model bench. The same run on commit ccd4fcc gave the same transistor figures to the digits
-  shown;
-- schematic: `signoff sim signoff/sardriverbuffer.toml` with every bench and `--schematic` on commit
-  ccd4fcc, the same benches on cells/sardrv_core.spice (the five leaves with junction areas). The
-  specification asks for schematics to be simulated with estimated wire loads; this netlist carries
-  none, because it is also the LVS schematic, and the extracted column, with the drawn wiring, stands
-  where the estimates did. The difference between the two columns is the wiring's share. The rows that
-  the specification places on the schematic (offset sigma, active supply current) are met in both.
+- extracted: `signoff run signoff/sardriverbuffer.toml`, every bench on the core extracted from the
+  drawn layout (Magic, capacitance only, `make extract`), the kit's device models, and the model bench:
+  SIGNOFF PASS;
+- schematic: `signoff sim signoff/sardriverbuffer.toml loop step psrr offset wake source supply acquire
+  comp pdfloat servo noise transfer --schematic -j 6`, the same benches on cells/sardrv_core.spice (the
+  five leaves with junction areas). The specification asks for schematics to be simulated with
+  estimated wire loads; this netlist carries none, because it is also the LVS schematic, and the
+  extracted column, with the drawn wiring, stands where the estimates did. The difference between the
+  two columns is the wiring's share. The rows that the specification places on the schematic (offset
+  sigma, active supply current) are met in both. The model bench was not run on the schematic.
 
 "Worst" is the worst value over the four locked corners and the input levels each bench uses.
 
 | row | limit | schematic: worst (where) | extracted: worst (where) | status |
 |---|---|---|---|---|
-| Unity-gain bandwidth, switch closed | at least 20 MHz | 27.8 MHz (ss_hot) | 25.8 MHz (ss_hot) | met |
-| Phase margin, switch closed | at least 55 deg | 69.6 deg (ff_hot) | 63.5 deg (ff_hot) | met |
-| Phase margin, switch open | at least 55 deg | 82.9 deg (tt) | 76.6 deg (tt) | met |
-| Settling of a 0.3 V step to 0.9 mV at Cs | at most 250 ns | 64.6 ns (ss_hot) | 70.1 ns (ss_hot) | met |
+| Unity-gain bandwidth, switch closed | at least 20 MHz | 27.2 MHz (ss_hot) | 25.5 MHz (ss_hot) | met |
+| Phase margin, switch closed | at least 55 deg | 69.7 deg (ff_hot) | 64.1 deg (ff_hot) | met |
+| Phase margin, switch open | at least 55 deg | 83.2 deg (tt) | 77.3 deg (ff_hot) | met |
+| Settling of a 0.3 V step to 0.9 mV at Cs | at most 250 ns | 64.5 ns (ss_hot) | 69.7 ns (ss_hot) | met |
 | PSRR at 100 kHz | at least 36 dB | 46.2 dB (ss_cold) | 46.1 dB (ss_cold) | met |
-| Offset sigma, 50 fixed-seed samples at tt | at most 2.5 mV | 1.86 mV | 1.51 mV | met |
-| Wake-up to 0.9 mV | at most 1 us | 0.146 us (ss_cold) | 0.155 us (ss_cold) | met |
+| Offset sigma, 50 fixed-seed samples at tt | at most 2.5 mV | 1.86 mV | 1.69 mV | met |
+| Wake-up to 0.9 mV | at most 1 us | 0.205 us (ss_cold) | 0.225 us (ss_cold) | met |
 | Active supply current, tt | at most 400 uA | 283 uA | 283 uA | met |
-| Acquisition error, typical corner | at most 0.9 mV | 0.011 mV | 0.012 mV | met |
-| Acquisition error, every corner | at most 0.9 mV | 0.025 mV (ss_cold) | 0.024 mV (ss_cold) | met |
-| Model settling against transistors | at most 15 % | not run | 7.3 % (ss_hot; 6.1, 2.5, 0.8 % at tt, ss_cold, ff_hot) | met |
-| Stretch: power-down current, ff_hot | at most 100 nA | 31.5 nA | 31.6 nA | met |
-| Stretch: PSRR at 1 MHz | at least 20 dB | 30.1 dB (ss_hot) | 29.4 dB (ss_hot) | met |
-| Own: Rz gm6, every corner and input level | 1.05 to 3 | 1.40 to 1.68 | 1.40 to 1.69 | met |
-| Own: Rz gm6, each of 50 mismatch samples at tt | 1.05 to 3 | at least 1.26 | at least 1.25 | met |
-| Own: servo offset V1 - V1R, sigma of 50 samples at tt | at most 2.5 mV | 1.91 mV | 2.14 mV | met |
-| Own: servo overshoot, 100 nA step into H | at most 10 % | 0.39 % (ff_hot) | 0.58 % (ff_hot) | met |
-| Own: V1R - VDD after PD falls | at most 0.3 V | 0.052 V (ff_hot) | 0.045 V (ff_hot) | met |
-| Own: servo tail node ST after PD falls | at least -0.3 V | 0.97 V (ss_cold) | 1.16 V (ss_cold) | met |
-| Own: phase margin, each of 30 mismatch samples at tt | at least 55 deg | 67.5 deg | 62.1 deg | met |
+| Acquisition error, typical corner | at most 0.9 mV | 0.016 mV | 0.012 mV | met |
+| Acquisition error, every corner | at most 0.9 mV | 0.27 mV (ff_hot) | 0.26 mV (ff_hot) | met |
+| Model settling against transistors | at most 15 % | not run | 8.6 % (ss_cold; 1.2, 1.7, 1.4 % at tt, ss_hot, ff_hot) | met |
+| Stretch: power-down current, ff_hot | at most 100 nA | 66.2 nA | 66.3 nA | met |
+| Stretch: PSRR at 1 MHz | at least 20 dB | 30.1 dB (ss_hot) | 29.5 dB (ss_hot) | met |
+| Own: Rz gm6, every corner and input level | 1.05 to 3 | 1.40 to 1.68 | 1.40 to 1.68 | met |
+| Own: Rz gm6, each of 50 mismatch samples at tt | 1.05 to 3 | at least 1.25 | at least 1.20 | met |
+| Own: servo offset V1 - V1R, sigma of 50 samples at tt | at most 2.5 mV | 1.91 mV | 1.97 mV | met |
+| Own: servo overshoot, 100 nA step into H | at most 10 % | 0.39 % (ff_hot) | 0.57 % (ff_hot) | met |
+| Own: V1R - VDD after PD falls | at most 0.3 V | 0.053 V (ff_hot) | 0.036 V (ff_hot) | met |
+| Own: servo tail node ST after PD falls | at least -0.3 V | 0.81 V (ss_cold) | 0.99 V (ss_cold) | met |
+| Own: phase margin, each of 30 mismatch samples at tt | at least 55 deg | 67.9 deg | 62.8 deg | met |
 | Own: PSRR at 100 kHz, each of 30 mismatch samples at tt | at least 36 dB | 49.6 dB | 49.2 dB | met |
 | Own: nodes floating in power-down | 0 | 0 | 0 | met |
-| Own: the model's settling, step bench | at most 250 ns | not run | 64.9 ns (ss_hot), model | met |
+| Own: IN's deviation from its source (10 kohm, 100 pF at IN) over PD's fall and 2 us after (W2) | at most 0.9 mV | 0.48 mV (ss_hot) | 0.59 mV (ss_hot) | met |
+| Own: IN's deviation from its source over PD's rise and 2 us after (W3) | at most 0.9 mV | 0.37 mV (ff_hot) | 0.42 mV (ff_hot) | met |
+| Own: wake-up to 0.9 mV with IN on that source | at most 1 us | 0.208 us (ss_cold) | 0.232 us (ss_cold) | met |
+| Own: the model's settling, step bench | at most 250 ns | not run | 68.6 ns (ss_hot), model | met |
 | Own: the model's PSRR at 100 kHz | at least 36 dB | not run | 48.3 dB (ss_hot), model | met |
-| Own: the model's wake-up to 0.9 mV | at most 1 us | not run | 0.138 us (ss_cold), model | met |
-| Own: output noise on Cs, 1 kHz to 1 GHz (.noise estimate) | at most 300 uV rms | see run | see run | met in `signoff sim` (below) |
-| Own: static transfer, deviation from the best straight line | at most 0.9 mV | see run | see run | met in `signoff sim` (below) |
-
-The last two rows came after the runs above, and their cells wait for the next whole
-`signoff run signoff/sardriverbuffer.toml` on the extracted core, after the clamp's change (the hold
-gate from OUT to IN replaced), which fills them with the rest. Until then their figures are those of
-`signoff sim signoff/sardriverbuffer.toml noise transfer --corner tt,ss_cold,ss_hot,ff_hot --samples 0
--j 2` on commit 9c16436 (extracted core), both met: noise 107 to 157 uV rms (worst ff_hot), deviation
-0.0087 to 0.055 mV (worst ss_cold); doc/datasheet.md gives them at each corner, with the noise
-densities, the gain error and the systematic offset at three levels.
+| Own: the model's wake-up to 0.9 mV | at most 1 us | not run | 0.238 us (ss_cold), model | met |
+| Own: output noise on Cs, 1 kHz to 1 GHz (.noise estimate) | at most 300 uV rms | 156 uV (ff_hot) | 157 uV (ff_hot) | met |
+| Own: static transfer, deviation from the best straight line | at most 0.9 mV | 0.056 mV (ss_cold) | 0.055 mV (ss_cold) | met |
 
 The extracted run's verdict is SIGNOFF PASS: every row met at every corner, and both planted faults of
-this configuration caught (Mzr's body on VSS by rz_gm6; the tail drawn at the least finger width by the
-model's PSRR row, 31.7 dB at tt). Only SIGNOFF PASS is signed off. The three "model" rows are the
-behavioural model's own figures on the benches' sources, with the card that the model bench writes at
-that corner from the extracted core. The runs leave every value in build/signoff/sardriverbuffer/spec/
-(extracted) and in the folder given to `--out` (schematic).
+this configuration caught (Mzr's body on VSS by rz_gm6, 0.17 at tt; the tail drawn at the least finger
+width by the model's PSRR row, 30.0 dB at ss_hot). Only SIGNOFF PASS is signed off. The three "model"
+rows are the behavioural model's own figures on the benches' sources, with the card that the model bench
+writes at that corner from the extracted core. The runs leave every value in
+build/signoff/sardriverbuffer/spec/ (extracted) and in the folder given to `--out` (schematic).
 
-The wake bench also prints OUT's largest excursion after PD falls (0.19 to 0.27 V, extracted) and its
-largest error after its first entry into the 0.9 mV band (at most 0.897 mV, extracted: once in, OUT
-stays in), with no row; see "Wake-up" below.
+The schematic's mismatch samples and the extracted netlist's draw the same seeds over different device
+lists (the extracted netlist has no device names and merges fingers), so their samples differ; the
+offset sigma moved from 1.51 to 1.69 mV on the extracted core when MO and MZC entered the netlist and
+the hold's devices left it.
+
+The wake bench also prints OUT's largest excursion after PD falls (1.01 to 1.31 V, extracted: OUT now
+starts from VSS, so the excursion is IN itself) and its largest error after its first entry into the
+0.9 mV band (at most 0.897 mV, extracted: once in, OUT stays in), with no row; see "Wake-up" below.
 
 The blind window, how close to the gate's opening a 20 mV supply edge may fall and still leave the
 sample within 0.9 mV, is a recorded sweep with no row (doc/blind-window.md, `make blind-window` on commit
-90b9f7e, the blind bench on the extracted core at each corner): 12 ns at tt, 15 ns at ss_cold, 17 ns at
-ss_hot and 10 ns at ff_hot, over both edge signs and IN at 1.0, 1.15 and 1.3 V. At ss_cold and ss_hot
-the error that sets it is within 0.012 mV of the band. From 20 ns before the opening on, every sample at
-every corner is within 0.55 mV, and from 50 ns on within 0.021 mV.
+8f95976, the same circuit, the blind bench on the extracted core at each corner): 12 ns at tt, 15 ns at
+ss_cold, 17 ns at ss_hot and 10 ns at ff_hot, over both edge signs and IN at 1.0, 1.15 and 1.3 V. At
+ss_cold and ss_hot the error that sets it is within 0.02 mV of the band.
 
 The crossings of the corners that the specification's ranges allow run in a configuration of their own
 (signoff/sardriverbuffer_crossings.toml: the kit's fs and sf hot and cold, fast and hot at 1.62 V, and
-passives against transistors), the same way, on commit ccd4fcc (and with the same figures and
-SIGNOFF PASS on commit 1813b5e):
+passives against transistors), the same way, on commit 0db1d40 (`signoff run`, SIGNOFF PASS, and
+`signoff sim ... loop comp step acquire --schematic -j 6`):
 
 | row at the crossings | limit | schematic: worst (where) | extracted: worst (where) | status |
 |---|---|---|---|---|
-| Unity-gain bandwidth | at least 20 MHz | 29.5 MHz (ff_hot_slow_passives) | 27.4 MHz (ff_hot_slow_passives) | met |
-| Phase margin, switch closed | at least 55 deg | 68.2 deg (ss_hot_fast_passives) | 62.3 deg (ss_hot_fast_passives) | met |
-| Phase margin, switch open | at least 55 deg | 80.5 deg (ss_hot_fast_passives) | 73.4 deg (ss_hot_fast_passives) | met |
+| Unity-gain bandwidth | at least 20 MHz | 29.5 MHz (ff_hot_slow_passives) | 27.5 MHz (ff_hot_slow_passives) | met |
+| Phase margin, switch closed | at least 55 deg | 68.7 deg (ss_hot_fast_passives) | 62.8 deg (ss_hot_fast_passives) | met |
+| Phase margin, switch open | at least 55 deg | 81.1 deg (ss_hot_fast_passives) | 74.6 deg (ss_hot_fast_passives) | met |
 | Rz gm6 | 1.05 to 3 | 1.35 to 2.69 | 1.34 to 2.69 | met |
-| Rz gm6, each of 50 mismatch samples at sf_hot | 1.05 to 3 | at least 1.21 | at least 1.20 | met |
+| Rz gm6, each of 50 mismatch samples at sf_hot | 1.05 to 3 | at least 1.21 | at least 1.17 | met |
 | Window: tail node | at least 0.15 V | 0.177 V (fs_cold) | 0.177 V (fs_cold) | met |
 | Window: M2's margin over Vds 0.1 V | at least 0 | 0.042 V (sf_cold) | 0.042 V (sf_cold) | met |
 | Window: M1's margin over Vds 0.1 V | at least 0 | 0.037 V (sf_cold) | 0.037 V (sf_cold) | met |
-| Settling, both signs | at most 250 ns | 62.7 ns (ff_hot_slow_passives) | 68.5 ns (ff_hot_slow_passives) | met |
-| Acquisition error | at most 0.9 mV | 0.19 mV (sf_cold) | 0.19 mV (sf_cold) | met |
+| Settling, both signs | at most 250 ns | 62.6 ns (ff_hot_slow_passives) | 67.9 ns (ff_hot_slow_passives) | met |
+| Acquisition error | at most 0.9 mV | 0.78 mV (fs_hot) | 0.75 mV (fs_hot) | met |
+
+The crossings' acquisition error is now set at fs_hot (1.62 V, 85 C) by the sample at IN = 1.3 V read
+500 ns after PD rises: with OUT parked at VSS, the SAR's open gate leaks Cs by 0.68 mV in those 500 ns
+(see "Power-down"). With the hold it was 0.19 mV, set at sf_cold by the track.
 
 signoff/sardrv_core.toml runs DRC, LVS and extraction on the drawn core at tt, ss_cold and ff_hot, with
-one row on the core alone (its loop's UGB): SIGNOFF PASS on commits ccd4fcc and 1813b5e, and on e903353
-with the macro's script in `make layout`, with the planted layout
-fault (Mz and Mzr drawn in one p-well) caught by LVS. The planted circuit fault (Mzr's body on VSS, in the
-schematic and the layout) is caught by the rz_gm6 row of signoff/sardriverbuffer.toml.
+one row on the core alone (its loop's UGB, 32.2 MHz at tt): SIGNOFF PASS on commit 0db1d40 (42 devices
+and 7 ports match, 1,821 fF of wiring), with the planted layout fault (Mz and Mzr drawn in one p-well)
+caught by LVS. The planted circuit fault (Mzr's body on VSS, in the schematic and the layout) is caught
+by the rz_gm6 row of signoff/sardriverbuffer.toml.
 
 ### What the extraction leaves out
 
@@ -221,7 +225,7 @@ doc/operating-points.md (generated by `make op-table`) lists every transistor's 
 ss_cold and ff_hot, IN = 1.0 and 1.3 V, on the schematic. Every amplifying device is saturated. M6, M6R,
 M3/M4 and Mzr sit in weak inversion by design (low Vsg6 for the V1 window; Mzr for GZ's headroom). At
 ff_hot MPR, the Ir source, is in triode (Vds 0.06 to 0.07 V): GZ has run out of headroom there, as the
-plan's review foresaw (R2), and Rz moves to the larger, safe side (Rz gm6 1.69 at ff_hot).
+plan's review foresaw (R2), and Rz moves to the larger, safe side (Rz gm6 1.68 at ff_hot).
 
 ## Pins
 
@@ -309,6 +313,15 @@ while the buffer sleeps, and the gate's low-threshold devices sit next to Cs: wi
 (at Vsg = 0) leaked 1.2 uA into Cs at ff_hot, while at VSS its NMOS leaks about 2 nA. Once OUT is down
 Cs therefore falls about 1.1 mV/us at ff_hot through the fixture's gate; the acquire bench reads Cs
 2 ns before and 500 ns after each PD rise, 0.26 mV at ff_hot and at most 0.011 mV at the other corners.
+At the crossings the worst is fs_hot (1.62 V, 85 C) at IN = 1.3 V: Cs falls 0.68 mV in the 500 ns, and
+at 1.0 and 1.15 V under 0.01 mV; at fs_hot with 1.98 V it stays within 0.002 mV at every level (the
+acquire bench's waveforms in the crossings run on commit 0db1d40). That dependence on VDD and on the
+held level is the one of the gate's low-threshold PMOS, whose Vsg is then Cs - VDD = -0.31 V; the
+device currents were not probed. A parked level other than the sample itself would not remove it:
+once OUT is below Cs the PMOS's Vsg is set by Cs and VDD alone, and its subthreshold current hardly
+depends on Vds above a few UT. The hold at IN kept Vds near 0, at the cost of W2 and W3.
+A SAR that converts for longer than the bench's 500 ns at a low supply and a high temperature sees
+that droop grow with the time (about 1.4 mV/us in this case, 1.5 LSB a microsecond).
 M6's off current now flows to VSS through MO, so the power-down current at ff_hot is 66 nA (31.6 nA
 with OUT held at IN).
 
@@ -336,9 +349,9 @@ Weak inversion makes Rz exponential in any error between V1R and V1 (a factor e 
 short (0.18 um) for the V1 window, and its drain sits at OUT while M6R's drain sits at its own gate, so
 the two would differ by up to 30 mV. The servo (a 5 uA pair of pfet_01v8_lvt 32/2 comparing V1 and V1R,
 an NMOS mirror 8/4, and CH, a 13 x 13 um MIM at its output H as its dominant pole) drives the servo part
-of the replica's sink (M7RB) beside a fixed part on NB (M7RA). Its offset, 2.14 mV sigma over 50
-samples at tt (extracted, the runs named under Results), keeps Rz gm6 at or above 1.25 in every sample
-at tt and 1.20 at the sf_hot crossing. Where Mz's gate runs out of headroom (ff_hot and fs_hot: MPR in triode), GZ rises towards VDD
+of the replica's sink (M7RB) beside a fixed part on NB (M7RA). Its offset, 1.97 mV sigma over 50
+samples at tt (extracted, the runs named under Results), keeps Rz gm6 at or above 1.20 in every sample
+at tt and 1.17 at the sf_hot crossing. Where Mz's gate runs out of headroom (ff_hot and fs_hot: MPR in triode), GZ rises towards VDD
 and Rz moves to the larger, safe side, as the plan intended.
 
 Mz and Mzr each have their own isolated p-well with the body tied to the source (V1 and V1R), drawn
@@ -374,27 +387,30 @@ corner in model/cards/, written by the model bench from simulations of the extra
 lag, Mz (the Rz that tracks 1/gm6) in the EKV interpolation with its gate GZ, its gate capacitance and the
 servo (its output H reset in PD, V1R from the replica's current share), Cc, M6 in the EKV interpolation,
 M7's sink, the bias node NB and its couplings, the supply's feedthrough through M6's gate drive, the
-offset, the power-down state, the output hold and the supply and IBIAS currents. Its settling on the step
-bench is within 6.1, 2.5, 7.3 and 0.8 % of the core's at tt, ss_cold, ss_hot and ff_hot (row: at most
-15 %; the signoff run on commit 1813b5e, with the cards of `make model-cards` on commit 1986f03); its
-rising edge, not the worse one, settles 4 to 16 ns later than the core's. doc/model.md has the
-equations, how each parameter is extracted, the parameters at each corner, the comparison, the attempts
-and the planted fault that the model's own PSRR row catches.
+offset, the power-down state (OUT to VSS, VZ to VDD, NB's start on the reference alone) and the supply
+and IBIAS currents; the core's MZC has no element in it. Its settling on the step bench is within 1.2,
+8.6, 1.7 and 1.4 % of the core's at tt, ss_cold, ss_hot and ff_hot (row: at most 15 %; the signoff run
+on commit 0db1d40, with the cards of `make model-cards` on commit 5ad5c3c); its rising edge, not the
+worse one, settles 4 to 15 ns later than the core's. doc/model.md has the equations, how each parameter
+is extracted, the parameters at each corner, the comparison, the attempts and the planted fault that
+the model's own PSRR row catches.
 
-Two long records run on the model (figures from the model unless named):
+Two long records run on the model (figures from the model unless named), both with the cards of 5ad5c3c:
 
-- The long SAR record (`make sar-record` on commit 90b9f7e, doc/sar-record.md, the cards of 1986f03): 5000
-  duty-cycled acquisitions a corner at random levels from 1.0 to 1.3 V with the ripple running. The
-  median error is 0.0008, 0.0019, 0.0012 and 0.0051 mV at tt, ss_cold, ss_hot and ff_hot. With no
-  supply edge from 50 ns before the opening to the reading, the worst is 0.014, 0.008, 0.015 and
-  0.034 mV. Six to ten samples a corner exceed 0.9 mV (up to 10.8 mV), every one with an edge 3 to
-  16 ns before its opening, within the transistors' blind window except three at ff_hot with the edge
-  11 ns before it, where the transistor sweep has a point at 10 ns (in the window) and at 12 ns (clear). The first 500 on the extracted core at tt: worst 0.54 mV
-  (model 0.25 mV), worst clear sample 0.0058 mV (model 0.0034 mV), none beyond 0.9 mV.
-- PSRR spectra from 1 kHz to 100 MHz (`make psrr-spectra` on commit 90b9f7e, doc/psrr-spectra.md), model beside the
-  extracted core: within 1.3 dB from 100 kHz up except ss_cold at 100 kHz (4 dB); below 100 kHz within
-  2.2 dB except ss_cold, where the model reads up to 7 dB high (its low-frequency supply gain is fitted
-  at IN = 1.15 V, and the core's worst level there is 1.3 V).
+- The long SAR record (`make -j5 sar-record` on commit 0db1d40, doc/sar-record.md): 5000 duty-cycled
+  acquisitions a corner at random levels from 1.0 to 1.3 V with the ripple running. The median error is
+  0.0013, 0.0020, 0.0011 and 0.0022 mV at tt, ss_cold, ss_hot and ff_hot. With no supply edge from 50 ns
+  before the opening to the reading, the worst is 0.0067, 0.0057, 0.010 and 0.017 mV. Six to ten
+  samples a corner exceed 0.9 mV (up to 10.6 mV), every one with an edge 3 to 16 ns before its opening,
+  within the transistors' blind window except three at ff_hot with the edge 11 ns before it, where the
+  transistor sweep has a point at 10 ns (in the window) and at 12 ns (clear). The first 500 on the
+  extracted core at tt: worst 0.49 mV (model 0.19 mV), worst clear sample 0.0055 mV (model 0.0038 mV),
+  none beyond 0.9 mV. The model reads its samples 20 ns after the opening, before PD's rise leaves OUT
+  at VSS, so the record does not carry the held sample's droop through the gate (see "Power-down").
+- PSRR spectra from 1 kHz to 100 MHz (`make psrr-spectra` on commit cb1baba, doc/psrr-spectra.md), model
+  beside the extracted core: within 1.0 dB from 100 kHz up except ss_cold at 100 kHz (4 dB); below
+  100 kHz within 2.2 dB except ss_cold, where the model reads up to 7 dB high (its low-frequency supply
+  gain is fitted at IN = 1.15 V, and the core's worst level there is 1.3 V).
 
 ## Running it
 
@@ -506,19 +522,32 @@ Step, wake, source, supply and ripple_hold place the ripple edges for ripple_hz 
 ## Open items
 
 signoff/pending is empty: every row, cell and fault of the specification is built, and the four
-configurations reach SIGNOFF PASS (runs named under Results and "The drawn macro"). Known and left as they are:
+configurations reach SIGNOFF PASS (the runs on commit 0db1d40 named under Results and "The drawn
+macro"). Known and left as they are:
 
 - No row judges the systematic offset: 0.93 to 1.50 mV at tt and 2.39 to 3.19 mV at ff_hot over IN from
-  1.3 to 1.0 V (extracted, the transfer bench on commit 9c16436, doc/datasheet.md); systematic plus
-  3 sigma is 5.76 mV at tt and IN = 1.15 V, where the mismatch samples run.
+  1.3 to 1.0 V (extracted, the transfer bench in the signoff run on commit 0db1d40, doc/datasheet.md);
+  systematic plus 3 sigma is 6.32 mV at tt and IN = 1.15 V, where the mismatch samples run.
+- With OUT parked at VSS, the SAR's open gate leaks the held sample: about 1.1 mV/us at ff_hot through
+  its NMOS, and 0.68 mV in 500 ns at the fs_hot crossing (1.62 V) at IN = 1.3 V, apparently through its
+  low-threshold PMOS (see "Power-down"). The acquire rows, which read 500 ns after PD's rise, are met
+  (0.26 mV at ff_hot, 0.75 mV at fs_hot); a longer conversion at those corners sees more.
+- The power-down current at ff_hot is 66 nA, within the stretch row's 100 nA: M6's off current now
+  leaves through MO (31.6 nA with the hold).
+- The tail node T rises 0.33 to 0.39 V above VDD at wake (0.43 to 0.59 V with the hold; the wake deck
+  with T probed, a one-off run not kept), which forward-biases the drain junction of its PMOS pull-up
+  MS5 by as much; how long it lasts was not recorded, and no row judges it.
+- IN moves 0.57 to 0.59 mV over PD's fall on the extracted core against 0.45 to 0.48 mV on the
+  schematic: the drawn wiring adds capacitance from V1 to INP (about 9 fF in the extraction), and V1
+  falls 0.8 V at wake.
 - At ff_hot the core's rising step ends on a plateau of 0.8 to 0.9 mV between 30 and 40 ns, just
   inside the band; the fall sets the settle figure there. MPR, the Ir source, is in triode at ff_hot
   (see "Operating points"), as the plan's review foresaw.
 - The blind window is 15 ns at ss_cold and 17 ns at ss_hot, where the error that sets it lies within
-  0.012 mV of the band (doc/blind-window.md).
-- The model: its rising edge settles 4 to 16 ns later than the core's; its linearised servo is about a
-  third faster than the core's; at ss_cold below 100 kHz its PSRR reads up to 7 dB high (doc/model.md
-  gives all three). The model carries the input offset but not the servo's own offset.
+  0.02 mV of the band (doc/blind-window.md).
+- The model: its rising edge settles 4 to 15 ns later than the core's; its linearised servo is about a
+  third faster than the core's; it has no element for MZC; at ss_cold below 100 kHz its PSRR reads up
+  to 7 dB high (doc/model.md). The model carries the input offset but not the servo's own offset.
 - The long SAR record's cross-check on the transistors runs at tt only (its first 500 acquisitions).
 - The noise figure is an estimate from .noise at IN = 1.15 V with the switch closed; the noise that the
   gate's opening samples has not been simulated (doc/datasheet.md, "Noise").

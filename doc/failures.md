@@ -454,8 +454,8 @@ still moving with IN's recovery at the end of the bench's 2.4 us window. Cause: 
 Cc's charge moved, through the hold gate; at PD entry NB was cut first, M6 drove OUT until V1 reached
 VDD, and VZ's rise to VDD pushed Cc's charge through OUT, all into IN's source. Fix: OUT goes to VSS in
 power-down (MO) and nothing else in the macro connects to IN; the entries below are the attempts on the
-way. After the fix, on the same bench (extracted, commit 5be850a with MZC): IN within 0.31 to 0.59 mV of
-its source over both edges, 0.05 to 0.06 pC, at every corner.
+way. After the fix, on the same bench (extracted, the signoff run on commit 0db1d40, with MZC): IN within
+0.31 to 0.59 mV of its source over both edges, 0.05 to 0.06 pC, at every corner.
 
 ## Releasing the hold at PD's fall fixed the wake-up but not PD entry
 

@@ -221,9 +221,12 @@ the search was conditioned (doc/failures.md).
 ## The servo's wake
 
 This section and the two below are from the core with the output hold and the model before commit
-631e00a; the SAR record's cross-check has not been run again on this model. On the core of 5be850a the
-servo's plateau is the same (V1R 50 mV above V1 at tt until H reaches M7RB's threshold some 0.5 us after
-PD's fall, wake_t.sp), and the servo's fit now begins 100 ns after OUT has settled.
+631e00a. The SAR record on the present model and core (`make -j5 sar-record` on commit 0db1d40, cards
+of 5ad5c3c, doc/sar-record.md) reads, for its first 500 acquisitions at tt, a worst clear error of
+0.0055 mV on the extracted core and 0.0038 mV on the model, and a worst error of 0.49 and 0.19 mV. On the
+core of 5be850a the servo's plateau is the same (V1R 50 mV above V1 at tt until H reaches M7RB's
+threshold some 0.5 us after PD's fall, wake_t.sp), and the servo's fit begins 100 ns after OUT has
+settled, or once H has made 75 % of its rise if that comes first (SERVO_LATEST in model/bench.py).
 
 The core's servo wakes in two phases (wake bench at tt, extracted, inner nets saved): within 50 ns of
 PD's fall V1R drops from VDD onto a plateau 40 mV above V1 (M7RA alone carries the replica's sink), while
@@ -334,9 +337,10 @@ extract`, `signoff sim signoff/sardriverbuffer.toml model --corner tt`) it reads
 0.071, model_psrr_100k_db 31.9 (the core 31.3), model_settle_ns 245 (the core 289) and settle_err_pct
 15.2: caught by model_psrr_100k. The faulty core's wake takes 1.40 us at IN = 1.15 V (wake_t.sp, 3.5 us
 window), and the faulty model does not settle within the wake bench's 1.4 us window, so model_wake reads
-not measured there and no card is written. The other rows were not rerun on the faulty core, and
-`signoff run signoff/sardriverbuffer.toml --only faults` is reported in the section's last line.
+not measured there and no card is written. The other rows were not rerun on the faulty core.
 
-The fault's entry in signoff/sardriverbuffer.toml names model_psrr_100k, which it misses at every corner
-run by 3.5 dB or more. The model followed the faulty core too: its settling stayed within 6 to 17 % of
+The fault's entry in signoff/sardriverbuffer.toml names model_psrr_100k. In the signoff run on commit
+0db1d40 (the core with MO and MZC, the bench with SERVO_LATEST) the fault is caught by it: 30.0 dB at
+ss_hot, 30.0 to 32.6 dB over the four corners, every one below 36 dB. In the earlier runs above it missed
+the row at every corner run by 3.5 dB or more. The model followed the faulty core too: its settling stayed within 6 to 17 % of
 the core's.
