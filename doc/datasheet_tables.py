@@ -123,7 +123,11 @@ def read_status(run):
     """The run's own verdict on each row, from spec/table.md, by the row's description."""
     path = os.path.join(run, "spec", "table.md")
     status = {}
-    for line in open(path):
+    try:
+        lines = open(path).readlines()
+    except OSError as error:
+        fail(f"{path}: cannot read the run's table: {error.strerror}")
+    for line in lines:
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if len(cells) == 8 and cells[0] not in ("Row", "---"):
             status[cells[0]] = cells[7]

@@ -4,6 +4,7 @@ import sys
 
 import numpy as np
 
+from meas.acquire import volt_list
 from meas.wave import MeasError, in_file
 
 
@@ -30,14 +31,6 @@ def measure(wave, args):
     return len(vin), transfer(vin, vout, args.levels, args.tolerance)
 
 
-def level_list(text):
-    try:
-        levels = [float(word) for word in text.split(",")]
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"expected levels in V with commas between them, got '{text}'") from None
-    return levels
-
-
 def level_name(level):
     return f"vos_{round(level * 1000):d}_mv"
 
@@ -47,7 +40,7 @@ def main(argv=None):
     parser.add_argument("file")
     parser.add_argument("--input", required=True)
     parser.add_argument("--output", required=True)
-    parser.add_argument("--levels", type=level_list, required=True, help="IN levels for OUT - IN, in V")
+    parser.add_argument("--levels", type=volt_list, required=True, help="IN levels for OUT - IN, in V")
     parser.add_argument("--min-points", type=int, default=13)
     parser.add_argument("--tolerance", type=float, default=1e-6, help="how far a level may lie beyond the sweep, in V")
     args = parser.parse_args(argv)

@@ -378,6 +378,8 @@ were not kept; the "after" figures are from the runs named under Results.
 The macro has no clock pin and no logic: PD acts through inverters and switches, so the sign-off's logic,
 Liberty and timing items have nothing to act on, and there is no OpenROAD flow. No block is self-biased: every current comes from
 IBIAS, so there is no start-up circuit, and power-up is shown by the acquire bench's 1 us VDD ramp.
+Its input range is 1.0 to 1.3 V: the rail-to-rail input stage that the specification names as later
+work is not built (signoff/pending, sardriverbuffer_rr).
 
 ## Behavioural model
 
@@ -521,8 +523,9 @@ Step, wake, source, supply and ripple_hold place the ripple edges for ripple_hz 
 
 ## Open items
 
-signoff/pending is empty: every row, cell and fault of the specification is built, and the four
-configurations reach SIGNOFF PASS (the runs on commit 0db1d40 named under Results and "The drawn
+signoff/pending holds one row, sardriverbuffer_rr: the rail-to-rail input stage for full-scale
+sampling, which the specification names as later work, is not built yet. Every row, cell and fault of the
+present macro is built, and the four configurations reach SIGNOFF PASS (the runs on commit 0db1d40 named under Results and "The drawn
 macro"). Known and left as they are:
 
 - No row judges the systematic offset: 0.93 to 1.50 mV at tt and 2.39 to 3.19 mV at ff_hot over IN from
