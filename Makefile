@@ -35,8 +35,9 @@ $(HOME)/.xschem $(NETDIR):
 setup: | $(HOME)/.xschem
 	python3 -m pip install --quiet -r requirements.txt
 
-# the main job: the duty-cycled acquisition sequence at the typical corner
-acquire: netlist setup
+# the main job: the duty-cycled acquisition sequence at the typical corner, on the extracted core with the
+# model loaded, as signoff/sardriverbuffer.toml simulates it
+acquire: netlist setup extract model
 	signoff sim signoff/sardriverbuffer.toml acquire --corner tt
 
 # the Verilog-A model, compiled by OpenVAF; every signoff run loads it ([spice] osdi)
