@@ -351,6 +351,28 @@ wrdata wake_t.txt v(pd) v(out) v(in) v(vdd) nb vz v1 v1r h ivdd iibias
 """
 
 
+PDX = """* The PD buffer's delay: PD rises at {t_rise} s and falls at {t_fall} s with the core awake, IN = {level} V;
+* PDX, the buffered PD that drives every PD switch, against the pin; no ripple edge in the run
+{includes}
+.param supply_start=1 supply_ramp=1n ripple_delay=10u
+vinsrc insrc 0 {level}
+vpdsrc pdsrc 0 pwl(0 0 {t_rise} 0 {t_rise_end} {{vdd}} {t_fall} {{vdd}} {t_fall_end} 0)
+vphisrc phisrc 0 0
+vphibsrc phibsrc 0 {{vdd}}
+xdut vdd vss in out out pd ibias sardrv_core
+.control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+save pd vdd xdut.pdx
+tran 0.05n {t_stop}
+let pdx = v(xdut.pdx)
+wrdata pdx_t.txt v(pd) v(vdd) pdx
+.endc
+.end
+"""
+
+
 def wake_model_deck(includes):
     """The wake bench's sources (benches/wake.spice) on the model."""
     path = ROOT / "benches" / "wake.spice"
@@ -493,6 +515,16 @@ def extract(workdir, header, netlist):
     p["c_w"] = info["nb_rise"] / fit.bias_start(NB_RISE, p["ibias0"], p["vibias"], p["ic_b"], p["n_b"], ut, G_W)
     wake_t = settle_time(t, w["v(out)"], t_edge, **dict(SETTLE, window=WAKE_WINDOW))
     info["wake_t_us"] = wake_t * 1e6
+    # the PD buffer's delay: PDX's 50 % crossing after the pin's, on each edge
+    pdx_rise, pdx_fall = 1.0e-6, 1.3e-6
+    ngspice(workdir, "pdx_t", PDX.format(includes=core, level=LEVEL, t_rise=pdx_rise, t_rise_end=pdx_rise + 1e-9,
+                                         t_fall=pdx_fall, t_fall_end=pdx_fall + 1e-9, t_stop=1.5e-6), ["pdx_t.txt"])
+    w_pdx = read(workdir / "pdx_t.txt")
+    half = 0.5 * mean(w_pdx.x, w_pdx["v(vdd)"], 0.5e-6, 0.9e-6)
+    for edge, start in (("rise", pdx_rise - 0.1e-6), ("fall", pdx_fall - 0.1e-6)):
+        pin = fit.crossing(w_pdx.x, w_pdx["v(pd)"], half, start, edge)
+        p[f"t_pdx_{edge}"] = fit.crossing(w_pdx.x, w_pdx["pdx"], half, pin, edge) - pin
+
     # the servo from the same wake-up: H starts from 0, V1R stands on its plateau until H reaches M7RB's
     # threshold; the fit begins once OUT has slewed up from VSS and settled, and V1R has reached its plateau,
     # or, on a core that settles late, once H has made SERVO_LATEST of its rise
@@ -559,7 +591,7 @@ def extract(workdir, header, netlist):
 ORDER = ["gm1", "itail", "n_pair", "g1", "c1", "tau_m", "vos", "cc", "rz_gm6", "cgd6", "ic_z", "n_z", "cgz1", "cgzz",
          "c_gz", "vgz_dd", "k_gz", "i_r", "ic_r", "sr_s", "h_q", "dv1r0", "m_r", "h_b", "gm6", "i7", "ic6", "vsg6", "g2",
          "c2", "vout_q", "r_nb", "c_nb", "cgd7", "gm7", "cgd5", "k_t", "g_nb1", "kdd", "vdd_q", "c_w", "ic_b", "n_b",
-         "r_mo", "r_vz", "iq", "ipd", "ibias0", "vibias", "vt_ibias"]
+         "r_mo", "r_vz", "t_pdx_rise", "t_pdx_fall", "iq", "ipd", "ibias0", "vibias", "vt_ibias"]
 
 
 def card_text(p, corner):
@@ -653,6 +685,8 @@ def main():
         "c2_pf": p["c2"] * 1e12,
         "gm7_ms": p["gm7"] * 1e3,
         "nb_rise_ns": info["nb_rise"] * 1e9,
+        "pdx_rise_ns": p["t_pdx_rise"] * 1e9,
+        "pdx_fall_ns": p["t_pdx_fall"] * 1e9,
     }
     if wake_m is not None:
         figures["model_wake_us"] = wake_m * 1e6

@@ -23,7 +23,10 @@
 //            into V1 gathers NB's other paths (replica sink, Ir, servo tail: Mz's gate)
 //   supply   M6's source is VDD: a change of VDD reaches OUT through gm6 and is corrected by the loop;
 //            kdd refers part of g1 to VDD's change (the pair's and mirror's unbalanced gds)
-//   PD       the PD switches (PDX, PDXB) follow a_target = 1 - tanh step of V(PD) at VDD/2 within tau_off
+//   PD       the PD buffer's delay node R (1 awake, 0 in PD) discharges with t_pdx_rise / ln 2 while the pin
+//            is high and charges with t_pdx_fall / ln 2 while it is low, so that R crosses one half t_pdx_rise
+//            after the pin rises and t_pdx_fall after it falls (the buffer's RC node and its trip point); the
+//            PD switches (PDX, PDXB) follow a_target = 1 - tanh step of R at one half within tau_off
 //            (state A); closed (sw = 1 - A), MO pulls OUT to VSS through r_mo and MS9 VZ to VDD through
 //            r_vz, and V1 is pulled to VDD (MS8); they open at once when PD falls, and the loop slews OUT
 //            up from VSS
@@ -55,6 +58,7 @@ module sardriverbuffer_va(VDD, VSS, IN, OUT, PD, IBIAS);
     electrical T;       // the pair's tail node: its change, following the input's common mode
     electrical D;       // NB's distance below its level as the bias starts (1 V = 1 V on NB; 0 awake), a state
     electrical A;       // the PD switches' state (1 V = open, awake; 0 = closed), a state
+    electrical R;       // the PD buffer's delay node (1 V = awake, 0 = PD), a state
 
     // stage 1: the NMOS pair with its PMOS mirror
     parameter real gm1 = 0.77e-3 from (0:inf);      // S, transconductance into V1
@@ -104,6 +108,8 @@ module sardriverbuffer_va(VDD, VSS, IN, OUT, PD, IBIAS);
     parameter real kdd = 1 from [-10:10];           // 1, share of g1 referred to VDD (1: all of it)
     parameter real vdd_q = 1.8 from (0:inf);        // V, VDD at the operating point (the rest of g1's reference)
     // power-down and wake-up
+    parameter real t_pdx_rise = 2e-9 from (0:inf);  // s, PD pin's rise to PDX's (the PD buffer's delay)
+    parameter real t_pdx_fall = 1e-9 from (0:inf);  // s, PD pin's fall to PDX's
     parameter real c_w = 1.3e-12 from (0:inf);      // F, NB's capacitance as it rises from VSS (the mirrors' gates)
     parameter real ic_b = 1 from (0:inf);           // 1, MB's inversion coefficient at ibias0
     parameter real n_b = 1.35 from [1:3];           // 1, MB's slope factor
@@ -118,6 +124,7 @@ module sardriverbuffer_va(VDD, VSS, IN, OUT, PD, IBIAS);
 
     // model constants (the same at every corner)
     localparam real vpd_w = 0.05;   // V, width of PD's threshold
+    localparam real vpd_r = 0.02;   // width of the delay node's trip point (R's unit: 1 = awake)
     localparam real tau_off = 2e-9; // s, the PD switches: NB to VSS (MS2), H to 0 (MS10), OUT, VZ and V1
     localparam real g_pd = 6e-6;    // S, V1's pull-up to VDD in PD: MS8, 0.42/4, about 150 kohm
     localparam real g_min = 1e-12;  // S, keeps the IBIAS pin defined in PD
@@ -132,12 +139,17 @@ module sardriverbuffer_va(VDD, VSS, IN, OUT, PD, IBIAS);
     localparam real tau_sl = 100e-6; // s, H's leak towards h_q: the servo's finite gain (MSA's and MLB's output
                                      // resistance), some 3000; it keeps H defined in the operating point's search
 
-    real dgz, lr0, xr, lr, lb0, xb0, xb, lb, v_s, r0, e_r, v1r, vgb_q, ut, lz0, xz0, isz, xgz, lzs, lzd, x1, it, a, a_target, pd_on, sw, vd, i1, rz, x0, l0, s0, n6ut, is6, x6, l6, i6, v16;
+    real pd_pin, dgz, lr0, xr, lr, lb0, xb0, xb, lb, v_s, r0, e_r, v1r, vgb_q, ut, lz0, xz0, isz, xgz, lzs, lzd, x1, it, a, a_target, pd_on, sw, vd, i1, rz, x0, l0, s0, n6ut, is6, x6, l6, i6, v16;
 
     analog begin
-        // PD: a_target is 0 while PD is above VDD/2; the PD switches (PDX, PDXB) follow within tau_off, sw
-        // their closed fraction
-        pd_on = 0.5 * (1 + tanh((V(PD, VSS) - 0.5 * V(VDD, VSS)) / vpd_w));
+        // PD: the delay node R leaves 1 while the pin is above VDD/2 and returns while it is below, at the
+        // rates that put its crossing of one half t_pdx_rise and t_pdx_fall after the pin's edge; a_target is
+        // 0 while R is below one half; the PD switches (PDX, PDXB) follow within tau_off, sw their closed
+        // fraction
+        pd_pin = 0.5 * (1 + tanh((V(PD, VSS) - 0.5 * V(VDD, VSS)) / vpd_w));
+        I(R, VSS) <+ k_state * (ddt(V(R, VSS)) + ln(2) * (pd_pin * V(R, VSS) / t_pdx_rise
+                                                          - (1 - pd_pin) * (1 - V(R, VSS)) / t_pdx_fall));
+        pd_on = 0.5 * (1 + tanh((0.5 - V(R, VSS)) / vpd_r));
         a_target = 1 - pd_on;
         I(A, VSS) <+ k_state * (tau_off * ddt(V(A, VSS)) + V(A, VSS) - a_target);
         sw = 1 - V(A, VSS);
