@@ -53,10 +53,13 @@ set ch_size 26
 # Floorplan: four device rows, bottom to top, with a routing channel below, between and above them.
 # Each entry: instance, device, stripe nets (source/drain stripes, left to right, repeated as needed),
 # gate, body, then options: nf (fingers of this piece), dirs (net up or down to a channel),
-# gap (um before it; negative abuts guard rings), iso (room for a deep n-well round it).
+# gate (its contact on the left, the default, or right), gap (um before it; negative abuts guard rings),
+# iso (room for a deep n-well round it).
 # Matched pieces: M1 and M2 in halves (A B B A between dummies), the servo pair and its mirror likewise;
 # M3 and M4 are one device of twice M3's fingers whose drains alternate N1, V1, ..., N1.
 # M6R sits between M6's two halves, so that the replica sees M6's own gradients.
+# M2's drains (V1) go down to channel 1, so that no V1 metal runs beside INP's gate contacts and track
+# above the pair; M1B's gate contact sits at its right end, clear of the VDD terminals above.
 set rows {
     {
         {MI1 MI1 {PDXB VSS} PD VSS}
@@ -83,9 +86,9 @@ set rows {
     {
         {DUML DUM {VSS} VSS VSS gap 0.3}
         {M1A M1 {N1 T} INN VSS nf 24 gap -0.53}
-        {M2A M2 {V1 T} INP VSS nf 24 gap -0.53}
-        {M2B M2 {V1 T} INP VSS nf 24 gap -0.53}
-        {M1B M1 {N1 T} INN VSS nf 24 gap -0.53}
+        {M2A M2 {V1 T} INP VSS nf 24 dirs {V1 down} gap -0.53}
+        {M2B M2 {V1 T} INP VSS nf 24 dirs {V1 down} gap -0.53}
+        {M1B M1 {N1 T} INN VSS nf 24 gate right gap -0.53}
         {DUMR DUM {VSS} VSS VSS gap -0.53}
         {MZR MZR {GZ V1R} GZ V1R iso 1 gap 3 dirs {GZ down V1R down}}
         {MZ MZ {V1 VZ} GZ V1 iso 1 gap 7 dirs {V1 down VZ down GZ down}}
@@ -180,7 +183,9 @@ proc place {inst name x y stripes gate body opts} {
     lassign $dev($name) type w l nf
     set dirs {}
     set iso 0
+    set side left
     if {[dict exists $opts nf]} { set nf [dict get $opts nf] }
+    if {[dict exists $opts gate]} { set side [dict get $opts gate] }
     if {[dict exists $opts dirs]} { set dirs [dict get $opts dirs] }
     if {[dict exists $opts iso]} { set iso [dict get $opts iso] }
     box values $x $y $x $y
@@ -214,17 +219,32 @@ proc place {inst name x y stripes gate body opts} {
         term $net $xs $cy $dir
     }
 
-    # gate: li bar over the top poly contacts, and for alternating contacts the bottom ones too
-    rect li [expr {$xs0 - [i 0.8]}] [expr {$yg - [i 0.085]}] [expr {$gl + $hl}] [expr {$yg + [i 0.085]}]
+    # gate: li bar over the top poly contacts, and for alternating contacts the bottom ones too;
+    # its contact beside the first stripe, or beside the last one
+    set xl [expr {$xs0 + $nf * $pitch}]
+    if {$side eq "left"} {
+        set ga [expr {$xs0 - [i 0.8]}]
+        set gb [expr {$gl + $hl}]
+        set xg [expr {$xs0 - [i 0.6]}]
+        set va $ga
+        set vb [expr {$xs0 - [i 0.4]}]
+    } else {
+        set ga [expr {$xs0 + $pitch / 2 - $hl}]
+        set gb [expr {$xl + [i 0.8]}]
+        set xg [expr {$xl + [i 0.6]}]
+        set va [expr {$xl + [i 0.4]}]
+        set vb $gb
+    }
+    rect li $ga [expr {$yg - [i 0.085]}] $gb [expr {$yg + [i 0.085]}]
     if {$nf > 1 && $l < 0.26} {
         set yb [expr {2 * $cy - $yg}]
-        rect li [expr {$xs0 - [i 0.8]}] [expr {$yb - [i 0.085]}] [expr {$gl + $hl}] [expr {$yb + [i 0.085]}]
-        rect li [expr {$xs0 - [i 0.8]}] [expr {$yb - [i 0.085]}] [expr {$xs0 - [i 0.4]}] [expr {$yg + [i 0.085]}]
+        rect li $ga [expr {$yb - [i 0.085]}] $gb [expr {$yb + [i 0.085]}]
+        rect li $va [expr {$yb - [i 0.085]}] $vb [expr {$yg + [i 0.085]}]
     }
-    licon [expr {$xs0 - [i 0.6]}] $yg
+    licon $xg $yg
     set dir up
     if {[dict exists $dirs $gate]} { set dir [dict get $dirs $gate] }
-    term $gate [expr {$xs0 - [i 0.6]}] $yg $dir
+    term $gate $xg $yg $dir
 
     # body: the guard ring's left side
     via1 $ring $cy
@@ -325,7 +345,13 @@ for {set r 0} {$r < $nrows} {incr r} {
     }
 }
 
-# tracks: nets from the row below at the bottom, nets from both rows in the middle, from above on top
+# tracks: nets from the row below at the bottom, nets from both rows in the middle, from above on top,
+# but for those pinned to a channel's bottom or top. Channel 2: INP at the bottom beside VSS, where no
+# other net's track or terminal runs beside it, and INN on top, 4 um above INP, so that the macro's
+# metal5 wires on the two keep their spacing.
+set pinned {
+    2 {bottom {INP VSS} top {INN}}
+}
 set spines {}
 array set seen {}
 for {set c 0} {$c <= $nrows} {incr c} {
@@ -335,6 +361,15 @@ for {set c 0} {$c <= $nrows} {incr c} {
     set tracks($c) [concat $low $mid $high]
     # metal4 drops cross metal2 freely, so their tracks can go anywhere
     foreach net $drops($c) { if {$net ni $tracks($c)} { lappend tracks($c) $net } }
+    if {[dict exists $pinned $c]} {
+        set bottom [dict get $pinned $c bottom]
+        set top [dict get $pinned $c top]
+        foreach net [concat $bottom $top] {
+            if {$net ni $tracks($c)} { error "channel $c has no track of $net to pin" }
+        }
+        set rest [lmap net $tracks($c) {if {$net in $bottom || $net in $top} continue; set net}]
+        set tracks($c) [concat $bottom $rest $top]
+    }
     foreach net $tracks($c) {
         lappend seen($net) $c
         if {[llength $seen($net)] == 2 || ($net in $ports && $net ni $spines)} {
@@ -472,6 +507,8 @@ foreach t $terms {
     set hw [expr {$net eq "VZ" ? [i 1.0] : [i 0.25]}]
     lappend blocked [list [expr {$x - $hw}] [expr {min($yt, $ystart) - [i 0.25]}] [expr {$x + $hw}] [expr {max($yt, $ystart)}]]
 }
+# INN's spine two pitches left of OUT's, where the macro's via stacks on the two take a short tie
+set spine_beside {INN {OUT -2.4}}
 set spine_x {}
 set placed {}
 foreach net $spines {
@@ -488,6 +525,11 @@ foreach net $spines {
     set ya [expr {[tcl::mathfunc::min {*}$ys] - [i 0.3]}]
     set yb [expr {[tcl::mathfunc::max {*}$ys] + [i 0.3]}]
     set want [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]
+    if {[dict exists $spine_beside $net]} {
+        lassign [dict get $spine_beside $net] other offset
+        if {![dict exists $spine_x $other]} { error "the spine of $net goes beside that of $other, not placed yet" }
+        set want [expr {[dict get $spine_x $other] + [i $offset]}]
+    }
     set grid [i $spine_pitch]
     set best {}
     for {set x $x0} {$x < $width} {incr x $grid} {
@@ -535,6 +577,7 @@ for {set c 0} {$c <= $nrows} {incr c} {
         set hw [i [expr {$track_width / 2.0}]]
         rect m3 [expr {$xa - $hw}] [expr {$yt - $hw}] [expr {$xb + $hw}] [expr {$yt + $hw}]
         lappend track_y($net) $yt
+        set track_ends($c,$net) [list $xa $xb $yt]
         if {![info exists label_at($net)]} { set label_at($net) [list m3 [lindex $xs 0] $yt] }
     }
 }
@@ -546,6 +589,32 @@ foreach net $spines {
     set hw [i [expr {$spine_width / 2.0}]]
     rect m4 [expr {$xs - $hw}] [expr {$ya - $hw}] [expr {$xs + $hw}] [expr {$yb + $hw}]
     set label_at($net) [list m4 $xs $yb]
+}
+
+# Port labels, where the macro's via stacks land: at the top end of the port's spine, or as below.
+#   VDD, VSS: the left end of a supply track, at the cell's left edge, where the macro's straps start
+#   INP: the left end of its track, which keeps the macro's IN wire short
+#   OUT: on its spine at the height of INN's label, which sits on INN's spine beside it
+set port_at {
+    VDD {track 3 left}
+    VSS {track 0 left}
+    INP {track 2 left}
+    OUT {spine INN}
+}
+foreach {net at} $port_at {
+    lassign $at kind a b
+    if {$kind eq "track"} {
+        if {![info exists track_ends($a,$net)]} { error "$net has no track in channel $a for its label" }
+        lassign $track_ends($a,$net) xa xb yt
+        set label_at($net) [list m3 [expr {$b eq "left" ? $xa : $xb}] $yt]
+    } else {
+        lassign $label_at($a) layer xl yl
+        set ys $track_y($net)
+        if {$yl < [tcl::mathfunc::min {*}$ys] || $yl > [tcl::mathfunc::max {*}$ys]} {
+            error "the spine of $net does not reach the label of $a"
+        }
+        set label_at($net) [list m4 [dict get $spine_x $net] $yl]
+    }
 }
 
 # labels: ports first, in order, then the probed inner nets
