@@ -47,61 +47,83 @@ and Cc beside Mz:
 | 4, PMOS | M6 in two halves with the replica M6R between them, V1 and VZ pull-ups, servo pair MSA/MSB in halves (A B B A), CH (26 x 26 um MIM) |
 | beside rows 2 to 4 | Cc, 36 x 36 um MIM, top plate VZ, bottom plate OUT, above Mz |
 
+INP is kept away from V1 in the channel above the pair: INP's track lies at the bottom of that channel
+with the VSS track above it, M2's drains (V1) go down into the channel below the pair, and INN's track
+lies at the top, 4 um above INP's. In Magic's extraction of commit 3b031fe (`make extract`,
+build/extracted/sardrv_core.spice) the wiring capacitance from V1 to INP is 2.75 fF and INP's total is
+32.3 fF, against 8.72 fF and 37.0 fF on commit a41a247, where V1's track ran beside INP's. What is left
+lies inside M2, between its drain contacts and its gate.
+
 Every port and every probed inner net (V1, VZ, V1R, GZ, H, HD, ST, T, N1, NB, PB, PDX, PDXB, PBD) is
-labelled on metal in the top cell. The cell is 213.29 x 116.79 um, 24,008 um^2 (signoff run of
-signoff/sardrv_core.toml on commit 0db1d40: figure sardrv_core.area_um2).
+labelled on metal in the top cell. The port labels mark where the macro's via stacks land (the core's
+script decides where they go): VDD and VSS at the left end of a supply track, INP at the left end of its
+track, INN on a short metal4 spine 2.4 um left of OUT's spine, OUT on its spine at INN's height, and PD
+and IBIAS at the top of their spines. The cell is 213.29 x 115.79 um, 23,798 um^2 (signoff run of
+signoff/sardrv_core.toml on commit 3b031fe: figure sardrv_core.area_um2).
 
 ## The drawn macro
 
 sardriverbuffer is a Magic cell of its own round the drawn core (layout/sardriverbuffer.tcl, which
-`make layout` runs after the core's script). It is 214.0 x 118.5 um, 25,359 um^2 (figure
-sardriverbuffer.area_um2 of `signoff run signoff/sardriverbuffer_macro.toml` on commit 0db1d40), with
+`make layout` runs after the core's script). It is 214.0 x 117.5 um, 25,145 um^2 (figure
+sardriverbuffer.area_um2 of `signoff run signoff/sardriverbuffer_macro.toml` on commit 3b031fe), with
 the core 2 um inside its left and bottom edges (the size is rounded up to 0.5 um). doc/layout.png shows
-it, from `make layout-png` on commit 737a070 (the same layout).
+it, from `make layout-png` on commit 3b031fe.
 
-- The core uses metal1 to metal4 and no metal5, so the macro's wiring is all metal5 over it. Each port of
-  the core drops a via stack (via3 and via4 from one of its metal3 tracks, or via4 from a metal4 spine)
-  where the stack's metal4 pad clears the core's other metal4, and a metal5 wire runs from there to the
-  cell's edge. The script reads the core's size and ports from its labels and the ports' metal from
-  Magic's LEF of the core, and finds the wires by a breadth-first search on a 0.5 um grid, so a change
-  of the core moves the stacks and the pins rather than breaking the script.
-- INN is tied to OUT by a 1.6 um metal5 wire between two via stacks 2.8 um apart, one on INN's metal3
-  track and one on OUT's metal4 spine.
-- VDD and VSS are 3.0 um metal5 straps, each a few um from a via stack at the end of one of the core's
-  supply tracks to the left edge. SkyWater gives no current density rule for sky130; by the estimated
-  rule of thumb in open_pdks' sky130 layer table (2.3 mA/um on metal5, 1.5 mA/um on metal3 and metal4),
-  3.0 um of metal5 carries 6.9 mA, above the few mA at wake, and the core's 0.5 um metal3 tracks that
-  the stacks land on carry 0.75 mA each, 2.5 times the 0.3 mA active.
+- The core uses metal1 to metal4 and no metal5, so the macro's wiring is all metal5 over it. Each pin
+  drops a via stack at the core's label of its port: via3 and via4 on a metal3 track, or via4 on a
+  metal4 spine. Each pin is one straight metal5 wire from its stack west to the cell's left edge, written
+  out in the script's pin table. The script reads the labels' places, the core's size and the core's
+  metal (from Magic's LEF of the core). It does not search for a way. It stops, and `make layout`
+  fails, where a label is missing, a stack's metal4 pad is closer than the rules allow to the core's
+  other metal4, or two wires come closer than 1.6 um.
+- INN is tied to OUT: OUT's wire starts at OUT's stack and runs over INN's stack 2.4 um away, so the
+  tie is that stretch of the wire. West of INN it runs over INN's own track to the edge.
+- VDD and VSS are 3.0 um metal5 straps from a via stack at the left end of a supply track to the left
+  edge. SkyWater gives no current density rule for sky130; by the estimated rule of thumb in open_pdks'
+  sky130 layer table (2.3 mA/um on metal5, 1.5 mA/um on metal3 and metal4), 3.0 um of metal5 carries
+  6.9 mA, above the few mA at wake, and the core's 0.5 um metal3 tracks that the stacks land on carry
+  0.75 mA each, 2.5 times the 0.3 mA active.
 - A metal5 blockage covers the whole cell: the LEF obstructs metal5 everywhere but at the pins, and the
   GDS carries the kit's metal5 fill drop (117/4), so no metal5 fill lands over the core.
 
-Pins, every one on met5 at the cell's edge; rectangles in um from the cell's lower left corner, as the LEF
+The wires as the script draws them on commit 3b031fe (um from the cell's lower left corner; build/layout/macro.log):
+
+| pin | via stack (core port, kind, centre) | metal5 wire (x1 y1 x2 y2) |
+|---|---|---|
+| VDD | VDD, via3 and via4 on metal3, (2.565, 77.690) | 0.000 76.190 4.065 79.190 |
+| VSS | VSS, via3 and via4 on metal3, (2.565, 2.300) | 0.000 0.800 4.065 3.800 |
+| IN | INP, via3 and via4 on metal3, (40.930, 49.500) | 0.000 48.700 41.730 50.300 |
+| OUT | OUT, via4 on metal4, (118.100, 53.500); over INN's, via4 on metal4, (115.700, 53.500) | 0.000 52.700 118.900 54.300 |
+| PD | PD, via4 on metal4, (2.900, 67.690) | 0.000 66.890 3.700 68.490 |
+| IBIAS | IBIAS, via4 on metal4, (12.500, 21.400) | 0.000 20.600 13.300 22.200 |
+
+Pins, every one on met5 at the cell's left edge; rectangles in um from the cell's lower left corner, as the LEF
 gives them:
 
 | pin | side | LEF rectangle (x1 y1 x2 y2) | direction, use |
 |---|---|---|---|
-| VDD | left | 0.000 77.000 3.000 80.000 | inout, power |
-| VSS | left | 0.000 1.000 3.000 4.000 | inout, ground |
-| IN | left | 0.000 52.700 40.390 54.300 | input, analog |
-| OUT | left | 0.000 109.200 3.170 110.800 | output, analog |
-| PD | left | 0.000 18.700 2.310 20.300 | input, signal |
-| IBIAS | left | 0.000 22.200 13.300 23.800 | input, analog |
+| VDD | left | 0.000 76.190 3.000 79.190 | inout, power |
+| VSS | left | 0.000 0.800 3.000 3.800 | inout, ground |
+| IN | left | 0.000 48.700 40.340 50.300 | input, analog |
+| OUT | left | 0.000 52.700 115.110 54.300 | output, analog |
+| PD | left | 0.000 66.890 2.310 68.490 | input, signal |
+| IBIAS | left | 0.000 20.600 11.910 22.200 | input, analog |
 
 The LEF abstract (Magic's `lef write -hide`: the pins, and obstructions over the rest on every layer) is
 build/layout/sardriverbuffer.lef. `make layout` writes it with the macro's .mag and .gds; like them it is
 built, not committed.
 
 signoff/sardriverbuffer_macro.toml (kind analog, tt, ss_cold and ff_hot) lists sardriverbuffer alone, with
-the wrapper and the core's netlist together as its LVS schematic. On commit 0db1d40 it gives SIGNOFF PASS
+the wrapper and the core's netlist together as its LVS schematic. On commit 3b031fe it gives SIGNOFF PASS
 in about two minutes (`signoff run signoff/sardriverbuffer_macro.toml`, as in CI):
 
 | check | result |
 |---|---|
 | drc | no violation |
 | lvs | 42 devices and 6 ports match |
-| pex | 1,825 fF of wiring (the core alone, signoff/sardrv_core.toml on the same commit: 1,821 fF) |
-| lef | size 214 x 118.5 um, six pins, no metal outside a pin or an obstruction |
-| settle at tt, extracted macro (at most 250 ns) | 63.3 ns; the same deck on the extracted core at tt (`signoff sim signoff/sardriverbuffer.toml step --corner tt`, same commit): 63.2 ns |
+| pex | 1,843 fF of wiring (the core alone, signoff/sardrv_core.toml on the same commit: 1,835 fF) |
+| lef | size 214 x 117.5 um, six pins, no metal outside a pin or an obstruction |
+| settle at tt, extracted macro (at most 250 ns) | 63.5 ns |
 | planted fault: INN left open (tests/faults/macro_inn_open.patch) | caught by lvs |
 
 The settle row runs on signoff's own extraction of the macro, one instance a finger, which takes about
@@ -112,7 +134,9 @@ child's layout; the macro's script places the core's cell and does not change it
 
 Every figure below comes from runs on commit 0db1d40, 2026-12-25 (the circuit and layout of commit
 dbefe74, with OUT pulled to VSS in power-down and MZC; the later commits changed the model's cards and
-the documents only):
+the documents only). Commit 3b031fe then redrew INP's wiring in the core (see "The drawn core"); on it
+only the two layout configurations and the source bench at tt have been run (see "The drawn macro" and
+the open items), not the whole extracted column below:
 
 - extracted: `signoff run signoff/sardriverbuffer.toml`, every bench on the core extracted from the
   drawn layout (Magic, capacitance only, `make extract`), the kit's device models, and the model bench:
@@ -206,8 +230,8 @@ The crossings' acquisition error is now set at fs_hot (1.62 V, 85 C) by the samp
 
 signoff/sardrv_core.toml runs DRC, LVS and extraction on the drawn core at tt, ss_cold and ff_hot, with
 one row on the core alone (its loop's UGB, 32.2 MHz at tt): SIGNOFF PASS on commit 0db1d40 (42 devices
-and 7 ports match, 1,821 fF of wiring), with the planted layout fault (Mz and Mzr drawn in one p-well)
-caught by LVS. The planted circuit fault (Mzr's body on VSS, in the schematic and the layout) is caught
+and 7 ports match, 1,821 fF of wiring) and on commit 3b031fe (42 devices and 7 ports, 1,835 fF, UGB
+32.2 MHz at tt), with the planted layout fault (Mz and Mzr drawn in one p-well) caught by LVS. The planted circuit fault (Mzr's body on VSS, in the schematic and the layout) is caught
 by the rz_gm6 row of signoff/sardriverbuffer.toml.
 
 ### What the extraction leaves out
@@ -541,8 +565,19 @@ macro"). Known and left as they are:
   with T probed, a one-off run not kept), which forward-biases the drain junction of its PMOS pull-up
   MS5 by as much; how long it lasts was not recorded, and no row judges it.
 - IN moves 0.57 to 0.59 mV over PD's fall on the extracted core against 0.45 to 0.48 mV on the
-  schematic: the drawn wiring adds capacitance from V1 to INP (about 9 fF in the extraction), and V1
-  falls 0.8 V at wake.
+  schematic: the drawn wiring added 8.7 fF from V1 to INP on commit 0db1d40, and V1 falls 0.8 V at
+  wake. With INP's track moved away from V1's (commit 3b031fe) that capacitance is 2.75 fF, the rest
+  inside M2. The source bench at tt (`signoff sim signoff/sardriverbuffer.toml source --corner tt`)
+  then gives these figures on the extracted core, at IN = 1.0, 1.15 and 1.3 V:
+
+  | figure at tt | commit a41a247 | commit 3b031fe |
+  |---|---|---|
+  | charge into IN over PD's fall | 0.0602, 0.0603, 0.0601 pC | 0.0553, 0.0553, 0.0552 pC |
+  | charge into IN over PD's rise | 0.0524, 0.0517, 0.0510 pC | 0.0477, 0.0470, 0.0462 pC |
+  | IN's deviation over PD's fall | 0.58 mV | 0.53 mV |
+  | IN's deviation over PD's rise | 0.37 to 0.39 mV | 0.35 to 0.37 mV |
+
+  The other corners have not been run on commit 3b031fe.
 - At ff_hot the core's rising step ends on a plateau of 0.8 to 0.9 mV between 30 and 40 ns, just
   inside the band; the fall sets the settle figure there. MPR, the Ir source, is in triode at ff_hot
   (see "Operating points"), as the plan's review foresaw.

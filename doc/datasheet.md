@@ -315,11 +315,11 @@ the amplifier then holds up to the loop's closed-loop bandwidth, and most of the
 
 The core is drawn whole in Magic from the kit's device generators (layout/sardrv_core.tcl): four device
 rows with routing channels, the input pair in common centroid, and Cc beside Mz. The core cell measures
-213.29 x 116.79 um. The macro (layout/sardriverbuffer.tcl) places it 2 um inside a 214.0 x 118.5 um cell
-(25,359 um^2, the macro's signoff run on commit 0db1d40) and joins it to six pins on metal5 at the
-cell's left edge, INN tied to OUT in metal5; the README's "The drawn macro" gives the pins' places and
-the macro's LEF. The picture is written from the macro's GDS by `make layout-png` (commit 737a070, the
-same layout).
+213.29 x 115.79 um. The macro (layout/sardriverbuffer.tcl) places it 2 um inside a 214.0 x 117.5 um cell
+(25,145 um^2, the macro's signoff run on commit 3b031fe) and joins it to six pins on metal5 at the
+cell's left edge, each a straight wire from a via stack at the core's port label, INN tied to OUT in
+metal5; the README's "The drawn macro" gives the pins' places and the macro's LEF. The picture is
+written from the macro's GDS by `make layout-png` (commit 3b031fe).
 
 ## Blind window
 

@@ -444,6 +444,17 @@ candidate stack against the stacks already drawn, but the two ends of one wire w
 Fix: a wire whose two stacks come closer than via4's spacing (0.42 um between pads) is searched again
 without that end; DRC passed on both modified copies.
 
+## The macro's script searched for its wires (L1)
+
+The two fixes above made layout/sardriverbuffer.tcl a general router: a breadth-first search on a 0.5 um grid
+from every place along a port's metal where a via stack fitted, which the layout plan excludes. Cause:
+the core put its labels where they marked a port, not where a stack had room, and the macro made up for
+it by searching. Fix (commit 3b031fe): the core's script puts each port's label where a stack fits (the
+left end of a supply track or of INP's track, INN on a short spine 2.4 um left of OUT's, OUT on its spine
+at INN's height), the channel above the pair holds INP at its bottom and INN at its top, 4 um apart, and
+the macro draws each pin as one straight metal5 wire west from the stack at its label. It checks each
+pad and wire against the rules and stops where one does not fit.
+
 ## The output hold fed the wake-up from IN and pushed charge back at PD entry (W2, W3)
 
 The hold gate MT1/MT2 tied OUT to IN in power-down and for 85 to 145 ns after PD fell. On the source
