@@ -11,7 +11,11 @@ CELLS    := sardrv_bias sardrv_pair sardrv_stage2 sardrv_comp sardrv_clamp
 NETDIR   := build/netlist
 NETLISTS := $(CELLS:%=$(NETDIR)/%.spice)
 
-.PHONY: all netlist clean setup test acquire layout extract layout-png op-table plots noise-plot datasheet sar-record psrr-spectra blind-window model model-cards
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+.PHONY: all netlist clean setup test acquire layout extract layout-png op-table plots noise-plot datasheet sar-record psrr-spectra blind-window hold-record model model-cards
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -185,6 +189,29 @@ blind-window: netlist extract setup
 	  $(foreach c,$(BLIND_CORNERS),$(c)=build/blind/$(c)/spec/blind/$(c)/blind.json) > doc/blind-window.md.new && \
 	mv doc/blind-window.md.new doc/blind-window.md; \
 	test -z "$$failed" || { echo "blind-window: no record at$$failed" >&2; exit 1; }
+
+
+# the held sample's droop through the SAR's gate: the hold bench at every corner and crossing on the extracted
+# core, two runs at a time, then doc/hold.md (generated; committed with this rule). A corner whose run fails is
+# recorded so in the page, and the rule then fails. The commit it names carries "-modified" when the sources
+# differ from it.
+HOLD_CORNERS := tt ss_cold ss_hot ff_hot
+HOLD_CROSSINGS := fs_hot fs_hot_high fs_cold sf_hot sf_cold ff_hot_low ff_hot_slow_passives ss_hot_fast_passives
+hold-record: netlist extract model setup
+	rm -rf build/hold
+	failed=""; \
+	signoff sim signoff/sardriverbuffer.toml hold --corner $(subst $(space),$(comma),$(HOLD_CORNERS)) --samples 0 -j 2 \
+	  --out build/hold/corners || failed="$$failed corners"; \
+	signoff sim signoff/sardriverbuffer_crossings.toml hold --corner $(subst $(space),$(comma),$(HOLD_CROSSINGS)) --samples 0 -j 2 \
+	  --out build/hold/crossings || failed="$$failed crossings"; \
+	commit=$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':(exclude)doc/hold.md' || echo "-modified"); \
+	python3 -m meas.hold_doc --commit $$commit --config signoff/sardriverbuffer.toml --config signoff/sardriverbuffer_crossings.toml \
+	  $(foreach c,$(HOLD_CORNERS),$(c)=build/hold/corners/spec/hold/$(c)/hold.json) \
+	  $(foreach c,$(HOLD_CROSSINGS),$(c)=build/hold/crossings/spec/hold/$(c)/hold.json) > doc/hold.md.new && \
+	mv doc/hold.md.new doc/hold.md; \
+	missing=$$(for c in $(HOLD_CORNERS); do test -s build/hold/corners/spec/hold/$$c/hold.json || echo $$c; done; \
+	  for c in $(HOLD_CROSSINGS); do test -s build/hold/crossings/spec/hold/$$c/hold.json || echo $$c; done); \
+	test -z "$$failed$$missing" || { echo "hold-record: failed run of the$$failed; no record at" $$missing >&2; exit 1; }
 
 clean:
 	rm -rf build

@@ -1,5 +1,6 @@
 """Inner nodes outside the rails: the largest of v - VDD and VSS - v over the named nodes and the whole
-record, one value a file, with the node, the time and, given PD and the gate, the case."""
+record, one value a file (0 where every node stays within the rails), with the node, the time and, given
+PD and the gate, the case."""
 import argparse
 import sys
 
@@ -36,9 +37,9 @@ def excursion(wave, args):
         i = int(np.argmax(beyond))
         side = "above VDD" if above[i] >= below[i] else "below VSS"
         spent = time_beyond(t, beyond, args.over) if args.over is not None else None
-        found = dict(node=label, value=float(beyond[i]), time=float(t[i]), side=side, spent=spent)
-        if worst is None or found["value"] > worst["value"]:
-            worst = found
+        found = dict(node=label, value=max(float(beyond[i]), 0.0), time=float(t[i]), side=side, spent=spent)
+        if worst is None or beyond[i] > worst["peak"]:
+            worst = dict(found, peak=float(beyond[i]))
     if args.pd and args.gate:
         falls = edges(t, wave[args.pd], midlevel(wave[args.pd]), "fall")
         closings = edges(t, wave[args.gate], midlevel(wave[args.gate]), "rise")
@@ -53,10 +54,12 @@ def excursion(wave, args):
 def describe(path, item, over):
     case = ""
     if "lead" in item:
-        case = f"gate closing {item['lead'] * 1e9:+.0f} ns after PD's fall"
+        case = f"gate closing {item['lead'] * 1e9:+.1f} ns after PD's fall"
         if "held" in item:
             case += f", Cs at {item['held']:.3f} V before"
         case += ": "
+    if item["value"] == 0:
+        return f"# {path}: {case}no node beyond the rails (nearest {item['node']}, {-item['peak']:.4f} V inside)"
     spent = "" if item["spent"] is None else f", beyond {over:g} V for {item['spent'] * 1e9:.1f} ns"
     return (f"# {path}: {case}largest excursion {item['node']}, {item['value']:.4f} V {item['side']} "
             f"at {item['time'] * 1e6:.4f} us{spent}")
