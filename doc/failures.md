@@ -540,3 +540,72 @@ longer run; the faulty model does not settle within the wake bench's 1.4 us wind
 wake_t.sp runs to 5.5 us with a 3.5 us window and its ripple at 10 us; a model with no wake figure prints
 none (model_wake reads not measured), writes no card, and the other figures stand: model_psrr_100k_db
 31.9, caught.
+
+## PD rising just before the gate opened pulled the sample down (H2)
+
+The skew bench (benches/skew.spice, meas/skew.py) raises PD 10, 5, 2 and 1 ns before, at, and 1, 5 and
+50 ns after the gate's opening, at IN = 1.0 and 1.3 V, each case from its own wake, and reads Cs 250 ns
+after the opening against the case with PD 50 ns after. The row skew (at most 0.9 mV) is missed at every
+corner (`signoff sim signoff/sardriverbuffer.toml skew gate hold source --corner tt,ss_cold,ss_hot,ff_hot
+--samples 0 -j 2` on commit ad43330, extracted; the schematic column from the same command with
+`--corner tt --schematic`). Errors in mV, IN = 1.0 V / 1.3 V; the lag is from the gate clock's 50 % point
+to PD's at the pin:
+
+| PD before the opening | tt | ss_cold | ss_hot | ff_hot | tt, schematic |
+|---|---|---|---|---|---|
+| 10 ns | -115.6 / -119.6 | -74.9 / -93.2 | -23.0 / -28.4 | -129.6 / -140.6 | -130.8 / -136.3 |
+| 5 ns | -47.5 / -48.5 | -7.4 / -14.5 | -2.8 / -5.6 | -71.1 / -74.2 | -79.9 / -82.6 |
+| 2 ns | +7.4 / +8.8 | +2.6 / +4.9 | +1.3 / +2.5 | +10.1 / +9.9 | -20.5 / -21.0 |
+| 1 ns | -0.71 / -0.78 | -0.25 / -0.49 | -0.30 / -0.50 | -1.30 / -1.10 | +1.04 / +2.08 |
+
+At the opening and after it every case is within 0.03 mV. At the crossings (`signoff sim
+signoff/sardriverbuffer_crossings.toml skew ...` on the same commit, no row) the worst is -198.2 mV at
+fs_cold, PD 10 ns before, IN = 1.3 V. Cause, from the waveforms of the worst case (ff_hot, IN = 1.3 V,
+PD 10 ns before; the bench's deck run again with PDX, NB, V1 and VZ saved): PD's two inverters bring PDX to
+VDD within about 4 ns of the pin's edge, MS2 then pulls NB from 0.58 V to 0.05 V in another 2 ns, which cuts
+the tail and M7 and leaves the loop without gain, and MO pulls OUT down while M6 still conducts. The gate
+is still closed, so Cs follows OUT from 1.302 V to 1.166 V by the opening. With PD 2 ns before, the first
+move is PDX's edge lifting OUT by 15 mV, by MO's gate-drain capacitance presumably, just as the gate
+opens, hence the positive error; on the schematic, whose PD path has no wiring, MO's pull has already
+won by then. Fix: not built yet; the internal PD edge is to lag the pin by about 20 ns on the rise, the
+fall kept fast (architecture section 9).
+
+## The gate closing onto a sleeping OUT lifted VZ 0.79 V above VDD (H3)
+
+The gate bench (benches/gate.spice, meas/rails.py) starts each case from the operating point in PD with
+Cs holding a sample 0.3 V from IN, both signs, and closes the gate 200 ns before, at or 300 ns after PD's
+fall. The row gate_excursion (V1, VZ, T, N1, V1R, GZ and OUT at most 0.3 V beyond a rail) is missed at
+every corner: 0.79, 0.71, 0.77 and 0.77 V at tt, ss_cold, ss_hot and ff_hot, all on VZ, with the gate
+closing at or 200 ns before PD's fall (the run named above, extracted). On the schematic at tt it reads
+0.90 V (VZ), and even the case closing 300 ns after PD's fall misses there: T rises 0.39 V above VDD at the
+wake, for 23 ns beyond 0.3 V (0.24 V extracted), the tail node's excursion that the README lists. The
+crossings read 0.72 to 0.83 V (ff_hot_slow_passives), no row. Cause, from the waveforms of the worst case
+(tt, IN = 1.0 V, Cs at 1.3 V, the gate closing at PD's fall; the deck run again with PDX, NB, VZ, GZ and
+VDD's current saved): Cs's charge lands on OUT, held at VSS by MO, which jumps to 0.86 V within 1 ns. Cc
+carries the step onto VZ, which rises from VDD to VDD + 0.78 V, and VDD's pin current reverses to
+-1.09 mA while MS9's drain junction, forward-biased, conducts. V1 rises 0.12 V above VDD with VZ. With the gate
+closing 200 ns before PD's fall, MS9 and MO are still on and bring VZ, OUT and Cs back within about 20 ns
+(Cs loses its sample, harmlessly, in sleep); closing at PD's fall, MS9 turns off with PDX's fall, and VZ
+stays near VDD + 0.66 V for about 100 ns, until NB has risen and the pair pulls V1, and VZ with it,
+down (VZ beyond 0.3 V for 115 ns). The row gate_settle is met: Cs is within 0.9 mV of its final tracked
+value 0.33 to 0.34 us after PD's fall at every corner, and 0.32 to 0.35 us at the crossings. Fix: not built yet; the clamps (MO, MS9) are to
+release in an order, or VZ to get a clamp, that leaves no node kicked outside the rails when Cs's charge
+lands on OUT (architecture section 9).
+
+## The input pair's charge reached IN at each PD edge (W4)
+
+The source bench's charge figures now have rows, source_charge_fall and source_charge_rise (at most
+0.015 pC at every corner and level). The deck measures the largest |q(t) - q(edge)| of the charge into
+the pin over the window after each edge (2.4 us after the fall, 2 us after the rise): a peak of the
+running charge, not the net charge at the window's end. Both rows are missed at every corner and level:
+0.059 to 0.061 pC over the fall (worst ss_cold, IN = 1.3 V) and 0.051 to 0.053 pC over the rise (worst
+ss_hot, IN = 1.0 V), extracted (the run named above); 0.048 and 0.041 pC on the schematic at tt. The same
+charge, computed again from the bench's waveforms of IN and its source (the 10 kohm's current less the
+100 pF's), shows the shape. Over the fall it flows into the pin, peaks 130 to 160 ns after the edge and
+falls back to a net +0.051 to +0.053 pC by the window's end. Over the rise it flows out and keeps
+growing to the window's end, so peak and net are the same, -0.051 to -0.053 pC. The shares of the net
+and of the 0.008 pC or so that returns after the fall's peak were not separated; the plan's estimates
+(plan review Q4: M2's inversion charge 16 to 20 fC, V1's move through M2's gate-drain capacitance and the
+V1-INP wiring 6 to 11 fC) add up to less than the 0.052 pC measured. A fix must cancel the net charge and
+keep the transient's peak small as well. Fix: not built yet; a dummy on INP switched with PD, INP shielded
+from V1 and a smaller V1 excursion (architecture section 9, plan review Q4).
