@@ -12,11 +12,11 @@ C {devices/opin.sym} 0 160 0 0 {name=p5 lab=NB}
 C {devices/opin.sym} 0 200 0 0 {name=p6 lab=PB}
 C {devices/opin.sym} 0 240 0 0 {name=p7 lab=PDX}
 C {devices/opin.sym} 0 280 0 0 {name=p8 lab=PDXB}
-T {PD buffer} 200 10 0 0 0.4 0.4 {}
+T {PD buffer: PD's rise delayed by RD CD, its fall fast, a Schmitt trigger after the RC node} 200 10 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 150 0 0 {name=MI2
-W=2
+W=8
 L=0.5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -28,14 +28,14 @@ model=pfet_01v8
 spiceprefix=X
 }
 N 280 120 280 100 {lab=VDD}
-C {devices/lab_pin.sym} 280 100 0 1 {name=l1 sig_type=std_logic lab=VDD}
-N 280 180 280 200 {lab=PDXB}
-C {devices/lab_pin.sym} 280 200 0 1 {name=l2 sig_type=std_logic lab=PDXB}
+C {devices/lab_pin.sym} 280 100 0 1 {name=lp1 sig_type=std_logic lab=VDD}
+N 280 180 280 200 {lab=PDA}
+C {devices/lab_pin.sym} 280 200 0 1 {name=lp2 sig_type=std_logic lab=PDA}
 N 240 150 220 150 {lab=PD}
-C {devices/lab_pin.sym} 220 150 0 0 {name=l3 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 220 150 0 0 {name=lp3 sig_type=std_logic lab=PD}
 N 280 150 380 150 {lab=VDD}
-C {devices/lab_pin.sym} 380 150 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {2x for balanced edges, L = 0.5 for leakage} 450 142 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 380 150 0 1 {name=lp4 sig_type=std_logic lab=VDD}
+T {PD low pulls PDA up directly: 8/0.5 charges CD past MI6/MI5's threshold in 2 to 5 ns, so the wake is not delayed; L = 0.5 for its leakage in PD} 450 142 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 310 0 0 {name=MI1
 W=1
 L=0.5
@@ -50,16 +50,36 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 280 280 280 260 {lab=PDXB}
-C {devices/lab_pin.sym} 280 260 0 1 {name=l5 sig_type=std_logic lab=PDXB}
+N 280 280 280 260 {lab=PDR}
+C {devices/lab_pin.sym} 280 260 0 1 {name=lp5 sig_type=std_logic lab=PDR}
 N 280 340 280 360 {lab=VSS}
-C {devices/lab_pin.sym} 280 360 0 1 {name=l6 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 280 360 0 1 {name=lp6 sig_type=std_logic lab=VSS}
 N 240 310 220 310 {lab=PD}
-C {devices/lab_pin.sym} 220 310 0 0 {name=l7 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 220 310 0 0 {name=lp7 sig_type=std_logic lab=PD}
 N 280 310 380 310 {lab=VSS}
-C {devices/lab_pin.sym} 380 310 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {input inverter; L = 0.5: the off pfet of a 0.15 um inverter leaks about 100 nA at ff_hot} 450 302 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 470 0 0 {name=MI4
+C {devices/lab_pin.sym} 380 310 0 1 {name=lp8 sig_type=std_logic lab=VSS}
+T {PD high discharges PDA through RD; its on-resistance (about 3 kohm at ss_cold) is under a tenth of RD} 450 302 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 280 470 0 0 {name=RD
+W=0.35
+L=42
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+N 280 440 280 420 {lab=PDA}
+C {devices/lab_pin.sym} 280 420 0 1 {name=lp9 sig_type=std_logic lab=PDA}
+N 280 500 280 520 {lab=PDR}
+C {devices/lab_pin.sym} 280 520 0 1 {name=lp10 sig_type=std_logic lab=PDR}
+N 260 470 240 470 {lab=VSS}
+C {devices/lab_pin.sym} 240 470 0 0 {name=lp11 sig_type=std_logic lab=VSS}
+T {one straight 0.35 x 42 um high_po segment, 43 kohm at tt (35 to 50 kohm over the corners and crossings), noisy in .noise; RD CD make PD's rise reach PDXB 14 to 24 ns late, independent of IBIAS} 470 462 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 630 0 0 {name=CD model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+N 280 600 280 580 {lab=PDA}
+C {devices/lab_pin.sym} 280 580 0 1 {name=lp12 sig_type=std_logic lab=PDA}
+N 280 660 280 680 {lab=VSS}
+C {devices/lab_pin.sym} 280 680 0 1 {name=lp13 sig_type=std_logic lab=VSS}
+T {0.52 pF (0.46 to 0.59 pF); RC 21 ns at tt; top plate PDA, bottom plate VSS} 470 622 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 790 0 0 {name=MI6
 W=2
 L=0.5
 nf=1
@@ -70,19 +90,19 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-N 280 440 280 420 {lab=VDD}
-C {devices/lab_pin.sym} 280 420 0 1 {name=l9 sig_type=std_logic lab=VDD}
-N 280 500 280 520 {lab=PDX}
-C {devices/lab_pin.sym} 280 520 0 1 {name=l10 sig_type=std_logic lab=PDX}
-N 240 470 220 470 {lab=PDXB}
-C {devices/lab_pin.sym} 220 470 0 0 {name=l11 sig_type=std_logic lab=PDXB}
-N 280 470 380 470 {lab=VDD}
-C {devices/lab_pin.sym} 380 470 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {2x for balanced edges} 450 462 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 630 0 0 {name=MI3
+N 280 760 280 740 {lab=VDD}
+C {devices/lab_pin.sym} 280 740 0 1 {name=lp14 sig_type=std_logic lab=VDD}
+N 280 820 280 840 {lab=PDS}
+C {devices/lab_pin.sym} 280 840 0 1 {name=lp15 sig_type=std_logic lab=PDS}
+N 240 790 220 790 {lab=PDA}
+C {devices/lab_pin.sym} 220 790 0 0 {name=lp16 sig_type=std_logic lab=PDA}
+N 280 790 380 790 {lab=VDD}
+C {devices/lab_pin.sym} 380 790 0 1 {name=lp17 sig_type=std_logic lab=VDD}
+T {threshold of PDA: the lvt pfet against MI5 puts it at 0.45 to 0.55 VDD at every corner, so the delay stays near RC ln 2 whatever the thresholds; it conducts only while PDA ramps} 450 782 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 950 0 0 {name=MI5
 W=1
 L=0.5
 nf=1
@@ -96,15 +116,199 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 280 600 280 580 {lab=PDX}
-C {devices/lab_pin.sym} 280 580 0 1 {name=l13 sig_type=std_logic lab=PDX}
-N 280 660 280 680 {lab=VSS}
-C {devices/lab_pin.sym} 280 680 0 1 {name=l14 sig_type=std_logic lab=VSS}
-N 240 630 220 630 {lab=PDXB}
-C {devices/lab_pin.sym} 220 630 0 0 {name=l15 sig_type=std_logic lab=PDXB}
-N 280 630 380 630 {lab=VSS}
-C {devices/lab_pin.sym} 380 630 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {second inverter; L = 0.5 for leakage, as MI1} 450 622 0 0 0.25 0.25 {}
+N 280 920 280 900 {lab=PDS}
+C {devices/lab_pin.sym} 280 900 0 1 {name=lp18 sig_type=std_logic lab=PDS}
+N 280 980 280 1000 {lab=VSS}
+C {devices/lab_pin.sym} 280 1000 0 1 {name=lp19 sig_type=std_logic lab=VSS}
+N 240 950 220 950 {lab=PDA}
+C {devices/lab_pin.sym} 220 950 0 0 {name=lp20 sig_type=std_logic lab=PDA}
+N 280 950 380 950 {lab=VSS}
+C {devices/lab_pin.sym} 380 950 0 1 {name=lp21 sig_type=std_logic lab=VSS}
+T {MI6's nfet; L = 0.5 for its leakage in PD} 450 942 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1110 0 0 {name=MT1
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 280 1080 280 1060 {lab=VDD}
+C {devices/lab_pin.sym} 280 1060 0 1 {name=lp22 sig_type=std_logic lab=VDD}
+N 280 1140 280 1160 {lab=SX}
+C {devices/lab_pin.sym} 280 1160 0 1 {name=lp23 sig_type=std_logic lab=SX}
+N 240 1110 220 1110 {lab=PDS}
+C {devices/lab_pin.sym} 220 1110 0 0 {name=lp24 sig_type=std_logic lab=PDS}
+N 280 1110 380 1110 {lab=VDD}
+C {devices/lab_pin.sym} 380 1110 0 1 {name=lp25 sig_type=std_logic lab=VDD}
+T {Schmitt trigger, PDS to PDXB: stacks 4/0.5 and 2/0.5 drive PDXB's switch gates in about 1 ns} 450 1102 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1270 0 0 {name=MT2
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 280 1240 280 1220 {lab=SX}
+C {devices/lab_pin.sym} 280 1220 0 1 {name=lp26 sig_type=std_logic lab=SX}
+N 280 1300 280 1320 {lab=PDXB}
+C {devices/lab_pin.sym} 280 1320 0 1 {name=lp27 sig_type=std_logic lab=PDXB}
+N 240 1270 220 1270 {lab=PDS}
+C {devices/lab_pin.sym} 220 1270 0 0 {name=lp28 sig_type=std_logic lab=PDS}
+N 280 1270 380 1270 {lab=VDD}
+C {devices/lab_pin.sym} 380 1270 0 1 {name=lp29 sig_type=std_logic lab=VDD}
+T {second of the pull-up stack} 450 1262 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1430 0 0 {name=MT3
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 280 1400 280 1380 {lab=PDXB}
+C {devices/lab_pin.sym} 280 1380 0 1 {name=lp30 sig_type=std_logic lab=PDXB}
+N 280 1460 280 1480 {lab=SY}
+C {devices/lab_pin.sym} 280 1480 0 1 {name=lp31 sig_type=std_logic lab=SY}
+N 240 1430 220 1430 {lab=PDS}
+C {devices/lab_pin.sym} 220 1430 0 0 {name=lp32 sig_type=std_logic lab=PDS}
+N 280 1430 380 1430 {lab=VSS}
+C {devices/lab_pin.sym} 380 1430 0 1 {name=lp33 sig_type=std_logic lab=VSS}
+T {pull-down stack} 450 1422 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1590 0 0 {name=MT4
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 280 1560 280 1540 {lab=SY}
+C {devices/lab_pin.sym} 280 1540 0 1 {name=lp34 sig_type=std_logic lab=SY}
+N 280 1620 280 1640 {lab=VSS}
+C {devices/lab_pin.sym} 280 1640 0 1 {name=lp35 sig_type=std_logic lab=VSS}
+N 240 1590 220 1590 {lab=PDS}
+C {devices/lab_pin.sym} 220 1590 0 0 {name=lp36 sig_type=std_logic lab=PDS}
+N 280 1590 380 1590 {lab=VSS}
+C {devices/lab_pin.sym} 380 1590 0 1 {name=lp37 sig_type=std_logic lab=VSS}
+T {second of the pull-down stack} 450 1582 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1750 0 0 {name=MT5
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 280 1720 280 1700 {lab=SX}
+C {devices/lab_pin.sym} 280 1700 0 1 {name=lp38 sig_type=std_logic lab=SX}
+N 280 1780 280 1800 {lab=VSS}
+C {devices/lab_pin.sym} 280 1800 0 1 {name=lp39 sig_type=std_logic lab=VSS}
+N 240 1750 220 1750 {lab=PDXB}
+C {devices/lab_pin.sym} 220 1750 0 0 {name=lp40 sig_type=std_logic lab=PDXB}
+N 280 1750 380 1750 {lab=VDD}
+C {devices/lab_pin.sym} 380 1750 0 1 {name=lp41 sig_type=std_logic lab=VDD}
+T {feedback: with MT6, about 0.4 V of hysteresis at PDS, so a 20 mV supply edge while PDA ramps does not toggle PDXB} 450 1742 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1910 0 0 {name=MT6
+W=0.5
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 280 1880 280 1860 {lab=VDD}
+C {devices/lab_pin.sym} 280 1860 0 1 {name=lp42 sig_type=std_logic lab=VDD}
+N 280 1940 280 1960 {lab=SY}
+C {devices/lab_pin.sym} 280 1960 0 1 {name=lp43 sig_type=std_logic lab=SY}
+N 240 1910 220 1910 {lab=PDXB}
+C {devices/lab_pin.sym} 220 1910 0 0 {name=lp44 sig_type=std_logic lab=PDXB}
+N 280 1910 380 1910 {lab=VSS}
+C {devices/lab_pin.sym} 380 1910 0 1 {name=lp45 sig_type=std_logic lab=VSS}
+T {feedback of the pull-down stack} 450 1902 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 2070 0 0 {name=MI4
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 280 2040 280 2020 {lab=VDD}
+C {devices/lab_pin.sym} 280 2020 0 1 {name=lp46 sig_type=std_logic lab=VDD}
+N 280 2100 280 2120 {lab=PDX}
+C {devices/lab_pin.sym} 280 2120 0 1 {name=lp47 sig_type=std_logic lab=PDX}
+N 240 2070 220 2070 {lab=PDXB}
+C {devices/lab_pin.sym} 220 2070 0 0 {name=lp48 sig_type=std_logic lab=PDXB}
+N 280 2070 380 2070 {lab=VDD}
+C {devices/lab_pin.sym} 380 2070 0 1 {name=lp49 sig_type=std_logic lab=VDD}
+T {PDXB to PDX; 2x for balanced edges} 450 2062 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 2230 0 0 {name=MI3
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 280 2200 280 2180 {lab=PDX}
+C {devices/lab_pin.sym} 280 2180 0 1 {name=lp50 sig_type=std_logic lab=PDX}
+N 280 2260 280 2280 {lab=VSS}
+C {devices/lab_pin.sym} 280 2280 0 1 {name=lp51 sig_type=std_logic lab=VSS}
+N 240 2230 220 2230 {lab=PDXB}
+C {devices/lab_pin.sym} 220 2230 0 0 {name=lp52 sig_type=std_logic lab=PDXB}
+N 280 2230 380 2230 {lab=VSS}
+C {devices/lab_pin.sym} 380 2230 0 1 {name=lp53 sig_type=std_logic lab=VSS}
+T {L = 0.5 for leakage, as the other PD buffer devices} 450 2222 0 0 0.25 0.25 {}
 T {reference} 887 10 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 947 150 0 0 {name=MBP
 W=32

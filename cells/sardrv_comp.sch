@@ -13,6 +13,7 @@ C {devices/ipin.sym} 0 200 0 0 {name=p6 lab=PB}
 C {devices/ipin.sym} 0 240 0 0 {name=p7 lab=PDX}
 C {devices/ipin.sym} 0 280 0 0 {name=p8 lab=PDXB}
 C {devices/iopin.sym} 0 320 0 0 {name=p9 lab=VZ}
+C {devices/ipin.sym} 0 360 0 0 {name=p10 lab=WH}
 T {Miller capacitor} 200 10 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 150 0 0 {name=CC model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
 N 260 120 260 100 {lab=VZ}
@@ -161,11 +162,11 @@ N 1470 850 1470 830 {lab=VDD}
 C {devices/lab_pin.sym} 1470 830 0 1 {name=l29 sig_type=std_logic lab=VDD}
 N 1470 910 1470 930 {lab=GZ}
 C {devices/lab_pin.sym} 1470 930 0 1 {name=l30 sig_type=std_logic lab=GZ}
-N 1430 880 1410 880 {lab=PDXB}
-C {devices/lab_pin.sym} 1410 880 0 0 {name=l31 sig_type=std_logic lab=PDXB}
+N 1430 880 1410 880 {lab=WH}
+C {devices/lab_pin.sym} 1410 880 0 0 {name=l31 sig_type=std_logic lab=WH}
 N 1470 880 1570 880 {lab=VDD}
 C {devices/lab_pin.sym} 1570 880 0 1 {name=l32 sig_type=std_logic lab=VDD}
-T {GZ held high in PD; least size: it holds a node and carries no current} 1640 872 0 0 0.25 0.25 {}
+T {GZ held high in PD and at wake until M6 conducts (WH low): Mz stays on while V1 falls, so VZ comes down with V1 and Cs's charge landing on OUT finds VZ near V1 (H3); 1/0.15 holds GZ against Mz's gate coupling from V1's fall} 1640 872 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1450 1040 0 0 {name=MS7
 W=1
 L=0.15

@@ -8,8 +8,8 @@
 
 .subckt sardrv_core VDD VSS INP INN OUT PD IBIAS
 xbias VDD VSS IBIAS PD NB PB PDX PDXB sardrv_bias
-xpair VDD VSS INP INN V1 NB PDX PDXB sardrv_pair
+xpair VDD VSS INP INN V1 NB PDX PDXB WH sardrv_pair
 xstage2 VDD VSS V1 OUT NB sardrv_stage2
-xcomp VDD VSS V1 OUT NB PB PDX PDXB VZ sardrv_comp
-xclamp VDD VSS OUT V1 VZ PDX PDXB sardrv_clamp
+xcomp VDD VSS V1 OUT NB PB PDX PDXB VZ WH sardrv_comp
+xclamp VDD VSS OUT V1 VZ PDX PDXB WH sardrv_clamp
 .ends

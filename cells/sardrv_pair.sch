@@ -12,6 +12,7 @@ C {devices/opin.sym} 0 160 0 0 {name=p5 lab=V1}
 C {devices/ipin.sym} 0 200 0 0 {name=p6 lab=NB}
 C {devices/ipin.sym} 0 240 0 0 {name=p7 lab=PDX}
 C {devices/ipin.sym} 0 280 0 0 {name=p8 lab=PDXB}
+C {devices/ipin.sym} 0 320 0 0 {name=p9 lab=WH}
 T {mirror load} 200 10 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 150 0 0 {name=M3
 W=368
@@ -177,8 +178,8 @@ N 1221 280 1221 260 {lab=VDD}
 C {devices/lab_pin.sym} 1221 260 0 1 {name=l25 sig_type=std_logic lab=VDD}
 N 1221 340 1221 360 {lab=T}
 C {devices/lab_pin.sym} 1221 360 0 1 {name=l26 sig_type=std_logic lab=T}
-N 1181 310 1161 310 {lab=PDXB}
-C {devices/lab_pin.sym} 1161 310 0 0 {name=l27 sig_type=std_logic lab=PDXB}
+N 1181 310 1161 310 {lab=WH}
+C {devices/lab_pin.sym} 1161 310 0 0 {name=l27 sig_type=std_logic lab=WH}
 N 1221 310 1321 310 {lab=VDD}
 C {devices/lab_pin.sym} 1321 310 0 1 {name=l28 sig_type=std_logic lab=VDD}
-T {tail node to VDD in PD; weak: does not yank V1 up through M2 on PD entry} 1391 302 0 0 0.25 0.25 {}
+T {tail node to VDD in PD and at wake until M6 conducts (WH low): holds T against NB's rise through M5's gate, which lifted it 0.4 V above VDD; weak: M5 overpowers it as the tail starts, and on PD entry it does not yank V1 up through M2} 1391 302 0 0 0.25 0.25 {}
