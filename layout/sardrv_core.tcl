@@ -3,10 +3,18 @@
 # Device sizes, copied from the leaf schematics (W and L in um, W per finger)
 #   name   type  w     l     nf   reason
 set devices {
-    MI1    n     1     0.5   1    "PD buffer, first inverter; L = 0.5 keeps its leakage low at ff_hot"
-    MI2    p     2     0.5   1    "PD buffer, first inverter"
-    MI3    n     1     0.5   1    "PD buffer, second inverter"
-    MI4    p     2     0.5   1    "PD buffer, second inverter"
+    MI1    n     1     0.5   1    "PD buffer: PDR to VSS while PD is high; L = 0.5 for its leakage"
+    MI2    p     4     0.5   2    "PD buffer: PDA's pull-up from PD, 8/0.5, so the wake is not delayed"
+    MI5    n     1     0.5   1    "PD buffer: PDA to PDS, with MI6"
+    MI6    plvt  2     0.5   1    "PD buffer: lvt, puts PDA's threshold near VDD/2 at every corner"
+    MT1    p     4     0.5   1    "Schmitt trigger, PDS to PDXB: pull-up stack"
+    MT2    p     4     0.5   1    "Schmitt trigger: pull-up stack"
+    MT3    n     2     0.5   1    "Schmitt trigger: pull-down stack"
+    MT4    n     2     0.5   1    "Schmitt trigger: pull-down stack"
+    MT5    p     1     0.5   1    "Schmitt trigger: feedback to SX"
+    MT6    n     0.5   0.5   1    "Schmitt trigger: feedback to SY"
+    MI3    n     1     0.5   1    "PD buffer, PDXB to PDX"
+    MI4    p     2     0.5   1    "PD buffer, PDXB to PDX"
     MB     n     8     1     2    "IBIAS diode, 16/1 at 10 uA"
     MBN    n     8     1     1    "NB to PB, 5 uA for the PB diode"
     MBP    p     4     1     8    "PB diode, 32/1"
@@ -20,7 +28,7 @@ set devices {
     M4     p     8     0.22  46   "mirror output, same as M3"
     M5     n     8     1     26   "tail, 130 uA from NB"
     MS4    p     1     0.15  1    "mirror node to VDD in PD"
-    MS5    p     0.42  4     1    "tail to VDD in PD, weak"
+    MS5    p     0.42  4     1    "tail to VDD in PD and at wake (WH), weak"
     M6     p     6     0.18  64   "second stage, 384/0.18 at 120 uA, low overdrive"
     M7     n     8     1     24   "second-stage sink from NB"
     MZ     n     4.5   0.5   48   "nulling resistor, triode, own p-well"
@@ -29,7 +37,7 @@ set devices {
     M6R    p     6     0.18  8    "replica of M6, 8 of its 64 fingers"
     M7RA   n     5     1     4    "replica sink, fixed part from NB"
     M7RB   n     8     1     2    "replica sink, the servo's part from H"
-    MS6    p     1     0.15  1    "GZ to VDD in PD"
+    MS6    p     1     0.15  1    "GZ to VDD in PD and at wake (WH)"
     MS7    p     1     0.15  1    "V1R to VDD in PD"
     MST    p     4     1     8    "servo tail from PB"
     MSA    plvt  8     2     4    "servo pair, V1 side, 32/2 for a small offset in V1 - V1R"
@@ -43,26 +51,53 @@ set devices {
     MS9    p     0.42  0.5   1    "VZ to VDD in PD; 0.42/0.5 charges Cc within 2 us at ss_cold"
     MO     n     1     0.5   1    "OUT to VSS in PD, never to IN; L = 0.5 for leakage while awake"
     MZC    nlvt  4     0.15  2    "VZ to V1 when VZ rises a threshold above it (wake), so VZ stays within 0.15 V of VDD"
+    MO2    n     8     0.15  4    "OUT to VSS in sleep and at wake until M6 conducts, 32/0.15"
+    MG1    p     0.42  8     1    "G's weak pull-up in PD"
+    MG2    n     1     0.5   1    "G low once WH rises"
+    MG3    n     2     0.5   1    "G low while OUT is up"
+    MD1    p     8     0.18  1    "WH high when M6 conducts: a 1/48 copy of M6"
+    MD2    n     0.42  16    1    "WH's weak pull-down while G is high"
+    MD3    n     0.42  4     1    "WH low in PD"
     DUM    n     0.5   1     2    "pair dummies, M1's fingers with every terminal on VSS"
 }
 # Cc: cap_mim_m3_1, 36 x 36 um, top plate VZ, bottom plate OUT
 set cc_size 36
 # CH: cap_mim_m3_1, 26 x 26 um, top plate H, bottom plate VSS: the servo's dominant pole
 set ch_size 26
+# CD: cap_mim_m3_1, 16 x 16 um, top plate PDA, bottom plate VSS: with RD, PD's delay on its rise
+set cd_size 16
+# RD: res_high_po, one straight 0.35 x 42 um segment, PDR to PDA, body VSS
+set rd_w 0.35
+set rd_l 42
 
 # Floorplan: four device rows, bottom to top, with a routing channel below, between and above them.
 # Each entry: instance, device, stripe nets (source/drain stripes, left to right, repeated as needed),
 # gate, body, then options: nf (fingers of this piece), dirs (net up or down to a channel),
 # gate (its contact on the left, the default, or right), gap (um before it; negative abuts guard rings),
-# iso (room for a deep n-well round it).
+# at (where its gap starts, in um from the row's left end: the row stops with an error if the entries
+# before it reach past that), iso (room for a deep n-well round it).
+# MIMs: {instance CAP top bottom size}; the poly resistor: {instance RES left-end right-end body}.
 # Matched pieces: M1 and M2 in halves (A B B A between dummies), the servo pair and its mirror likewise;
 # M3 and M4 are one device of twice M3's fingers whose drains alternate N1, V1, ..., N1.
 # M6R sits between M6's two halves, so that the replica sees M6's own gradients.
 # M2's drains (V1) go down to channel 1, so that no V1 metal runs beside INP's gate contacts and track
-# above the pair; M1B's gate contact sits at its right end, clear of the VDD terminals above.
+# above the pair; M1B's gate contact sits at its right end, clear of the VDD terminals above, and MS5
+# sends VDD up, clear of it.
+# The PD buffer sits at the left of rows 1, 3 and 4, left of INP's track. PD's rise moves PD, PDR and PDA
+# at once, before it reaches the switches: RD lies with its PDR end above MI1, so that PDR's spine stands
+# at the cell's left edge beside PD's, and MI5, an NMOS in row 3 beside MI6, keeps PDA in channel 3 alone,
+# with no spine beside the bias lines. SX and SY stay in one channel each.
+# M7RA starts at a fixed place, where the V1R terminals of M7RA and M7RB clear M1B's T terminals coming
+# down into channel 1, whatever the row holds left of it.
+# Mzr starts at a fixed place in the pair's row: the room after DUMR (34 um, one of M2's halves) is for the
+# dummy on INP still to come: one more entry after DUMR, in M2's fingers (nf up to 24), its source and
+# drain net sent down to channel 1.
 set rows {
     {
-        {MI1 MI1 {PDXB VSS} PD VSS}
+        {MI1 MI1 {PDR VSS} PD VSS}
+        {MT4 MT4 {SY VSS} PDS VSS dirs {SY down}}
+        {MT3 MT3 {PDXB SY} PDS VSS}
+        {MT6 MT6 {VDD SY} PDXB VSS}
         {MI3 MI3 {PDX VSS} PDXB VSS}
         {MS1 MS1 {IBIAS NB} PDXB VSS}
         {MS2 MS2 {NB VSS} PDX VSS}
@@ -72,7 +107,7 @@ set rows {
         {MBN MBN {PB VSS} NB VSS}
         {M5 M5 {T VSS} NB VSS}
         {M7 M7 {OUT VSS} NB VSS}
-        {M7RA M7RA {V1R VSS} NB VSS}
+        {M7RA M7RA {V1R VSS} NB VSS at 124.57}
         {M7RB M7RB {V1R VSS} H VSS}
         {MLA1 MLA {HD VSS} HD VSS nf 1}
         {MLB1 MLB {H VSS} HD VSS nf 1 gap -0.53}
@@ -82,6 +117,11 @@ set rows {
         {MS11 MS11 {HD VSS} PDX VSS}
         {MO MO {OUT VSS} PDX VSS}
         {MZC MZC {VZ V1} VZ VSS}
+        {MO2 MO2 {OUT VSS} G VSS}
+        {MG3 MG3 {G VSS} OUT VSS}
+        {MG2 MG2 {G VSS} WH VSS}
+        {MD2 MD2 {WH VSS} G VSS}
+        {MD3 MD3 {WH VSS} PDX VSS}
     }
     {
         {DUML DUM {VSS} VSS VSS gap 0.3}
@@ -90,24 +130,33 @@ set rows {
         {M2B M2 {V1 T} INP VSS nf 24 dirs {V1 down} gap -0.53}
         {M1B M1 {N1 T} INN VSS nf 24 gate right gap -0.53}
         {DUMR DUM {VSS} VSS VSS gap -0.53}
-        {MZR MZR {GZ V1R} GZ V1R iso 1 gap 3 dirs {GZ down V1R down}}
+        {MZR MZR {GZ V1R} GZ V1R iso 1 at 178.7 gap 3 dirs {GZ down V1R down}}
         {MZ MZ {V1 VZ} GZ V1 iso 1 gap 7 dirs {V1 down VZ down GZ down}}
     }
     {
-        {MI2 MI2 {PDXB VDD} PD VDD}
-        {MI4 MI4 {PDX VDD} PDXB VDD}
+        {MI2 MI2 {PDA VDD} PD VDD}
+        {MI6 MI6 {PDS VDD} PDA VDD dirs {VDD up}}
+        {MI5 MI5 {PDS VSS} PDA VSS dirs {VSS up}}
+        {MT1 MT1 {SX VDD} PDS VDD}
+        {MT2 MT2 {PDXB SX} PDS VDD dirs {SX up VDD up}}
+        {MT5 MT5 {SX VSS} PDXB VDD dirs {VSS up VDD up}}
+        {MI4 MI4 {PDX VDD} PDXB VDD dirs {VDD up}}
         {MBP MBP {PBD VDD} PB VDD}
         {MPR MPR {GZ VDD} PB VDD}
         {MST MST {ST VDD} PB VDD}
-        {MS6 MS6 {GZ VDD} PDXB VDD}
+        {MS6 MS6 {GZ VDD} WH VDD}
         {MS7 MS7 {V1R VDD} PDXB VDD}
         {MS12 MS12 {ST VDD} PDXB VDD}
         {MS4 MS4 {N1 VDD} PDXB VDD}
         {M34 M3 {N1 VDD V1 VDD} N1 VDD nf 92}
-        {MS5 MS5 {T VDD} PDXB VDD}
+        {MS5 MS5 {T VDD} WH VDD dirs {VDD up}}
+        {MD1 MD1 {WH VDD} V1 VDD}
+        {MG1 MG1 {G VDD} PDXB VDD}
     }
     {
-        {M6A M6 {OUT VDD} V1 VDD nf 32}
+        {RD RES PDR PDA VSS}
+        {CD CAP PDA VSS $cd_size gap 1.0}
+        {M6A M6 {OUT VDD} V1 VDD nf 32 gap 1.5}
         {M6R M6R {V1R VDD} V1R VDD gap -0.53}
         {M6B M6 {OUT VDD} V1 VDD nf 32 gap -0.53}
         {MS8 MS8 {V1 VDD} PDXB VDD}
@@ -122,8 +171,9 @@ set rows {
 
 # Ports in the schematic's order, and the inner nets that benches probe, by their flattened names
 set ports {VDD VSS INP INN OUT PD IBIAS}
-set probes {V1 VZ NB PB PDX PDXB PBD V1R GZ H HD ST T N1}
-set probe_names {PBD xbias_pbd V1R xcomp_v1r GZ xcomp_gz H xcomp_h HD xcomp_hd ST xcomp_st T xpair_t N1 xpair_n1}
+set probes {V1 VZ NB PB PDX PDXB PBD V1R GZ H HD ST T N1 PDA PDS G WH}
+set probe_names {PBD xbias_pbd V1R xcomp_v1r GZ xcomp_gz H xcomp_h HD xcomp_hd ST xcomp_st T xpair_t N1 xpair_n1
+    PDA xbias_pda PDS xbias_pds G xclamp_g}
 
 # Grid and wires (um)
 set track_pitch 1.0
@@ -282,7 +332,7 @@ proc isolate {insts} {
 
 # a MIM capacitor in a row: both plates drop in metal4 to the channel below
 proc place_mim {inst size x y top bottom} {
-    global terms row_index inst_box inst_row
+    global terms row_index inst_box inst_row mims
     box values $x $y $x $y
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $inst w $size l $size
     select cell $inst
@@ -299,6 +349,35 @@ proc place_mim {inst size x y top bottom} {
     lappend terms [list $bottom $xb [expr {$y1 + [i 1.0]}] $row_index m4]
     set inst_box($inst) [list $x1 $y1 $x2 $y2]
     set inst_row($inst) $row_index
+    lappend mims [list $x1 $y1 $x2 $y2]
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# the poly resistor in a row: the generator draws it upright, so it is turned to lie along the row; both
+# ends and the guard ring (the body) drop in metal2 to the channel below
+proc place_res {inst x y enda endb body} {
+    global terms row_index inst_box inst_row rd_w rd_l
+    box values $x $y $x $y
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $inst w $rd_w l $rd_l guard 1
+    select cell $inst
+    clockwise 90
+    move to $x $y
+    select cell $inst
+    lassign [box values] x1 y1 x2 y2
+    if {$x2 - $x1 < [i $rd_l]} { error "$inst: the resistor does not lie along the row" }
+    set cx [expr {($x1 + $x2) / 2}]
+    set cy [expr {($y1 + $y2) / 2}]
+    # end contacts: 2.16 um long beyond the body (l - 0.16 drawn); the ring's right side 0.265 um inside the box
+    set de [i [expr {($rd_l - 0.16) / 2.0 + 1.08}]]
+    foreach net [list $enda $endb] xe [list [expr {$cx - $de}] [expr {$cx + $de}]] {
+        via1 $xe $cy
+        term $net $xe $cy down
+    }
+    set xr [expr {$x2 - [i 0.265]}]
+    licon $xr $cy
+    term $body $xr $cy down
+    set inst_box($inst) [list $x1 $y1 $x2 $y2]
+    set inst_row($inst) $row_index
     return [list $x1 $y1 $x2 $y2]
 }
 
@@ -307,6 +386,7 @@ proc entry_terms {entry} {
     global dev
     lassign $entry inst name stripes gate body
     if {$name eq "CAP"} { return [list $stripes m4 $gate m4] }
+    if {$name eq "RES"} { return [list $stripes down $gate down $body down] }
     set opts [lrange $entry 5 end]
     set nf [lindex $dev($name) 3]
     set dirs {}
@@ -348,9 +428,14 @@ for {set r 0} {$r < $nrows} {incr r} {
 # tracks: nets from the row below at the bottom, nets from both rows in the middle, from above on top,
 # but for those pinned to a channel's bottom or top. Channel 2: INP at the bottom beside VSS, where no
 # other net's track or terminal runs beside it, and INN on top, 4 um above INP, so that the macro's
-# metal5 wires on the two keep their spacing.
+# metal5 wires on the two keep their spacing; no other net but N1 and VDD (a quiet one each) in it.
+# Channel 1: VDD on top, a quiet track between V1's track and the pair's gates. Channel 3: VDD on top,
+# where the PD buffer's VDD terminals from below pass under RD alone, and row 4's reach it past no other
+# track.
 set pinned {
-    2 {bottom {INP VSS} top {INN}}
+    1 {bottom {} top {VDD}}
+    2 {bottom {INP VSS} top {INN} only {N1 VDD}}
+    3 {bottom {} top {VDD}}
 }
 set spines {}
 array set seen {}
@@ -368,6 +453,11 @@ for {set c 0} {$c <= $nrows} {incr c} {
             if {$net ni $tracks($c)} { error "channel $c has no track of $net to pin" }
         }
         set rest [lmap net $tracks($c) {if {$net in $bottom || $net in $top} continue; set net}]
+        if {[dict exists $pinned $c only]} {
+            foreach net $rest {
+                if {$net ni [dict get $pinned $c only]} { error "channel $c takes no track of $net" }
+            }
+        }
         set tracks($c) [concat $bottom $rest $top]
     }
     foreach net $tracks($c) {
@@ -382,6 +472,7 @@ for {set c 0} {$c <= $nrows} {incr c} {
 set x0 [i 2.0]
 set y [i 0]
 set boxes {}
+set mims {}
 for {set c 0} {$c <= $nrows} {incr c} {
     set n [llength $tracks($c)]
     set chan_bottom($c) [expr {$y + [i $channel_margin]}]
@@ -395,6 +486,11 @@ for {set c 0} {$c <= $nrows} {incr c} {
         set opts [lrange $entry 5 end]
         set gap $row_gap
         if {[dict exists $opts gap]} { set gap [dict get $opts gap] }
+        if {[dict exists $opts at]} {
+            set xat [expr {$x0 + [i [dict get $opts at]]}]
+            if {$x > $xat} { error "row [expr {$c + 1}]: the entries before $inst reach [um [expr {$x - $xat}]] um past its place" }
+            set x $xat
+        }
         set x [expr {$x + [i $gap]}]
         set base $y
         if {[dict exists $opts iso]} {
@@ -403,12 +499,14 @@ for {set c 0} {$c <= $nrows} {incr c} {
         }
         if {$name eq "CAP"} {
             set b [place_mim $inst [subst $body] $x $base $stripes $gate]
+        } elseif {$name eq "RES"} {
+            set b [place_res $inst $x $base $stripes $gate $body]
         } else {
             set b [place $inst $name $x $base $stripes $gate $body $opts]
         }
         # neighbouring PMOS on one body share one n-well (wells closer than 1.27 um must merge)
-        set kind cap
-        if {$name ne "CAP"} { set kind [string index [lindex $dev($name) 0] 0]$body }
+        set kind $name
+        if {$name ni {CAP RES}} { set kind [string index [lindex $dev($name) 0] 0]$body }
         if {[info exists last_kind] && $kind eq $last_kind && [string index $kind 0] eq "p"} {
             set pb [lindex $boxes end]
             rect nwell [expr {[lindex $pb 2] - [i 0.1]}] [expr {max([lindex $pb 1], [lindex $b 1])}] \
@@ -496,9 +594,19 @@ foreach t $terms {
 
 # spines: metal4 runs over rows and channels alike, so each goes near its own terminals, on a
 # 1.2 um grid, clear of the other spines, of the MIMs and their metal4 drops; a track that it extends
-# must stay 1.34 um from Cc (capm.11), the one MIM beside channels
+# must stay 1.34 um from Cc (capm.11), the one MIM beside channels. No spine but VSS's crosses INP's
+# track within a pitch of its ends: each crossing couples its net into IN.
 proc overlaps {a1 a2 b1 b2} { return [expr {$a1 < $b2 && $b1 < $a2}] }
-set blocked [list $cc_box $inst_box(CH)]
+set blocked [concat [list $cc_box] $mims]
+set k [lsearch -exact $tracks(2) INP]
+set inp_y [expr {$chan_bottom(2) + [i [expr {($k + 0.5) * $track_pitch}]]}]
+set inp_x1 [expr {[tcl::mathfunc::min {*}$span(2,INP)] - [i $spine_pitch]}]
+set inp_x2 [expr {[tcl::mathfunc::max {*}$span(2,INP)] + [i $spine_pitch]}]
+proc crosses_inp {net x ya yb} {
+    global inp_y inp_x1 inp_x2
+    if {$net in {INP VSS}} { return 0 }
+    return [expr {$x > $inp_x1 && $x < $inp_x2 && [overlaps $ya $yb [expr {$inp_y - [i 0.25]}] [expr {$inp_y + [i 0.25]}]]}]
+}
 foreach t $terms {
     lassign $t net x ystart c kind
     if {$kind ne "m4"} { continue }
@@ -507,6 +615,11 @@ foreach t $terms {
     set hw [expr {$net eq "VZ" ? [i 1.0] : [i 0.25]}]
     lappend blocked [list [expr {$x - $hw}] [expr {min($yt, $ystart) - [i 0.25]}] [expr {$x + $hw}] [expr {max($yt, $ystart)}]]
 }
+# PD's rise moves PD, PDR and PDA at once, some 20 ns before it reaches the switches: their spines keep
+# a free pitch from every spine but the PD buffer's own and the supplies', so that the edge stays off the
+# bias lines and the loop while the SAR may still be sampling
+set prompt {PD PDR PDA}
+set buffer_nets {PD PDR PDA PDS SX SY PDXB PDX VDD VSS}
 # INN's spine two pitches left of OUT's, where the macro's via stacks on the two take a short tie
 set spine_beside {INN {OUT -2.4}}
 set spine_x {}
@@ -534,10 +647,15 @@ foreach net $spines {
     set best {}
     for {set x $x0} {$x < $width} {incr x $grid} {
         if {$best ne "" && abs($x - $want) >= abs($best - $want)} { continue }
-        set ok 1
+        set ok [expr {![crosses_inp $net $x $ya $yb]}]
         foreach p $placed {
-            lassign $p px pa pb
-            if {abs($px - $x) < $grid && [overlaps $ya $yb $pa $pb]} { set ok 0; break }
+            lassign $p px pa pb pnet
+            if {![overlaps $ya $yb $pa $pb]} { continue }
+            set room $grid
+            if {($net in $prompt && $pnet ni $buffer_nets) || ($pnet in $prompt && $net ni $buffer_nets)} {
+                set room [expr {2 * $grid}]
+            }
+            if {abs($px - $x) < $room} { set ok 0; break }
         }
         foreach b $blocked {
             lassign $b bx1 by1 bx2 by2
@@ -559,8 +677,11 @@ foreach net $spines {
         if {$ok} { set best $x }
     }
     if {$best eq ""} { error "no room for the spine of $net" }
+    if {[dict exists $spine_beside $net] && $best != $want} {
+        error "the spine of $net has no room beside that of [lindex [dict get $spine_beside $net] 0]"
+    }
     dict set spine_x $net $best
-    lappend placed [list $best $ya $yb]
+    lappend placed [list $best $ya $yb $net]
 }
 for {set c 0} {$c <= $nrows} {incr c} {
     foreach net $tracks($c) {
@@ -643,6 +764,7 @@ close $places
 
 puts "sardrv_core: [um $width] x [um $height] um, [llength $spines] spines"
 for {set c 0} {$c <= $nrows} {incr c} { puts "channel $c: $tracks($c)" }
+puts "spines: [lmap {net x} [lsort -stride 2 -index 1 -integer $spine_x] {format "%s %.1f" $net [um $x]}]"
 select top cell
 writeall force
 gds write sardrv_core.gds
