@@ -41,33 +41,58 @@ and Cc beside Mz:
 
 | row (bottom to top) | devices |
 |---|---|
-| 1, NMOS | PD buffer (MI1, MI3), PD switches, NB diode MB and MBN, tail M5, sink M7, replica sink M7RA/M7RB, servo mirror MLA/MLB in halves (A B B A), H and HD switches, OUT's pull-down MO, the wake clamp MZC |
-| 2, NMOS | dummies, input pair M1/M2 in halves (A B B A) between the dummies, Mzr and Mz each in its own isolated p-well (deep n-well with its ring on VDD) |
-| 3, PMOS | PD buffer (MI2, MI4), PB diode MBP, Ir source MPR, servo tail MST, PD switches, mirror M3/M4 as one interdigitated device (drains N1, V1, N1, ...) |
-| 4, PMOS | M6 in two halves with the replica M6R between them, V1 and VZ pull-ups, servo pair MSA/MSB in halves (A B B A), CH (26 x 26 um MIM) |
+| 1, NMOS | PD buffer (MI1, the Schmitt trigger's MT4, MT3 and MT6, MI3), PD switches, NB diode MB and MBN, tail M5, sink M7, replica sink M7RA/M7RB, servo mirror MLA/MLB in halves (A B B A), H and HD switches, OUT's pull-down MO, the wake clamp MZC, then OUT's hold MO2 and its control MG3, MG2, MD2 and MD3 |
+| 2, NMOS | dummies, input pair M1/M2 in halves (A B B A) between the dummies, 34 um of room for the dummy on INP still to come, Mzr and Mz each in its own isolated p-well (deep n-well with its ring on VDD) |
+| 3, PMOS | PD buffer (MI2, MI6 with its NMOS MI5 beside it, the Schmitt trigger's MT1, MT2 and MT5, MI4), PB diode MBP, Ir source MPR, servo tail MST, PD switches, mirror M3/M4 as one interdigitated device (drains N1, V1, N1, ...), MS5, then MD1 and MG1 |
+| 4, PMOS | the PD buffer's RD (res_high_po, 0.35 x 42 um in one straight segment along the row) and CD (16 x 16 um MIM), M6 in two halves with the replica M6R between them, V1 and VZ pull-ups, servo pair MSA/MSB in halves (A B B A), CH (26 x 26 um MIM) |
 | beside rows 2 to 4 | Cc, 36 x 36 um MIM, top plate VZ, bottom plate OUT, above Mz |
 
 INP is kept away from V1 in the channel above the pair: INP's track lies at the bottom of that channel
 with the VSS track above it, M2's drains (V1) go down into the channel below the pair, and INN's track
-lies at the top, 4 um above INP's. In Magic's extraction of commit 3b031fe (`make extract`,
-build/extracted/sardrv_core.spice) the wiring capacitance from V1 to INP is 2.75 fF and INP's total is
-32.3 fF, against 8.72 fF and 37.0 fF on commit a41a247, where V1's track ran beside INP's. What is left
-lies inside M2, between its drain contacts and its gate.
+lies at the top, 4 um above INP's. That channel takes no other net but N1 and VDD, and no spine but
+VSS's crosses INP's track; the script stops where either would happen. The channel below the pair has
+VDD on its top track, between V1's track and the pair's gates. INP's wiring capacitance in Magic's
+extraction (`make extract`, build/extracted/sardrv_core.spice), every coupling over 0.5 fF:
 
-Every port and every probed inner net (V1, VZ, V1R, GZ, H, HD, ST, T, N1, NB, PB, PDX, PDXB, PBD) is
-labelled on metal in the top cell. The port labels mark where the macro's via stacks land (the core's
-script decides where they go): VDD and VSS at the left end of a supply track, INP at the left end of its
-track, INN on a short metal4 spine 2.4 um left of OUT's spine, OUT on its spine at INN's height, and PD
-and IBIAS at the top of their spines. The cell is 213.29 x 115.79 um, 23,798 um^2 (signoff run of
-signoff/sardrv_core.toml on commit 3b031fe: figure sardrv_core.area_um2).
+| INP to | commit 3b031fe | commit eb8aec8 |
+|---|---|---|
+| VSS | 25.77 fF | 25.74 fF |
+| T | 2.80 fF | 2.68 fF |
+| V1 | 2.75 fF | 2.58 fF |
+| VDD | 0.23 fF | 0.60 fF |
+| total | 32.3 fF | 32.1 fF |
+
+What is left to T and V1 lies inside M2, between its drain and source contacts and its gate. No net of
+the PD buffer or of OUT's hold couples to INP by more than 0.07 fF (PDXB); PD, PDR, PDA, PDS, G and WH
+not at all.
+
+The PD buffer sits at the left of rows 1, 3 and 4. PD's rise moves PD, PDR and PDA at once, some 20 ns
+before PDX and PDXB, so their wiring stays off the bias lines and the loop: RD lies with its PDR end
+above MI1, PDR's spine stands at the cell's left edge beside PD's, MI5 sits in row 3 so that PDA keeps to
+one channel with no spine, and the script keeps a free pitch between these nets' spines and any other
+but the PD buffer's and the supplies'. In the extraction of commit eb8aec8 none of the three couples to
+a net outside the PD buffer and the supplies by more than 0.14 fF (PDA to GZ and to PB).
+
+The room in the pair's row starts after DUMR and ends where Mzr stands, at a fixed place: the dummy on
+INP is one more entry after DUMR, in M2's fingers. Its gate contact will lengthen INP's track to the
+right, over M1B's N1 terminals; the spines that then cross it move, or the script stops.
+
+Every port and every probed inner net (V1, VZ, V1R, GZ, H, HD, ST, T, N1, NB, PB, PDX, PDXB, PBD, PDA,
+PDS, G, WH) is labelled on metal in the top cell. The port labels mark where the macro's via stacks land
+(the core's script decides where they go): VDD and VSS at the left end of a supply track, INP at the
+left end of its track, INN on a short metal4 spine 2.4 um left of OUT's spine, OUT on its spine at INN's
+height, and PD and IBIAS at the top of their spines. The cell is 245.02 x 124.39 um, 30,476 um^2
+(signoff run of signoff/sardrv_core.toml on commit eb8aec8: figure sardrv_core.area_um2), against
+23,798 um^2 before the PD buffer's delay and OUT's hold; the pair's row, with its room for the dummy
+on INP, sets the width.
 
 ## The drawn macro
 
 sardriverbuffer is a Magic cell of its own round the drawn core (layout/sardriverbuffer.tcl, which
-`make layout` runs after the core's script). It is 214.0 x 117.5 um, 25,145 um^2 (figure
-sardriverbuffer.area_um2 of `signoff run signoff/sardriverbuffer_macro.toml` on commit 3b031fe), with
+`make layout` runs after the core's script). It is 249.5 x 128.5 um, 32,061 um^2 (figure
+sardriverbuffer.area_um2 of `signoff run signoff/sardriverbuffer_macro.toml` on commit eb8aec8), with
 the core 2 um inside its left and bottom edges (the size is rounded up to 0.5 um). doc/layout.png shows
-it, from `make layout-png` on commit 3b031fe.
+it, from `make layout-png` on commit eb8aec8.
 
 - The core uses metal1 to metal4 and no metal5, so the macro's wiring is all metal5 over it. Each pin
   drops a via stack at the core's label of its port: via3 and via4 on a metal3 track, or via4 on a
@@ -86,48 +111,48 @@ it, from `make layout-png` on commit 3b031fe.
 - A metal5 blockage covers the whole cell: the LEF obstructs metal5 everywhere but at the pins, and the
   GDS carries the kit's metal5 fill drop (117/4), so no metal5 fill lands over the core.
 
-The wires as the script draws them on commit 3b031fe (um from the cell's lower left corner; build/layout/macro.log):
+The wires as the script draws them on commit eb8aec8 (um from the cell's lower left corner; build/layout/macro.log):
 
 | pin | via stack (core port, kind, centre) | metal5 wire (x1 y1 x2 y2) |
 |---|---|---|
-| VDD | VDD, via3 and via4 on metal3, (2.565, 77.690) | 0.000 76.190 4.065 79.190 |
+| VDD | VDD, via3 and via4 on metal3, (7.565, 90.690) | 0.000 89.190 9.065 92.190 |
 | VSS | VSS, via3 and via4 on metal3, (2.565, 2.300) | 0.000 0.800 4.065 3.800 |
-| IN | INP, via3 and via4 on metal3, (40.930, 49.500) | 0.000 48.700 41.730 50.300 |
-| OUT | OUT, via4 on metal4, (118.100, 53.500); over INN's, via4 on metal4, (115.700, 53.500) | 0.000 52.700 118.900 54.300 |
-| PD | PD, via4 on metal4, (2.900, 67.690) | 0.000 66.890 3.700 68.490 |
-| IBIAS | IBIAS, via4 on metal4, (12.500, 21.400) | 0.000 20.600 13.300 22.200 |
+| IN | INP, via3 and via4 on metal3, (40.930, 54.500) | 0.000 53.700 41.730 55.300 |
+| OUT | OUT, via4 on metal4, (155.300, 58.500); over INN's, via4 on metal4, (152.900, 58.500) | 0.000 57.700 156.100 59.300 |
+| PD | PD, via4 on metal4, (2.900, 71.690) | 0.000 70.890 3.700 72.490 |
+| IBIAS | IBIAS, via4 on metal4, (25.700, 24.400) | 0.000 23.600 26.500 25.200 |
 
 Pins, every one on met5 at the cell's left edge; rectangles in um from the cell's lower left corner, as the LEF
 gives them:
 
 | pin | side | LEF rectangle (x1 y1 x2 y2) | direction, use |
 |---|---|---|---|
-| VDD | left | 0.000 76.190 3.000 79.190 | inout, power |
+| VDD | left | 0.000 89.190 6.975 92.190 | inout, power |
 | VSS | left | 0.000 0.800 3.000 3.800 | inout, ground |
-| IN | left | 0.000 48.700 40.340 50.300 | input, analog |
-| OUT | left | 0.000 52.700 115.110 54.300 | output, analog |
-| PD | left | 0.000 66.890 2.310 68.490 | input, signal |
-| IBIAS | left | 0.000 20.600 11.910 22.200 | input, analog |
+| IN | left | 0.000 53.700 40.340 55.300 | input, analog |
+| OUT | left | 0.000 57.700 152.310 59.300 | output, analog |
+| PD | left | 0.000 70.890 2.310 72.490 | input, signal |
+| IBIAS | left | 0.000 23.600 25.110 25.200 | input, analog |
 
 The LEF abstract (Magic's `lef write -hide`: the pins, and obstructions over the rest on every layer) is
 build/layout/sardriverbuffer.lef. `make layout` writes it with the macro's .mag and .gds; like them it is
 built, not committed.
 
 signoff/sardriverbuffer_macro.toml (kind analog, tt, ss_cold and ff_hot) lists sardriverbuffer alone, with
-the wrapper and the core's netlist together as its LVS schematic. On commit 3b031fe it gives SIGNOFF PASS
-in about two minutes (`signoff run signoff/sardriverbuffer_macro.toml`, as in CI):
+the wrapper and the core's netlist together as its LVS schematic. On commit eb8aec8 it gives SIGNOFF PASS
+in about three minutes (`signoff run signoff/sardriverbuffer_macro.toml`, as in CI):
 
 | check | result |
 |---|---|
 | drc | no violation |
-| lvs | 42 devices and 6 ports match |
-| pex | 1,843 fF of wiring (the core alone, signoff/sardrv_core.toml on the same commit: 1,835 fF) |
-| lef | size 214 x 117.5 um, six pins, no metal outside a pin or an obstruction |
-| settle at tt, extracted macro (at most 250 ns) | 63.5 ns |
+| lvs | 59 devices and 6 ports match |
+| pex | 2,108 fF of wiring (the core alone, signoff/sardrv_core.toml on the same commit: 2,098 fF) |
+| lef | size 249.5 x 128.5 um, six pins, no metal outside a pin or an obstruction |
+| settle at tt, extracted macro (at most 250 ns) | 63.7 ns |
 | planted fault: INN left open (tests/faults/macro_inn_open.patch) | caught by lvs |
 
 The settle row runs on signoff's own extraction of the macro, one instance a finger, which takes about
-80 s at tt. The models configurations keep listing sardrv_core alone, since a listed parent hides its
+160 s at tt. The models configurations keep listing sardrv_core alone, since a listed parent hides its
 child's layout; the macro's script places the core's cell and does not change it.
 
 ## Results
@@ -136,7 +161,10 @@ Every figure below comes from runs on commit 0db1d40, 2026-12-25 (the circuit an
 dbefe74, with OUT pulled to VSS in power-down and MZC; the later commits changed the model's cards and
 the documents only). Commit 3b031fe then redrew INP's wiring in the core (see "The drawn core"); on it
 only the two layout configurations and the source bench at tt have been run (see "The drawn macro" and
-the open items), not the whole extracted column below:
+the open items). Commit 6a44da7 then changed the circuit (PD's rise delayed in the PD buffer, OUT held at
+VSS by MO2 until M6 conducts) and commit eb8aec8 drew it; on eb8aec8 only the two layout configurations,
+the benches at tt below ("At tt on the present circuit") and the model bench at tt, ss_cold and ff_hot
+have been run, not the whole extracted column that follows, which is the circuit before 6a44da7:
 
 - extracted: `signoff run signoff/sardriverbuffer.toml`, every bench on the core extracted from the
   drawn layout (Magic, capacitance only, `make extract`), the kit's device models, and the model bench:
@@ -230,9 +258,54 @@ The crossings' acquisition error is now set at fs_hot (1.62 V, 85 C) by the samp
 
 signoff/sardrv_core.toml runs DRC, LVS and extraction on the drawn core at tt, ss_cold and ff_hot, with
 one row on the core alone (its loop's UGB, 32.2 MHz at tt): SIGNOFF PASS on commit 0db1d40 (42 devices
-and 7 ports match, 1,821 fF of wiring) and on commit 3b031fe (42 devices and 7 ports, 1,835 fF, UGB
-32.2 MHz at tt), with the planted layout fault (Mz and Mzr drawn in one p-well) caught by LVS. The planted circuit fault (Mzr's body on VSS, in the schematic and the layout) is caught
+and 7 ports match, 1,821 fF of wiring), on commit 3b031fe (42 devices and 7 ports, 1,835 fF, UGB
+32.2 MHz at tt) and on commit eb8aec8 (59 devices and 7 ports, 2,098 fF, UGB 32.2 MHz at tt), with the planted layout fault (Mz and Mzr drawn in one p-well) caught by LVS. The planted circuit fault (Mzr's body on VSS, in the schematic and the layout) is caught
 by the rz_gm6 row of signoff/sardriverbuffer.toml.
+
+### At tt on the present circuit
+
+On commit eb8aec8 (the circuit of commit 6a44da7), `signoff sim signoff/sardriverbuffer.toml skew gate
+source wake loop acquire pdfloat supply --corner tt --samples 0 -j 2`, on the extracted core and with
+`--schematic`. Only tt was run; the other corners, the other benches and the crossings have not been
+run on this circuit.
+
+| row | limit | schematic, tt | extracted, tt | status at tt |
+|---|---|---|---|---|
+| Unity-gain bandwidth, switch closed | at least 20 MHz | 34.7 MHz | 32.1 MHz | met |
+| Phase margin, switch closed | at least 55 deg | 70.1 deg | 64.6 deg | met |
+| Phase margin, switch open | at least 55 deg | 83.0 deg | 76.7 deg | met |
+| Wake-up to 0.9 mV | at most 1 us | 0.193 us | 0.218 us | met |
+| Active supply current | at most 400 uA | 283 uA | 283 uA | met |
+| Power-down current (judged at ff_hot) | at most 100 nA | 0.24 nA | 0.24 nA | met at tt |
+| Acquisition error, typical corner | at most 0.9 mV | 0.015 mV | 0.011 mV | met |
+| Own: nodes floating in power-down | 0 | 0 | 0 | met |
+| Own: IN's deviation over PD's fall (W2) | at most 0.9 mV | 0.50 mV | 0.56 mV | met |
+| Own: IN's deviation over PD's rise (W3) | at most 0.9 mV | 0.33 mV | 0.37 mV | met |
+| Own: wake-up with IN on the filter | at most 1 us | 0.188 us | 0.212 us | met |
+| Own: V1R - VDD after PD falls | at most 0.3 V | 0.038 V | 0.034 V | met |
+| Own: servo tail node ST after PD falls | at least -0.3 V | 1.26 V | 1.41 V | met |
+| Own: Cs's error, PD rising 10 ns before to 5 ns after the opening (H2) | at most 0.9 mV | 0.018 mV | 0.014 mV | met |
+| Own: excursion beyond a rail, the gate closing near PD's fall (H3) | at most 0.3 V | 0.124 V | 0.104 V | met |
+| Own: Cs settled after PD's fall, the gate closing near it (H3) | at most 1 us | 0.328 us | 0.341 us | met |
+| Own: charge into IN over PD's fall (W4) | at most 0.015 pC | 0.052 pC | 0.059 pC | missed |
+| Own: charge into IN over PD's rise (W4) | at most 0.015 pC | 0.041 pC | 0.047 pC | missed |
+
+The model bench reads the PD buffer's delays from the core's PDX (`signoff sim
+signoff/sardriverbuffer.toml model --corner C`, commit eb8aec8):
+
+| corner | pdx_rise_ns, extracted | pdx_fall_ns, extracted | pdx_rise_ns, schematic | pdx_fall_ns, schematic |
+|---|---|---|---|---|
+| tt | 23.9 | 6.9 | 19.2 | 4.3 |
+| ss_cold | 31.5 | 11.7 | 25.1 | 7.2 |
+| ff_hot | 19.1 | 5.1 | not run | not run |
+
+The drawn PD buffer is slower than its schematic: Magic extracts RD as the kit's
+sky130_fd_pr__res_high_po_0p35 (l = 42), whose model gives about 48 kohm at tt, where the schematic's
+sky130_fd_pr__res_high_po with W = 0.35 gives about 43 kohm; PDA carries 50 fF of wiring besides CD's
+0.52 pF (about 20 fF of it between CD's plates, which Magic adds beside the MIM device, as it does for
+Cc and CH); and PDXB and PDX carry
+93 and 70 fF of wiring to their switches across the cell. At ss_cold the rise comes 31.5 ns late, beyond
+the 15 to 25 ns the circuit aims at.
 
 ### What the extraction leaves out
 
@@ -558,8 +631,13 @@ that the present circuit misses: skew (PD rising before the gate opens, H2), gat
 closing onto a sleeping OUT, H3), and source_charge_fall and source_charge_rise (the pair's charge at IN
 over each PD edge, W4). Their figures, runs and causes are in doc/failures.md; the fixes are not built yet,
 so signoff/sardriverbuffer.toml reaches SIGNOFF OPEN. The hold bench has no row: doc/hold.md states the
-held sample's droop through the SAR's gate (H1). The other configurations reach SIGNOFF PASS (the runs on
-commit 0db1d40 named under Results and "The drawn macro"). Known and left as they are:
+held sample's droop through the SAR's gate (H1). The other configurations reach SIGNOFF PASS (the runs
+named under Results and "The drawn macro"). Known and left as they are:
+
+- The drawn PD buffer delays PD's rise by 23.9 ns at tt and 31.5 ns at ss_cold on the extracted core
+  (19.2 and 25.1 ns on the schematic), beyond the 15 to 25 ns it aims at (see "At tt on the present
+  circuit" and doc/failures.md). The skew and gate rows, which it serves, have been run at tt only on
+  this circuit.
 
 - No row judges the systematic offset: 0.93 to 1.50 mV at tt and 2.39 to 3.19 mV at ff_hot over IN from
   1.3 to 1.0 V (extracted, the transfer bench in the signoff run on commit 0db1d40, doc/datasheet.md);

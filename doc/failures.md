@@ -620,3 +620,38 @@ and of the 0.008 pC or so that returns after the fall's peak were not separated;
 V1-INP wiring 6 to 11 fC) add up to less than the 0.052 pC measured. A fix must cancel the net charge and
 keep the transient's peak small as well. Fix: not built yet; a dummy on INP switched with PD, INP shielded
 from V1 and a smaller V1 excursion (architecture section 9, plan review Q4).
+
+## PDR's wiring beside the bias lines undid PD's delay on the extracted core (H2)
+
+The first drawing of the PD buffer of commit 6a44da7 (not committed) put RD's PDR end at the right of
+RD, 60 um from MI1, so PDR's spine stood between the spines of PBD and PB. On its extraction PDR coupled
+4.3 fF into PBD and 2.7 fF into PB, and the skew row at tt read 1.30 mV on the extracted core (PD 10 ns
+before the gate's opening, IN = 1.0 V) against 0.018 mV on the schematic (`signoff sim
+signoff/sardriverbuffer.toml skew --corner tt`, both). Cause: PDR falls within about a nanosecond of PD's
+rise, when MI1 turns on, some 20 ns before PDX and PDXB switch; its charge on PB moved the PMOS current
+sources while the SAR was still sampling. Fix (commit eb8aec8): RD's PDR end above MI1, so that PDR's
+spine stands at the cell's left edge beside PD's; MI5 in row 3, so that PDA keeps to channel 3 with no
+spine; and the layout script keeps a free pitch between the spines of PD, PDR and PDA and any other but
+the PD buffer's and the supplies'. PD, PDR and PDA now couple to no net outside the PD buffer and the
+supplies by more than 0.14 fF, and the skew row at tt reads 0.014 mV, extracted.
+
+## Channel terminals collided when the PD buffer widened rows 1 and 3
+
+The new devices at the left of rows 1 and 3 moved every device to their right. The script's check
+stopped the layout where a metal2 terminal from one row ran into another net's from the row across the
+channel (M7RA's V1R under M1B's T, MZC's VZ under Mzr's deep n-well ring, MS5's and M6A's VDD beside
+INN's and ST's terminals). Fix: M7RA and Mzr stand at fixed places in their rows (the entry option at),
+so that what is added to their left moves neither; MS5 sends VDD up; VDD takes the top track of
+channels 1 and 3.
+
+## The drawn PD buffer delays PD's rise by 31.5 ns at ss_cold
+
+The model bench (`signoff sim signoff/sardriverbuffer.toml model --corner C`, commit eb8aec8) reads
+pdx_rise_ns 23.9, 31.5 and 19.1 at tt, ss_cold and ff_hot on the extracted core, against 19.2 and 25.1 at
+tt and ss_cold on the schematic; pdx_fall_ns 6.9, 11.7 and 5.1 against 4.3 and 7.2. The circuit aims at
+15 to 25 ns on the rise and 3 to 7 ns on the fall. Cause: Magic extracts RD as the kit's
+sky130_fd_pr__res_high_po_0p35 (l = 42, about 48 kohm at tt by its model), where the schematic names
+sky130_fd_pr__res_high_po with W = 0.35 (about 43 kohm); PDA carries 50 fF of wiring besides CD, and PDXB
+and PDX 93 and 70 fF to their switches across the cell. Fix: not in the layout; the schematic can name
+the width's own model, as the extraction does, and size RD, CD and the Schmitt trigger's drive for the
+drawn loads.
