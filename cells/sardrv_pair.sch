@@ -183,3 +183,73 @@ C {devices/lab_pin.sym} 1161 310 0 0 {name=l27 sig_type=std_logic lab=WH}
 N 1221 310 1321 310 {lab=VDD}
 C {devices/lab_pin.sym} 1321 310 0 1 {name=l28 sig_type=std_logic lab=VDD}
 T {tail node to VDD in PD and at wake until M6 conducts (WH low): holds T against NB's rise through M5's gate, which lifted it 0.4 V above VDD; weak: M5 overpowers it as the tail starts, and on PD entry it does not yank V1 up through M2} 1391 302 0 0 0.25 0.25 {}
+T {charge cancelling dummy on INP (W4)} 1141 420 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1201 560 0 0 {name=MDM
+W=8
+L=1
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1221 530 1221 510 {lab=SD}
+C {devices/lab_pin.sym} 1221 510 0 1 {name=lw1 sig_type=std_logic lab=SD}
+N 1221 590 1221 610 {lab=SD}
+C {devices/lab_pin.sym} 1221 610 0 1 {name=lw2 sig_type=std_logic lab=SD}
+N 1181 560 1161 560 {lab=INP}
+C {devices/lab_pin.sym} 1161 560 0 0 {name=lw3 sig_type=std_logic lab=INP}
+N 1221 560 1321 560 {lab=VSS}
+C {devices/lab_pin.sym} 1321 560 0 1 {name=lw4 sig_type=std_logic lab=VSS}
+T {gate only: channel on in sleep (SD at VSS), off awake (SD at VDD), so it gives back at wake what M2 takes and takes at PD entry what M2 gives back; 8 um^2 returns about 39 fC at tt, IN = 1.15 V (M2 moves 41 fC), 30 to 47 fC from 1.0 to 1.3 V} 1391 552 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1201 720 0 0 {name=MSD1
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1221 690 1221 670 {lab=VDD}
+C {devices/lab_pin.sym} 1221 670 0 1 {name=lw5 sig_type=std_logic lab=VDD}
+N 1221 750 1221 770 {lab=SD}
+C {devices/lab_pin.sym} 1221 770 0 1 {name=lw6 sig_type=std_logic lab=SD}
+N 1181 720 1161 720 {lab=T}
+C {devices/lab_pin.sym} 1161 720 0 0 {name=lw7 sig_type=std_logic lab=T}
+N 1221 720 1321 720 {lab=VDD}
+C {devices/lab_pin.sym} 1321 720 0 1 {name=lw8 sig_type=std_logic lab=VDD}
+T {SD follows the tail node inverted: at wake it rises as T falls, when M2 forms its channel} 1391 712 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1201 880 0 0 {name=MSD2
+W=0.42
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1221 850 1221 830 {lab=SD}
+C {devices/lab_pin.sym} 1221 830 0 1 {name=lw9 sig_type=std_logic lab=SD}
+N 1221 910 1221 930 {lab=VSS}
+C {devices/lab_pin.sym} 1221 930 0 1 {name=lw10 sig_type=std_logic lab=VSS}
+N 1181 880 1161 880 {lab=PDX}
+C {devices/lab_pin.sym} 1161 880 0 0 {name=lw11 sig_type=std_logic lab=PDX}
+N 1221 880 1321 880 {lab=VSS}
+C {devices/lab_pin.sym} 1321 880 0 1 {name=lw12 sig_type=std_logic lab=VSS}
+T {SD to VSS in PD; 0.42/2 against MSD1, so that at PD entry SD falls as T rises, with M2's channel, not at PDX} 1391 872 0 0 0.25 0.25 {}
