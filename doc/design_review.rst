@@ -4,8 +4,9 @@ Design review
 One table for every finding that the plan's reviews raised and for the cases worked through on the
 servo: R1 to R13 from the first review of the plan, P1 to P4 from its second review, V1 to V3 from the
 cases worked through on the servo when it was added, S1 to S4 and W1 from the second review of the servo
-and the first circuit, T1 for the slow component that the same round asked to find, and W2 and W3 from
-the third review, of the drawn and extracted macro at commit f95d759. The first review gave no
+and the first circuit, T1 for the slow component that the same round asked to find, W2 and W3 from
+the third review, of the drawn and extracted macro at commit f95d759, and H2, H3 and W4 from the fifth
+review, of the macro at commit a41a247 (its H1 and L1 are not in this table). The first review gave no
 severities; those of R1 to R13, P1 to P4 and V1 to V3, and of T1, were assigned here. S1 to S4, W1, W2
 and W3 carry the review's own. P1 to P4 are this table's names for the second plan review's findings.
 
@@ -21,6 +22,11 @@ unless a row names another commit:
 - doc/operating-points.md: ``make op-table`` (schematic), commit dbefe74 (the same circuit).
 - [B] ``make blind-window`` on commit 8f95976 (the same circuit): the blind bench through ``signoff
   sim`` at each of the four corners, on the extracted core (doc/blind-window.md).
+- [N] ``signoff sim signoff/sardriverbuffer.toml loop step psrr wake source supply acquire comp pdfloat
+  servo noise transfer --schematic --samples 0`` on commit ab74e09 (the SAR-interface fixes, schematics
+  only: the layout has not followed), against the same command on commit a41a247; and scratch decks on
+  the bench fixture that close the SAR's gate or raise PD at set times (not kept), until the dedicated
+  benches replace them.
 - [R] ``make -j5 sar-record`` on commit 0db1d40 with the model cards of commit 5ad5c3c
   (doc/sar-record.md): 5000 duty-cycled acquisitions a corner on the behavioural model, the first 500
   also on the extracted core at tt.
@@ -273,3 +279,38 @@ no row were read from the same run's bench logs.
        to 2.4 us). The mirror that S4 needed (Vsg3 tracking Vsg6) turned the buffer's shift positive:
        acquire reads 0.014 mV at ss_hot [E]. No further change.
      - acquire_flat and ripple_hold benches (no rows); doc/slow-settling.md
+   * - H2
+     - Fifth review: PD rising a few ns before the SAR's gate opens cuts NB, and MO pulls OUT and Cs
+       down before the gate is open: at tt, IN = 1.3 V, +10.7 mV with PD 2 ns early, -48.7 mV at 5 ns,
+       -434 mV at 50 ns (extracted). The PD buffer was two inverters, 0.4 to 1.6 ns.
+     - Serious
+     - RD (high_po 0.35 x 42 um) and CD (MIM 16 x 16 um) delay PD's rise, an inverter with an lvt pfet
+       keeps the threshold at 0.45 to 0.55 VDD, and a Schmitt trigger squares the edge; PD's fall
+       charges CD through MI2. PDXB falls 14.7 to 24.3 ns after the pin over the corners and crossings
+       and rises 2.8 to 6.5 ns after PD's fall; with PD 10 ns before the opening, Cs moves by at most
+       0.02 mV (ff_hot) [N]; before, 2 ns early cost 19.7 mV and 10 ns 133 mV at tt (schematic).
+     - [N]: scratch decks of the delay at every corner and crossing and of PD against the opening; the
+       skew bench and its row once merged
+   * - H3
+     - Fifth review: the gate closing 200 ns before or at PD's fall lets Cs's charge lift OUT from VSS and
+       Cc lift VZ 0.63 V above VDD for 36 ns at tt (extracted; 0.73 V for 90 ns on the schematic), MS9's
+       drain junction forward-biased.
+     - Serious
+     - MO2 (32/0.15) holds OUT at VSS once MO has taken it down, and after PD's fall until MD1, a copy
+       of M6 on V1, sees M6 conduct (WH); until then MS6 holds GZ and MS5 the tail node at VDD, so Mz
+       stays on and VZ comes down with V1, and the tail node no longer rises 0.33 to 0.47 V above VDD
+       at every wake-up. Gate closing from 200 ns before to 300 ns after PD's fall, Cs 0.3 V below or
+       above IN: no node beyond a rail by more than 0.20 V (before up to 0.83 V), Cs within 0.012 mV
+       of its final value 1 us after PD's fall, every corner [N].
+     - [N]: scratch deck of the gate's closing at 12 times against PD's fall; the gate bench and its
+       rows once merged; rows wake and source_wake
+   * - W4
+     - Fifth review: the pair's gate charge at each PD edge, 0.060 and 0.052 pC at every corner
+       (0.048 to 0.054 pC on the schematic), moves a high-impedance source by several mV.
+     - Serious
+     - MDM, an 8/1 nfet on INP whose source and drain sit at VSS in sleep and at VDD awake, following
+       the tail node, gives back most of M2's charge: 0.013 to 0.027 pC per edge over the corners and
+       levels [N]. Not met (0.015 pC): the dummy's charge follows IN - Vt where M2's does not, and M2
+       overshoots by 10 to 11 fC at the wake-up; the budget and the three attempts are in the README
+       ("The SAR interface") and doc/failures.md. The row stays pending.
+     - source bench: the charge rows, pending; rows source_in_fall and source_in_rise (0.26 mV at worst)

@@ -31,8 +31,8 @@ gain, step, PSRR, wake-up, output noise and the layout).
                           │        │ replica M6R/M7RA/M7RB, servo   │
                           │        │ MSA/MSB, MLA/MLB, CH → GZ, Mzr │
                           │        └────────────────────────────────┘
-                          └── sardrv_clamp: in PD, V1 and VZ to VDD, OUT to VSS (never to IN);
-                              MZC keeps VZ within a threshold of V1 as OUT rises at wake
+                          └── sardrv_clamp: in PD, V1 and VZ to VDD, OUT to VSS (never to IN); MO2
+                              holds OUT at wake until M6 conducts; MZC keeps VZ near V1 as OUT rises
 ```
 
 The drawn core (doc/layout.png, inside the drawn macro; written from the GDS by layout/png.py) has four device rows with a
@@ -226,16 +226,153 @@ ss_cold and ff_hot, IN = 1.0 and 1.3 V, on the schematic. Every amplifying devic
 M3/M4 and Mzr sit in weak inversion by design (low Vsg6 for the V1 window; Mzr for GZ's headroom). At
 ff_hot MPR, the Ir source, is in triode (Vds 0.06 to 0.07 V): GZ has run out of headroom there, as the
 plan's review foresaw (R2), and Rz moves to the larger, safe side (Rz gm6 1.68 at ff_hot).
+The devices that the SAR-interface fixes added (PD buffer, hold, MDM) sit at the rails while awake and
+carry no current there; the op bench runs awake only, so their power-down and transition states are
+described under "Power-down" and "The SAR interface" instead.
+
+## The SAR interface: PD's timing, the gate's closing, IN's charge
+
+After the fifth review the leaf schematics changed in three places (H2, H3 and W4 in
+doc/design_review.rst): commit 6a44da7 delays PD's rise inside the macro and holds OUT, GZ and the tail
+node through the start of the wake-up, and commit ab74e09 adds a charge-cancelling dummy on INP. The
+layout has not followed yet, so the extracted core and the Results above are still the circuit of commit
+dbefe74; every figure in this section is from the schematic. sardrv_clamp gained the output WH, and
+sardrv_pair and sardrv_comp the input WH; cells/sardrv_core.spice composes them.
+
+The figures come from `signoff sim signoff/sardriverbuffer.toml loop step psrr wake source supply acquire
+comp pdfloat servo noise transfer --schematic --samples 0 -j 2` on commit ab74e09 against the same
+command on commit a41a247, from `signoff sim signoff/sardriverbuffer.toml skew gate source --schematic
+--samples 0 -j 2` (and the crossings' skew and gate) on commit 9846d3e against the same benches on a copy
+of commit a41a247, and from scratch decks on the bench fixture that sweep more times than the benches
+(not kept).
+
+PD's rise reaches the core through RD and CD (high_po 0.35 x 42 um, MIM 16 x 16 um) and a Schmitt
+trigger, and its fall through MI2 directly. The delay depends on no current, so IBIAS does not set it.
+Measured from the pin's 50 % to the internal edge's 50 % (scratch deck on the fixture, commit 6a44da7;
+the PD buffer has not changed since):
+
+| corner | PDXB falls after PD rises (ns) | PDX rises (ns) | PDXB rises after PD falls (ns) | PDX falls (ns) |
+|---|---|---|---|---|
+| tt | 18.7 | 19.0 | 3.8 | 4.0 |
+| ss_cold | 24.3 | 24.9 | 6.5 | 6.9 |
+| ss_hot | 23.9 | 24.4 | 5.4 | 5.8 |
+| ff_hot | 14.7 | 15.0 | 2.8 | 3.0 |
+| fs_hot | 16.8 | 17.3 | 4.5 | 4.9 |
+| fs_hot_high | 17.3 | 17.6 | 3.0 | 3.2 |
+| fs_cold | 16.7 | 16.9 | 2.8 | 3.0 |
+| sf_hot | 21.3 | 21.9 | 5.1 | 5.4 |
+| sf_cold | 21.7 | 22.2 | 6.4 | 6.7 |
+| ff_hot_low | 18.5 | 19.0 | 4.5 | 4.8 |
+| ff_hot_slow_passives | 23.4 | 23.7 | 3.1 | 3.3 |
+| ss_hot_fast_passives | 15.5 | 16.0 | 4.7 | 5.2 |
+
+Before, both edges took 0.4 to 1.6 ns. RD spans 35 to 50 kohm and CD 0.46 to 0.59 pF over the corners
+and crossings (0.05 %/K for RD), and the first inverter's lvt pfet keeps its threshold at 0.45 to 0.55
+VDD, so the delay follows the RC. A 20 mV supply edge anywhere in the RC ramp moves it by 0.3 ns and
+never toggles PDXB twice. PD may therefore rise up to 10 ns before the gate opens. The skew row (PD
+from 10 ns before to 5 ns after the opening, Cs read 250 ns after it, at most 0.9 mV) reads 0.021,
+0.018, 0.024 and 0.100 mV at tt, ss_cold, ss_hot and ff_hot, where the delay is shortest, and at most
+0.109 mV at the crossings (fs_hot); before, 136.3, 119.4, 42.3 and 153.7 mV. A scratch deck that reads
+Cs 20 ns after the opening finds 0.12 mV with PD 14 ns early at ff_hot.
+
+In sleep, once MO has taken OUT below about 0.3 V, G rises and MO2 (32/0.15, about 50 ohm) holds OUT at
+VSS. After PD's fall G floats high until MD1, a 1/48 copy of M6 on V1, sees M6 conduct; that raises WH,
+which releases MO2 and lets go of GZ (MS6) and the tail node (MS5). Until then Mz stays on while V1
+falls, so VZ comes down with V1, and the tail node does not rise above VDD while NB comes up. Cs's charge
+landing on OUT, with the gate closing at any time, then moves no node far outside the rails (largest
+excursion beyond a rail, V1, VZ, T, N1, V1R, GZ and OUT; gate closing 200 ns before PD's fall up to
+300 ns after it in steps of 5 to 50 ns, Cs 0.3 V below IN and 0.3 V above it):
+
+| corner | gate_excursion, before, after (V) | gate_settle, after (us) | scratch, before: -200, 0, +50, +300 ns | scratch, after, any closing time | scratch: Cs's error 1 us after PD falls |
+|---|---|---|---|---|---|
+| tt | 0.897, 0.124 | 0.328 | VZ 0.73, VZ 0.73, VZ 0.82, T 0.39 V | 0.13 V (T) | 0.001 mV |
+| ss_cold | 0.888, 0.116 | 0.329 | VZ 0.68, VZ 0.69, VZ 0.83, T 0.38 V | 0.19 V (GZ) | 0.000 mV |
+| ss_hot | 0.873, 0.127 | 0.333 | VZ 0.71, VZ 0.71, VZ 0.81, T 0.33 V | 0.15 V (T) | 0.003 mV |
+| ff_hot | 0.895, 0.144 | 0.336 | VZ 0.72, VZ 0.72, VZ 0.80, T 0.39 V | 0.20 V (GZ) | 0.012 mV |
+
+The gate bench closes the gate 200 ns before, at and 300 ns after PD's fall with Cs 0.3 V from IN, both
+signs; the scratch deck adds 5, 20, 50, 100, 130, 160 and 200 ns after it (its "before" columns with Cs
+0.3 V below IN). At the crossings gate_excursion reads at most 0.156 V (ff_hot_slow_passives) and
+gate_settle at most 0.345 us. The tail node's 0.33 to 0.47 V came from every wake-up, gate or no gate: it
+floated at VDD while NB rose. In the scratch deck Cs settles within 0.9 mV of its final value 0.16 to
+0.34 us after PD's fall (0.32 to 0.34 us when the gate closes 300 ns after it).
+
+MDM, an 8/1 nfet on INP whose source and drain sit at VSS in sleep and at VDD awake (SD, which follows the
+tail node inverted), gives back at each PD edge most of what M2 takes. Per edge, on the source bench, the
+worst of IN = 1.0, 1.15 and 1.3 V:
+
+| corner | charge over PD's fall (pC), before, after | over PD's rise (pC), before, after | IN's deviation over the fall, rise (mV), after | wake_us, 1 kohm, before, after | wake_us on the filter, before, after | iq_ua, after | ipd_na, before, after |
+|---|---|---|---|---|---|---|---|
+| tt | 0.048, 0.020 | 0.041, 0.021 | 0.20, 0.21 | 0.197, 0.193 | 0.201, 0.192 | 283.3 | 0.21, 0.24 |
+| ss_cold | 0.048, 0.027 | 0.040, 0.026 | 0.26, 0.26 | 0.205, 0.208 | 0.208, 0.207 | 286.3 | 0.03, 0.05 |
+| ss_hot | 0.050, 0.024 | 0.043, 0.021 | 0.24, 0.20 | 0.202, 0.197 | 0.205, 0.197 | 284.2 | 1.9, 1.9 |
+| ff_hot | 0.049, 0.023 | 0.043, 0.018 | 0.23, 0.18 | 0.198, 0.175 | 0.200, 0.175 | 279.8 | 66.2, 67.6 |
+
+That is half of what M2 moves, not the 0.015 pC of the rows source_charge_fall and source_charge_rise:
+they stay pending (signoff/pending) with 0.027 pC, and doc/failures.md records the three attempts. The
+budget, at tt and IN = 1.15 V, from M2's intrinsic gate charge (BSIM's qg) and the charge into the pin,
+schematic of commit 6a44da7:
+
+| term | charge per edge | how it was found | what takes it |
+|---|---|---|---|
+| M2's channel and depletion charge | 27.7 fC (25.8 to 29.0 fC over the corners and levels) | M2's qg before and after each edge | MDM |
+| M2's overlap with the tail node | 8.6 fC | pin charge less qg while the tail node moves 1.46 V | MDM |
+| M2's overlap with V1 | 4.5 fC, M2's own (the drawn wiring from V1 to INP, about 9 fF, adds 7 fC) | pin charge less qg while V1 moves 0.77 V | MDM in part; the layout is to shield INP from V1 |
+| the wake-up's overshoot | 10 to 11 fC for about 20 ns | qg during the wake-up | nothing yet |
+| MDM's own charge | 31, 39 and 46 fC at IN = 1.0, 1.15 and 1.3 V | pin charge with and without MDM | |
+| what remains | 13 to 27 fC per edge | source bench | |
+
+MDM's charge follows IN - Vt where M2's hardly depends on IN, and at ss_cold V1 rises so slowly at PD
+entry that M2 keeps part of its channel for 300 to 500 ns after SD has fallen; these set the 0.027 pC.
+
+The new and changed devices, for the layout (sizes in um; all nf fingers of equal width):
+
+| leaf | device | model | W / L, nf | drain, gate, source, body (or terminals) | role |
+|---|---|---|---|---|---|
+| sardrv_bias | MI2 (was 2/0.5) | pfet_01v8 | 8 / 0.5, 2 | PDA, PD, VDD, VDD | PD's fall charges CD directly |
+| sardrv_bias | MI1 (drain moved) | nfet_01v8 | 1 / 0.5, 1 | PDR, PD, VSS, VSS | PD's rise discharges CD through RD |
+| sardrv_bias | RD | res_high_po | 0.35 / 42, one straight segment | PDA, PDR, body VSS | the delay's R, 43 kohm at tt |
+| sardrv_bias | CD | cap_mim_m3_1 | 16 x 16 | top PDA, bottom VSS | the delay's C, 0.52 pF |
+| sardrv_bias | MI6 | pfet_01v8_lvt | 2 / 0.5, 1 | PDS, PDA, VDD, VDD | threshold of PDA at half VDD |
+| sardrv_bias | MI5 | nfet_01v8 | 1 / 0.5, 1 | PDS, PDA, VSS, VSS | the same inverter's nfet |
+| sardrv_bias | MT1, MT2 | pfet_01v8 | 4 / 0.5, 1 each | SX, PDS, VDD, VDD; PDXB, PDS, SX, VDD | Schmitt trigger, pull-up stack |
+| sardrv_bias | MT3, MT4 | nfet_01v8 | 2 / 0.5, 1 each | PDXB, PDS, SY, VSS; SY, PDS, VSS, VSS | Schmitt trigger, pull-down stack |
+| sardrv_bias | MT5 | pfet_01v8 | 1 / 0.5, 1 | VSS, PDXB, SX, VDD | Schmitt trigger feedback |
+| sardrv_bias | MT6 | nfet_01v8 | 0.5 / 0.5, 1 | VDD, PDXB, SY, VSS | Schmitt trigger feedback |
+| sardrv_bias | MI4, MI3 | unchanged | 2 / 0.5, 1 / 0.5 | PDX, PDXB (input now the Schmitt trigger's output) | PDXB to PDX |
+| sardrv_clamp | MO2 | nfet_01v8 | 32 / 0.15, 4 | OUT, G, VSS, VSS | holds OUT against Cs's charge |
+| sardrv_clamp | MG1 | pfet_01v8 | 0.42 / 8, 1 | G, PDXB, VDD, VDD | G's weak pull-up in PD |
+| sardrv_clamp | MG3 | nfet_01v8 | 2 / 0.5, 1 | G, OUT, VSS, VSS | G low while OUT is up |
+| sardrv_clamp | MG2 | nfet_01v8 | 1 / 0.5, 1 | G, WH, VSS, VSS | G low once M6 conducts |
+| sardrv_clamp | MD1 | pfet_01v8 | 8 / 0.18, 1 | WH, V1, VDD, VDD | copy of M6: WH high when M6 conducts |
+| sardrv_clamp | MD2 | nfet_01v8 | 0.42 / 16, 1 | WH, G, VSS, VSS | WH's pull-down during the hold |
+| sardrv_clamp | MD3 | nfet_01v8 | 0.42 / 4, 1 | WH, PDX, VSS, VSS | WH low in PD |
+| sardrv_pair | MS5 (gate moved) | pfet_01v8 | 0.42 / 4, 1 | T, WH, VDD, VDD | tail node held until M6 conducts |
+| sardrv_pair | MDM | nfet_01v8 | 8 / 1, 8 | SD, INP, SD, VSS | charge-cancelling dummy, beside M2 |
+| sardrv_pair | MSD1 | pfet_01v8 | 1 / 0.5, 1 | SD, T, VDD, VDD | SD follows the tail node inverted |
+| sardrv_pair | MSD2 | nfet_01v8 | 0.42 / 2, 1 | SD, PDX, VSS, VSS | SD low in PD |
+| sardrv_comp | MS6 (gate moved) | pfet_01v8 | 1 / 0.15, 1 | GZ, WH, VDD, VDD | GZ held until M6 conducts |
+
+The worst value of every other row of signoff/sardriverbuffer.toml on the schematic at the four corners
+moved by under 0.4 %, except these: the wake-up rose from 0.205 to 0.208 us (ss_cold) and the
+power-down current from 66.2 to 67.6 nA (ff_hot); the acquisition error rose from 0.27 to 0.36 mV at
+ff_hot (its reading 500 ns after PD's rise: OUT now reaches VSS sooner, where the SAR's gate leaks Cs);
+and V1R's largest rise above VDD fell from 0.053 to 0.045 V, ST's lowest point rose from 0.81 to 0.96 V,
+and IN's deviations on the source bench fell from 0.48 and 0.37 mV to 0.26 mV.
+At the crossings (`signoff sim signoff/sardriverbuffer_crossings.toml loop comp step acquire --schematic
+--samples 0`, same two commits) every row is met; the phase margin at ss_hot_fast_passives fell from
+68.7 to 68.5 deg, and the acquisition error at fs_hot rose from 0.78 to 0.79 mV, at ff_hot_low from 0.34
+to 0.45 mV and at sf_hot from 0.08 to 0.19 mV, for the reason above.
 
 ## Pins
 
 | pin | range | function | with PD high |
 |---|---|---|---|
-| VDD | 1.62 to 1.98 V | supply | no branch conducts; 66 nA at ff_hot (results above) |
+| VDD | 1.62 to 1.98 V | supply | no branch conducts; 66 nA at ff_hot (results above; 67.6 nA on the schematic after the SAR-interface fixes) |
 | VSS | 0 V | ground and substrate | |
-| IN | 1.0 to 1.3 V | non-inverting input: M2's gate and nothing else, awake or not | draws no DC; over PD's fall it takes at most 0.061 pC and over PD's rise 0.053 pC (0.59 and 0.42 mV on 100 pF behind 10 kohm) |
-| OUT | follows IN | drives the SAR's gate and Cs | held at VSS by MO; slews to IN in about 0.2 us when PD falls |
-| PD | 0 or VDD | high = power down | |
+| IN | 1.0 to 1.3 V | non-inverting input: the gates of M2 and of the dummy MDM, and nothing else, awake or not | draws no DC; over PD's fall it takes at most 0.061 pC and over PD's rise 0.053 pC on the extracted core of commit dbefe74, 0.027 pC either way on the schematic with MDM |
+| OUT | follows IN | drives the SAR's gate and Cs | held at VSS by MO, and by MO2 once it is down; slews to IN in about 0.2 us when PD falls |
+| PD | 0 or VDD | high = power down; its rise acts 14.7 to 24.3 ns late, its fall 2.8 to 6.5 ns late, so PD may rise up to 10 ns before the SAR's gate opens | |
 | IBIAS | 10 uA in | reference current from the MCU | no path to VSS: the pin rises to its source's compliance |
 
 The drawn core, sardrv_core, has the ports VDD VSS INP INN OUT PD IBIAS; the macro sardriverbuffer
@@ -245,10 +382,13 @@ macro's edge is under "The drawn macro".
 ## Wake-up
 
 In power-down OUT sits at VSS, V1 and VZ at VDD, and the bias, the first stage and the servo are off.
-When PD falls, every switch of sardrv_clamp opens at once. NB comes up on IBIAS alone. With M1's gate
-(OUT) at VSS, M2 takes the whole tail, V1 falls, M6 turns on, and the loop slews OUT up to IN, so OUT's
-excursion after PD falls is IN itself (1.0 to 1.3 V). Cc's inner plate comes down from VDD to V1 on
-the way.
+PD's fall reaches PDX and PDXB 2.8 to 6.5 ns later, and every switch driven by them opens. NB comes up
+on IBIAS alone. MO2 keeps OUT at VSS, MS6 keeps GZ at VDD and MS5 keeps the tail node at VDD until M6
+conducts (WH, from MD1 on V1): with M1's gate (OUT) at VSS, M2 takes the whole tail, V1 falls, and VZ
+comes down with it through Mz, whose gate is still at VDD. When M6 carries some tens of uA, WH rises,
+MO2 lets go, and the loop slews OUT up to IN, so OUT's excursion after PD falls is IN itself (1.0 to
+1.3 V). Without the hold VZ stayed near VDD until OUT had risen, and Cs's charge arriving through a
+closing gate in that time lifted VZ 0.8 V above VDD (see "The SAR interface").
 
 Mz, in weak inversion, carries at most about 100 uA, less than Cc's current while OUT rises from VSS.
 MZC, a low-threshold NMOS diode from VZ to V1, takes the rest once VZ is a threshold above V1. Without
@@ -261,7 +401,8 @@ The servo starts from H at VSS, with V1R above its level, and pulls V1R down as 
 move that Mz's gate charge then makes on OUT, and the servo trims Rz for some hundreds of ns after PD
 falls. No row judges that directly; the acquire rows, whose first sample follows each wake, are met.
 
-Nothing but M2's gate touches IN. The source bench drives IN through 10 kohm with 100 pF to VSS, an MCU
+Nothing but M2's gate touches IN on the extracted core of commit dbefe74; the schematic adds MDM's gate
+(see "The SAR interface"). The source bench drives IN through 10 kohm with 100 pF to VSS, an MCU
 pin's anti-alias filter, with its source steady: IN moves at most 0.59 mV from its source over PD's fall
 and the 2 us after it, and 0.42 mV over PD's rise. That is 0.05 to 0.06 pC, the charge of M2's channel
 and of its overlap with V1 and the tail node. Before, the hold gate tied OUT to IN in power-down and for
@@ -289,24 +430,31 @@ NB rises on IBIAS alone; the acquire bench closes the SAR's gate 1 us after PD f
 ## Power-down
 
 In PD every internal node is held by a named device, and the pdfloat bench shows it: from starts at VSS
-and at VDD, no node ends more than 10 mV apart after 2 us.
+and at VDD, no node ends more than 10 mV apart after 2 us. The nodes that the SAR-interface fixes added
+(PDA, PDR, PDS, SX, SY, G, WH, SD) are not among the bench's; a scratch copy of it with them added ends
+them within 0.43 mV of each other at every corner (schematic, commit ab74e09, not kept).
 
 | node | held by | to |
 |---|---|---|
-| PDXB, PDX | the PD buffer, MI1 to MI4 | VSS, VDD |
+| PDXB, PDX | the PD buffer: MI1 and RD, MI2, MI5 and MI6, the Schmitt trigger MT1 to MT6, MI3 and MI4 | VSS, VDD |
+| PDA, PDR (the delay's RC node) | MI1, through RD for PDA | VSS |
+| PDS, SX, SY (the Schmitt trigger's input and inner nodes) | MI6; MT5 and MT1's leakage; MT3 and MT4 | VDD; about 0.7 V; VSS |
+| G (MO2's gate) | MG1, once MO has taken OUT down | VDD |
+| WH | MD3 and MD2, with MD1 off | VSS |
+| SD (MDM's source and drain) | MSD2 | VSS |
 | NB | MS2 | VSS |
 | PB | MS3, with the PB diode's drain opened by MSP | VSS |
 | PBD (PB diode's drain) | MBP, fully on | VDD |
 | IBIAS | MS1 opens the path; the pin is held by the reference's own source | its compliance |
 | N1 (mirror) | MS4 | VDD |
-| T (tail) | MS5, weak (0.42/4) | VDD |
+| T (tail) | MS5, weak (0.42/4), on WH | VDD |
 | V1 | MS8, weak (0.42/4) | VDD |
 | VZ | MS9 (0.42/0.5), and Mz to V1 | VDD |
-| GZ | MS6 | VDD |
+| GZ | MS6 on WH, and MPR with PB at VSS | VDD |
 | V1R | MS7 | VDD |
 | H, HD (servo) | MS10, MS11 | VSS |
 | ST (servo tail) | MS12 | VDD |
-| OUT | MO (nfet_01v8 1/0.5) | VSS |
+| OUT | MO (nfet_01v8 1/0.5), then MO2 (32/0.15) once OUT is below about 0.3 V | VSS |
 
 OUT goes to VSS rather than VDD because of the SAR's gate. The SAR samples, opens its gate and converts
 while the buffer sleeps, and the gate's low-threshold devices sit next to Cs: with OUT at VDD its PMOS
@@ -326,16 +474,21 @@ M6's off current now flows to VSS through MO, so the power-down current at ff_ho
 with OUT held at IN).
 
 V1's pull-up is weak on purpose: V1, and VZ with it through Mz, rise over about a microsecond, so that Cc
-never lifts OUT while MO takes it down. MS9 is stronger than before (0.42/0.5) so that Cc, now charged
-across the whole supply, still reaches VDD within 2 us at ss_cold. PB is held low rather than high so
-that at wake it rises to its level within about 10 ns, and ST is held high so that at wake it only falls
-(see doc/failures.md).
+never lifts OUT while MO takes it down. MO2, strong enough to hold OUT against the mA that the SAR's gate
+carries when it closes onto Cs, turns on only once MO has taken OUT below about 0.3 V, so it does not
+hasten PD entry much; it does bring OUT to VSS about 200 ns sooner, which raised the acquire bench's
+reading across PD's rise at ff_hot from 0.27 to 0.36 mV (schematic). MS9 is stronger than before
+(0.42/0.5) so that Cc, now charged across the whole supply, still reaches VDD within 2 us at ss_cold. PB
+is held low rather than high so that at wake it rises to its level within about 10 ns, and ST is held
+high so that at wake it only falls (see doc/failures.md).
 
-The clamp's devices are driven by PDX and PDXB alone, so with PD low they are off whether or not IBIAS
-flows. With IBIAS absent and PD low, NB stays at VSS and no branch conducts (VDD draws 0.02 to 2.7 nA);
-OUT is then held by nothing but leakage and drifts (after 20 us at IN = 1.15 V: 1.19 V at tt, 1.15 V at
-ss_cold, 1.96 V at ff_hot), and IN still sees only M2's gate. These figures are from a one-off run on the
-schematic (IBIAS left open, PD low from the start), not kept.
+The clamp's devices other than the hold (MO2, MG1 to MG3, MD1 to MD3) are driven by PDX and PDXB alone,
+so with PD low they are off whether or not IBIAS flows; the hold ends only when M6 conducts, so without
+IBIAS after a sleep MO2 keeps OUT at VSS (not simulated since the change). With IBIAS absent and PD low,
+NB stays at VSS and no branch conducts (VDD draws 0.02 to 2.7 nA); OUT is then held by nothing but
+leakage and drifts (after 20 us at IN = 1.15 V: 1.19 V at tt, 1.15 V at ss_cold, 1.96 V at ff_hot), and
+IN still sees only M2's gate. These figures are from a one-off run on the schematic (IBIAS left open, PD
+low from the start), not kept.
 
 ## The nulling resistor
 
@@ -372,6 +525,9 @@ were not kept; the "after" figures are from the runs named under Results.
 | PD switches at minimum size | V1 and tail pull-ups weak; PD buffer at L = 0.5 | V1 and VZ rise slowly on PD entry, so Cc does not lift OUT; the 0.15 um inverter leaked 97 nA at ff_hot |
 | OUT held in PD from a level inside the macro, or a rail with the wake paying for the slew | VSS, through MO; MZC, a diode from VZ to V1, for the wake from VSS | a level inside the range draws current in PD or floats; at VDD the SAR gate's low-threshold PMOS leaked Cs (381 mV in 500 ns at ff_hot), at VSS its NMOS leaks about 2 nA |
 | the plan's floorplan, blocks in one row | four device rows with channels; Cc beside Mz | one cell for the whole core, matched pieces kept in one row each |
+| internal PD edge about 20 ns late on the rise, an RC with hysteresis | RD CD and a Schmitt trigger, 14.7 to 24.3 ns; the first inverter's pfet is lvt | a pfet_01v8 inverter's threshold fell to 0.26 VDD at ss_cold and stretched the delay to 53 ns |
+| the clamps release in an order, or VZ gets a clamp | MO2 holds OUT until M6 conducts, and MS6 and MS5 hold GZ and the tail node as long; no VZ clamp | VZ stays with V1 through Mz when GZ is held; a clamp on VZ cannot hold 0.3 V above VDD without a switch, and a switch must let VZ follow V1 down at wake |
+| a dummy on INP, about 5 fC residual, at most 15 fC per edge | MDM 8/1, 13 to 27 fC per edge | its charge follows IN - Vt, and M2 overshoots at the wake-up (doc/failures.md) |
 
 ## What the macro does not have
 
@@ -532,11 +688,17 @@ signoff/pending holds the rail-to-rail input stage for full-scale sampling (sard
 the specification names as later work and which is not built yet, and four own rows of the SAR interface
 that the present circuit misses: skew (PD rising before the gate opens, H2), gate_excursion (the gate
 closing onto a sleeping OUT, H3), and source_charge_fall and source_charge_rise (the pair's charge at IN
-over each PD edge, W4). Their figures, runs and causes are in doc/failures.md; the fixes are not built yet,
-so signoff/sardriverbuffer.toml reaches SIGNOFF OPEN. The hold bench has no row: doc/hold.md states the
-held sample's droop through the SAR's gate (H1). The other configurations reach SIGNOFF PASS (the runs on
-commit 0db1d40 named under Results and "The drawn macro"). Known and left as they are:
+over each PD edge, W4). Their figures, runs and causes are in doc/failures.md. The fixes are in the
+schematics (see "The SAR interface"): there skew and gate_excursion are met, and the charge rows read
+0.027 pC. The extracted core is still the circuit of commit dbefe74 until the core is drawn again, so
+signoff/sardriverbuffer.toml reaches SIGNOFF OPEN. The hold bench has no row: doc/hold.md states the
+held sample's droop through the SAR's gate (H1). The other configurations reached SIGNOFF PASS on
+commit 0db1d40 (the runs named under Results and "The drawn macro"); their LVS now compares the new
+schematics with the old layout and fails until the core is drawn again. Known and left as they are:
 
+- The SAR-interface fixes (commits 6a44da7 and ab74e09) are in the schematics only. Until the core is
+  drawn again its layout and every extracted figure in this README are of the circuit of commit dbefe74.
+  The new devices are listed in "The SAR interface" and in the leaf schematics with their sizes.
 - No row judges the systematic offset: 0.93 to 1.50 mV at tt and 2.39 to 3.19 mV at ff_hot over IN from
   1.3 to 1.0 V (extracted, the transfer bench in the signoff run on commit 0db1d40, doc/datasheet.md);
   systematic plus 3 sigma is 6.32 mV at tt and IN = 1.15 V, where the mismatch samples run.

@@ -560,15 +560,20 @@ to PD's at the pin:
 
 At the opening and after it every case is within 0.03 mV. At the crossings (`signoff sim
 signoff/sardriverbuffer_crossings.toml skew ...` on the same commit, no row) the worst is -198.2 mV at
-fs_cold, PD 10 ns before, IN = 1.3 V. Cause, from the waveforms of the worst case (ff_hot, IN = 1.3 V,
-PD 10 ns before; the bench's deck run again with PDX, NB, V1 and VZ saved): PD's two inverters bring PDX to
-VDD within about 4 ns of the pin's edge, MS2 then pulls NB from 0.58 V to 0.05 V in another 2 ns, which cuts
-the tail and M7 and leaves the loop without gain, and MO pulls OUT down while M6 still conducts. The gate
-is still closed, so Cs follows OUT from 1.302 V to 1.166 V by the opening. With PD 2 ns before, the first
-move is PDX's edge lifting OUT by 15 mV, by MO's gate-drain capacitance presumably, just as the gate
-opens, hence the positive error; on the schematic, whose PD path has no wiring, MO's pull has already
-won by then. Fix: not built yet; the internal PD edge is to lag the pin by about 20 ns on the rise, the
-fall kept fast (architecture section 9).
+fs_cold, PD 10 ns before, IN = 1.3 V. Cause, from the waveforms of the worst case (ff_hot, IN = 1.3 V, PD
+10 ns before; the bench's deck run again with PDX, NB, V1 and VZ saved): PD's two inverters bring PDX to
+VDD within about 4 ns of the pin's edge, MS2 then pulls NB from 0.58 V to 0.05 V in another 2 ns, which
+cuts the tail and M7 and leaves the loop without gain, and MO pulls OUT down while M6 still conducts. The
+gate is still closed, so Cs follows OUT from 1.302 V to 1.166 V by the opening. With PD 2 ns before, the
+first move is PDX's edge lifting OUT by 15 mV, by MO's gate-drain capacitance presumably, just as the
+gate opens, hence the positive error; on the schematic, whose PD path has no wiring, MO's pull has
+already won by then. Fix: RD and CD delay PD's rise, a Schmitt trigger after them squares it, and PD's
+fall charges CD directly through MI2 (commit 6a44da7). PDXB now falls 14.7 to 24.3 ns after the pin over
+the four corners and eight crossings and rises 2.8 to 6.5 ns after PD's fall (a scratch deck on the
+fixture, not kept). The skew row reads 0.021, 0.018, 0.024 and 0.100 mV at tt, ss_cold, ss_hot and ff_hot
+on the schematic, against 136.3, 119.4, 42.3 and 153.7 mV before, and at most 0.109 mV at the crossings
+(fs_hot) (`signoff sim ... skew gate --schematic --samples 0 -j 2` on commit 9846d3e for both
+configurations, and on a copy of commit a41a247 with the same benches for "before").
 
 ## The gate closing onto a sleeping OUT lifted VZ 0.79 V above VDD (H3)
 
@@ -577,35 +582,116 @@ Cs holding a sample 0.3 V from IN, both signs, and closes the gate 200 ns before
 fall. The row gate_excursion (V1, VZ, T, N1, V1R, GZ and OUT at most 0.3 V beyond a rail) is missed at
 every corner: 0.79, 0.71, 0.77 and 0.77 V at tt, ss_cold, ss_hot and ff_hot, all on VZ, with the gate
 closing at or 200 ns before PD's fall (the run named above, extracted). On the schematic at tt it reads
-0.90 V (VZ), and even the case closing 300 ns after PD's fall misses there: T rises 0.39 V above VDD at the
-wake, for 23 ns beyond 0.3 V (0.24 V extracted), the tail node's excursion that the README lists. The
+0.90 V (VZ), and even the case closing 300 ns after PD's fall misses there: T rises 0.39 V above VDD at
+the wake, for 23 ns beyond 0.3 V (0.24 V extracted), the tail node's excursion that the README lists. The
 crossings read 0.72 to 0.83 V (ff_hot_slow_passives), no row. Cause, from the waveforms of the worst case
 (tt, IN = 1.0 V, Cs at 1.3 V, the gate closing at PD's fall; the deck run again with PDX, NB, VZ, GZ and
 VDD's current saved): Cs's charge lands on OUT, held at VSS by MO, which jumps to 0.86 V within 1 ns. Cc
-carries the step onto VZ, which rises from VDD to VDD + 0.78 V, and VDD's pin current reverses to
--1.09 mA while MS9's drain junction, forward-biased, conducts. V1 rises 0.12 V above VDD with VZ. With the gate
+carries the step onto VZ, which rises from VDD to VDD + 0.78 V, and VDD's pin current reverses to -1.09
+mA while MS9's drain junction, forward-biased, conducts. V1 rises 0.12 V above VDD with VZ. With the gate
 closing 200 ns before PD's fall, MS9 and MO are still on and bring VZ, OUT and Cs back within about 20 ns
 (Cs loses its sample, harmlessly, in sleep); closing at PD's fall, MS9 turns off with PDX's fall, and VZ
-stays near VDD + 0.66 V for about 100 ns, until NB has risen and the pair pulls V1, and VZ with it,
-down (VZ beyond 0.3 V for 115 ns). The row gate_settle is met: Cs is within 0.9 mV of its final tracked
-value 0.33 to 0.34 us after PD's fall at every corner, and 0.32 to 0.35 us at the crossings. Fix: not built yet; the clamps (MO, MS9) are to
-release in an order, or VZ to get a clamp, that leaves no node kicked outside the rails when Cs's charge
-lands on OUT (architecture section 9).
+stays near VDD + 0.66 V for about 100 ns, until NB has risen and the pair pulls V1, and VZ with it, down
+(VZ beyond 0.3 V for 115 ns). The row gate_settle is met: Cs is within 0.9 mV of its final tracked value
+0.33 to 0.34 us after PD's fall at every corner, and 0.32 to 0.35 us at the crossings. Fix: MO2 (32/0.15)
+holds OUT at VSS once MO has taken it below about 0.3 V, and keeps holding it after PD's fall until M6
+conducts, which MD1, a copy of M6, detects on V1 (WH); MS6 holds GZ at VDD and MS5 the tail node until
+then, so Mz stays on and VZ comes down with V1 (commit 6a44da7). The row gate_excursion reads 0.124,
+0.116, 0.127 and 0.144 V at tt, ss_cold, ss_hot and ff_hot on the schematic, against 0.897, 0.888, 0.873
+and 0.895 V before, and at most 0.156 V at the crossings (ff_hot_slow_passives); gate_settle is 0.328 to
+0.336 us as before (the runs named in the entry above). A scratch deck of the fixture that closes the
+gate at 12 times from 200 ns before to 300 ns after PD's fall, Cs 0.3 V below or above IN, finds no node
+more than 0.20 V beyond a rail (GZ, with the gate closing as MO2 lets go) and Cs within 0.012 mV of its
+final value 1 us after PD's fall, every corner (schematic of commit ab74e09, not kept).
 
 ## The input pair's charge reached IN at each PD edge (W4)
 
-The source bench's charge figures now have rows, source_charge_fall and source_charge_rise (at most
-0.015 pC at every corner and level). The deck measures the largest |q(t) - q(edge)| of the charge into
-the pin over the window after each edge (2.4 us after the fall, 2 us after the rise): a peak of the
-running charge, not the net charge at the window's end. Both rows are missed at every corner and level:
-0.059 to 0.061 pC over the fall (worst ss_cold, IN = 1.3 V) and 0.051 to 0.053 pC over the rise (worst
-ss_hot, IN = 1.0 V), extracted (the run named above); 0.048 and 0.041 pC on the schematic at tt. The same
-charge, computed again from the bench's waveforms of IN and its source (the 10 kohm's current less the
-100 pF's), shows the shape. Over the fall it flows into the pin, peaks 130 to 160 ns after the edge and
-falls back to a net +0.051 to +0.053 pC by the window's end. Over the rise it flows out and keeps
-growing to the window's end, so peak and net are the same, -0.051 to -0.053 pC. The shares of the net
-and of the 0.008 pC or so that returns after the fall's peak were not separated; the plan's estimates
-(plan review Q4: M2's inversion charge 16 to 20 fC, V1's move through M2's gate-drain capacitance and the
-V1-INP wiring 6 to 11 fC) add up to less than the 0.052 pC measured. A fix must cancel the net charge and
-keep the transient's peak small as well. Fix: not built yet; a dummy on INP switched with PD, INP shielded
-from V1 and a smaller V1 excursion (architecture section 9, plan review Q4).
+The source bench's charge figures now have rows, source_charge_fall and source_charge_rise (at most 0.015
+pC at every corner and level). The deck measures the largest |q(t) - q(edge)| of the charge into the pin
+over the window after each edge (2.4 us after the fall, 2 us after the rise): a peak of the running
+charge, not the net charge at the window's end. Both rows are missed at every corner and level: 0.059 to
+0.061 pC over the fall (worst ss_cold, IN = 1.3 V) and 0.051 to 0.053 pC over the rise (worst ss_hot, IN
+= 1.0 V), extracted (the run named above); 0.048 and 0.041 pC on the schematic at tt. The same charge,
+computed again from the bench's waveforms of IN and its source (the 10 kohm's current less the 100 pF's),
+shows the shape. Over the fall it flows into the pin, peaks 130 to 160 ns after the edge and falls back
+to a net +0.051 to +0.053 pC by the window's end. Over the rise it flows out and keeps growing to the
+window's end, so peak and net are the same, -0.051 to -0.053 pC. The shares of the net and of the 0.008
+pC or so that returns after the fall's peak were not separated; the plan's estimates (plan review Q4:
+M2's inversion charge 16 to 20 fC, V1's move through M2's gate-drain capacitance and the V1-INP wiring 6
+to 11 fC) add up to less than the 0.052 pC measured. A fix must cancel the net charge and keep the
+transient's peak small as well. Fix, in part: MDM, a dummy on INP whose source and drain switch with the
+tail node; the terms and the three attempts are in "IN's charge over each PD edge: three attempts (W4)"
+below.
+
+## The delay's threshold followed the pfet's threshold
+
+The first PD delay had a plain pfet_01v8 inverter after the RC node. Its threshold was 0.26 VDD at
+ss_cold and 0.38 VDD at ff_hot, because that pfet's threshold is large and grows in the cold, and the
+delay ran from 26 to 53 ns over the corners on an RC that spans only 0.78 to 1.31 times its typical
+value (scratch deck of the PD buffer alone, kit models). An inverter with a weak feedback inverter in
+place of the Schmitt trigger had the same fault for the same reason: its hysteresis at the RC node was
+0.26 V at ss_cold and 0.68 V at ff_hot. Fix: the first inverter's pfet is a pfet_01v8_lvt (MI6), whose
+threshold is close to the nfet's, so the switching point stays at 0.45 to 0.55 VDD at every corner and
+the delay stays near RC ln 2; the hysteresis sits in a six-transistor Schmitt trigger after that
+inverter, where its width does not set the delay. A 20 mV supply edge placed anywhere in the RC ramp
+moves the delay by 0.3 ns and never toggles PDXB twice (the same deck).
+
+## A strong OUT clamp on PDX alone left the wake-up open
+
+Attempt: MO at 32/0.15 on PDX. Closing 200 ns before PD's fall or at it then left VZ within 0.11 V of
+VDD, but closing 20 to 50 ns after it still lifted VZ 0.72 V above VDD, and 110 ns after it 0.44 V
+(same deck, tt). Cause: PDX lets go 3 to 7 ns after PD's fall, while V1 stays at VDD for another
+100 ns. A strong OUT clamp from the start of PD would also have fought M6 at PD entry and taken OUT down
+at once (see "VZ ended 33 mV short", above). Fix: MO2's hold sets only once OUT is down and ends only
+when M6 conducts.
+
+## A VZ-to-V1 switch gated by OUT opened when the charge came
+
+Attempt: a pfet from VZ to V1 with its gate on OUT, on in sleep and off awake. V1 still rose 0.35 to
+0.52 V and VZ 0.65 to 0.72 V above VDD (same deck, tt). Cause: Cs's charge raises OUT, which is that
+pfet's gate, so it turns off exactly when it is needed.
+
+## The sleep hold did not set, then took OUT down at PD entry
+
+The first hold logic had no pull-down on WH in PD: WH stayed high, MG2 held G low, and MO2 never turned
+on. With MD3 added, G rose 10 ns after PD entry, because MG1 (0.42/1) overcame MG3, and OUT fell from
+1.0 to 0.62 V in 10 ns while V1 was dragged down through Cc. Fix: MG1 0.42/8 against MG3 2/0.5, so
+that G rises only once OUT is below about 0.3 V, and MD3 (0.42/4) pulls WH down in PD.
+
+## The tail node rose 0.4 V above VDD at every wake
+
+T rose 0.33 to 0.47 V above VDD 40 to 60 ns after PD's fall at every corner, whether or not the gate
+closed (the H3 deck, schematic of commit a41a247), forward-biasing MS5's drain junction. Cause: T floats
+at VDD after PD's fall, and NB's rise lifts it through M5's gate capacitance until M5 conducts. Fix: MS5
+is held on by WH until M6 conducts, which includes the time NB rises; M5 overcomes it (0.42/4) once it
+conducts. T now stays within 0.15 V of VDD.
+
+## IN's charge over each PD edge: three attempts (W4)
+
+The source bench read 0.049 to 0.054 pC over PD's fall and 0.039 to 0.043 pC over its rise on the
+schematic (commit a41a247, 0.060 and 0.052 pC extracted); the own rows will ask for at most 0.015 pC.
+The terms, at tt and IN = 1.15 V on the schematic of commit 6a44da7, from M2's intrinsic gate charge
+(BSIM's qg) and the charge into the pin: M2's channel and depletion charge 27.7 fC (25.8 to 29.0 fC over
+the corners and levels, nearly independent of IN); M2's overlap with the tail node, 8.6 fC (5.9 fF over
+1.46 V); M2's own overlap with V1, 4.5 fC (5.9 fF over 0.77 V; the extracted wiring from V1 to INP adds
+about 9 fF, 7 fC more); and at the wake-up a transient overshoot of 10 to 11 fC for about 20 ns, while
+M2 carries the whole tail during the hold and NB is kicked by OUT's rise. In all 41 fC move at each edge.
+
+- Attempt 1 (kept): MDM, an 8/1 nfet on INP whose source and drain (SD) are at VSS in sleep and at VDD
+  awake, driven by MSD1 and MSD2 so that SD follows the tail node: 0.013 to 0.027 pC over PD's fall and
+  0.008 to 0.026 pC over its rise (source bench, `signoff sim ... --schematic`, commit ab74e09), worst
+  at ss_cold, IN = 1.3 V. It missed because the dummy's channel charge follows IN - Vt, 30 to 47 fC from
+  1.0 to 1.3 V at tt where M2's is flat, because the wake's overshoot is not mirrored, and because at
+  ss_cold V1 rises slowly at PD entry and M2 keeps part of its channel for 300 to 500 ns after SD has
+  fallen. In the same scratch runs, 6/1 read 0.028 pC and a faster SD (MSD1 2/0.5) 0.031 pC.
+- Attempt 2: MDM at 5/1 and a 3/1 nfet from INP to OUT for the later part of each edge (it gives its
+  charge back when OUT rises): 0.030 pC worst (ss_hot, IN = 1.0 V), since OUT rises after M2 has
+  already drawn its charge at the wake-up (scratch runs of the source deck on the circuit of commit
+  6a44da7 with the dummies added, not kept; attempt 3 the same).
+- Attempt 3: MDM 8/1 with a 4/1 pfet_01v8_lvt on INP and SD, whose charge falls with IN where the nfet's
+  rises: 0.030 pC worst (ff_hot, IN = 1.0 V). The sum follows VDD - Vtn - |Vtp|, which spans a factor of
+  3 over the corners; with the pfet's body on SD instead of VDD its accumulation charge made it
+  0.052 pC.
+
+The row stays pending with 0.027 pC (attempt 1). The parts not yet addressed are the dummy's IN
+dependence, which a dummy referenced to a rail cannot avoid, and the wake's overshoot.
