@@ -483,12 +483,14 @@ is held low rather than high so that at wake it rises to its level within about 
 high so that at wake it only falls (see doc/failures.md).
 
 The clamp's devices other than the hold (MO2, MG1 to MG3, MD1 to MD3) are driven by PDX and PDXB alone,
-so with PD low they are off whether or not IBIAS flows; the hold ends only when M6 conducts, so without
-IBIAS after a sleep MO2 keeps OUT at VSS (not simulated since the change). With IBIAS absent and PD low,
-NB stays at VSS and no branch conducts (VDD draws 0.02 to 2.7 nA); OUT is then held by nothing but
-leakage and drifts (after 20 us at IN = 1.15 V: 1.19 V at tt, 1.15 V at ss_cold, 1.96 V at ff_hot), and
-IN still sees only M2's gate. These figures are from a one-off run on the schematic (IBIAS left open, PD
-low from the start), not kept.
+so with PD low they are off whether or not IBIAS flows. With IBIAS absent and PD low from the start, NB
+stays at VSS, G stays low and OUT is held by nothing but leakage: after 23 us at IN = 1.15 V it has
+drifted to 1.77 V at tt, 1.61 V at ss_cold and 1.96 V at ff_hot, and VDD draws 0.63, 0.28 and 79 nA
+(0.02 to 2.7 nA before MO2; the 79 nA presumably MO2's off current with OUT high, the device currents
+were not probed). With IBIAS absent
+after a sleep the hold never ends, since M6 never conducts: MO2 keeps OUT at VSS and VDD draws 0.74,
+0.07 and 131 nA 17 to 20 us after PD's fall. IN still sees only the gates of M2 and MDM. These figures
+are from one-off runs on the schematic of commit ab74e09 (the reference's output left open), not kept.
 
 ## The nulling resistor
 
