@@ -266,14 +266,15 @@ the PD buffer has not changed since):
 | ff_hot_slow_passives | 23.4 | 23.7 | 3.1 | 3.3 |
 | ss_hot_fast_passives | 15.5 | 16.0 | 4.7 | 5.2 |
 
-Before, both edges took 0.4 to 1.6 ns. RD spans 35 to 50 kohm and CD 0.46 to 0.59 pF over the corners
-and crossings (0.05 %/K for RD), and the first inverter's lvt pfet keeps its threshold at 0.45 to 0.55
-VDD, so the delay follows the RC. A 20 mV supply edge anywhere in the RC ramp moves it by 0.3 ns and
-never toggles PDXB twice. PD may therefore rise up to 10 ns before the gate opens. The skew row (PD
-from 10 ns before to 5 ns after the opening, Cs read 250 ns after it, at most 0.9 mV) reads 0.021,
-0.018, 0.024 and 0.100 mV at tt, ss_cold, ss_hot and ff_hot, where the delay is shortest, and at most
-0.109 mV at the crossings (fs_hot); before, 136.3, 119.4, 42.3 and 153.7 mV. A scratch deck that reads
-Cs 20 ns after the opening finds 0.12 mV with PD 14 ns early at ff_hot.
+Before, both edges took 0.4 to 1.6 ns. RD spans 35 to 50 kohm and CD 0.46 to 0.59 pF over the corners and
+crossings (0.05 %/K for RD; RD makes its thermal noise in .noise, 26 nV/sqrt(Hz) for 41 kohm in a scratch
+deck, though none of it reaches the signal path), and the first inverter's lvt pfet keeps its threshold
+at 0.45 to 0.55 VDD, so the delay follows the RC. A 20 mV supply edge anywhere in the RC ramp moves it by
+0.3 ns and never toggles PDXB twice. PD may therefore rise up to 10 ns before the gate opens. The skew
+row (PD from 10 ns before to 5 ns after the opening, Cs read 250 ns after it, at most 0.9 mV) reads
+0.021, 0.018, 0.024 and 0.100 mV at tt, ss_cold, ss_hot and ff_hot, where the delay is shortest, and at
+most 0.109 mV at the crossings (fs_hot); before, 136.3, 119.4, 42.3 and 153.7 mV. A scratch deck that
+reads Cs 20 ns after the opening finds 0.12 mV with PD 14 ns early at ff_hot.
 
 In sleep, once MO has taken OUT below about 0.3 V, G rises and MO2 (32/0.15, about 50 ohm) holds OUT at
 VSS. After PD's fall G floats high until MD1, a 1/48 copy of M6 on V1, sees M6 conduct; that raises WH,
@@ -477,10 +478,13 @@ V1's pull-up is weak on purpose: V1, and VZ with it through Mz, rise over about 
 never lifts OUT while MO takes it down. MO2, strong enough to hold OUT against the mA that the SAR's gate
 carries when it closes onto Cs, turns on only once MO has taken OUT below about 0.3 V, so it does not
 hasten PD entry much; it does bring OUT to VSS about 200 ns sooner, which raised the acquire bench's
-reading across PD's rise at ff_hot from 0.27 to 0.36 mV (schematic). MS9 is stronger than before
-(0.42/0.5) so that Cc, now charged across the whole supply, still reaches VDD within 2 us at ss_cold. PB
-is held low rather than high so that at wake it rises to its level within about 10 ns, and ST is held
-high so that at wake it only falls (see doc/failures.md).
+reading across PD's rise at ff_hot from 0.27 to 0.36 mV (schematic), and the hold bench's droop 1 us
+after PD's rise at ff_hot from 0.80 to 0.90 mV, 2 us after it from 1.87 to 1.97 mV, at the same rate of
+1.07 mV/us (`signoff sim signoff/sardriverbuffer.toml hold --schematic --corner ff_hot` on commit
+3a6cda6, against the same bench on a copy of commit a41a247; doc/hold.md is of the circuit before). MS9
+is stronger than before (0.42/0.5) so that Cc, now charged across the whole supply, still reaches VDD
+within 2 us at ss_cold. PB is held low rather than high so that at wake it rises to its level within
+about 10 ns, and ST is held high so that at wake it only falls (see doc/failures.md).
 
 The clamp's devices other than the hold (MO2, MG1 to MG3, MD1 to MD3) are driven by PDX and PDXB alone,
 so with PD low they are off whether or not IBIAS flows. With IBIAS absent and PD low from the start, NB
