@@ -1,5 +1,5 @@
-* sardriverbuffer gate: the SAR's gate closing 200 ns before, at and 300 ns after PD's fall, with Cs
-* holding a sample 0.3 V away from IN, both signs
+* sardriverbuffer gate: the SAR's gate closing 200 ns before, at, and 50, 150 and 300 ns after PD's fall,
+* with Cs holding a sample 0.3 V away from IN, both signs
 .include fixture.spice
 
 * Each case is its own run from the operating point in PD, the state of a long sleep (pdfloat: every
@@ -23,7 +23,7 @@ set wr_singlescale
 set wr_vecnames
 foreach level 1.0 1.3
   let other = 2.3 - $level
-  foreach leadns -200 0 300
+  foreach leadns -200 0 50 150 300
     let leadv = $leadns * 1e-9
     alterparam level = $level
     alterparam held = $&other

@@ -14,16 +14,18 @@ xdut vdd vss in out out pd ibias sardrv_core
 
 .ic v(xdut.nb)={start*vdd} v(xdut.pb)={start*vdd} v(xdut.pdx)={start*vdd} v(xdut.pdxb)={start*vdd}
 .ic v(xdut.v1)={start*vdd} v(xdut.vz)={start*vdd} v(out)={start*vdd} v(ibias)={start*vdd}
-.ic v(xdut.xpair.n1)={start*vdd} v(xdut.xpair.t)={start*vdd}
-.ic v(xdut.xcomp.gz)={start*vdd} v(xdut.xcomp.v1r)={start*vdd}
-.ic v(xdut.xcomp.h)={start*vdd} v(xdut.xcomp.hd)={start*vdd} v(xdut.xcomp.st)={start*vdd} v(xdut.xbias.pbd)={start*vdd}
-
+.ic v(xdut.xpair.n1)={start*vdd} v(xdut.xpair.t)={start*vdd} v(xdut.xcomp.gz)={start*vdd}
+.ic v(xdut.xcomp.v1r)={start*vdd} v(xdut.xcomp.h)={start*vdd} v(xdut.xcomp.hd)={start*vdd}
+.ic v(xdut.xcomp.st)={start*vdd} v(xdut.xbias.pbd)={start*vdd} v(xdut.xbias.pda)={start*vdd}
+.ic v(xdut.xbias.pdr)={start*vdd} v(xdut.xbias.pds)={start*vdd} v(xdut.xbias.sx)={start*vdd}
+.ic v(xdut.xbias.sy)={start*vdd} v(xdut.xclamp.g)={start*vdd} v(xdut.wh)={start*vdd}
+.ic v(xdut.xpair.sd)={start*vdd}
 .control
 set noaskquit
 alterparam start = 0
 reset
 tran 1n 2u
-let low = vector(16)
+let low = vector(24)
 let low[0] = v(xdut.nb)[length(time)-1]
 let low[1] = v(xdut.pb)[length(time)-1]
 let low[2] = v(xdut.pdx)[length(time)-1]
@@ -40,11 +42,19 @@ let low[12] = v(xdut.xcomp.h)[length(time)-1]
 let low[13] = v(xdut.xcomp.hd)[length(time)-1]
 let low[14] = v(xdut.xcomp.st)[length(time)-1]
 let low[15] = v(xdut.xbias.pbd)[length(time)-1]
+let low[16] = v(xdut.xbias.pda)[length(time)-1]
+let low[17] = v(xdut.xbias.pdr)[length(time)-1]
+let low[18] = v(xdut.xbias.pds)[length(time)-1]
+let low[19] = v(xdut.xbias.sx)[length(time)-1]
+let low[20] = v(xdut.xbias.sy)[length(time)-1]
+let low[21] = v(xdut.xclamp.g)[length(time)-1]
+let low[22] = v(xdut.wh)[length(time)-1]
+let low[23] = v(xdut.xpair.sd)[length(time)-1]
 set low_run = $curplot
 alterparam start = 1
 reset
 tran 1n 2u
-let high = vector(16)
+let high = vector(24)
 let high[0] = v(xdut.nb)[length(time)-1]
 let high[1] = v(xdut.pb)[length(time)-1]
 let high[2] = v(xdut.pdx)[length(time)-1]
@@ -61,6 +71,14 @@ let high[12] = v(xdut.xcomp.h)[length(time)-1]
 let high[13] = v(xdut.xcomp.hd)[length(time)-1]
 let high[14] = v(xdut.xcomp.st)[length(time)-1]
 let high[15] = v(xdut.xbias.pbd)[length(time)-1]
+let high[16] = v(xdut.xbias.pda)[length(time)-1]
+let high[17] = v(xdut.xbias.pdr)[length(time)-1]
+let high[18] = v(xdut.xbias.pds)[length(time)-1]
+let high[19] = v(xdut.xbias.sx)[length(time)-1]
+let high[20] = v(xdut.xbias.sy)[length(time)-1]
+let high[21] = v(xdut.xclamp.g)[length(time)-1]
+let high[22] = v(xdut.wh)[length(time)-1]
+let high[23] = v(xdut.xpair.sd)[length(time)-1]
 let apart = abs(high - {$low_run}.low)
 print apart
 let floating = mean(apart gt 0.01)*length(apart)

@@ -59,10 +59,9 @@ C {devices/lab_pin.sym} 220 310 0 0 {name=lp7 sig_type=std_logic lab=PD}
 N 280 310 380 310 {lab=VSS}
 C {devices/lab_pin.sym} 380 310 0 1 {name=lp8 sig_type=std_logic lab=VSS}
 T {PD high discharges PDA through RD; its on-resistance (about 3 kohm at ss_cold) is under a tenth of RD} 450 302 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 280 470 0 0 {name=RD
-W=0.35
+C {sky130_fd_pr/res_high_po_0p35.sym} 280 470 0 0 {name=RD
 L=42
-model=res_high_po
+model=res_high_po_0p35
 spiceprefix=X
 mult=1
 }
@@ -72,13 +71,13 @@ N 280 500 280 520 {lab=PDR}
 C {devices/lab_pin.sym} 280 520 0 1 {name=lp10 sig_type=std_logic lab=PDR}
 N 260 470 240 470 {lab=VSS}
 C {devices/lab_pin.sym} 240 470 0 0 {name=lp11 sig_type=std_logic lab=VSS}
-T {one straight 0.35 x 42 um high_po segment, 43 kohm at tt (35 to 50 kohm over the corners and crossings), noisy in .noise; RD CD make PD's rise reach PDXB 14 to 24 ns late, independent of IBIAS} 470 462 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 280 630 0 0 {name=CD model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+T {one straight 0.35 x 42 um high_po segment, 47 kohm at tt; the 0.35 um width's own model, as the layout extracts it; with CD, PD's rise reaches PDX 15 to 24 ns late on the extracted core over the corners and crossings, independent of IBIAS} 470 462 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 630 0 0 {name=CD model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
 N 280 600 280 580 {lab=PDA}
 C {devices/lab_pin.sym} 280 580 0 1 {name=lp12 sig_type=std_logic lab=PDA}
 N 280 660 280 680 {lab=VSS}
 C {devices/lab_pin.sym} 280 680 0 1 {name=lp13 sig_type=std_logic lab=VSS}
-T {0.52 pF (0.46 to 0.59 pF); RC 21 ns at tt; top plate PDA, bottom plate VSS} 470 622 0 0 0.25 0.25 {}
+T {0.35 pF at tt, top plate PDA, bottom plate VSS; 13 um, where 16 um (0.52 pF) put the extracted delay at 31.5 ns at ss_cold with the drawn wiring on PDA (50 fF) and the switch lines} 470 622 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 790 0 0 {name=MI6
 W=2
 L=0.5
