@@ -739,5 +739,17 @@ M2 carries the whole tail during the hold and NB is kicked by OUT's rise. In all
   3 over the corners; with the pfet's body on SD instead of VDD its accumulation charge made it
   0.052 pC.
 
+- Attempt 4, after the three: the IN dependence split between two dummies on SD, MDM's channel (whose
+  charge rises with IN) and a pfet_01v8 at L = 0.15 with its body on VDD, which never inverts at either
+  level of SD and so returns only its overlap charge, the same at every IN. At tt on the schematic (the
+  source bench through `signoff sim --schematic` on a scratch copy of commit fcf5b9a with the netlist
+  edited, not kept): the pfet alone at 40 and 80 um read 0.041 and 0.029 pC; MDM 4/1 with the pfet at 80,
+  60 um and MDM 5/1 with 40 um read 0.021, 0.018 and 0.018 pC, against 0.021 pC for MDM 8/1 alone. The
+  net charge over PD's fall was 0.6 to 3.0 fC with MDM 4/1 and the pfet 60 um, but the running charge
+  still peaked at 12 to 13 fC about 150 ns after the fall (the wake's overshoot, while the sleep hold
+  releases OUT) and at 12.5 to 15 fC 20 to 30 ns after PD's rise (SD falls at PDX's edge, before the
+  tail node has risen and M2 has given its channel back). The timing, not the sum, sets the figure, and
+  no change was kept.
+
 The row stays pending with 0.027 pC (attempt 1). The parts not yet addressed are the dummy's IN
 dependence, which a dummy referenced to a rail cannot avoid, and the wake's overshoot.
