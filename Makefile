@@ -146,7 +146,8 @@ build/records/psrr/%.run:
 	mkdir -p $(@D)
 	signoff sim signoff/sardriverbuffer.toml psrr_spectra --corner $* --out build/records/psrr/$* > $@ 2>&1
 
-# the datasheet's plots: loop, step, PSRR, wake-up and noise at every corner on the extracted core, into
+# the datasheet's plots: loop, step, PSRR, wake-up, noise and the SAR interface's timing (skew and gate
+# benches) at every corner on the extracted core, into
 # build/plots/spec/BENCH/CORNER; doc/plots.py draws tt and the worst corner of each into doc/*.png
 PLOTS := build/plots
 PLOT_CORNERS := tt,ss_cold,ss_hot,ff_hot
@@ -156,7 +157,7 @@ MODEL_PSRR := build/records/psrr/tt/spec/psrr_spectra/tt/psrr_model_1.15.txt
 
 plots: netlist extract
 	@test -s $(MODEL_PSRR) || { echo "plots: no $(MODEL_PSRR): run make psrr-spectra first" >&2; exit 1; }
-	signoff sim signoff/sardriverbuffer.toml loop step psrr wake noise --corner $(PLOT_CORNERS) --samples 0 -j 2 --out $(PLOTS)
+	signoff sim signoff/sardriverbuffer.toml loop step psrr wake noise skew gate --corner $(PLOT_CORNERS) --samples 0 -j 2 --out $(PLOTS)
 	python3 doc/plots.py $(PLOTS)/spec --commit $$(git rev-parse --short HEAD) --out doc --model-psrr $(MODEL_PSRR) --model-label "model (make psrr-spectra), tt, IN = 1.15 V"
 
 # the noise density plot alone (doc/noise.png), a few seconds

@@ -29,7 +29,7 @@ foreach level 1.0 1.3
     alterparam held = $&other
     alterparam lead = $&leadv
     reset
-    save pd phi cs out vdd vss xdut.v1 xdut.vz xdut.xpair.t xdut.xpair.n1 xdut.xcomp.v1r xdut.xcomp.gz
+    save pd phi cs out vdd vss xdut.v1 xdut.vz xdut.xpair.t xdut.xpair.n1 xdut.xcomp.v1r xdut.xcomp.gz xdut.pdx
     tran 0.1n 2.1u 0 2n
     * inner nets under short names, the same whether the core is the schematic or the extracted one
     let v1 = v(xdut.v1)
@@ -38,7 +38,8 @@ foreach level 1.0 1.3
     let n1 = v(xdut.xpair.n1)
     let v1r = v(xdut.xcomp.v1r)
     let gz = v(xdut.xcomp.gz)
-    wrdata gate_{$level}_{$leadns}.txt v(pd) v(phi) v(cs) v(vdd) v(vss) v(out) v1 vz tail n1 v1r gz
+    let pdx = v(xdut.pdx)
+    wrdata gate_{$level}_{$leadns}.txt v(pd) v(phi) v(cs) v(vdd) v(vss) v(out) v1 vz tail n1 v1r gz pdx
   end
 end
 .endc

@@ -28,9 +28,11 @@ foreach level 1.0 1.3
     alterparam held = $&other
     alterparam lag = $&lagv
     reset
-    save insrc pd phi cs
+    save insrc pd phi cs out xdut.pdx
     tran 0.1n 1.75u 0 2n
-    wrdata skew_{$level}_{$lagns}.txt v(insrc) v(pd) v(phi) v(cs)
+    * PDX and OUT for the datasheet's timing picture
+    let pdx = v(xdut.pdx)
+    wrdata skew_{$level}_{$lagns}.txt v(insrc) v(pd) v(phi) v(cs) v(out) pdx
   end
 end
 .endc

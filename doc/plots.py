@@ -260,7 +260,55 @@ def plot_noise(spec, commit, out):
     save(fig, os.path.join(out, "noise.png"))
 
 
-PLOTS = ("loop", "step", "psrr", "wake", "noise")
+PLOTS = ("loop", "step", "psrr", "wake", "noise", "sar_timing")
+
+
+def plot_sar_timing(spec, commit, out):
+    """The SAR interface at tt: PD raised 10 ns before the gate opens, and the gate closed at PD's fall."""
+    skew = read(bench_file(spec, "skew", "tt", "skew_1.3_-10.txt"))
+    gate = read(bench_file(spec, "gate", "tt", "gate_1.0_0.txt"))
+    fig, axes = plt.subplots(2, 2, figsize=(9, 6.5), sharex="col")
+
+    # left: the gate opens (phi falls) 10 ns after PD's pin rises; PDX follows the pin about 20 ns late
+    t = skew.x
+    t_open = [time for time, _ in lone_edges(t, skew["v(phi)"], "fall", 100e-9)][0]
+    inside = (t >= t_open - 40e-9) & (t <= t_open + 120e-9)
+    names = ["v(pd)", "pdx", "v(phi)", "v(out)", "v(cs)"]
+    tn, (pd, pdx, phi, vout, cs) = decimate((t[inside] - t_open) * 1e9, [skew[n][inside] for n in names])
+    top, bottom = axes[:, 0]
+    top.plot(tn, pd, color="gray", label="PD (pin)", **TYPICAL)
+    top.plot(tn, pdx, color="tab:red", label="PDX (inside)", **TYPICAL)
+    top.plot(tn, phi, color="tab:green", label="gate clock", **TYPICAL)
+    bottom.plot(tn, vout, color="tab:blue", label="OUT", **TYPICAL)
+    bottom.plot(tn, cs, color="black", label="Cs", **WORST)
+    top.set_title("PD raised 10 ns before the gate opens, IN = 1.3 V", fontsize=9)
+    bottom.set_xlabel("time after the gate opens (ns)")
+
+    # right: the gate closes at PD's fall onto Cs holding 1.3 V, IN = 1.0 V
+    t = gate.x
+    t_fall = [time for time, _ in lone_edges(t, gate["v(pd)"], "fall", 100e-9)][0]
+    inside = (t >= t_fall - 50e-9) & (t <= t_fall + 600e-9)
+    names = ["v(pd)", "pdx", "v(phi)", "v(out)", "v(cs)", "vz", "v(vdd)"]
+    tn, (pd, pdx, phi, vout, cs, vz, vdd) = decimate((t[inside] - t_fall) * 1e9, [gate[n][inside] for n in names])
+    top, bottom = axes[:, 1]
+    top.plot(tn, pd, color="gray", label="PD (pin)", **TYPICAL)
+    top.plot(tn, pdx, color="tab:red", label="PDX (inside)", **TYPICAL)
+    top.plot(tn, phi, color="tab:green", label="gate clock", **TYPICAL)
+    bottom.plot(tn, vout, color="tab:blue", label="OUT", **TYPICAL)
+    bottom.plot(tn, cs, color="black", label="Cs", **WORST)
+    bottom.plot(tn, vz, color="tab:purple", label="VZ", **TYPICAL)
+    bottom.plot(tn, vdd, color="gray", linewidth=0.6, label="VDD")
+    top.set_title("The gate closes at PD's fall, Cs holding 1.3 V, IN = 1.0 V", fontsize=9)
+    bottom.set_xlabel("time after PD falls (ns)")
+
+    for axis in axes.flat:
+        axis.grid(True, linewidth=0.3)
+        axis.legend(fontsize=7, loc="center right")
+    axes[0][0].set_ylabel("voltage (V)")
+    axes[1][0].set_ylabel("voltage (V)")
+    fig.suptitle(f"The SAR interface at tt\nextracted core, signoff sim skew gate on commit {commit}", fontsize=9)
+    fig.tight_layout(rect=(0, 0, 1, 0.95))
+    save(fig, os.path.join(out, "sar_timing.png"))
 
 
 def main(argv=None):
@@ -286,6 +334,8 @@ def main(argv=None):
             plot_wake(args.spec, args.commit, args.out)
         if "noise" in chosen:
             plot_noise(args.spec, args.commit, args.out)
+        if "sar_timing" in chosen:
+            plot_sar_timing(args.spec, args.commit, args.out)
     except MeasError as error:
         sys.exit(f"plots: {error}")
 
