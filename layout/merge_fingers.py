@@ -5,6 +5,11 @@ own w, ad, as, pd and ps. The kit's mismatch scales with 1/sqrt(l * w * mult) of
 M=N instance would carry one finger's mismatch over the whole device. This writes the same device as
 the schematic does: w and the junction terms times N, nf = N. Capacitors pass through unchanged.
 
+Where a device's source and drain are one net (the dummy MDM, the pair's dummies), Magic gives that
+net's whole diffusion to the source of one finger and none to the others' sources, and the merged line
+carries that finger's terms: its as and ps are then the device's whole, taken once, and only ad and pd
+are a finger's.
+
     python3 layout/merge_fingers.py IN.spice OUT.spice
 """
 import re
@@ -33,10 +38,13 @@ def convert(line):
         raise SystemExit(f"merge_fingers: no whole M in: {line.strip()}")
     if any(w.startswith("nf=") for w in out):
         raise SystemExit(f"merge_fingers: an instance with both M and nf: {line.strip()}")
+    scaled = ("w", "ad", "as", "pd", "ps")
+    if out[1] == out[3]:
+        scaled = ("w", "ad", "pd")
     result = []
     for w in out:
         key, eq, value = w.partition("=")
-        if eq and key in ("w", "ad", "as", "pd", "ps"):
+        if eq and key in scaled:
             result.append(f"{key}={scale(value, n)}")
         else:
             result.append(w)

@@ -59,13 +59,16 @@ set devices {
     MD2    n     0.42  16    1    "WH's weak pull-down while G is high"
     MD3    n     0.42  4     1    "WH low in PD"
     DUM    n     0.5   1     2    "pair dummies, M1's fingers with every terminal on VSS"
+    MDM    n     1     1     8    "charge-cancelling dummy on INP, 8/1: source and drain both SD"
+    MSD1   p     1     0.5   1    "SD to VDD while the tail node is low"
+    MSD2   n     0.42  2     1    "SD to VSS in PD, weak against MSD1"
 }
 # Cc: cap_mim_m3_1, 36 x 36 um, top plate VZ, bottom plate OUT
 set cc_size 36
 # CH: cap_mim_m3_1, 26 x 26 um, top plate H, bottom plate VSS: the servo's dominant pole
 set ch_size 26
-# CD: cap_mim_m3_1, 16 x 16 um, top plate PDA, bottom plate VSS: with RD, PD's delay on its rise
-set cd_size 16
+# CD: cap_mim_m3_1, 13 x 13 um, top plate PDA, bottom plate VSS: with RD, PD's delay on its rise
+set cd_size 13
 # RD: res_high_po, one straight 0.35 x 42 um segment, PDR to PDA, body VSS
 set rd_w 0.35
 set rd_l 42
@@ -89,9 +92,11 @@ set rd_l 42
 # with no spine beside the bias lines. SX and SY stay in one channel each.
 # M7RA starts at a fixed place, where the V1R terminals of M7RA and M7RB clear M1B's T terminals coming
 # down into channel 1, whatever the row holds left of it.
-# Mzr starts at a fixed place in the pair's row: the room after DUMR (34 um, one of M2's halves) is for the
-# dummy on INP still to come: one more entry after DUMR, in M2's fingers (nf up to 24), its source and
-# drain net sent down to channel 1.
+# Mzr starts at a fixed place in the pair's row, with room after DUMR for the dummy on INP and its two
+# drivers. MDM's gate contact on its left keeps INP's track short; its source and drain (SD), and MSD1
+# and MSD2, which drive SD, send every terminal down to channel 1, so SD has one track there and no spine,
+# and none of its metal comes near INP's track but MDM's own.
+# M6A keeps its place in row 4 whatever CD's size.
 set rows {
     {
         {MI1 MI1 {PDR VSS} PD VSS}
@@ -130,6 +135,9 @@ set rows {
         {M2B M2 {V1 T} INP VSS nf 24 dirs {V1 down} gap -0.53}
         {M1B M1 {N1 T} INN VSS nf 24 gate right gap -0.53}
         {DUMR DUM {VSS} VSS VSS gap -0.53}
+        {MDM MDM {SD} INP VSS dirs {SD down}}
+        {MSD1 MSD1 {SD VDD} T VDD dirs {SD down VDD down T down}}
+        {MSD2 MSD2 {SD VSS} PDX VSS dirs {SD down VSS down PDX down}}
         {MZR MZR {GZ V1R} GZ V1R iso 1 at 178.7 gap 3 dirs {GZ down V1R down}}
         {MZ MZ {V1 VZ} GZ V1 iso 1 gap 7 dirs {V1 down VZ down GZ down}}
     }
@@ -156,7 +164,7 @@ set rows {
     {
         {RD RES PDR PDA VSS}
         {CD CAP PDA VSS $cd_size gap 1.0}
-        {M6A M6 {OUT VDD} V1 VDD nf 32 gap 1.5}
+        {M6A M6 {OUT VDD} V1 VDD nf 32 at 67.28 gap 1.5}
         {M6R M6R {V1R VDD} V1R VDD gap -0.53}
         {M6B M6 {OUT VDD} V1 VDD nf 32 gap -0.53}
         {MS8 MS8 {V1 VDD} PDXB VDD}
@@ -171,9 +179,9 @@ set rows {
 
 # Ports in the schematic's order, and the inner nets that benches probe, by their flattened names
 set ports {VDD VSS INP INN OUT PD IBIAS}
-set probes {V1 VZ NB PB PDX PDXB PBD V1R GZ H HD ST T N1 PDA PDS G WH}
+set probes {V1 VZ NB PB PDX PDXB PBD V1R GZ H HD ST T N1 PDA PDR PDS SX SY G WH SD}
 set probe_names {PBD xbias_pbd V1R xcomp_v1r GZ xcomp_gz H xcomp_h HD xcomp_hd ST xcomp_st T xpair_t N1 xpair_n1
-    PDA xbias_pda PDS xbias_pds G xclamp_g}
+    PDA xbias_pda PDR xbias_pdr PDS xbias_pds SX xbias_sx SY xbias_sy G xclamp_g SD xpair_sd}
 
 # Grid and wires (um)
 set track_pitch 1.0
@@ -429,11 +437,12 @@ for {set r 0} {$r < $nrows} {incr r} {
 # but for those pinned to a channel's bottom or top. Channel 2: INP at the bottom beside VSS, where no
 # other net's track or terminal runs beside it, and INN on top, 4 um above INP, so that the macro's
 # metal5 wires on the two keep their spacing; no other net but N1 and VDD (a quiet one each) in it.
-# Channel 1: VDD on top, a quiet track between V1's track and the pair's gates. Channel 3: VDD on top,
-# where the PD buffer's VDD terminals from below pass under RD alone, and row 4's reach it past no other
-# track.
+# Channel 1: VDD on top, a quiet track between V1's track and the pair's gates, and the PD buffer's lines
+# at the bottom, PDX among them although MSD2 takes it from above, away from the tail node's track.
+# Channel 3: VDD on top, where the PD buffer's VDD terminals from below pass under RD alone, and row 4's
+# reach it past no other track.
 set pinned {
-    1 {bottom {} top {VDD}}
+    1 {bottom {PDR PD PDS PDXB PDX} top {VDD}}
     2 {bottom {INP VSS} top {INN} only {N1 VDD}}
     3 {bottom {} top {VDD}}
 }
@@ -616,10 +625,34 @@ foreach t $terms {
     lappend blocked [list [expr {$x - $hw}] [expr {min($yt, $ystart) - [i 0.25]}] [expr {$x + $hw}] [expr {max($yt, $ystart)}]]
 }
 # PD's rise moves PD, PDR and PDA at once, some 20 ns before it reaches the switches: their spines keep
-# a free pitch from every spine but the PD buffer's own and the supplies', so that the edge stays off the
-# bias lines and the loop while the SAR may still be sampling
+# a free pitch from every spine but the PD buffer's own and the supplies', and no other net's track runs
+# along theirs within two tracks, so that the edge stays off the bias lines and the loop while the SAR
+# may still be sampling. A spine that would stretch a track along one of theirs goes elsewhere.
 set prompt {PD PDR PDA}
 set buffer_nets {PD PDR PDA PDS SX SY PDXB PDX VDD VSS}
+proc quiet_pair {a b} {
+    global prompt buffer_nets
+    return [expr {!(($a in $prompt && $b ni $buffer_nets) || ($b in $prompt && $a ni $buffer_nets))}]
+}
+# the span of a net's track in channel c so far: its terminals and its spine once placed
+proc track_span {c net} {
+    global span spine_x
+    set xs $span($c,$net)
+    if {[dict exists $spine_x $net]} { lappend xs [dict get $spine_x $net] }
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+}
+proc beside_prompt {net c xa xb} {
+    global tracks
+    set k [lsearch -exact $tracks($c) $net]
+    foreach j [list [expr {$k - 2}] [expr {$k - 1}] [expr {$k + 1}] [expr {$k + 2}]] {
+        if {$j < 0 || $j >= [llength $tracks($c)]} { continue }
+        set other [lindex $tracks($c) $j]
+        if {[quiet_pair $net $other]} { continue }
+        lassign [track_span $c $other] oa ob
+        if {[overlaps $xa $xb $oa $ob]} { return 1 }
+    }
+    return 0
+}
 # INN's spine two pitches left of OUT's, where the macro's via stacks on the two take a short tie
 set spine_beside {INN {OUT -2.4}}
 set spine_x {}
@@ -631,7 +664,7 @@ foreach net $spines {
         set k [lsearch -exact $tracks($c) $net]
         if {$k < 0} { continue }
         set yt [expr {$chan_bottom($c) + [i [expr {($k + 0.5) * $track_pitch}]]}]
-        lappend mine [list $yt [tcl::mathfunc::min {*}$span($c,$net)] [tcl::mathfunc::max {*}$span($c,$net)]]
+        lappend mine [list $yt [tcl::mathfunc::min {*}$span($c,$net)] [tcl::mathfunc::max {*}$span($c,$net)] $c]
         lappend xs {*}$span($c,$net)
     }
     set ys [lmap m $mine {lindex $m 0}]
@@ -663,8 +696,9 @@ foreach net $spines {
             if {$x > $bx1 - [i 0.7] && $x < $bx2 + [i 0.7] && [overlaps $ya $yb $by1 $by2]} { set ok 0 }
         }
         foreach m $mine {
-            lassign $m yt xa xb
+            lassign $m yt xa xb ch
             if {!$ok || ($x >= $xa && $x <= $xb)} { continue }
+            if {[beside_prompt $net $ch [expr {min($xa, $x)}] [expr {max($xb, $x)}]]} { set ok 0; continue }
             if {$x < $xa} { set xb $xa; set xa $x } else { set xa $xb; set xb $x }
             foreach b [list $cc_box] {
                 lassign $b bx1 by1 bx2 by2
@@ -682,6 +716,13 @@ foreach net $spines {
     }
     dict set spine_x $net $best
     lappend placed [list $best $ya $yb $net]
+}
+for {set c 0} {$c <= $nrows} {incr c} {
+    foreach net $tracks($c) {
+        if {[beside_prompt $net $c {*}[track_span $c $net]]} {
+            error "channel $c: the track of $net runs beside a track that PD's rise moves early"
+        }
+    }
 }
 for {set c 0} {$c <= $nrows} {incr c} {
     foreach net $tracks($c) {
