@@ -1,6 +1,7 @@
 """Draw doc/layout.png from a GDS: the whole cell (the macro, or the core alone) above a close view of the
-input pair. The core's instance boxes come from the places file that layout/sardrv_core.tcl writes, moved to
-where the core sits in the GDS's top cell; the top cell's own labels (the macro's pins) are named too."""
+input pair, with the dummy on INP and its drivers. The core's instance boxes come from the places file
+that layout/sardrv_core.tcl writes, moved to where the core sits in the GDS's top cell; the top cell's
+own labels (the macro's pins) are named too."""
 
 import argparse
 import os
@@ -98,7 +99,7 @@ def main():
     parser.add_argument("--layers", default=os.path.join(
         os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"),
         "libs.tech", "klayout", "tech", "sky130A.lyp"))
-    parser.add_argument("--pair", default="DUML,M1A,M2A,M2B,M1B,DUMR",
+    parser.add_argument("--pair", default="DUML,M1A,M2A,M2B,M1B,DUMR,MDM,MSD1,MSD2",
                         help="instances that the close view spans")
     args = parser.parse_args()
 
