@@ -42,9 +42,9 @@ and Cc beside Mz:
 | row (bottom to top) | devices |
 |---|---|
 | 1, NMOS | PD buffer (MI1, the Schmitt trigger's MT4, MT3 and MT6, MI3), PD switches, NB diode MB and MBN, tail M5, sink M7, replica sink M7RA/M7RB, servo mirror MLA/MLB in halves (A B B A), H and HD switches, OUT's pull-down MO, the wake clamp MZC, then OUT's hold MO2 and its control MG3, MG2, MD2 and MD3 |
-| 2, NMOS | dummies, input pair M1/M2 in halves (A B B A) between the dummies, 34 um of room for the dummy on INP still to come, Mzr and Mz each in its own isolated p-well (deep n-well with its ring on VDD) |
+| 2, NMOS | dummies, input pair M1/M2 in halves (A B B A) between the dummies, the charge-cancelling dummy MDM on INP (eight 1/1 fingers) and its drivers MSD1 (a PMOS in its own n-well) and MSD2, Mzr and Mz each in its own isolated p-well (deep n-well with its ring on VDD) |
 | 3, PMOS | PD buffer (MI2, MI6 with its NMOS MI5 beside it, the Schmitt trigger's MT1, MT2 and MT5, MI4), PB diode MBP, Ir source MPR, servo tail MST, PD switches, mirror M3/M4 as one interdigitated device (drains N1, V1, N1, ...), MS5, then MD1 and MG1 |
-| 4, PMOS | the PD buffer's RD (res_high_po, 0.35 x 42 um in one straight segment along the row) and CD (16 x 16 um MIM), M6 in two halves with the replica M6R between them, V1 and VZ pull-ups, servo pair MSA/MSB in halves (A B B A), CH (26 x 26 um MIM) |
+| 4, PMOS | the PD buffer's RD (res_high_po, 0.35 x 42 um in one straight segment along the row) and CD (13 x 13 um MIM), M6 in two halves with the replica M6R between them, V1 and VZ pull-ups, servo pair MSA/MSB in halves (A B B A), CH (26 x 26 um MIM) |
 | beside rows 2 to 4 | Cc, 36 x 36 um MIM, top plate VZ, bottom plate OUT, above Mz |
 
 INP is kept away from V1 in the channel above the pair: INP's track lies at the bottom of that channel
@@ -52,47 +52,64 @@ with the VSS track above it, M2's drains (V1) go down into the channel below the
 lies at the top, 4 um above INP's. That channel takes no other net but N1 and VDD, and no spine but
 VSS's crosses INP's track; the script stops where either would happen. The channel below the pair has
 VDD on its top track, between V1's track and the pair's gates. INP's wiring capacitance in Magic's
-extraction (`make extract`, build/extracted/sardrv_core.spice), every coupling over 0.5 fF:
+extraction (`make extract`, build/extracted/sardrv_core.spice), every coupling over 0.3 fF:
 
-| INP to | commit 3b031fe | commit eb8aec8 |
+| INP to | commit eb8aec8 | commit 20d73e0 (MDM drawn) |
 |---|---|---|
-| VSS | 25.77 fF | 25.74 fF |
-| T | 2.80 fF | 2.68 fF |
-| V1 | 2.75 fF | 2.58 fF |
-| VDD | 0.23 fF | 0.60 fF |
-| total | 32.3 fF | 32.1 fF |
+| VSS | 25.74 fF | 39.65 fF |
+| V1 | 2.58 fF | 2.69 fF |
+| T | 2.68 fF | 2.59 fF |
+| N1 | 0.38 fF | 1.45 fF |
+| SD | none | 1.34 fF |
+| VDD | 0.60 fF | 0.83 fF |
+| total | 32.1 fF | 48.8 fF |
 
-What is left to T and V1 lies inside M2, between its drain and source contacts and its gate. No net of
-the PD buffer or of OUT's hold couples to INP by more than 0.07 fF (PDXB); PD, PDR, PDA, PDS, G and WH
-not at all.
+What is left to T and V1 lies inside M2, between its drain and source contacts and its gate. Since
+MDM's gate is on INP, INP's track runs on from M2B's gate over M2B, M1B and DUMR to MDM's gate contact,
+on MDM's left: beside VSS's track all the way, which adds 14 fF to VSS, and across the metal2 of M1B's
+N1 terminals, which adds 1.07 fF to N1. The 1.34 fF to SD is MDM's own by its size (0.15 fF a stripe,
+where M2 has 0.11 fF to T and V1): every other SD terminal and SD's one track lie in the channel below
+the pair. No net of the PD buffer or of OUT's hold couples to INP by more than 0.04 fF (PDX and WH); PD,
+PDR, PDA, PDS, SX, SY and G not at all.
 
 The PD buffer sits at the left of rows 1, 3 and 4. PD's rise moves PD, PDR and PDA at once, some 20 ns
 before PDX and PDXB, so their wiring stays off the bias lines and the loop: RD lies with its PDR end
 above MI1, PDR's spine stands at the cell's left edge beside PD's, MI5 sits in row 3 so that PDA keeps to
 one channel with no spine, and the script keeps a free pitch between these nets' spines and any other
-but the PD buffer's and the supplies'. In the extraction of commit eb8aec8 none of the three couples to
-a net outside the PD buffer and the supplies by more than 0.14 fF (PDA to GZ and to PB).
+but the PD buffer's and the supplies'. No other net's track runs along a track of theirs within two
+tracks: a spine that would stretch one there goes elsewhere, and the script stops if one does. In the
+extraction of commit 20d73e0 none of the three couples to a net outside the PD buffer and the supplies
+by more than 0.14 fF (PDA to PB, 0.13 fF, and to GZ, 0.11 fF).
 
-The room in the pair's row starts after DUMR and ends where Mzr stands, at a fixed place: the dummy on
-INP is one more entry after DUMR, in M2's fingers. Its gate contact will lengthen INP's track to the
-right, over M1B's N1 terminals; the spines that then cross it move, or the script stops.
+MDM, MSD1 and MSD2 stand in the room after DUMR, left of Mzr's fixed place. MDM has its own guard ring
+0.6 um from DUMR's (abutted, the two rings' contacts clash, since MDM's fingers are twice as wide).
+SD, which swings the whole supply at each PD edge, has one track in the channel below the pair and no
+spine: MDM's source and drain stripes and the drains of MSD1 and MSD2 all go down to it. MSD1's gate
+(T) and MSD2's gate (PDX) go down too, and PDX keeps its track among the PD buffer's lines at the bottom
+of that channel, away from the tail node's. The spines that crossed the channel above the pair where
+INP's track now runs moved right of MDM (V1, VDD, PDX, GZ, WH, T) or between CH and Cc (V1R, H, VZ,
+HD); PDXB's stands among the PD buffer's spines. V1R, H and VZ carry 16, 17 and 14 fF more wiring than
+on commit eb8aec8, and PDX 11 fF more. M6A keeps its place in row 4 with CD 3 um smaller.
 
 Every port and every probed inner net (V1, VZ, V1R, GZ, H, HD, ST, T, N1, NB, PB, PDX, PDXB, PBD, PDA,
-PDS, G, WH) is labelled on metal in the top cell. The port labels mark where the macro's via stacks land
+PDR, PDS, SX, SY, G, WH, SD) is labelled on metal in the top cell; in the extracted netlist those inside
+a leaf carry the leaf's instance name (xbias_pdr, xbias_sx, xbias_sy, xpair_sd and so on), as the
+benches' hierarchical names (xdut.xbias.pdr) need. The port labels mark where the macro's via stacks land
 (the core's script decides where they go): VDD and VSS at the left end of a supply track, INP at the
 left end of its track, INN on a short metal4 spine 2.4 um left of OUT's spine, OUT on its spine at INN's
-height, and PD and IBIAS at the top of their spines. The cell is 245.02 x 124.39 um, 30,476 um^2
-(signoff run of signoff/sardrv_core.toml on commit eb8aec8: figure sardrv_core.area_um2), against
-23,798 um^2 before the PD buffer's delay and OUT's hold; the pair's row, with its room for the dummy
-on INP, sets the width.
+height, and PD and IBIAS at the top of their spines. The cell is 245.02 x 125.39 um, 30,721 um^2
+(signoff run of signoff/sardrv_core.toml on commit 20d73e0: figure sardrv_core.area_um2), against
+30,476 um^2 on commit eb8aec8: SD's track makes the channel below the pair 1 um taller. The pair's row,
+which ends with Mz, sets the width.
 
 ## The drawn macro
 
 sardriverbuffer is a Magic cell of its own round the drawn core (layout/sardriverbuffer.tcl, which
-`make layout` runs after the core's script). It is 249.5 x 128.5 um, 32,061 um^2 (figure
-sardriverbuffer.area_um2 of `signoff run signoff/sardriverbuffer_macro.toml` on commit eb8aec8), with
+`make layout` runs after the core's script). It is 249.5 x 129.5 um, 32,310 um^2 (figure
+sardriverbuffer.area_um2 of `signoff run signoff/sardriverbuffer_macro.toml` on commit 20d73e0), with
 the core 2 um inside its left and bottom edges (the size is rounded up to 0.5 um). doc/layout.png shows
-it, from `make layout-png` on commit eb8aec8.
+it, from `make layout-png` on commit 87c5a3b (the layout of commit 20d73e0), with a close view of the
+pair, MDM, MSD1 and MSD2.
 
 - The core uses metal1 to metal4 and no metal5, so the macro's wiring is all metal5 over it. Each pin
   drops a via stack at the core's label of its port: via3 and via4 on a metal3 track, or via4 on a
@@ -111,15 +128,16 @@ it, from `make layout-png` on commit eb8aec8.
 - A metal5 blockage covers the whole cell: the LEF obstructs metal5 everywhere but at the pins, and the
   GDS carries the kit's metal5 fill drop (117/4), so no metal5 fill lands over the core.
 
-The wires as the script draws them on commit eb8aec8 (um from the cell's lower left corner; build/layout/macro.log):
+The wires as the script draws them on commit 20d73e0 (um from the cell's lower left corner; build/layout/macro.log).
+Every stack above the channel below the pair sits 1 um higher than on commit eb8aec8:
 
 | pin | via stack (core port, kind, centre) | metal5 wire (x1 y1 x2 y2) |
 |---|---|---|
-| VDD | VDD, via3 and via4 on metal3, (7.565, 90.690) | 0.000 89.190 9.065 92.190 |
+| VDD | VDD, via3 and via4 on metal3, (7.565, 91.690) | 0.000 90.190 9.065 93.190 |
 | VSS | VSS, via3 and via4 on metal3, (2.565, 2.300) | 0.000 0.800 4.065 3.800 |
-| IN | INP, via3 and via4 on metal3, (40.930, 54.500) | 0.000 53.700 41.730 55.300 |
-| OUT | OUT, via4 on metal4, (155.300, 58.500); over INN's, via4 on metal4, (152.900, 58.500) | 0.000 57.700 156.100 59.300 |
-| PD | PD, via4 on metal4, (2.900, 71.690) | 0.000 70.890 3.700 72.490 |
+| IN | INP, via3 and via4 on metal3, (40.930, 55.500) | 0.000 54.700 41.730 56.300 |
+| OUT | OUT, via4 on metal4, (155.300, 59.500); over INN's, via4 on metal4, (152.900, 59.500) | 0.000 58.700 156.100 60.300 |
+| PD | PD, via4 on metal4, (2.900, 72.690) | 0.000 71.890 3.700 73.490 |
 | IBIAS | IBIAS, via4 on metal4, (25.700, 24.400) | 0.000 23.600 26.500 25.200 |
 
 Pins, every one on met5 at the cell's left edge; rectangles in um from the cell's lower left corner, as the LEF
@@ -127,11 +145,11 @@ gives them:
 
 | pin | side | LEF rectangle (x1 y1 x2 y2) | direction, use |
 |---|---|---|---|
-| VDD | left | 0.000 89.190 6.975 92.190 | inout, power |
+| VDD | left | 0.000 90.190 6.975 93.190 | inout, power |
 | VSS | left | 0.000 0.800 3.000 3.800 | inout, ground |
-| IN | left | 0.000 53.700 40.340 55.300 | input, analog |
-| OUT | left | 0.000 57.700 152.310 59.300 | output, analog |
-| PD | left | 0.000 70.890 2.310 72.490 | input, signal |
+| IN | left | 0.000 54.700 40.340 56.300 | input, analog |
+| OUT | left | 0.000 58.700 152.310 60.300 | output, analog |
+| PD | left | 0.000 71.890 2.310 73.490 | input, signal |
 | IBIAS | left | 0.000 23.600 25.110 25.200 | input, analog |
 
 The LEF abstract (Magic's `lef write -hide`: the pins, and obstructions over the rest on every layer) is
@@ -139,20 +157,20 @@ build/layout/sardriverbuffer.lef. `make layout` writes it with the macro's .mag 
 built, not committed.
 
 signoff/sardriverbuffer_macro.toml (kind analog, tt, ss_cold and ff_hot) lists sardriverbuffer alone, with
-the wrapper and the core's netlist together as its LVS schematic. On commit eb8aec8 it gives SIGNOFF PASS
-in about three minutes (`signoff run signoff/sardriverbuffer_macro.toml`, as in CI):
+the wrapper and the core's netlist together as its LVS schematic. On commit 20d73e0 it gives SIGNOFF PASS
+in about two minutes (`signoff run signoff/sardriverbuffer_macro.toml`, as in CI):
 
 | check | result |
 |---|---|
 | drc | no violation |
-| lvs | 59 devices and 6 ports match |
-| pex | 2,108 fF of wiring (the core alone, signoff/sardrv_core.toml on the same commit: 2,098 fF) |
-| lef | size 249.5 x 128.5 um, six pins, no metal outside a pin or an obstruction |
-| settle at tt, extracted macro (at most 250 ns) | 63.7 ns |
+| lvs | 62 devices and 6 ports match |
+| pex | 2,167 fF of wiring (the core alone, signoff/sardrv_core.toml on the same commit: 2,157 fF) |
+| lef | size 249.5 x 129.5 um, six pins, no metal outside a pin or an obstruction |
+| settle at tt, extracted macro (at most 250 ns) | 63.4 ns |
 | planted fault: INN left open (tests/faults/macro_inn_open.patch) | caught by lvs |
 
 The settle row runs on signoff's own extraction of the macro, one instance a finger, which takes about
-160 s at tt. The models configurations keep listing sardrv_core alone, since a listed parent hides its
+110 to 160 s at tt. The models configurations keep listing sardrv_core alone, since a listed parent hides its
 child's layout; the macro's script places the core's cell and does not change it.
 
 ## Results
@@ -163,8 +181,10 @@ the documents only). Commit 3b031fe then redrew INP's wiring in the core (see "T
 only the two layout configurations and the source bench at tt have been run (see "The drawn macro" and
 the open items). Commit 6a44da7 then changed the circuit (PD's rise delayed in the PD buffer, OUT held at
 VSS by MO2 until M6 conducts) and commit eb8aec8 drew it; on eb8aec8 only the two layout configurations,
-the benches at tt below ("At tt on the present circuit") and the model bench at tt, ss_cold and ff_hot
-have been run, not the whole extracted column that follows, which is the circuit before 6a44da7:
+the benches at tt below ("At tt on commit eb8aec8") and the model bench at tt, ss_cold and ff_hot
+have been run. Commit 20d73e0 drew the dummy on INP (commit ab74e09) and CD at 13 um (commit fcf5b9a);
+on it only the two layout configurations and the benches named in "At tt on the present circuit" have
+been run. Neither is the whole extracted column that follows, which is the circuit before 6a44da7:
 
 - extracted: `signoff run signoff/sardriverbuffer.toml`, every bench on the core extracted from the
   drawn layout (Magic, capacitance only, `make extract`), the kit's device models, and the model bench:
@@ -259,10 +279,67 @@ The crossings' acquisition error is now set at fs_hot (1.62 V, 85 C) by the samp
 signoff/sardrv_core.toml runs DRC, LVS and extraction on the drawn core at tt, ss_cold and ff_hot, with
 one row on the core alone (its loop's UGB, 32.2 MHz at tt): SIGNOFF PASS on commit 0db1d40 (42 devices
 and 7 ports match, 1,821 fF of wiring), on commit 3b031fe (42 devices and 7 ports, 1,835 fF, UGB
-32.2 MHz at tt) and on commit eb8aec8 (59 devices and 7 ports, 2,098 fF, UGB 32.2 MHz at tt), with the planted layout fault (Mz and Mzr drawn in one p-well) caught by LVS. The planted circuit fault (Mzr's body on VSS, in the schematic and the layout) is caught
-by the rz_gm6 row of signoff/sardriverbuffer.toml.
+32.2 MHz at tt), on commit eb8aec8 (59 devices and 7 ports, 2,098 fF, UGB 32.2 MHz at tt) and on commit
+20d73e0 (62 devices and 7 ports, 2,157 fF, UGB 32.2 MHz at tt), with the planted layout fault (Mz and
+Mzr drawn in one p-well) caught by LVS. The planted circuit fault (Mzr's body on VSS, in the schematic
+and the layout) is caught by the rz_gm6 row of signoff/sardriverbuffer.toml (on the layout of commit
+20d73e0, rz_gm6 reads 0.17 at tt with the fault planted: `signoff sim ... comp --corner tt` on a
+patched copy, not a signoff run).
 
 ### At tt on the present circuit
+
+On commit 20d73e0 (the circuit of commit fcf5b9a, drawn), `signoff sim signoff/sardriverbuffer.toml
+source skew gate pdfloat wake --corner tt --samples 0 -j 2`, on the extracted core and with
+`--schematic`. The other benches and corners have not been run on this circuit, but for the source
+bench at four corners, the model bench at tt, ss_cold and ff_hot (below) and the skew bench at ff_hot
+(0.097 mV, extracted), none of them with `--schematic`.
+
+| row | limit | schematic, tt | extracted, tt | status at tt |
+|---|---|---|---|---|
+| Wake-up to 0.9 mV | at most 1 us | 0.192 us | 0.216 us | met |
+| Own: nodes floating in power-down (now with PDR, SX, SY, G, WH and SD) | 0 | 0 | 0 | met |
+| Own: IN's deviation over PD's fall (W2) | at most 0.9 mV | 0.20 mV | 0.24 mV | met |
+| Own: IN's deviation over PD's rise (W3) | at most 0.9 mV | 0.21 mV | 0.23 mV | met |
+| Own: wake-up with IN on the filter | at most 1 us | 0.191 us | 0.214 us | met |
+| Own: V1R - VDD after PD falls | at most 0.3 V | 0.037 V | 0.030 V | met |
+| Own: servo tail node ST after PD falls | at least -0.3 V | 1.26 V | 1.41 V | met |
+| Own: Cs's error, PD rising 10 ns before to 5 ns after the opening (H2) | at most 0.9 mV | 0.024 mV | 0.013 mV | met |
+| Own: excursion beyond a rail, the gate closing near PD's fall (H3) | at most 0.3 V | 0.127 V | 0.104 V | met |
+| Own: Cs settled after PD's fall, the gate closing near it (H3) | at most 1 us | 0.328 us | 0.341 us | met |
+| Own: charge into IN over PD's fall (W4) | at most 0.015 pC | 0.020 pC | 0.025 pC | missed |
+| Own: charge into IN over PD's rise (W4) | at most 0.015 pC | 0.021 pC | 0.023 pC | missed |
+
+The charges at each input level, tt:
+
+| figure | IN = 1.0 V | 1.15 V | 1.3 V |
+|---|---|---|---|
+| in_fall_charge_pc, schematic | 0.0205 | 0.0134 | 0.0170 |
+| in_fall_charge_pc, extracted | 0.0251 | 0.0179 | 0.0215 |
+| in_rise_charge_pc, schematic | 0.0101 | 0.0077 | 0.0211 |
+| in_rise_charge_pc, extracted | 0.0148 | 0.0087 | 0.0232 |
+
+On the extracted core of commit eb8aec8, without MDM, they were 0.059 and 0.047 pC. The extracted core
+reads 0.001 to 0.005 pC more than the schematic; INP's new wiring to N1 and SD ("The drawn core") may
+make part of that, and the shares were not separated. The source bench at the four corners on the extracted core (`signoff
+sim signoff/sardriverbuffer.toml source --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2`, commit
+20d73e0), at IN = 1.0, 1.15 and 1.3 V:
+
+| corner | in_fall_charge_pc | in_rise_charge_pc | in_fall_dev_mv, worst | in_rise_dev_mv, worst | wake_us on the filter |
+|---|---|---|---|---|---|
+| tt | 0.0251, 0.0179, 0.0215 | 0.0148, 0.0087, 0.0232 | 0.24 | 0.23 | 0.214 |
+| ss_cold | 0.0264, 0.0281, 0.0320 | 0.0175, 0.0176, 0.0276 | 0.32 | 0.28 | 0.234 |
+| ss_hot | 0.0264, 0.0223, 0.0286 | 0.0156, 0.0104, 0.0225 | 0.28 | 0.22 | 0.218 |
+| ff_hot | 0.0225, 0.0182, 0.0192 | 0.0181, 0.0078, 0.0161 | 0.22 | 0.18 | 0.196 |
+
+The worst, 0.032 pC over PD's fall at ss_cold and IN = 1.3 V, compares with 0.027 pC on the schematic
+(commit ab74e09, "The SAR interface").
+
+The model bench reads the drawn PD buffer's delays from the core's PDX (`signoff sim
+signoff/sardriverbuffer.toml model --corner C --samples 0`, commit 20d73e0, extracted): PD's rise
+reaches PDX 18.2, 24.3 and 14.6 ns late at tt, ss_cold and ff_hot, and its fall 6.4, 10.5 and 4.8 ns,
+against 23.9, 31.5 and 19.1 ns on the rise with CD at 16 um (commit eb8aec8, below).
+
+### At tt on commit eb8aec8
 
 On commit eb8aec8 (the circuit of commit 6a44da7), `signoff sim signoff/sardriverbuffer.toml skew gate
 source wake loop acquire pdfloat supply --corner tt --samples 0 -j 2`, on the extracted core and with
@@ -332,8 +409,8 @@ described under "Power-down" and "The SAR interface" instead.
 After the fifth review the leaf schematics changed in three places (H2, H3 and W4 in
 doc/design_review.rst): commit 6a44da7 delays PD's rise inside the macro and holds OUT, GZ and the tail
 node through the start of the wake-up, and commit ab74e09 adds a charge-cancelling dummy on INP. The
-layout has not followed yet, so the extracted core and the Results above are still the circuit of commit
-dbefe74; every figure in this section is from the schematic. sardrv_clamp gained the output WH, and
+layout followed in commits eb8aec8 and 20d73e0; its figures at tt are in "At tt on the present
+circuit". Every figure in this section is from the schematic. sardrv_clamp gained the output WH, and
 sardrv_pair and sardrv_comp the input WH; cells/sardrv_core.spice composes them.
 
 The figures come from `signoff sim signoff/sardriverbuffer.toml loop step psrr wake source supply acquire
@@ -468,7 +545,7 @@ to 0.45 mV and at sf_hot from 0.08 to 0.19 mV, for the reason above.
 |---|---|---|---|
 | VDD | 1.62 to 1.98 V | supply | no branch conducts; 66 nA at ff_hot (results above; 67.6 nA on the schematic after the SAR-interface fixes) |
 | VSS | 0 V | ground and substrate | |
-| IN | 1.0 to 1.3 V | non-inverting input: the gates of M2 and of the dummy MDM, and nothing else, awake or not | draws no DC; over PD's fall it takes at most 0.061 pC and over PD's rise 0.053 pC on the extracted core of commit dbefe74, 0.027 pC either way on the schematic with MDM |
+| IN | 1.0 to 1.3 V | non-inverting input: the gates of M2 and of the dummy MDM, and nothing else, awake or not | draws no DC; over PD's fall it takes at most 0.032 pC and over PD's rise 0.028 pC on the extracted core of commit 20d73e0, with MDM (0.061 and 0.053 pC on commit dbefe74, without it), 0.027 pC either way on the schematic |
 | OUT | follows IN | drives the SAR's gate and Cs | held at VSS by MO, and by MO2 once it is down; slews to IN in about 0.2 us when PD falls |
 | PD | 0 or VDD | high = power down; its rise acts 14.7 to 24.3 ns late, its fall 2.8 to 6.5 ns late, so PD may rise up to 10 ns before the SAR's gate opens | |
 | IBIAS | 10 uA in | reference current from the MCU | no path to VSS: the pin rises to its source's compliance |
@@ -499,8 +576,8 @@ The servo starts from H at VSS, with V1R above its level, and pulls V1R down as 
 move that Mz's gate charge then makes on OUT, and the servo trims Rz for some hundreds of ns after PD
 falls. No row judges that directly; the acquire rows, whose first sample follows each wake, are met.
 
-Nothing but M2's gate touches IN on the extracted core of commit dbefe74; the schematic adds MDM's gate
-(see "The SAR interface"). The source bench drives IN through 10 kohm with 100 pF to VSS, an MCU
+Nothing but M2's gate touches IN on the extracted core of commit dbefe74; the schematic, and the core
+drawn since commit 20d73e0, add MDM's gate (see "The SAR interface"). The source bench drives IN through 10 kohm with 100 pF to VSS, an MCU
 pin's anti-alias filter, with its source steady: IN moves at most 0.59 mV from its source over PD's fall
 and the 2 us after it, and 0.42 mV over PD's rise. That is 0.05 to 0.06 pC, the charge of M2's channel
 and of its overlap with V1 and the tail node. Before, the hold gate tied OUT to IN in power-down and for
@@ -792,20 +869,18 @@ the specification names as later work and which is not built yet, and four own r
 that the present circuit misses: skew (PD rising before the gate opens, H2), gate_excursion (the gate
 closing onto a sleeping OUT, H3), and source_charge_fall and source_charge_rise (the pair's charge at IN
 over each PD edge, W4). Their figures, runs and causes are in doc/failures.md. The fixes are in the
-schematics (see "The SAR interface"): there skew and gate_excursion are met, and the charge rows read
-0.027 pC. The extracted core is still the circuit of commit dbefe74 until the core is drawn again, so
-signoff/sardriverbuffer.toml reaches SIGNOFF OPEN. The hold bench has no row: doc/hold.md states the
-held sample's droop through the SAR's gate (H1). The other configurations reached SIGNOFF PASS on
-commit 0db1d40 (the runs named under Results and "The drawn macro"); their LVS now compares the new
-schematics with the old layout and fails until the core is drawn again. Known and left as they are:
-- The drawn PD buffer delays PD's rise by 23.9 ns at tt and 31.5 ns at ss_cold on the extracted core
-  (19.2 and 25.1 ns on the schematic), beyond the 15 to 25 ns it aims at (see "At tt on the present
-  circuit" and doc/failures.md). The skew and gate rows, which it serves, have been run at tt only on
-  this circuit.
-
-- The SAR-interface fixes (commits 6a44da7 and ab74e09) are in the schematics only. Until the core is
-  drawn again its layout and every extracted figure in this README are of the circuit of commit dbefe74.
-  The new devices are listed in "The SAR interface" and in the leaf schematics with their sizes.
+schematics (see "The SAR interface"), and commit 20d73e0 draws them: on the extracted core skew and
+gate_excursion are met at tt (skew also at ff_hot, 0.097 mV), and the charge rows read 0.025 and 0.023
+pC at tt and 0.032 and 0.028 pC at ss_cold ("At tt on the present circuit"). The whole
+signoff/sardriverbuffer.toml has not been run on that commit. The hold bench has no row: doc/hold.md
+states the held sample's droop through the SAR's gate (H1). The two layout configurations reach SIGNOFF
+PASS on commit 20d73e0 ("The drawn core", "The drawn macro"). Known and left as they are:
+- The drawn PD buffer delays PD's rise by 14.6 ns at ff_hot on the extracted core of commit 20d73e0
+  (18.2 ns at tt, 24.3 ns at ss_cold), just under the 15 to 25 ns it aims at. The skew row, which it
+  serves, reads 0.097 mV there (extracted, `signoff sim ... skew --corner ff_hot`, commit 20d73e0).
+- Most extracted figures in this README are of earlier circuits, as each names: on the drawn SAR
+  interface only the runs in "At tt on the present circuit" and the two layout configurations have been
+  made. The new devices are listed in "The SAR interface" and in the leaf schematics with their sizes.
 - No row judges the systematic offset: 0.93 to 1.50 mV at tt and 2.39 to 3.19 mV at ff_hot over IN from
   1.3 to 1.0 V (extracted, the transfer bench in the signoff run on commit 0db1d40, doc/datasheet.md);
   systematic plus 3 sigma is 6.32 mV at tt and IN = 1.15 V, where the mismatch samples run.

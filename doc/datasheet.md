@@ -315,14 +315,15 @@ the amplifier then holds up to the loop's closed-loop bandwidth, and most of the
 
 The core is drawn whole in Magic from the kit's device generators (layout/sardrv_core.tcl): four device
 rows with routing channels, the input pair in common centroid, and Cc beside Mz; the PD buffer with its
-poly resistor RD and its MIM CD at the left, and room in the pair's row for a dummy on INP. The core cell
-measures 245.02 x 124.39 um (30,476 um^2, the core's signoff run on commit eb8aec8). The macro
-(layout/sardriverbuffer.tcl) places it 2 um inside a 249.5 x 128.5 um cell (32,061 um^2, the macro's
-signoff run on commit eb8aec8) and joins it to six pins on metal5 at the cell's left edge, each a
-straight wire from a via stack at the core's port label, INN tied to OUT in metal5; the README's "The
-drawn macro" gives the pins' places and the macro's LEF. The picture is written from the macro's GDS by
-`make layout-png` (commit eb8aec8). The tables of this datasheet come from the circuit before commit
-6a44da7; the circuit drawn here has been run at tt only (README, "At tt on the present circuit").
+poly resistor RD and its MIM CD at the left, and the charge-cancelling dummy MDM on INP with its
+drivers after the pair. The core cell measures 245.02 x 125.39 um (30,721 um^2, the core's signoff run
+on commit 20d73e0). The macro (layout/sardriverbuffer.tcl) places it 2 um inside a 249.5 x 129.5 um
+cell (32,310 um^2, the macro's signoff run on commit 20d73e0) and joins it to six pins on metal5 at the
+cell's left edge, each a straight wire from a via stack at the core's port label, INN tied to OUT in
+metal5; the README's "The drawn macro" gives the pins' places and the macro's LEF. The picture is
+written from the macro's GDS by `make layout-png` (commit 87c5a3b, the layout of commit 20d73e0). The
+tables of this datasheet come from the circuit before commit 6a44da7; the circuit drawn here has been
+run at tt and in part at the other corners only (README, "At tt on the present circuit").
 
 ## Blind window
 

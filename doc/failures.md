@@ -667,7 +667,9 @@ sky130_fd_pr__res_high_po_0p35 (l = 42, about 48 kohm at tt by its model), where
 sky130_fd_pr__res_high_po with W = 0.35 (about 43 kohm); PDA carries 50 fF of wiring besides CD, and PDXB
 and PDX 93 and 70 fF to their switches across the cell. Fix: not in the layout; the schematic can name
 the width's own model, as the extraction does, and size RD, CD and the Schmitt trigger's drive for the
-drawn loads.
+drawn loads. The schematic then named RD's own model and made CD 13 um (commit fcf5b9a), and commit
+20d73e0 drew CD so: pdx_rise_ns reads 18.2, 24.3 and 14.6 at tt, ss_cold and ff_hot on the extracted
+core (same bench), 14.6 ns just under the aim; the skew row there reads 0.097 mV.
 
 ## The delay's threshold followed the pfet's threshold
 
@@ -741,3 +743,46 @@ M2 carries the whole tail during the hold and NB is kicked by OUT's rise. In all
 
 The row stays pending with 0.027 pC (attempt 1). The parts not yet addressed are the dummy's IN
 dependence, which a dummy referenced to a rail cannot avoid, and the wake's overshoot.
+
+## MDM's guard ring abutted on DUMR's broke the contact rules
+
+The first drawing of MDM (not committed) abutted its guard ring on DUMR's, as the pair's pieces abut.
+DRC failed where the two rings meet: licon.2, ct.2, ct.1_b and mcon.2 at x = 145.3 um (`signoff run
+signoff/sardrv_core.toml --only drc,lvs`). Cause: DUMR's fingers are 0.5 um wide and MDM's 1 um, so
+the rings differ in height and their contacts on the shared side fall between each other. Fix: MDM has
+its own ring, 0.6 um from DUMR's.
+
+## INP's longer track moved the tail node's spine beside PD's delay node
+
+MDM's gate lengthens INP's track to x = 146 um, and no spine but VSS's may cross it, so the spines
+that crossed it there moved. In the first drawing (not committed) T's spine went left of INP's track,
+among the PD buffer's, which stretched T's track in the channel above row 3 to two tracks from PDA's:
+PDA coupled 0.90 fF into T, where it had coupled at most 0.14 fF into any net outside the PD buffer
+(`make extract`). MSD2's gate had also made PDX a net from both rows of the channel below the pair,
+which put PDX's track beside T's: 13.2 fF from T to PDX, against 1.5 fF. Cause: the script kept only
+the spines of PD, PDR and PDA apart from the other nets, not their tracks, and orders tracks by the
+rows their terminals come from. Fix (commit 20d73e0): a spine that would stretch a track to within two
+tracks of a track of PD, PDR or PDA goes elsewhere, and the script stops if such tracks run along each
+other; PDX is pinned among the PD buffer's lines at the bottom of the channel. T's spine now stands
+right of MDM, PDA couples nothing into T and T to PDX is 1.47 fF.
+
+## The merged extraction counted SD's diffusion eight times
+
+layout/merge_fingers.py wrote MDM with as = 21.85 um^2 and ps = 197 um, where the per-finger extraction
+gives 2.73 um^2 and 24.6 um in all. Cause: on a device whose source and drain are one net, Magic gives
+that net's whole diffusion to one finger's source and none to the others', and its merged line
+carries that finger's terms, which the script multiplied by the fingers. The source bench at tt read
+0.0228 and 0.0223 pC at IN = 1.3 V with it, against 0.0215 and 0.0232 pC once fixed (`signoff sim
+signoff/sardriverbuffer.toml source --corner tt`, the layout of commit 20d73e0), and moved the other
+levels by under 0.001 pC. Fix: such a device keeps its source's terms once.
+
+## IN's charge on the drawn dummy (W4)
+
+On the core drawn with MDM (commit 20d73e0) the source bench reads 0.018 to 0.025 pC over PD's fall
+and 0.009 to 0.023 pC over its rise at tt, against 0.013 to 0.020 and 0.008 to 0.021 pC on the
+schematic, and at worst 0.032 pC (ss_cold, IN = 1.3 V) over the four corners, against 0.027 pC on the
+schematic (`signoff sim signoff/sardriverbuffer.toml source`, extracted, and with `--schematic` at tt;
+the schematic's corners on commit ab74e09). The rows stay missed for the reasons in "IN's charge over
+each PD edge: three attempts (W4)". Of the drawn wiring, INP's longer track crosses M1B's N1 terminals
+(1.45 fF from INP to N1, 0.38 fF before) and MDM's own wiring couples 1.34 fF from INP to SD; how much
+of the extracted core's excess each makes was not separated.
