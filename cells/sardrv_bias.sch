@@ -308,6 +308,29 @@ C {devices/lab_pin.sym} 220 2230 0 0 {name=lp52 sig_type=std_logic lab=PDXB}
 N 280 2230 380 2230 {lab=VSS}
 C {devices/lab_pin.sym} 380 2230 0 1 {name=lp53 sig_type=std_logic lab=VSS}
 T {L = 0.5 for leakage, as the other PD buffer devices} 450 2222 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 2390 0 0 {name=MSX
+W=0.42
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 280 2360 280 2340 {lab=SX}
+C {devices/lab_pin.sym} 280 2340 0 1 {name=lp54 sig_type=std_logic lab=SX}
+N 280 2420 280 2440 {lab=VSS}
+C {devices/lab_pin.sym} 280 2440 0 1 {name=lp55 sig_type=std_logic lab=VSS}
+N 240 2390 220 2390 {lab=PDX}
+C {devices/lab_pin.sym} 220 2390 0 0 {name=lp56 sig_type=std_logic lab=PDX}
+N 280 2390 380 2390 {lab=VSS}
+C {devices/lab_pin.sym} 380 2390 0 1 {name=lp57 sig_type=std_logic lab=VSS}
+T {SX to VSS in PD: with the pull-up stack off, MT5 alone (a pfet to VSS) left SX to leakage, 0.18 V apart from the two starts after 2 us at ss_cold (extracted); 0.42/4, weak, so that MT1 and MT2 overcome it at PD's fall before PDX falls} 450 2382 0 0 0.25 0.25 {}
 T {reference} 887 10 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 947 150 0 0 {name=MBP
 W=32

@@ -13,6 +13,7 @@ set devices {
     MT4    n     2     0.5   1    "Schmitt trigger: pull-down stack"
     MT5    p     1     0.5   1    "Schmitt trigger: feedback to SX"
     MT6    n     0.5   0.5   1    "Schmitt trigger: feedback to SY"
+    MSX    n     0.42  2     1    "SX to VSS in PD, weak: the pull-up stack overcomes it at PD's fall"
     MI3    n     1     0.5   1    "PD buffer, PDXB to PDX"
     MI4    p     2     0.5   1    "PD buffer, PDXB to PDX"
     MB     n     8     1     2    "IBIAS diode, 16/1 at 10 uA"
@@ -160,6 +161,7 @@ set rows {
         {MS5 MS5 {T VDD} WH VDD dirs {VDD up}}
         {MD1 MD1 {WH VDD} V1 VDD}
         {MG1 MG1 {G VDD} PDXB VDD}
+        {MSX MSX {SX VSS} PDX VSS dirs {VSS up}}
     }
     {
         {RD RES PDR PDA VSS}

@@ -798,3 +798,16 @@ the schematic's corners on commit ab74e09). The rows stay missed for the reasons
 each PD edge: three attempts (W4)". Of the drawn wiring, INP's longer track crosses M1B's N1 terminals
 (1.45 fF from INP to N1, 0.38 fF before) and MDM's own wiring couples 1.34 fF from INP to SD; how much
 of the extracted core's excess each makes was not separated.
+
+## The Schmitt trigger's inner node SX was held by leakage alone in PD
+
+The whole sign-off of commit 822ea9a (`make test`, extracted) read nodes_floating = 1 at ss_cold: SX,
+between the pull-up stack MT1 and MT2, ended 0.18 V apart from the two starts after 2 us of PD (tt, ss_hot
+and ff_hot read 0, and so did the schematic). Cause: in PD the pull-up stack is off and MT5, the pfet
+feedback from SX to VSS, pulls SX down only to about its threshold and then by subthreshold current, so
+at -40 C SX moves by leakage alone. Fix: MSX, a weak nfet (0.42/2) from SX to VSS on PDX. At 0.42/1 it
+fought the pull-up stack at PD's fall and stretched the fall's delay to 19.5 ns at sf_cold (fast NMOS,
+slow PMOS); at 0.42/2 the fall takes 7.7 ns there, against 6.7 ns without it (scratch delay deck, the
+schematic). In the layout MSX stands at the right end of row 3, since a device inserted among the PD
+buffer's moved the mirror M3/M4 and its terminals ran into the pair's across channel 2; SX's track
+crosses channel 3.
