@@ -811,3 +811,16 @@ slow PMOS); at 0.42/2 the fall takes 7.7 ns there, against 6.7 ns without it (sc
 schematic). In the layout MSX stands at the right end of row 3, since a device inserted among the PD
 buffer's moved the mirror M3/M4 and its terminals ran into the pair's across channel 2; SX's track
 crosses channel 3.
+
+## The model's SAR record stopped on a time step once PD had a delay node
+
+`make -j5 sar-record` on commit 9671564 (the model with the PD buffer's delay node R, commit 49eea73,
+and the cards of a2eb973) failed at every corner: "Timestep too small" about 45 acquisitions in, on the
+gate clock's source. The same 60 acquisitions ran with the model before R. Cause: R's equation had a
+capacitance of k_state (1e-6) and a conductance of k_state ln 2 / t_pdx_fall, about 100 S, where the
+model's other states sit near k_state; with the cards of a2eb973, r_mo also fell from 2.2 kohm to 26 ohm,
+because the model bench's test current in PD now finds MO2 holding OUT, and the model applied it from
+PD's first nanosecond. Fix: R's equation scaled by t_pdx_fall / ln 2, and OUT's pull-down in PD split as
+the core's is, MO's 2.2 kohm (g_mo) from the start and r_mo only once OUT is below 0.3 V (v_hold, where
+MO2's gate rises). The 60 acquisitions then ran at every corner, and the model bench's rows were
+unchanged (`signoff sim` of both on a scratch copy).
