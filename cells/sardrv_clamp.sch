@@ -81,7 +81,7 @@ N 240 470 220 470 {lab=PDX}
 C {devices/lab_pin.sym} 220 470 0 0 {name=l11 sig_type=std_logic lab=PDX}
 N 280 470 380 470 {lab=VSS}
 C {devices/lab_pin.sym} 380 470 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {OUT to VSS in PD, never to IN (W2, W3); VSS, not VDD: the SAR's gate then holds Cs with its NMOS at Vgs = 0 (about 2 nA at ff_hot), where at VDD its low-threshold PMOS leaks 1.2 uA (that PMOS still leaks Cs at 1.62 V, 85 C and Cs = 1.3 V: README, Power-down); 1/0.5 sinks M6's last current while V1 rises; L = 0.5 for leakage while awake} 450 462 0 0 0.25 0.25 {}
+T {OUT to VSS in PD, never to IN (W2, W3); VSS, not VDD: the SAR's gate then holds Cs with its NMOS at Vgs = 0 (about 2 nA at ff_hot), where at VDD its low-threshold PMOS leaks 1.2 uA (that PMOS still leaks Cs at 1.62 V, 85 C and Cs = 1.3 V: doc/hold.md); 1/0.5 sinks M6's last current while V1 rises; L = 0.5 for leakage while awake} 450 462 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 630 0 0 {name=MZC
 W=8
 L=0.15

@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 220 400 0 0 {name=l5 sig_type=std_logic lab=GZ}
 N 280 400 380 400 {lab=V1}
 C {devices/lab_pin.sym} 380 400 0 1 {name=l6 sig_type=std_logic lab=V1}
 T {Rz: triode at Vds = 0, gate from the replica; 216 um against Mzr's 20 sets Rz gm6 near 1.35 at tt, so the sf_hot crossing keeps 1.05 under mismatch; body V1, own p-well (R3)} 510 392 0 0 0.25 0.25 {}
-T {Mz's p-well junction to its deep n-well at VDD (about 135 fF on V1, Mzr's about 30 fF on V1R) is in neither this schematic nor Magic's extraction; the README gives its effect} 200 510 0 0 0.25 0.25 {}
+T {Mz's p-well junction to its deep n-well at VDD (about 135 fF on V1, Mzr's about 30 fF on V1R) is in neither this schematic nor Magic's extraction; doc/design-notes.md gives its effect} 200 510 0 0 0.25 0.25 {}
 T {replica} 1390 10 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1450 150 0 0 {name=MPR
 W=32

@@ -5,13 +5,17 @@ One table for every finding that the plan's reviews raised and for the cases wor
 servo: R1 to R13 from the first review of the plan, P1 to P4 from its second review, V1 to V3 from the
 cases worked through on the servo when it was added, S1 to S4 and W1 from the second review of the servo
 and the first circuit, T1 for the slow component that the same round asked to find, W2 and W3 from
-the third review, of the drawn and extracted macro at commit f95d759, and H2, H3 and W4 from the fifth
-review, of the macro at commit a41a247 (its H1 and L1 are not in this table). The first review gave no
-severities; those of R1 to R13, P1 to P4 and V1 to V3, and of T1, were assigned here. S1 to S4, W1, W2
-and W3 carry the review's own. P1 to P4 are this table's names for the second plan review's findings.
+the third review, of the drawn and extracted macro at commit f95d759, H1 to H3, W4 and L1 from the fifth
+review, of the macro at commit a41a247, and Q1 to Q5 from the plan review of the first revision of
+section 9 that the fifth review prompted. The first review gave no severities; those of R1 to R13, P1 to
+P4 and V1 to V3, and of T1, were assigned here. The later rows carry their reviews' own. P1 to P4 are
+this table's names for the second plan review's findings; the fourth review's P1 to P5, on the
+rail-to-rail macro, are not in this table, since that macro is not built.
 
-The figures come from these runs, all on the present circuit (OUT pulled to VSS in power-down, MZC)
-unless a row names another commit:
+The figures come from these runs. [E], [X], [S], [B] and [R] are of the circuit before the SAR
+interface changed (commit dbefe74's circuit, OUT pulled to VSS in power-down, MZC); the rows R1 to T1
+keep their figures, which the runs on commit a2eb973 moved by little (the README's results table has
+both):
 
 - [E] ``signoff run signoff/sardriverbuffer.toml`` on commit 0db1d40, every bench on the extracted core
   (Magic, capacitance only; ``make extract``), with the model bench: SIGNOFF PASS. [F] in W1 to W3 is
@@ -19,17 +23,21 @@ unless a row names another commit:
 - [X] ``signoff run signoff/sardriverbuffer_crossings.toml`` on the same commit, extracted.
 - [S] ``signoff sim signoff/sardriverbuffer.toml`` with every transistor bench and ``--schematic``,
   same commit.
-- doc/operating-points.md: ``make op-table`` (schematic), commit dbefe74 (the same circuit).
+- doc/operating-points.md: ``make op-table`` (schematic), on the commit the page names.
 - [B] ``make blind-window`` on commit 8f95976 (the same circuit): the blind bench through ``signoff
   sim`` at each of the four corners, on the extracted core (doc/blind-window.md).
-- [N] ``signoff sim signoff/sardriverbuffer.toml loop step psrr wake source supply acquire comp pdfloat
-  servo noise transfer --schematic --samples 0`` on commit ab74e09 (the SAR-interface fixes, schematics
-  only: the layout has not followed), against the same command on commit a41a247; and scratch decks on
-  the bench fixture that close the SAR's gate or raise PD at set times (not kept), until the dedicated
-  benches replace them.
 - [R] ``make -j5 sar-record`` on commit 0db1d40 with the model cards of commit 5ad5c3c
   (doc/sar-record.md): 5000 duty-cycled acquisitions a corner on the behavioural model, the first 500
   also on the extracted core at tt.
+- [B2] ``signoff sim signoff/sardriverbuffer.toml skew gate hold source --corner tt,ss_cold,ss_hot,ff_hot
+  --samples 0`` on commit ad43330: the SAR-interface benches on the circuit of commit a41a247, extracted,
+  before the fixes.
+- [E2] ``make test`` on commit a2eb973 (the SAR interface drawn: the delayed PD buffer, the sleep hold,
+  MDM, MSX): ``signoff run`` of every configuration on the extracted core; signoff/sardriverbuffer.toml
+  SIGNOFF OPEN with only the two charge rows pending, the other three SIGNOFF PASS.
+- [H] ``make hold-record`` on commit a2eb973 (doc/hold.md), extracted, every corner and crossing.
+- [P] ``signoff sim`` of the delay, skew and gate decks at the crossings on commit a2eb973, extracted
+  (no row there).
 
 "Before" figures are those the review wrote. Where a row is named, the run judged it; figures that name
 no row were read from the same run's bench logs.
@@ -107,7 +115,7 @@ no row were read from the same run's bench logs.
    * - R9
      - VZ and V1R float in power-down.
      - Medium
-     - Every inner node has a named PD switch (README, power-down table), OUT too (MO); MS9 is
+     - Every inner node has a named PD switch (doc/design-notes.md, power-down table), OUT too (MO); MS9 is
        0.42/0.5 so that Cc, charged across the whole supply with OUT at VSS, reaches VDD within
        2 us at ss_cold. 0 nodes floating at every corner [E].
      - row nodes_floating (pdfloat bench)
@@ -279,38 +287,111 @@ no row were read from the same run's bench logs.
        to 2.4 us). The mirror that S4 needed (Vsg3 tracking Vsg6) turned the buffer's shift positive:
        acquire reads 0.014 mV at ss_hot [E]. No further change.
      - acquire_flat and ripple_hold benches (no rows); doc/slow-settling.md
+   * - H1
+     - Fifth review: with OUT at VSS after PD's rise, the SAR's open gate leaks the held sample: IN =
+       1.3 V, PD 50 ns after the opening, 1.74 mV 1 us later at fs_hot (the fixture gate's lvt PMOS,
+       3.1 nA) and 1.04 mV at ff, 1.62 V, 85 C; 0.80 mV at ff_hot.
+     - Serious
+     - Stated, not fixed (plan review Q1 to Q5): a real SAR puts volts across its input switch during
+       the conversion anyway, and the off-current hardly depends on Vds above a few UT, so the SAR's
+       gate sets the droop; the fixture's gate is unchanged. The droop per us, the drop 0.5, 1 and 2 us
+       after PD's rise with PD raised 50 ns or 1 us after the opening, and the longest hold for 0.9 mV
+       at every corner and crossing are in doc/hold.md [H]: up to 1.76 mV/us at fs_hot (1.62 V, 85 C), 1.40 at ff_hot_low, 1.07 at ff_hot, 0.93 at sf_hot and 0.84 at ff_hot_slow_passives, all at IN = 1.3 V, and under 0.12 mV/us elsewhere; with PD 50 ns after the opening the sample holds within 0.9 mV for 0.67, 0.90, 1.06, 1.34 and 1.32 us there, and with PD after the conversion 1.58 to 2.29 us from the opening. Raised after a 1 us
+       conversion, PD leaves the conversion itself without droop. MO2 takes OUT down about 200 ns sooner
+       than MO alone, so the same rate starts earlier (0.90 mV 1 us after PD's rise at ff_hot, 0.80 mV
+       before, schematic).
+     - hold bench, printed at every corner and crossing by ``make hold-record`` (doc/hold.md), no row;
+       the datasheet's SAR interface
    * - H2
      - Fifth review: PD rising a few ns before the SAR's gate opens cuts NB, and MO pulls OUT and Cs
        down before the gate is open: at tt, IN = 1.3 V, +10.7 mV with PD 2 ns early, -48.7 mV at 5 ns,
-       -434 mV at 50 ns (extracted). The PD buffer was two inverters, 0.4 to 1.6 ns.
+       -434 mV at 50 ns (extracted). The PD buffer was two inverters, 2 to 3 ns.
      - Serious
-     - RD (high_po 0.35 x 42 um) and CD (MIM 16 x 16 um) delay PD's rise, an inverter with an lvt pfet
-       keeps the threshold at 0.45 to 0.55 VDD, and a Schmitt trigger squares the edge; PD's fall
-       charges CD through MI2. PDXB falls 14.7 to 24.3 ns after the pin over the corners and crossings
-       and rises 2.8 to 6.5 ns after PD's fall; with PD 10 ns before the opening, Cs moves by at most
-       0.02 mV (ff_hot) [N]; before, 2 ns early cost 19.7 mV and 10 ns 133 mV at tt (schematic).
-     - [N]: scratch decks of the delay at every corner and crossing and of PD against the opening; the
-       skew bench and its row once merged
+     - PD's rise reaches PDX through RD (res_high_po_0p35, 42 um) and CD (MIM 13 x 13 um), an inverter
+       whose lvt pfet puts its trip point at 0.45 to 0.55 VDD, and a Schmitt trigger; PD's fall charges
+       CD through MI2. PDX rises 18.3, 24.5, 23.9 and 14.7 ns after the pin at tt, ss_cold, ss_hot and
+       ff_hot and falls 7.2, 12.9, 9.9 and 5.3 ns after it (the model bench's pdx_rise_ns and
+       pdx_fall_ns [E2]); at the crossings 15.7 (fs_cold) to 22.6 ns (sf_cold) on the rise and 5.2 to 14.9 ns on the fall [P]. The skew row (PD from 10 ns before to 5 ns after the opening
+       against PD 50 ns after it) reads at most 0.098 mV (ff_hot) [E2]; before, 119.6, 93.2, 28.4 and
+       140.6 mV at the four corners [B2]. The first drawing of the buffer put PDR's spine beside the
+       bias lines (skew 1.30 mV, extracted), and MSX was added when the Schmitt trigger's inner node
+       moved by leakage alone in PD (doc/failures.md).
+     - skew bench: row skew at every corner; row nodes_floating; rows wake and source_wake
    * - H3
-     - Fifth review: the gate closing 200 ns before or at PD's fall lets Cs's charge lift OUT from VSS and
-       Cc lift VZ 0.63 V above VDD for 36 ns at tt (extracted; 0.73 V for 90 ns on the schematic), MS9's
-       drain junction forward-biased.
+     - Fifth review: the gate closing 200 ns before or at PD's fall lets Cs's charge lift OUT from VSS
+       and Cc lift VZ 0.63 V above VDD for 36 ns at tt (extracted; 0.73 V for 90 ns on the schematic),
+       MS9's drain junction forward-biased.
      - Serious
-     - MO2 (32/0.15) holds OUT at VSS once MO has taken it down, and after PD's fall until MD1, a copy
-       of M6 on V1, sees M6 conduct (WH); until then MS6 holds GZ and MS5 the tail node at VDD, so Mz
-       stays on and VZ comes down with V1, and the tail node no longer rises 0.33 to 0.47 V above VDD
-       at every wake-up. Gate closing from 200 ns before to 300 ns after PD's fall, Cs 0.3 V below or
-       above IN: no node beyond a rail by more than 0.20 V (before up to 0.83 V), Cs within 0.012 mV
-       of its final value 1 us after PD's fall, every corner [N].
-     - [N]: scratch deck of the gate's closing at 12 times against PD's fall; the gate bench and its
-       rows once merged; rows wake and source_wake
+     - MO2 (32/0.15, about 50 ohm) holds OUT at VSS once MO has taken it below about 0.3 V, and after
+       PD's fall until MD1, a copy of M6 on V1, sees M6 conduct (WH); until then MS6 holds GZ and MS5
+       the tail node, so Mz stays on and VZ comes down with V1, and the tail node no longer rises 0.33
+       to 0.47 V above VDD at every wake-up. The gate bench (closing 200 ns before, at, and 50, 150 and
+       300 ns after PD's fall, Cs 0.3 V below and above IN) reads no node beyond a rail by more than
+       0.10, 0.10, 0.11 and 0.12 V at tt, ss_cold, ss_hot and ff_hot, and Cs within 0.9 mV of its final
+       value 0.33 to 0.34 us after PD's fall [E2]; before, 0.79, 0.71, 0.77 and 0.77 V (VZ) [B2].
+       At the crossings at most 0.14 V (ff_hot_slow_passives) and 0.35 us [P].
+     - gate bench: rows gate_excursion and gate_settle at every corner; rows wake, source_wake and
+       nodes_floating
    * - W4
-     - Fifth review: the pair's gate charge at each PD edge, 0.060 and 0.052 pC at every corner
-       (0.048 to 0.054 pC on the schematic), moves a high-impedance source by several mV.
+     - Fifth review: the pair's gate charge at each PD edge, 0.060 pC over the fall and 0.052 pC over
+       the rise at every corner, moves a source with a filter of 20 to 30 pF by 2 to 3 mV.
      - Serious
-     - MDM, an 8/1 nfet on INP whose source and drain sit at VSS in sleep and at VDD awake, following
-       the tail node, gives back most of M2's charge: 0.013 to 0.027 pC per edge over the corners and
-       levels [N]. Not met (0.015 pC): the dummy's charge follows IN - Vt where M2's does not, and M2
-       overshoots by 10 to 11 fC at the wake-up; the budget and the three attempts are in the README
-       ("The SAR interface") and doc/failures.md. The row stays pending.
-     - source bench: the charge rows, pending; rows source_in_fall and source_in_rise (0.26 mV at worst)
+     - A per-term budget (doc/design-notes.md, "The SAR interface"): M2's channel and depletion charge
+       28 fC, its overlaps with the tail node and V1 9 and 5 fC, a wake-up overshoot of 10 to 11 fC. INP
+       shielded from V1 in the layout (8.7 fF to 2.6 fF); MDM, an 8/1 nfet on INP whose source and
+       drain follow the tail node inverted (at VSS in sleep, at VDD awake), gives back most of the rest.
+       Over PD's fall 0.018 to 0.032 pC and over its rise 0.008 to 0.028 pC, worst at ss_cold, IN =
+       1.3 V [E2]; before, 0.059 to 0.061 and 0.051 to 0.053 pC [B2]. Not met (0.015 pC) after four
+       recorded attempts (doc/failures.md): MDM's charge follows IN - Vt where M2's hardly depends on
+       IN, and the charges' timing (the wake's overshoot as the hold releases OUT, SD's fall before M2
+       gives its channel back) leaves peaks of 10 to 15 fC even where the net charge cancels. IN's
+       deviation on the 100 pF filter is 0.31 mV at worst (0.59 mV before).
+     - source bench: rows source_charge_fall and source_charge_rise, pending with their best figure;
+       rows source_in_fall and source_in_rise
+   * - L1
+     - Fifth review: layout/sardriverbuffer.tcl found each metal5 wire by a breadth-first search on a
+       0.5 um grid, a general router, which the project's layout rule excludes.
+     - Serious
+     - Each pin's via stack sits at the core's label of its port, and one straight metal5 wire runs
+       west from it to the left edge, written out in the script's pin table; INN's stack lies on OUT's
+       wire. The core's script places its port labels where a stack fits. The script stops, and
+       ``make layout`` fails, where a label is missing, a stack's pad does not clear the core's metal4
+       or two wires come too close. The macro is 249.5 x 129.5 um [E2].
+     - signoff/sardriverbuffer_macro.toml: drc, lvs (63 devices, 6 ports), pex, lef, settle 63.4 ns at
+       tt, the planted INN-open fault caught by lvs [E2]
+   * - Q1
+     - Plan review of section 9's first revision (OUT kept at the sample in sleep by cutting stage 2
+       from both rails): a series switch in stage 2 acts on gm, gm6 Rsw 0.18 to 0.4 for 10 mV, so Rz
+       gm6 falls to 1.02 to 1.26 and the phase margin to about 56 deg at ff_hot.
+     - Serious
+     - Dropped with the keeper: no switch in series with M6 or M7; H1 is stated instead. Any later
+       series switch is budgeted at gm6 Rsw at most 0.05, inside sardrv_stage2, with a scaled copy in
+       M6R.
+     - none now; rows rz_gm6 and pm unchanged
+   * - Q2
+     - The same plan: a keeper from OUT to INP makes IN pay for every charge that moves on OUT, 0.13 to
+       0.33 pC, and 0.6 pC with the gate closed in sleep.
+     - Serious
+     - Dropped: OUT stays at VSS in sleep, held by MO and MO2; nothing but gates touches IN.
+     - source bench: the charge and deviation rows
+   * - Q3
+     - The same plan: cutting a running stage 2 is not charge-neutral, 60 to 125 fC from M6's last
+       current and the two switches' skew, OUT 20 to 30 mV off the sample.
+     - Serious
+     - Dropped with Q1 and Q2.
+     - none now
+   * - Q4
+     - The same plan: 0.015 pC cannot come from the pair's sleep state alone; M2's inversion charge is
+       16 to 20 fC and V1's move adds 6 to 11 fC.
+     - Serious
+     - The per-term budget of W4: a dummy on INP switched with PD (MDM), INP shielded from V1, V1's
+       share measured; pending with its best figure after the recorded attempts (W4).
+     - source bench: the charge rows, pending
+   * - Q5
+     - The same plan: the wake would reconnect M6 open loop from a V1 parked low (2 to 4 mA at ff_hot),
+       and at IN = VDD - 0.15 V a keeper's reference is not the sample (the rail-to-rail range).
+     - Serious
+     - Dropped with Q1 to Q3; for the rail-to-rail macro the fixture's gate is to be chosen for its
+       off-current at both ends of the range as well as its on-resistance, and the hold bench run at
+       both ends (architecture section 10), not built yet.
+     - signoff/pending, sardriverbuffer_rr

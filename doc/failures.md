@@ -594,7 +594,7 @@ fall. The row gate_excursion (V1, VZ, T, N1, V1R, GZ and OUT at most 0.3 V beyon
 every corner: 0.79, 0.71, 0.77 and 0.77 V at tt, ss_cold, ss_hot and ff_hot, all on VZ, with the gate
 closing at or 200 ns before PD's fall (the run named above, extracted). On the schematic at tt it reads
 0.90 V (VZ), and even the case closing 300 ns after PD's fall misses there: T rises 0.39 V above VDD at
-the wake, for 23 ns beyond 0.3 V (0.24 V extracted), the tail node's excursion that the README lists. The
+the wake, for 23 ns beyond 0.3 V (0.24 V extracted), the tail node's excursion that the README then listed. The
 crossings read 0.72 to 0.83 V (ff_hot_slow_passives), no row. Cause, from the waveforms of the worst case
 (tt, IN = 1.0 V, Cs at 1.3 V, the gate closing at PD's fall; the deck run again with PDX, NB, VZ, GZ and
 VDD's current saved): Cs's charge lands on OUT, held at VSS by MO, which jumps to 0.86 V within 1 ns. Cc

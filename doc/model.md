@@ -14,6 +14,11 @@ Nbuf vdd vss in out pd ibias sardrv_model
 
 with the .osdi loaded (signoff loads it in every run through `[spice] osdi`).
 
+PD's rise reaches the core's switches through a delay (an RC and a Schmitt trigger in the PD buffer,
+commit 6a44da7), and the model follows it with a delay node R (below): the model bench reads the delays
+of PDX against the pin from the core. The core's sleep hold (MO2 holds OUT at VSS until M6 conducts)
+has no element in the model.
+
 The output hold that tied OUT to IN in power-down and for 85 to 145 ns after PD fell, with its gate from
 VZ to V1, is gone from the circuit (commit 5be850a) and from the model (commit 631e00a): in PD the model
 now pulls OUT to VSS (MO) and VZ and V1 to VDD, every switch opens as PD falls, and the loop slews OUT up
@@ -39,7 +44,8 @@ Voltages are from VSS unless two nodes are named; a is the awake fraction (1 awa
 | M7 | a (i7 + g2 (V(OUT) - vout_q) + gm7 v_nb) from OUT, c2 at OUT | M7: the sink current is bounded near i7 (slew i7 / CL) |
 | NB | v_nb / r_nb + c_nb dv_nb/dt = cgd7 d(V(OUT) - v_nb)/dt + cgd5 d(v_t - v_nb)/dt, v_t = k_t (V(IN) + V(OUT)) / 2 | MB's diode, the mirror gates on NB, M7's and M5's gate-drain capacitances, the tail node following the input's common mode |
 | NB to V1 | a g_nb1 v_nb into V1 | NB's other paths to the dominant node: the replica's sink M7RA, Ir and the servo's tail from PB, which reach Mz's gate |
-| PD switches | 2 ns dA/dt = a_target - A, a_target = 1 - (1 + tanh((V(PD) - V(VDD)/2) / 0.05 V)) / 2; closed share sw = 1 - A: OUT to VSS through r_mo, VZ to VDD through r_vz, both times sw | the PD buffer (PDX, PDXB); MO (1/0.5), MS9 (0.42/0.5) |
+| PD delay | dR/dt = -ln 2 (p R / t_pdx_rise - (1 - p) (1 - R) / t_pdx_fall), scaled by t_pdx_fall / ln 2 in the code, p = (1 + tanh((V(PD) - V(VDD)/2) / 0.05 V)) / 2 | the PD buffer's RC node and Schmitt trigger: R (1 awake, 0 in PD) crosses one half t_pdx_rise after the pin rises and t_pdx_fall after it falls |
+| PD switches | 2 ns dA/dt = a_target - A, a_target = 1 - (1 + tanh((0.5 - R) / 0.02)) / 2; closed share sw = 1 - A: OUT to VSS through 1 / (0.45 mS + s_h / r_mo), s_h = (1 + tanh((0.3 V - V(OUT)) / 0.05 V)) / 2, and VZ to VDD through r_vz, both times sw | PDX and PDXB; MO (1/0.5, about 2.2 kohm) from the start and MO2 (32/0.15) once OUT is below 0.3 V, where its gate rises; MS9 (0.42/0.5) |
 | bias start | a = A i_b / ibias0, i_b = ibias0 F(xb0 - D / (n_b ut)) / ic_b, F(xb0) = ic_b; c_w dD/dt = -a_target (ibias0 - i_b) - 0.1 uS D - (1 - a_target) (D - vibias) c_w / 2 ns | NB's distance D below its level: NB at VSS in PD (MS2), then charged by the reference alone until MB (EKV, ic_b at ibias0) takes it; every mirror copies MB's current; the pair's PD switches (the factor A) |
 | PD pull-up | (1 - a) 6 uS from VDD to V1 | MS8 (0.42/4, about 150 kohm) |
 | supply | a (iq - i7) + (1 - a) ipd from VDD to VSS, besides i6 | the quiescent current; M6's current leaves through M7 or the load |
@@ -83,6 +89,7 @@ IN = 1.15 V, the offset bench's level.
 | c1, c2, cgd6, tau_m | ac.sp, loop broken, switch closed and open | Levenberg-Marquardt on the log ratio of the model's loop gain (V1, VZ, OUT, NB and GZ, the servo with the model's own lag) to the core's, 0.1 to 60 MHz; the two switch states together make them unique |
 | kdd | the psrr bench's deck on the core, IN = 1.15 V | the supply gain at 1 kHz |
 | r_mo, r_vz, ipd, iq, c_w | wake_t.sp: PD high from the start, 10 uA into OUT from 0.8 to 1.2 us and 1 uA out of VZ from 1.2 to 1.45 us, PD falls at 1.5 us, run to 5.5 us, no ripple edge | OUT's rise over 10 uA; VZ's fall over 1 uA; VDD and IBIAS current in PD; VDD current 3.5 us after; c_w such that the model's NB (vibias - D, from VSS, the integral of c_w dD over its current) reaches 90 % of its level when the core's NB does (110 to 113 ns after PD's 50 %) |
+| t_pdx_rise, t_pdx_fall | pdx_t.sp: the core awake at IN = 1.15 V, PD rises at 1.0 us and falls at 1.3 us, run to 1.5 us, no ripple edge | PDX's 50 % crossing after the pin's, on each edge |
 
 The bench then runs benches/step.spice (its sources, fixture and ripple timing, with the includes and,
 on the model, the instance replaced) on the core and on the model, measures both with meas.settle's
@@ -96,79 +103,80 @@ measurement has succeeded. A corner takes about 35 s.
 
 ## Parameters at each corner
 
-From `make model-cards` on commit 5ad5c3c, the cards in model/cards/ (commit cb1baba; model bench on the
-extracted core with MO and MZC, `signoff sim signoff/sardriverbuffer.toml model --corner C`); SI units.
-The cards of commit 4f66dd6, fitted on the core before MZC (commit 5be850a), gave settle_err_pct 2.1 /
-8.8 / 1.6 / 5.8 and model_wake_us 0.210 / 0.238 / 0.205 / 0.208 (the attempts below).
+From `make model-cards` on commit a2eb973 (the core with the delayed PD buffer, the sleep hold, MDM and
+MSX, extracted; model bench `signoff sim signoff/sardriverbuffer.toml model --corner C`), the cards in
+model/cards/; SI units. r_mo is now MO2's resistance more than MO's: the bench's 10 uA into OUT in PD
+finds MO2 on, and the model applies it only once OUT is below 0.3 V, with MO's own 2.2 kohm before.
 
 | parameter | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| gm1 | 0.000729642 | 0.000797576 | 0.000647192 | 0.000685945 |
+| gm1 | 0.000729643 | 0.000797576 | 0.000647192 | 0.000685945 |
 | itail | 0.000125052 | 0.000123551 | 0.000125616 | 0.000125061 |
 | n_pair | 3.4 | 3.48 | 3.46 | 3.3 |
 | g1 | 3.30211e-05 | 4.09785e-05 | 3.32936e-05 | 3.19804e-05 |
-| c1 | 8.08096e-13 | 7.31036e-13 | 8.36247e-13 | 9.03999e-13 |
-| tau_m | 9.61878e-10 | 7.79129e-10 | 1.05492e-09 | 1.04978e-09 |
+| c1 | 8.27911e-13 | 7.46596e-13 | 8.54704e-13 | 9.23313e-13 |
+| tau_m | 9.80553e-10 | 7.9275e-10 | 1.074e-09 | 1.06902e-09 |
 | vos | 0.00123 | 0.00027 | 0.00027 | 0.0028 |
-| cc | 2.7287e-12 | 3.0446e-12 | 3.0446e-12 | 2.42898e-12 |
-| rz_gm6 | 1.44098 | 1.60115 | 1.41816 | 1.62659 |
-| cgd6 | 1.26133e-13 | 1.26129e-13 | 1.17963e-13 | 1.11894e-13 |
+| cc | 2.72824e-12 | 3.04414e-12 | 3.04414e-12 | 2.42852e-12 |
+| rz_gm6 | 1.44133 | 1.60145 | 1.41846 | 1.62719 |
+| cgd6 | 1.16057e-13 | 1.17121e-13 | 1.07919e-13 | 1.01196e-13 |
 | ic_z | 0.344457 | 0.473785 | 0.29242 | 0.240421 |
 | n_z | 1.35646 | 1.38486 | 1.34356 | 1.34648 |
-| cgz1 | 3.79639e-13 | 3.89607e-13 | 3.73076e-13 | 3.71438e-13 |
-| cgzz | 3.17469e-13 | 3.34098e-13 | 3.07533e-13 | 3.0333e-13 |
-| c_gz | 0 | 1.00593e-13 | 0 | 0 |
+| cgz1 | 3.80809e-13 | 3.90776e-13 | 3.74246e-13 | 3.72607e-13 |
+| cgzz | 3.16462e-13 | 3.33091e-13 | 3.06526e-13 | 3.02323e-13 |
+| c_gz | 0 | 1.09722e-13 | 0 | 0 |
 | vgz_dd | 0.18898 | 0.3199 | 0.1377 | 0.06611 |
-| k_gz | 0.974057 | 0.980275 | 0.951761 | 0.70454 |
+| k_gz | 0.974057 | 0.980275 | 0.951761 | 0.704541 |
 | i_r | 4.56918e-06 | 4.24957e-06 | 4.55295e-06 | 4.78468e-06 |
-| ic_r | 0.176811 | 0.282743 | 0.124122 | 0.0369811 |
-| sr_s | 1.80882e+06 | 1.65976e+06 | 1.74762e+06 | 2.17456e+06 |
-| h_q | 0.624551 | 0.708513 | 0.611137 | 0.518594 |
-| dv1r0 | 0.0501899 | 0.0601335 | 0.0571084 | 0.0202286 |
-| m_r | 0.0388765 | 0.025854 | 0.0514275 | 0.054413 |
-| h_b | 0.0394527 | 0.031188 | 0.0466381 | 0.0487825 |
-| gm6 | 0.00197308 | 0.00252039 | 0.00168895 | 0.00167085 |
-| i7 | 0.000125913 | 0.00012623 | 0.000125666 | 0.00012586 |
+| ic_r | 0.176811 | 0.282743 | 0.12412 | 0.0369792 |
+| sr_s | 1.80919e+06 | 1.75225e+06 | 1.75457e+06 | 2.16678e+06 |
+| h_q | 0.624552 | 0.708511 | 0.611137 | 0.518599 |
+| dv1r0 | 0.0502659 | 0.060276 | 0.057172 | 0.0202558 |
+| m_r | 0.0392435 | 0.0262987 | 0.0518 | 0.055442 |
+| h_b | 0.0395151 | 0.0314667 | 0.0466634 | 0.0488769 |
+| gm6 | 0.00197308 | 0.00252039 | 0.00168895 | 0.00167084 |
+| i7 | 0.000125913 | 0.00012623 | 0.000125667 | 0.00012586 |
 | ic6 | 0.0239027 | 0.0695193 | 0.0318977 | 0.0146357 |
 | vsg6 | 0.76885 | 0.968899 | 0.69003 | 0.57634 |
-| g2 | 0.000111739 | 0.000119648 | 8.80074e-05 | 0.00011952 |
-| c2 | 5.20744e-13 | 6.89271e-13 | 5.90962e-13 | 4.53595e-13 |
+| g2 | 0.000111738 | 0.000119648 | 8.80075e-05 | 0.00011952 |
+| c2 | 5.93348e-13 | 7.63327e-13 | 6.71966e-13 | 5.25382e-13 |
 | vout_q | 1.15123 | 1.15027 | 1.15027 | 1.1528 |
 | r_nb | 5148.87 | 7634.87 | 6266.17 | 5627.73 |
-| c_nb | 2.43639e-12 | 1.482e-12 | 2.22135e-12 | 2.4465e-12 |
-| cgd7 | 6.41975e-14 | 3.66924e-14 | 5.81871e-14 | 6.7641e-14 |
-| gm7 | 0.00240311 | 0.00276613 | 0.00213107 | 0.00213526 |
-| cgd5 | 7.5052e-14 | 4.39268e-14 | 6.94171e-14 | 7.80522e-14 |
+| c_nb | 2.43564e-12 | 1.48165e-12 | 2.22074e-12 | 2.44558e-12 |
+| cgd7 | 6.43362e-14 | 3.67745e-14 | 5.83167e-14 | 6.77839e-14 |
+| gm7 | 0.00241589 | 0.00277213 | 0.00214539 | 0.00214871 |
+| cgd5 | 7.51714e-14 | 4.39969e-14 | 6.95277e-14 | 7.81739e-14 |
 | k_t | 0.826656 | 0.818054 | 0.823717 | 0.830672 |
-| g_nb1 | -0.000354805 | -0.000429036 | -0.0003006 | -0.000304134 |
-| kdd | 0.956237 | 0.963975 | 0.955831 | 0.941557 |
+| g_nb1 | -0.000353802 | -0.000427875 | -0.000299653 | -0.00030157 |
+| kdd | 0.956238 | 0.963975 | 0.955831 | 0.941557 |
 | vdd_q | 1.78972 | 1.60971 | 1.60972 | 1.96972 |
-| c_w | 1.90641e-12 | 1.74584e-12 | 1.95519e-12 | 2.02428e-12 |
+| c_w | 1.98251e-12 | 1.87346e-12 | 2.0576e-12 | 2.10929e-12 |
 | ic_b | 0.47818 | 1.9837 | 0.416361 | 0.279019 |
 | n_b | 1.48414 | 1.44975 | 1.46576 | 1.48128 |
-| r_mo | 2220.33 | 2012.13 | 3464.79 | 2345.25 |
-| r_vz | 21074 | 27219.4 | 29839 | 17252.3 |
-| iq | 0.000283378 | 0.000286479 | 0.000284208 | 0.000279836 |
-| ipd | 2.09124e-10 | 3.29193e-11 | 1.89225e-09 | 6.56426e-08 |
+| r_mo | 23.4993 | 23.0199 | 33.0448 | 26.0768 |
+| r_vz | 20079.9 | 24870.1 | 25374.9 | 16867 |
+| t_pdx_rise | 1.83342e-08 | 2.45259e-08 | 2.39376e-08 | 1.47054e-08 |
+| t_pdx_fall | 7.15349e-09 | 1.29412e-08 | 9.8643e-09 | 5.25866e-09 |
+| iq | 0.000283379 | 0.000286479 | 0.00028421 | 0.000279913 |
+| ipd | 2.3244e-10 | 5.1077e-11 | 1.93214e-09 | 6.69407e-08 |
 | ibias0 | 9.96974e-06 | 9.92309e-06 | 9.9472e-06 | 1.0008e-05 |
 | vibias | 0.629152 | 0.69769 | 0.61553 | 0.580592 |
 | vt_ibias | 0.0562917 | 0.0830745 | 0.0683421 | 0.0617625 |
 
 ## The model against the extracted core
 
-`make model-cards` on commit 5ad5c3c (the core with MO and MZC, extracted; the model bench prints the
-core's and the model's step, loop and PSRR figures side by side) and `signoff sim
-signoff/sardriverbuffer.toml wake --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2` on commit 4b07998
-(the same circuit and cards), extracted core. Settling is the step bench's (0.3 V at Cs to 0.9 mV, from
-the input edge's 50 %), rise and fall edge; the figure is the worse edge of each. Wake is PD's fall to
-0.9 mV of OUT's final value on the wake bench's sources, the worse of IN = 1.0 and 1.3 V.
+`make model-cards` on commit a2eb973 (the model bench prints the core's and the model's step, loop and
+PSRR figures side by side) and the wake bench of `make test` on the same commit, extracted core.
+Settling is the step bench's (0.3 V at Cs to 0.9 mV, from the input edge's 50 %), rise and fall edge;
+the figure is the worse edge of each. Wake is PD's fall to 0.9 mV of OUT's final value on the wake
+bench's sources, the worse of IN = 1.0 and 1.3 V.
 
 | corner | core settle_ns (rise, fall) | model model_settle_ns (rise, fall) | settle_err_pct | loop, switch closed: core / model | psrr_100k, worst level: core / model | wake: core wake_us / model model_wake_us |
 |---|---|---|---|---|---|---|
-| tt | 63.22 (40.95, 63.22) | 62.45 (44.66, 62.45) | 1.2 | 32.1 MHz 66.9 deg / 30.9 MHz 68.7 deg | 49.4 / 49.9 dB | 0.216 / 0.215 |
-| ss_cold | 60.99 (37.91, 60.99) | 66.25 (41.70, 66.25) | 8.6 | 33.2 MHz 72.1 deg / 31.9 MHz 73.7 deg | 46.1 / 50.1 dB | 0.225 / 0.238 |
-| ss_hot | 69.72 (47.43, 69.72) | 68.56 (51.05, 68.56) | 1.7 | 25.6 MHz 68.1 deg / 24.7 MHz 69.2 deg | 47.1 / 48.3 dB | 0.221 / 0.205 |
-| ff_hot | 61.40 (32.02, 61.40) | 62.23 (46.79, 62.23) | 1.4 | 33.2 MHz 65.5 deg / 31.8 MHz 67.8 deg | 48.4 / 48.9 dB | 0.218 / 0.212 |
+| tt | 63.59 (40.73, 63.59) | 62.97 (44.57, 62.97) | 0.98 | 32.1 MHz 66.3 deg / 30.8 MHz 68.2 deg | 49.4 / 50.0 dB | 0.217 / 0.226 |
+| ss_cold | 61.41 (37.71, 61.41) | 66.69 (41.56, 66.69) | 8.6 | 33.2 MHz 71.6 deg / 31.8 MHz 73.3 deg | 46.1 / 50.1 dB | 0.238 / 0.258 |
+| ss_hot | 70.03 (46.84, 70.03) | 69.06 (50.89, 69.06) | 1.4 | 25.6 MHz 67.5 deg / 24.7 MHz 68.7 deg | 47.1 / 48.3 dB | 0.221 / 0.219 |
+| ff_hot | 61.70 (31.05, 61.70) | 62.72 (46.70, 62.72) | 1.6 | 33.1 MHz 64.9 deg / 31.7 MHz 67.3 deg | 48.4 / 48.9 dB | 0.198 / 0.221 |
 
 Rows: model_settle (at most 15 %), model_settle_time (at most 250 ns), model_psrr_100k (at least 36 dB)
 and model_wake (at most 1 us) are met at every corner. The core's PSRR column is the psrr bench's deck run
@@ -178,23 +186,22 @@ The worse edge is the fall at every corner, and there the model is within 9 %. T
 settles later than the core's by 4 ns at tt, ss_cold and ss_hot and by 15 ns at ff_hot, where the core's
 rise ends on a plateau just inside the 0.9 mV band (as before the hold's removal).
 
-The wake has two phases on the core. For some 110 ns NB rises from VSS on the 10 uA reference (about
-1.3 pF at first, more as the mirrors turn on), the tail node comes down from VDD, and OUT stays within
-70 mV of VSS; then V1 falls by 0.8 V in 20 ns and OUT slews up past IN while Mz is cut off (its gate
-dragged down with V1 and pulled back only by MPR's 5 uA). In the core MZC, the diode from VZ to V1,
-holds VZ within 0.05 V of VDD at tt and ss_cold and 0.13 V at ff_hot (wake_t.sp's VZ, model bench), so
-OUT's overshoot is small; then OUT settles on the loop, and enters the band 216 to 225 ns after PD's
-fall. The model has no element for MZC (its cards were fitted on the core with it, and its VZ was not
-saved in the model's wake run); its bias starts when the core's does (c_w is fitted to NB's 90 % point),
-and its GZ and Mz cut Cc off the same way. It lacks the core's ringing after the slew (a few cycles near 100 MHz
-at ff_hot, doc/model_wake.png), and its wake is within 1 % of the core's at tt, 3 and 7 %
-early at ff_hot and ss_hot, and 6 % late at ss_cold.
+The wake has three phases on the core. For some 110 ns NB rises from VSS on the 10 uA reference (about
+1.3 pF at first, more as the mirrors turn on) while MO2 holds OUT at VSS and MS5 and MS6 hold the tail
+node and GZ; with OUT at VSS M2 takes the whole tail, V1 falls, and once M6 conducts (MD1) the hold lets
+go; then OUT slews up past IN, and settles on the loop. In the core MZC, the diode from VZ to V1, keeps VZ
+near V1 as OUT rises. The model has no element for MZC nor for the hold: its OUT is let go as PD falls
+and rises as soon as its bias starts (c_w is fitted to NB's 90 % point). Its wake is within 4 % of the
+core's at tt and ss_hot, and 8 and 12 % late at ss_cold and ff_hot: its OUT rises some 40 ns before the
+core's, which the hold keeps at VSS until M6 conducts, but comes to its final value from below and more
+slowly, where the core's overshoots by about 0.1 V and settles in a few cycles near 100 MHz (ff_hot,
+doc/model_wake.png).
 
 doc/model_step.png (the step at ff_hot) and doc/model_wake.png (the wake bench at ff_hot: OUT and its
 error against the final value, IN = 1.0 and 1.3 V) come from `python3 -m model.plot
-build/model-cards/ff_hot/spec/model/ff_hot build/w/spec/wake/ff_hot --corner ff_hot`, the model bench
-of `make model-cards` on 5ad5c3c and the wake run above (the `--out build/w`): the extracted core and
-the model.
+build/model-cards/ff_hot/spec/model/ff_hot build/signoff/sardriverbuffer/spec/wake/ff_hot --corner
+ff_hot`, the model bench of `make model-cards` and the wake bench of `make test`, both on commit
+a2eb973: the extracted core and the model.
 
 ![step](model_step.png)
 ![wake](model_wake.png)
