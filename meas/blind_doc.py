@@ -1,8 +1,8 @@
 """Writes doc/blind-window.md from the records that meas.blind left at each corner (--json)."""
 import argparse
-import json
 import sys
 from pathlib import Path
+from meas.wave import load_record
 
 SIGNS = (("rise", "rising"), ("fall", "falling"))
 # how far the bench's integration is from converged: the errors of the tt run moved by at most 0.04 mV
@@ -13,17 +13,7 @@ UNCERTAINTY_MV = 0.05
 
 def load(path):
     """The record of one corner, or None where the run left none."""
-    try:
-        with open(path) as handle:
-            record = json.load(handle)
-    except FileNotFoundError:
-        return None
-    except (OSError, ValueError) as error:
-        raise SystemExit(f"meas.blind_doc: {path}: {error}")
-    for key in ("band", "acquisitions", "windows"):
-        if key not in record:
-            raise SystemExit(f"meas.blind_doc: {path}: no '{key}'")
-    return record
+    return load_record(path, ("band", "acquisitions", "windows"), "meas.blind_doc")
 
 
 def describe(found, band_mv, leads):

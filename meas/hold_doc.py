@@ -4,6 +4,7 @@ import json
 import sys
 import tomllib
 from pathlib import Path
+from meas.wave import load_record
 
 # beyond this an extrapolation of the droop says nothing: the rate is then a few uV/us or less
 ESTIMATE_LIMIT = 100e-6
@@ -12,16 +13,9 @@ ORDERS = (("early", "PD 50 ns after the opening"), ("late", "PD after a 1 us con
 
 def load(path):
     """The record of one corner, or None where the run left none."""
-    try:
-        with open(path) as handle:
-            record = json.load(handle)
-    except FileNotFoundError:
+    record = load_record(path, ("band", "after", "conversion", "rate_from", "rate_to", "cases"), "meas.hold_doc")
+    if record is None:
         return None
-    except (OSError, ValueError) as error:
-        raise SystemExit(f"meas.hold_doc: {path}: {error}")
-    for key in ("band", "after", "conversion", "rate_from", "rate_to", "cases"):
-        if key not in record:
-            raise SystemExit(f"meas.hold_doc: {path}: no '{key}'")
     for item in record["cases"]:
         for key in ("order", "level", "drop", "conversion", "rate", "leaves", "record", "end_drop"):
             if key not in item:

@@ -1,4 +1,5 @@
 """Reading ngspice wrdata files and the primitives the measurements share."""
+import json
 import os
 import re
 
@@ -171,3 +172,19 @@ def in_file(path, measure, *args):
     except MeasError as error:
         message = str(error)
         raise MeasError(message if message.startswith(f"{path}:") else f"{path}: {message}") from None
+
+
+def load_record(path, keys, prog):
+    """A corner's JSON record, as a doc generator reads it: None where the run left none, and a stop with
+    the file's name where it cannot be read or lacks one of keys."""
+    try:
+        with open(path) as handle:
+            record = json.load(handle)
+    except FileNotFoundError:
+        return None
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"{prog}: {path}: {error}")
+    for key in keys:
+        if key not in record:
+            raise SystemExit(f"{prog}: {path}: no '{key}'")
+    return record
