@@ -407,8 +407,8 @@ The sweep does not say what happens between two swept leads, and the error rings
 
 ## Long SAR record
 
-The model carries what is too long for the transistors: `make -j5 sar-record` on commit 0db1d40 runs 5000
-duty-cycled acquisitions at every corner on the behavioural model (cards from commit 5ad5c3c), each as the
+The model carries what is too long for the transistors: `make -j5 sar-record` on commit 161d551 runs 5000
+duty-cycled acquisitions at every corner on the behavioural model (cards from commit a2eb973), each as the
 SAR uses the macro (PD falls, 1 us later a 250 ns track onto Cs holding the previous sample, the gate
 opens, PD rises 50 ns later), at levels drawn uniformly from 1.0 to 1.3 V and sleeps from 0.5 to 1.5 us,
 with the 20 mV, 100 kHz ripple running, so that the openings fall at every phase of it. Each sample is
@@ -418,20 +418,18 @@ the opening nor between the opening and the reading: 4913 of the 5000.
 
 | corner | median abs error (mV) | 99th percentile (mV) | worst clear (mV) | worst (mV), edge lead | beyond 0.9 mV |
 |---|---|---|---|---|---|
-| tt | 0.0013 | 0.075 | 0.0067 | 10.6, 5 ns | 6, all with the edge 3 to 11 ns before the opening |
-| ss_cold | 0.0020 | 0.072 | 0.0057 | 10.4, 3 ns | 7, edge 3 to 14 ns before |
-| ss_hot | 0.0011 | 0.080 | 0.010 | 10.3, 5 ns | 10, edge 3 to 16 ns before |
-| ff_hot | 0.0022 | 0.066 | 0.017 | 10.6, 5 ns | 6, edge 3 to 11 ns before |
+| tt | 0.0011 | 0.074 | 0.0065 | 10.7, 5 ns | 6, all with the edge 3 to 11 ns before the opening |
+| ss_cold | 0.0019 | 0.072 | 0.0056 | 10.3, 3 ns | 7, edge 3 to 14 ns before |
+| ss_hot | 0.0011 | 0.079 | 0.0084 | 10.3, 5 ns | 10, edge 3 to 16 ns before |
+| ff_hot | 0.0021 | 0.064 | 0.018 | 10.6, 5 ns | 6, edge 3 to 11 ns before |
 
 Every acquisition beyond 0.9 mV on the model had a supply edge 3 to 16 ns before the opening: within
-the blind window that the transistor sweep found at tt, ss_cold and ss_hot, and at ff_hot three at
-11 ns, between the sweep's 10 ns (the window there) and 12 ns (inside the band on the core). The 2 to 12
-acquisitions a corner between 0.3 and 0.9 mV are not clear samples: the clear ones stay below 0.018 mV
-(doc/sar-record.md gives the distribution). The first 500 acquisitions of the same sequence run on the
-extracted core at tt as a cross-check: worst clear error 0.0055 mV on the core against 0.0038 mV on the
-model, worst overall 0.49 mV against 0.19 mV, none beyond 0.9 mV on either. Each sample is read 20 ns
-after the opening, before PD rises, so the record leaves out the held sample's droop through the gate
-once OUT is parked at VSS (see "Pins").
+the blind window that the transistor sweep found at tt, ss_cold and ss_hot, and at ff_hot two at
+11 ns, between the sweep's 10 ns (the window there) and 12 ns (inside the band on the core). The first
+500 acquisitions of the same sequence run on the extracted core at tt as a cross-check: worst clear
+error 0.0055 mV on the core against 0.0038 mV on the model, worst overall 0.55 mV against 0.22 mV, none
+beyond 0.9 mV on either. Each sample is read 20 ns after the opening, before PD rises, so the record
+leaves out the held sample's droop through the gate once OUT is at VSS (see "SAR interface").
 
 ## Behavioural model
 
