@@ -424,7 +424,7 @@ the opening nor between the opening and the reading: 4913 of the 5000.
 | ff_hot | 0.0021 | 0.064 | 0.018 | 10.6, 5 ns | 6, edge 3 to 11 ns before |
 
 Every acquisition beyond 0.9 mV on the model had a supply edge 3 to 16 ns before the opening: within
-the blind window that the transistor sweep found at tt, ss_cold and ss_hot, and at ff_hot two at
+the blind window that the transistor sweep found at tt, ss_cold and ss_hot, and at ff_hot three at
 11 ns, between the sweep's 10 ns (the window there) and 12 ns (inside the band on the core). The first
 500 acquisitions of the same sequence run on the extracted core at tt as a cross-check: worst clear
 error 0.0055 mV on the core against 0.0038 mV on the model, worst overall 0.55 mV against 0.22 mV, none
