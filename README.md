@@ -82,7 +82,7 @@ Only SIGNOFF PASS is signed off.
 | Stretch: power-down current, ff_hot | at most 100 nA | 67.6 nA | 67.6 nA | met |
 | Stretch: PSRR at 1 MHz | at least 20 dB | 30.1 dB (ss_hot) | 29.5 dB (ss_hot) | met |
 | Own: Rz gm6, every corner and level | 1.05 to 3 | 1.40 to 1.68 | 1.40 to 1.68 | met |
-| Own: Rz gm6, each of 50 mismatch samples at tt | 1.05 to 3 | at least 1.26 | at least 1.30 | met |
+| Own: Rz gm6, each of 50 mismatch samples at tt | 1.05 to 3 | at least 1.25 | at least 1.29 | met |
 | Own: servo offset V1 - V1R, sigma of 50 samples at tt | at most 2.5 mV | 1.72 mV | 1.54 mV | met |
 | Own: servo overshoot, 100 nA step into H | at most 10 % | 0.39 % (ff_hot) | 0.57 % (ff_hot) | met |
 | Own: V1R - VDD after PD falls | at most 0.3 V | 0.044 V (ff_hot) | 0.029 V (ss_cold) | met |

@@ -262,7 +262,7 @@ short (0.18 um) for the V1 window, and its drain sits at OUT while M6R's drain s
 the two would differ by up to 30 mV. The servo (a 5 uA pair of pfet_01v8_lvt 32/2 comparing V1 and V1R,
 an NMOS mirror 8/4, and CH, a 26 x 26 um MIM at its output H as its dominant pole) drives the servo part
 of the replica's sink (M7RB) beside a fixed part on NB (M7RA). Its offset, 1.54 mV sigma over 50
-samples at tt (extracted, `make test` on commit a2eb973), keeps Rz gm6 at or above 1.30 in every sample
+samples at tt (extracted, `make test` on commit a2eb973), keeps Rz gm6 at or above 1.29 in every sample
 at tt and 1.25 at the sf_hot crossing. Where Mz's gate runs out of headroom (ff_hot and fs_hot: MPR in triode), GZ rises towards VDD
 and Rz moves to the larger, safe side, as the plan intended.
 
