@@ -27,8 +27,7 @@
 //            is high and charges with t_pdx_fall / ln 2 while it is low, so that R crosses one half t_pdx_rise
 //            after the pin rises and t_pdx_fall after it falls (the buffer's RC node and its trip point); the
 //            PD switches (PDX, PDXB) follow a_target = 1 - tanh step of R at one half within tau_off
-//            (state A); closed (sw = 1 - A), MO pulls OUT to VSS through 1 / g_mo, MO2 holds it through r_mo
-//            once it is below v_hold (MO2's gate rises only then), and MS9 pulls VZ to VDD through
+//            (state A); closed (sw = 1 - A), MO and MO2 pull OUT to VSS through r_mo and MS9 VZ to VDD through
 //            r_vz, and V1 is pulled to VDD (MS8); they open at once when PD falls, and the loop slews OUT
 //            up from VSS
 //   bias     a = A i_b / ibias0, MB's current, which every mirror copies: i_b = ibias0 F(xb) / ic_b,
@@ -114,7 +113,7 @@ module sardriverbuffer_va(VDD, VSS, IN, OUT, PD, IBIAS);
     parameter real c_w = 1.3e-12 from (0:inf);      // F, NB's capacitance as it rises from VSS (the mirrors' gates)
     parameter real ic_b = 1 from (0:inf);           // 1, MB's inversion coefficient at ibias0
     parameter real n_b = 1.35 from [1:3];           // 1, MB's slope factor
-    parameter real r_mo = 2e3 from (0:inf);         // ohm, OUT to VSS in PD once OUT is down: MO2 with MO
+    parameter real r_mo = 2e3 from (0:inf);         // ohm, OUT to VSS in PD: MO2 with MO, as the bench finds them
     parameter real r_vz = 10e3 from (0:inf);        // ohm, MS9's on-resistance, VZ to VDD in PD
     parameter real iq = 283e-6 from [0:inf);        // A, active supply current from VDD
     parameter real ipd = 30e-9 from [0:inf);        // A, supply current with PD high (VDD and IBIAS)
@@ -128,8 +127,6 @@ module sardriverbuffer_va(VDD, VSS, IN, OUT, PD, IBIAS);
     localparam real vpd_r = 0.02;   // width of the delay node's trip point (R's unit: 1 = awake)
     localparam real tau_off = 2e-9; // s, the PD switches: NB to VSS (MS2), H to 0 (MS10), OUT, VZ and V1
     localparam real g_pd = 6e-6;    // S, V1's pull-up to VDD in PD: MS8, 0.42/4, about 150 kohm
-    localparam real g_mo = 0.45e-3; // S, OUT's pull-down in PD before MO2 holds it: MO, 1/0.5, about 2.2 kohm
-    localparam real v_hold = 0.3;   // V, OUT below which MO2's gate rises in PD (MG1 against MG3)
     localparam real g_min = 1e-12;  // S, keeps the IBIAS pin defined in PD
     localparam real k_mpr = 0.01;   // MPR's output conductance over i_r / (n_z ut): it keeps GZ defined where Mzr
                                     // is off
@@ -244,7 +241,7 @@ module sardriverbuffer_va(VDD, VSS, IN, OUT, PD, IBIAS);
         I(VSS, V1) <+ a * g_nb1 * V(NB, VSS);
 
         // PD's switches: OUT to VSS (MO), VZ to VDD (MS9); they open as PD falls
-        I(OUT, VSS) <+ sw * V(OUT, VSS) * (g_mo + 0.5 * (1 + tanh((v_hold - V(OUT, VSS)) / vpd_w)) / r_mo);
+        I(OUT, VSS) <+ sw * V(OUT, VSS) / r_mo;
         I(VDD, VZ) <+ sw * V(VDD, VZ) / r_vz;
 
         // supply: the quiescent current besides M6's, and the power-down current

@@ -818,9 +818,14 @@ crosses channel 3.
 and the cards of a2eb973) failed at every corner: "Timestep too small" about 45 acquisitions in, on the
 gate clock's source. The same 60 acquisitions ran with the model before R. Cause: R's equation had a
 capacitance of k_state (1e-6) and a conductance of k_state ln 2 / t_pdx_fall, about 100 S, where the
-model's other states sit near k_state; with the cards of a2eb973, r_mo also fell from 2.2 kohm to 26 ohm,
-because the model bench's test current in PD now finds MO2 holding OUT, and the model applied it from
-PD's first nanosecond. Fix: R's equation scaled by t_pdx_fall / ln 2, and OUT's pull-down in PD split as
-the core's is, MO's 2.2 kohm (g_mo) from the start and r_mo only once OUT is below 0.3 V (v_hold, where
-MO2's gate rises). The 60 acquisitions then ran at every corner, and the model bench's rows were
-unchanged (`signoff sim` of both on a scratch copy).
+model's other states sit near k_state. Fix: R's equation scaled by t_pdx_fall / ln 2; the 60
+acquisitions then run at every corner (`signoff sim` of a 60-acquisition copy of the bench on a scratch
+copy, not kept), and the model bench's rows are unchanged.
+
+A first fix also split OUT's pull-down in PD as the core's is (MO's 2.2 kohm from the start, MO2's r_mo
+of about 26 ohm only below 0.3 V, through a tanh of OUT). It made no difference to the record, but in CI
+the planted fault of the starved tail (tests/faults/tail_least_width.patch) left the model's operating
+point at IN = 1.15 V unsolved: gmin and source stepping failed, and the transient search ran for over 8
+minutes at ss_hot (commit 317c1f6, a clean clone's `bash .ci/run`, stopped by hand). The split was taken
+out again; the model pulls OUT down through r_mo from PD's rise, where the core's MO alone does until
+OUT is below about 0.3 V, and its samples are read before PD rises.

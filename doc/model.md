@@ -45,7 +45,7 @@ Voltages are from VSS unless two nodes are named; a is the awake fraction (1 awa
 | NB | v_nb / r_nb + c_nb dv_nb/dt = cgd7 d(V(OUT) - v_nb)/dt + cgd5 d(v_t - v_nb)/dt, v_t = k_t (V(IN) + V(OUT)) / 2 | MB's diode, the mirror gates on NB, M7's and M5's gate-drain capacitances, the tail node following the input's common mode |
 | NB to V1 | a g_nb1 v_nb into V1 | NB's other paths to the dominant node: the replica's sink M7RA, Ir and the servo's tail from PB, which reach Mz's gate |
 | PD delay | dR/dt = -ln 2 (p R / t_pdx_rise - (1 - p) (1 - R) / t_pdx_fall), scaled by t_pdx_fall / ln 2 in the code, p = (1 + tanh((V(PD) - V(VDD)/2) / 0.05 V)) / 2 | the PD buffer's RC node and Schmitt trigger: R (1 awake, 0 in PD) crosses one half t_pdx_rise after the pin rises and t_pdx_fall after it falls |
-| PD switches | 2 ns dA/dt = a_target - A, a_target = 1 - (1 + tanh((0.5 - R) / 0.02)) / 2; closed share sw = 1 - A: OUT to VSS through 1 / (0.45 mS + s_h / r_mo), s_h = (1 + tanh((0.3 V - V(OUT)) / 0.05 V)) / 2, and VZ to VDD through r_vz, both times sw | PDX and PDXB; MO (1/0.5, about 2.2 kohm) from the start and MO2 (32/0.15) once OUT is below 0.3 V, where its gate rises; MS9 (0.42/0.5) |
+| PD switches | 2 ns dA/dt = a_target - A, a_target = 1 - (1 + tanh((0.5 - R) / 0.02)) / 2; closed share sw = 1 - A: OUT to VSS through r_mo, VZ to VDD through r_vz, both times sw | PDX and PDXB; MO (1/0.5) and MO2 (32/0.15), taken together at the resistance the bench finds in PD (the core's MO2 joins only once OUT is below about 0.3 V); MS9 (0.42/0.5) |
 | bias start | a = A i_b / ibias0, i_b = ibias0 F(xb0 - D / (n_b ut)) / ic_b, F(xb0) = ic_b; c_w dD/dt = -a_target (ibias0 - i_b) - 0.1 uS D - (1 - a_target) (D - vibias) c_w / 2 ns | NB's distance D below its level: NB at VSS in PD (MS2), then charged by the reference alone until MB (EKV, ic_b at ibias0) takes it; every mirror copies MB's current; the pair's PD switches (the factor A) |
 | PD pull-up | (1 - a) 6 uS from VDD to V1 | MS8 (0.42/4, about 150 kohm) |
 | supply | a (iq - i7) + (1 - a) ipd from VDD to VSS, besides i6 | the quiescent current; M6's current leaves through M7 or the load |
@@ -106,7 +106,8 @@ measurement has succeeded. A corner takes about 35 s.
 From `make model-cards` on commit a2eb973 (the core with the delayed PD buffer, the sleep hold, MDM and
 MSX, extracted; model bench `signoff sim signoff/sardriverbuffer.toml model --corner C`), the cards in
 model/cards/; SI units. r_mo is now MO2's resistance more than MO's: the bench's 10 uA into OUT in PD
-finds MO2 on, and the model applies it only once OUT is below 0.3 V, with MO's own 2.2 kohm before.
+finds MO2 on, and the model applies it from PD's rise, where the core's MO alone pulls OUT down until it
+is below about 0.3 V (doc/failures.md).
 
 | parameter | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
