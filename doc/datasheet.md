@@ -407,7 +407,7 @@ The sweep does not say what happens between two swept leads, and the error rings
 
 ## Long SAR record
 
-The model carries what is too long for the transistors: `make -j5 sar-record` on commit 161d551 runs 5000
+The model carries what is too long for the transistors: `make -j4 sar-record` on commit 38afbd1 runs 5000
 duty-cycled acquisitions at every corner on the behavioural model (cards from commit a2eb973), each as the
 SAR uses the macro (PD falls, 1 us later a 250 ns track onto Cs holding the previous sample, the gate
 opens, PD rises 50 ns later), at levels drawn uniformly from 1.0 to 1.3 V and sleeps from 0.5 to 1.5 us,
@@ -420,7 +420,7 @@ the opening nor between the opening and the reading: 4913 of the 5000.
 |---|---|---|---|---|---|
 | tt | 0.0011 | 0.074 | 0.0065 | 10.7, 5 ns | 6, all with the edge 3 to 11 ns before the opening |
 | ss_cold | 0.0019 | 0.072 | 0.0056 | 10.3, 3 ns | 7, edge 3 to 14 ns before |
-| ss_hot | 0.0011 | 0.079 | 0.0084 | 10.3, 5 ns | 10, edge 3 to 16 ns before |
+| ss_hot | 0.0011 | 0.080 | 0.0084 | 10.3, 5 ns | 10, edge 3 to 16 ns before |
 | ff_hot | 0.0021 | 0.064 | 0.018 | 10.6, 5 ns | 6, edge 3 to 11 ns before |
 
 Every acquisition beyond 0.9 mV on the model had a supply edge 3 to 16 ns before the opening: within
