@@ -71,7 +71,7 @@ N 280 500 280 520 {lab=PDR}
 C {devices/lab_pin.sym} 280 520 0 1 {name=lp10 sig_type=std_logic lab=PDR}
 N 260 470 240 470 {lab=VSS}
 C {devices/lab_pin.sym} 240 470 0 0 {name=lp11 sig_type=std_logic lab=VSS}
-T {one straight 0.35 x 42 um high_po segment, 47 kohm at tt; the 0.35 um width's own model, as the layout extracts it; with CD, PD's rise reaches PDX 15 to 24 ns late on the extracted core over the corners and crossings, independent of IBIAS} 470 462 0 0 0.25 0.25 {}
+T {one straight 0.35 x 42 um high_po segment, 47 kohm at tt; the 0.35 um width's own model, as the layout extracts it; with CD, PD's rise reaches PDX 14.7 to 24.5 ns late on the extracted core over the corners and crossings, independent of IBIAS} 470 462 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 280 630 0 0 {name=CD model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
 N 280 600 280 580 {lab=PDA}
 C {devices/lab_pin.sym} 280 580 0 1 {name=lp12 sig_type=std_logic lab=PDA}
@@ -330,7 +330,7 @@ N 240 2390 220 2390 {lab=PDX}
 C {devices/lab_pin.sym} 220 2390 0 0 {name=lp56 sig_type=std_logic lab=PDX}
 N 280 2390 380 2390 {lab=VSS}
 C {devices/lab_pin.sym} 380 2390 0 1 {name=lp57 sig_type=std_logic lab=VSS}
-T {SX to VSS in PD: with the pull-up stack off, MT5 alone (a pfet to VSS) left SX to leakage, 0.18 V apart from the two starts after 2 us at ss_cold (extracted); 0.42/4, weak, so that MT1 and MT2 overcome it at PD's fall before PDX falls} 450 2382 0 0 0.25 0.25 {}
+T {SX to VSS in PD: with the pull-up stack off, MT5 alone (a pfet to VSS) left SX to leakage, 0.18 V apart from the two starts after 2 us at ss_cold (extracted); 0.42/2, weak, so that MT1 and MT2 overcome it at PD's fall before PDX falls (0.42/1 stretched the fall to 19.5 ns at sf_cold)} 450 2382 0 0 0.25 0.25 {}
 T {reference} 887 10 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 947 150 0 0 {name=MBP
 W=32

@@ -263,6 +263,15 @@ def plot_noise(spec, commit, out):
 PLOTS = ("loop", "step", "psrr", "wake", "noise", "sar_timing")
 
 
+def timing_panels(top, bottom, tn, pd, pdx, phi, vout, cs):
+    """PD at the pin and inside, and the gate's clock above; OUT and Cs below."""
+    top.plot(tn, pd, color="gray", label="PD (pin)", **TYPICAL)
+    top.plot(tn, pdx, color="tab:red", label="PDX (inside)", **TYPICAL)
+    top.plot(tn, phi, color="tab:green", label="gate clock", **TYPICAL)
+    bottom.plot(tn, vout, color="tab:blue", label="OUT", **TYPICAL)
+    bottom.plot(tn, cs, color="black", label="Cs", **WORST)
+
+
 def plot_sar_timing(spec, commit, out):
     """The SAR interface at tt: PD raised 10 ns before the gate opens, and the gate closed at PD's fall."""
     skew = read(bench_file(spec, "skew", "tt", "skew_1.3_-10.txt"))
@@ -276,11 +285,7 @@ def plot_sar_timing(spec, commit, out):
     names = ["v(pd)", "pdx", "v(phi)", "v(out)", "v(cs)"]
     tn, (pd, pdx, phi, vout, cs) = decimate((t[inside] - t_open) * 1e9, [skew[n][inside] for n in names])
     top, bottom = axes[:, 0]
-    top.plot(tn, pd, color="gray", label="PD (pin)", **TYPICAL)
-    top.plot(tn, pdx, color="tab:red", label="PDX (inside)", **TYPICAL)
-    top.plot(tn, phi, color="tab:green", label="gate clock", **TYPICAL)
-    bottom.plot(tn, vout, color="tab:blue", label="OUT", **TYPICAL)
-    bottom.plot(tn, cs, color="black", label="Cs", **WORST)
+    timing_panels(top, bottom, tn, pd, pdx, phi, vout, cs)
     top.set_title("PD raised 10 ns before the gate opens, IN = 1.3 V", fontsize=9)
     bottom.set_xlabel("time after the gate opens (ns)")
 
@@ -291,11 +296,7 @@ def plot_sar_timing(spec, commit, out):
     names = ["v(pd)", "pdx", "v(phi)", "v(out)", "v(cs)", "vz", "v(vdd)"]
     tn, (pd, pdx, phi, vout, cs, vz, vdd) = decimate((t[inside] - t_fall) * 1e9, [gate[n][inside] for n in names])
     top, bottom = axes[:, 1]
-    top.plot(tn, pd, color="gray", label="PD (pin)", **TYPICAL)
-    top.plot(tn, pdx, color="tab:red", label="PDX (inside)", **TYPICAL)
-    top.plot(tn, phi, color="tab:green", label="gate clock", **TYPICAL)
-    bottom.plot(tn, vout, color="tab:blue", label="OUT", **TYPICAL)
-    bottom.plot(tn, cs, color="black", label="Cs", **WORST)
+    timing_panels(top, bottom, tn, pd, pdx, phi, vout, cs)
     bottom.plot(tn, vz, color="tab:purple", label="VZ", **TYPICAL)
     bottom.plot(tn, vdd, color="gray", linewidth=0.6, label="VDD")
     top.set_title("The gate closes at PD's fall, Cs holding 1.3 V, IN = 1.0 V", fontsize=9)

@@ -214,10 +214,9 @@ OUT goes to VSS rather than VDD because of the SAR's gate. The SAR samples, open
 while the buffer sleeps, and the gate's low-threshold devices sit next to Cs: with OUT at VDD its PMOS
 (at Vsg = 0) leaked 1.2 uA into Cs at ff_hot, while at VSS its NMOS leaks about 2 nA. Once OUT is down
 Cs therefore falls about 1.1 mV/us at ff_hot through the fixture's gate; the acquire bench reads Cs
-2 ns before and 500 ns after each PD rise, 0.26 mV at ff_hot and at most 0.011 mV at the other corners.
-At the crossings the worst is fs_hot (1.62 V, 85 C) at IN = 1.3 V: Cs falls 0.68 mV in the 500 ns, and
-at 1.0 and 1.15 V under 0.01 mV; at fs_hot with 1.98 V it stays within 0.002 mV at every level (the
-acquire bench's waveforms in the crossings run on commit 0db1d40). That dependence on VDD and on the
+2 ns before and 500 ns after each PD rise, 0.35 mV at ff_hot (`make test` on commit a2eb973). At the
+crossings the worst is fs_hot (1.62 V, 85 C) at IN = 1.3 V, 0.74 mV, and at fs_hot with 1.98 V the droop
+is under 0.1 mV/us (doc/hold.md). That dependence on VDD and on the
 held level is the one of the gate's low-threshold PMOS, whose Vsg is then Cs - VDD = -0.31 V; the
 device currents were not probed. A parked level other than the sample itself would not remove it:
 once OUT is below Cs the PMOS's Vsg is set by Cs and VDD alone, and its subthreshold current hardly
@@ -231,10 +230,9 @@ V1's pull-up is weak on purpose: V1, and VZ with it through Mz, rise over about 
 never lifts OUT while MO takes it down. MO2, strong enough to hold OUT against the mA that the SAR's gate
 carries when it closes onto Cs, turns on only once MO has taken OUT below about 0.3 V, so it does not
 hasten PD entry much; it does bring OUT to VSS about 200 ns sooner, which raised the acquire bench's
-reading across PD's rise at ff_hot from 0.27 to 0.36 mV (schematic), and the hold bench's droop 1 us
-after PD's rise at ff_hot from 0.80 to 0.90 mV, 2 us after it from 1.87 to 1.97 mV, at the same rate of
-1.07 mV/us (`signoff sim signoff/sardriverbuffer.toml hold --schematic --corner ff_hot` on commit
-3a6cda6, against the same bench on a copy of commit a41a247; doc/hold.md is of the circuit before). MS9
+reading across PD's rise at ff_hot from 0.26 to 0.35 mV, and the hold bench's drop 1 us after PD's rise
+at IN = 1.3 V from 0.79 to 0.89 mV, at the same rate of 1.07 mV/us (extracted; the benches on the
+circuit of a41a247 against `make test` and `make hold-record` on a2eb973). MS9
 is stronger than before (0.42/0.5) so that Cc, now charged across the whole supply, still reaches VDD
 within 2 us at ss_cold. PB is held low rather than high so that at wake it rises to its level within
 about 10 ns, and ST is held high so that at wake it only falls (see doc/failures.md).
