@@ -73,7 +73,7 @@ Only SIGNOFF PASS is signed off.
 | Phase margin, switch open | at least 55 deg | 83.0 deg (tt) | 76.3 deg (ff_hot) | met |
 | Settling of a 0.3 V step to 0.9 mV at Cs | at most 250 ns | 64.6 ns (ss_hot) | 70.0 ns (ss_hot) | met |
 | PSRR at 100 kHz | at least 36 dB | 46.2 dB (ss_cold) | 46.1 dB (ss_cold) | met |
-| Offset sigma, 50 fixed-seed samples at tt | at most 2.5 mV | 1.67 mV | 1.39 mV | met |
+| Offset sigma, 50 fixed-seed samples at tt | at most 2.5 mV | 1.67 mV | 1.39 mV, fingers merged | met |
 | Wake-up to 0.9 mV | at most 1 us | 0.208 us (ss_cold) | 0.238 us (ss_cold) | met |
 | Active supply current, tt | at most 400 uA | 283 uA | 283 uA | met |
 | Acquisition error, typical corner | at most 0.9 mV | 0.013 mV | 0.011 mV | met |
@@ -109,7 +109,10 @@ signoff/pending with these figures: the dummy on INP halves the charge that M2 m
 but its charge follows IN where M2's does not, and the two do not move at the same moment. IN's own
 deviation on the 100 pF filter stays within 0.31 mV. On the schematic PD's delay is about a third shorter than drawn
 (11 ns at ff_hot, against 14.7 ns), so the skew row reads 0.24 mV there. The model rows are the behavioural model's own
-figures, with the card that the model bench writes at that corner from the extracted core. The planted
+figures, with the card that the model bench writes at that corner from the extracted core. The
+mismatch samples take each device as one multi-finger instance, in both columns: the schematic draws
+it so, and the extracted netlist has its fingers merged (`make extract`). The kit's mismatch grows as
+an instance narrows, so the drawn fingers written one instance each spread wider. The planted
 circuit faults are caught (Mzr's body on VSS by rz_gm6; the tail drawn at the least finger width by the
 model's PSRR row), and so are the layout faults (Mz and Mzr in one p-well, and INN left open, both by
 LVS).
@@ -132,7 +135,8 @@ bench reads after PD's rise (doc/hold.md). The skew and gate benches, run once a
 ## The SAR interface
 
 The SAR's controller may order its gate and PD as it likes within these bounds (datasheet, "SAR
-interface"; doc/design-notes.md for the circuits):
+interface"; doc/design-notes.md for the circuits). The figures are with the fixture's gate,
+nfet_01v8_lvt 10/0.15 in two fingers and pfet_01v8_lvt 20/0.35 in four, and 2 pF:
 
 | moment | what the macro allows | figure, extracted |
 |---|---|---|

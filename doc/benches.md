@@ -3,10 +3,10 @@
 Each bench is a plain ngspice deck in benches/ that instantiates the macro (or the core, where it probes
 an inner net) in the shared fixture, benches/fixture.spice: the rippled supply with meters at the
 macro's VDD and IBIAS pins, the IBIAS reference on its own rippled supply, IN and PD driven through real
-impedances with real edges, and the SAR's sampling gate (an nfet_01v8_lvt 10/0.15 and pfet_01v8_lvt
-20/0.35 transmission gate, clocked through 100 ohm with 0.5 ns edges) onto a 2 pF cap_mim_m3_1. A
-deck prints its figures as `name = number`, or writes waveforms with wrdata for a measurement in meas/
-(Python with numpy, each with its tests in tests/). signoff runs the decks at each corner and judges the
+impedances with real edges, and the SAR's sampling gate (an nfet_01v8_lvt 10/0.15 in two fingers and
+pfet_01v8_lvt 20/0.35 in four as a transmission gate, clocked through 100 ohm with 0.5 ns edges) onto a
+2 pF cap_mim_m3_1. A deck prints its figures as `name = number`, or writes waveforms with wrdata for a
+measurement in meas/ (Python with numpy, each with its tests in tests/). signoff runs the decks at each corner and judges the
 rows of signoff/*.toml; `signoff sim CONFIG BENCH --corner tt` runs one bench at one corner. Step, wake,
 source, supply, skew, gate, hold and ripple_hold place the ripple edges for ripple_hz = 100 kHz, the
 value of every locked corner.

@@ -19,9 +19,11 @@ opening. Where Cs stays within the band to the end of the record, the page gives
 and, as an estimate only, the time that the droop rate would take to use up the rest of the band
 (given up to 100 us).
 
-The droop is the SAR gate's own: the fixture's gate is a low-threshold transmission gate (nfet 10/0.15,
-pfet 20/0.35, both lvt), and its subthreshold current hardly depends on its drain voltage once that
-is more than a few thermal voltages, so a SAR's own gate sets the figure that a design sees.
+The droop is the SAR gate's own: the fixture's gate is a low-threshold transmission gate (nfet 10/0.15
+in two fingers, pfet 20/0.35 in four, both lvt), and its subthreshold current hardly depends on its
+drain voltage once that is more than a few thermal voltages. These figures hold for that gate as
+drawn: a low-threshold gate's off-current depends on how it is fingered in the kit's models, so a
+SAR's own gate sets the figure that a design sees.
 
 | corner | process, VDD, T | droop, PD 50 ns after (mV/us) | drop 1 us after the opening, PD 50 ns after (mV) | the same, PD after the conversion (mV) | longest hold, PD 50 ns after (us) | the same, PD after the conversion (us) |
 |---|---|---:|---:|---:|---|---|
