@@ -7,8 +7,8 @@ cases worked through on the servo when it was added, S1 to S4 and W1 from the se
 and the first circuit, T1 for the slow component that the same round asked to find, W2 and W3 from
 the third review, of the drawn and extracted macro at commit f95d759, H1 to H3, W4 and L1 from the fifth
 review, of the macro at commit a41a247, and Q1 to Q5 from the plan review of the first revision of
-section 9 that the fifth review prompted, and D1 from a review of the documents. The first review gave no severities; those of R1 to R13, P1 to
-P4 and V1 to V3, and of T1, were assigned here. The later rows carry their reviews' own. P1 to P4 are
+section 9 that the fifth review prompted, and D1 from a review of the documents. The first review
+gave no severities; those of R1 to R13, P1 to P4 and V1 to V3, and of T1, were assigned here. The later rows carry their reviews' own. P1 to P4 are
 this table's names for the second plan review's findings; the fourth review's P1 to P5, on the
 rail-to-rail macro, are not in this table, since that macro is not built.
 

@@ -6,10 +6,10 @@ macro's VDD and IBIAS pins, the IBIAS reference on its own rippled supply, IN an
 impedances with real edges, and the SAR's sampling gate (an nfet_01v8_lvt 10/0.15 in two fingers and
 pfet_01v8_lvt 20/0.35 in four as a transmission gate, clocked through 100 ohm with 0.5 ns edges) onto a
 2 pF cap_mim_m3_1. A deck prints its figures as `name = number`, or writes waveforms with wrdata for a
-measurement in meas/ (Python with numpy, each with its tests in tests/). signoff runs the decks at each corner and judges the
-rows of signoff/*.toml; `signoff sim CONFIG BENCH --corner tt` runs one bench at one corner. Step, wake,
-source, supply, skew, gate, hold and ripple_hold place the ripple edges for ripple_hz = 100 kHz, the
-value of every locked corner.
+measurement in meas/ (Python with numpy, each with its tests in tests/). signoff runs the decks at each
+corner and judges the rows of signoff/*.toml; `signoff sim CONFIG BENCH --corner tt` runs one bench at
+one corner. Step, wake, source, supply, skew, gate, hold and ripple_hold place the ripple edges for
+ripple_hz = 100 kHz, the value of every locked corner.
 
 | bench | figures | what it does |
 |---|---|---|
